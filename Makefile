@@ -1,0 +1,32 @@
+# Komtra PLL: checks, sign-off and plots
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/komtra.toml
+TYPICAL := tt_027C_1v80
+
+.PHONY: check test signoff lock tuning sweep-corners clean
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# typical closed loop on transistors and its lock transient
+lock:
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
+	$(PYTHON) benches/plot_lock.py build/signoff/komtra.sim.loop/spec/loop/$(TYPICAL) doc/plots/lock.png
+
+tuning:
+	$(SIGNOFF) sim $(CONFIG) vco --corner $(TYPICAL)
+	$(PYTHON) benches/plot_tuning.py build/signoff/komtra.sim.vco/spec/vco/$(TYPICAL) doc/plots/tuning.png
+
+# the closed loop at the other corners, outside CI
+sweep-corners:
+	for corner in ss_125C_1v71 ff_n40C_1v89; do \
+	    $(SIGNOFF) sim $(CONFIG) loop --corner $$corner || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Bias network bench: levels, reference currents, Icp*R, vmid settling, power."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from komtra import ngspice  # noqa: E402
+
+LEVELS = ["vb_start", "vb_run", "vvar", "vmid", "vref_amp", "vwin_lo", "vwin_hi"]
+TAPS = [name for name in LEVELS if name != "vmid"]
+EN_RISE = 0.2e-6
+STOP = 2.2e-6
+
+
+
+def loads():
+    return f"""
+* receiving diodes of the pump and the buffer
+Vicp icp_ref dcp 0
+XMdcp dcp dcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vicml icml_ref dcml 0
+XMdcml dcml dcml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* hold switch into C1
+XRsw vmid vhold 0 sky130_fd_pr__res_high_po_1p41 l={{(1000-278)/230.3}}
+XC1 vhold 0 sky130_fd_pr__cap_mim_m3_1 w=150 l=150
+
+* gate-bias resistors of the oscillator core
+XRgs vb_start gs 0 sky130_fd_pr__res_high_po_0p35 l=50
+XCgs gs 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRgr vb_run gr 0 sky130_fd_pr__res_high_po_0p35 l=50
+XCgr gr 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRgv vvar gv 0 sky130_fd_pr__res_high_po_0p35 l=50
+XCgv gv 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* comparator gates
+XMga 0 vref_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgl 0 vwin_lo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgh 0 vwin_hi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* filter-type resistor for Icp*R, read with 1 V across it
+Vrf rf 0 1
+XRf rf 0 0 sky130_fd_pr__res_high_po w=1 l=15.1
+"""
+
+
+def dc_deck(header, netlist, vdd):
+    echoes = "\n".join(f"let x_{name} = v({name})\necho \"{name}_v = $&x_{name}\"" for name in LEVELS)
+    return f"""* bias levels and currents
+.include {header}
+.include {netlist}
+Vdd vdd 0 {vdd}
+Ven enin 0 {vdd}
+Ren enin en 1k
+Xdut en vb_start vb_run vvar icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
+{loads()}
+.control
+op
+{echoes}
+let x_icp = i(vicp)
+let x_icml = i(vicml)
+let x_supply = -i(vdd)
+let x_rf = -1/i(vrf)
+echo "icp_a = $&x_icp"
+echo "icml_a = $&x_icml"
+echo "supply_a = $&x_supply"
+echo "filter_r_ohm = $&x_rf"
+alter ven dc=0
+op
+let x_off = -i(vdd)
+let x_offmid = v(vmid)
+let x_offstart = v(vb_start)
+let x_offrun = v(vb_run)
+echo "off_supply_a = $&x_off"
+echo "off_vmid_v = $&x_offmid"
+echo "off_vb_start_v = $&x_offstart"
+echo "off_vb_run_v = $&x_offrun"
+.endc
+.end
+"""
+
+
+def tran_deck(header, netlist, vdd):
+    return f"""* vmid settling into the hold switch and C1
+.include {header}
+.include {netlist}
+Vdd vdd 0 {vdd}
+Ven enin 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 100e-12} {vdd})
+Ren enin en 1k
+Xdut en vb_start vb_run vvar icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
+{loads()}
+.ic v(vhold)=0
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n {STOP} uic
+wrdata settle.txt v(vhold) v(en) i(vicp) i(vicml) {' '.join(f'v({name})' for name in TAPS)}
+.endc
+.end
+"""
+
+
+def parse(log, names):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"no single value for {name} in the log")
+        values[name] = float(found[0])
+    return values
+
+
+def main():
+    header, netlist = ngspice.signoff_files()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder = ngspice.work_dir("build/dev/bias/run")
+
+    log = ngspice.run(dc_deck(header, netlist, vdd), folder, "bias_dc")
+    names = [f"{name}_v" for name in LEVELS] + ["icp_a", "icml_a", "supply_a", "filter_r_ohm",
+                                                 "off_supply_a", "off_vmid_v", "off_vb_start_v",
+                                                 "off_vb_run_v"]
+    dc = parse(log, names)
+
+    ngspice.run(tran_deck(header, netlist, vdd), folder, "bias_tran", expect=["settle.txt"])
+    wave = ngspice.read_wrdata(folder / "settle.txt",
+                               ["v(vhold)", "v(en)", "i(vicp)", "i(vicml)"] + [f"v({name})" for name in TAPS])
+    en_time = ngspice.crossings(wave["time"], wave["v(en)"], vdd / 2, "rise")
+    if len(en_time) != 1:
+        raise ngspice.SimulationError(f"expected one en edge, saw {len(en_time)}")
+    at_edge = np.interp(en_time[0], wave["time"], wave["v(vhold)"])
+    if at_edge > 0.05 * dc["vmid_v"]:
+        raise ngspice.SimulationError(f"C1 already at {at_edge:.3f} V when en rises")
+    settle = ngspice.settle_time(wave["time"], wave["v(vhold)"], en_time[0])
+
+    # taps and reference currents: the slowest one
+    others = [f"v({name})" for name in TAPS] + ["i(vicp)", "i(vicml)"]
+    slowest = max(ngspice.settle_time(wave["time"], wave[name], en_time[0]) for name in others)
+
+    for name in LEVELS:
+        print(f"{name}_v = {dc[name + '_v']:.4f}")
+    print(f"icp_ua = {dc['icp_a'] * 1e6:.3f}")
+    print(f"icml_ua = {dc['icml_a'] * 1e6:.3f}")
+    print(f"icp_r_v = {dc['icp_a'] * dc['filter_r_ohm']:.5f}")
+    print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"taps_settle_us = {slowest * 1e6:.4f}")
+    print(f"off_current_ua = {abs(dc['off_supply_a']) * 1e6:.4f}")
+    print(f"off_vb_start_v = {abs(dc['off_vb_start_v']):.4f}")
+    print(f"off_vb_run_v = {abs(dc['off_vb_run_v']):.4f}")
+    print(f"power_mw = {dc['supply_a'] * vdd * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ngspice.SimulationError as error:
+        print(f"bias bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Measurement and design code of the Komtra PLL."""

@@ -1,0 +1,561 @@
+"""Open-loop large-signal S-parameters and the corrected loop gain of an oscillator.
+
+After "Using large signal S-parameters to design low power class-B and class-C CMOS
+cross-coupled voltage controlled oscillators" (Szczepkowski and Farrell), sections 2 to 4.
+The loop is opened with Alechno's virtual-ground transformation ("Analysis Method
+Characterizes Microwave Oscillators"), and the gain is the corrected open-loop gain of
+Randall and Hock ("General oscillator characterization using linear open-loop
+S-parameters"), equation (5) of the paper.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from komtra import ngspice
+
+Z0 = 50.0
+
+
+class OpenLoopError(RuntimeError):
+    pass
+
+
+class NoCompression(OpenLoopError):
+    """|G| never fell through 1; LEVELS holds what was measured."""
+
+    def __init__(self, message, levels):
+        super().__init__(message)
+        self.levels = levels
+
+
+@dataclass(frozen=True)
+class Port:
+    node: str
+    reference: str = "0"
+
+
+# Netlist reading
+
+MINIMUM_FIELDS = {"r": 4, "c": 4, "l": 4, "v": 3, "i": 3, "m": 6, "x": 3, "e": 4,
+                  "g": 4, "f": 4, "h": 4, "b": 4, "d": 4, "q": 5, "k": 4}
+
+
+def logical_lines(text):
+    """Lines with '+' continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split("$ ")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise OpenLoopError("netlist starts with a continuation line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def check_netlist(text, origin="netlist"):
+    """Raise OpenLoopError on an unbalanced or cut-off netlist."""
+    if not text.strip():
+        raise OpenLoopError(f"{origin} is empty")
+    if text.rstrip().endswith("+"):
+        raise OpenLoopError(f"{origin} ends in a bare continuation, so it looks truncated")
+    open_subckt = None
+    in_control = False
+    for line in logical_lines(text):
+        word = line.split()[0].lower()
+        if word == ".control":
+            in_control = True
+        elif word == ".endc":
+            in_control = False
+        elif in_control:
+            continue
+        elif word == ".subckt":
+            if open_subckt:
+                raise OpenLoopError(f"{origin}: .subckt inside .subckt {open_subckt}")
+            fields = line.split()
+            if len(fields) < 2:
+                raise OpenLoopError(f"{origin}: .subckt without a name")
+            open_subckt = fields[1]
+        elif word == ".ends":
+            if not open_subckt:
+                raise OpenLoopError(f"{origin}: .ends without .subckt")
+            open_subckt = None
+        elif not word.startswith("."):
+            if len(line.split()) < MINIMUM_FIELDS.get(word[0], 2):
+                raise OpenLoopError(f"{origin}: element line '{line}' is incomplete, "
+                                    "so the netlist looks truncated")
+    if open_subckt:
+        raise OpenLoopError(f"{origin} ends inside .subckt {open_subckt} (no .ends), "
+                            "so it looks truncated")
+    if in_control:
+        raise OpenLoopError(f"{origin} ends inside .control, so it looks truncated")
+
+
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise OpenLoopError(f"netlist {path} does not exist")
+    text = path.read_text(errors="replace")
+    check_netlist(text, str(path))
+    return text
+
+
+def top_level_nodes(text):
+    """Whitespace-separated names on element lines outside every subcircuit."""
+    names = set()
+    depth = 0
+    for line in logical_lines(text):
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0 and not word.startswith("."):
+            names.update(field.lower() for field in line.split()[1:] if "=" not in field)
+    return names
+
+
+def subcircuit(text, name):
+    """Logical lines of .subckt NAME, from its .subckt card to its .ends."""
+    lines = logical_lines(text)
+    for start, line in enumerate(lines):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
+            for end in range(start + 1, len(lines)):
+                word = lines[end].split()[0].lower()
+                if word == ".ends":
+                    return lines[start:end + 1]
+                if word == ".subckt":
+                    break
+            raise OpenLoopError(f".subckt {name} has no .ends, so the netlist looks truncated")
+    raise OpenLoopError(f"no .subckt {name} in the netlist")
+
+
+# Broken loop of the cross-coupled core
+
+def instance_nodes(line):
+    """Node names of an X instance line (between the name and the subcircuit name)."""
+    fields = line.split()
+    positional = [field for field in fields[1:] if "=" not in field]
+    return positional[:-1]
+
+
+def broken_loop(text, cell="vco_core", name="vco_core_open", port="loop_in"):
+    """A copy of CELL with the loop cut at tank_p's side of XCBN, as .subckt NAME.
+
+    The copy gains one last port, PORT, which is the loop's input (XCBN's tank side).
+    """
+    lines = subcircuit(text, cell)
+    header = lines[0].split()
+    ports = [field for field in header[2:] if "=" not in field]
+    for node in ("tank_p", "tank_n"):
+        if node not in [item.lower() for item in ports]:
+            raise OpenLoopError(f".subckt {cell} has no port {node}")
+
+    found = {}
+    for index, line in enumerate(lines[1:-1], start=1):
+        key = line.split()[0].upper()
+        if key in ("XCBP", "XCBN", "XMP", "XMN"):
+            if key in found:
+                raise OpenLoopError(f"{cell}: {key} appears more than once")
+            found[key] = index
+    missing = [key for key in ("XCBP", "XCBN", "XMP", "XMN") if key not in found]
+    if missing:
+        raise OpenLoopError(f"{cell}: no instance {', '.join(missing)}")
+
+    def nodes(key):
+        return [node.lower() for node in instance_nodes(lines[found[key]])]
+
+    expect = {"XCBP": ("tank_n", "gp"), "XCBN": ("tank_p", "gn")}
+    for key, (tank, gate) in expect.items():
+        if sorted(nodes(key)[:2]) != sorted([tank, gate]):
+            raise OpenLoopError(f"{cell}: {key} must join {tank} and {gate}, "
+                                f"found {' '.join(nodes(key))}")
+    for key, drain, gate in (("XMP", "tank_p", "gp"), ("XMN", "tank_n", "gn")):
+        terminals = nodes(key)
+        if len(terminals) < 4 or terminals[0] != drain or terminals[1] != gate:
+            raise OpenLoopError(f"{cell}: {key} must have drain {drain} and gate {gate}, "
+                                f"found {' '.join(terminals)}")
+
+    # As in section 2B of Szczepkowski and Farrell, one drain (tank_n) becomes the
+    # virtual ground and both ports are referred to it. XMP's gate then sits at AC ground
+    # through XCBP and XMP works common-gate, while XMN, with its drain on the ground,
+    # follows its gate into the joined source node. The pair becomes one cascade
+    # XCBN -> XMN -> sources -> XMP -> tank_p, and we cut it where it closes, between
+    # XMP's drain and XCBN, so the whole tank stays on port 2.
+    fields = lines[found["XCBN"]].split()
+    node_count = len(instance_nodes(lines[found["XCBN"]]))
+    for position in range(1, 1 + node_count):
+        if fields[position].lower() == "tank_p":
+            fields[position] = port
+            break
+    lines = list(lines)
+    lines[found["XCBN"]] = " ".join(fields)
+    lines[0] = " ".join([".subckt", name] + header[2:2 + len(ports)] + [port] + header[2 + len(ports):])
+    lines[-1] = f".ends {name}"
+    return "\n".join(lines) + "\n"
+
+
+# Fundamental and gain
+
+def fundamental(time, values, frequency, periods):
+    """Phasor of the fundamental over the last PERIODS whole periods of uniform samples."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    step = np.median(np.diff(time))
+    count = int(round(periods / (frequency * step)))
+    if count < 8 or count > len(time):
+        raise OpenLoopError(f"{len(time)} samples do not hold {periods} periods at {frequency:g} Hz")
+    if abs(count * step * frequency - periods) > 1e-6 * periods:
+        raise OpenLoopError("sample step is not a whole fraction of the period")
+    window = slice(len(time) - count, len(time))
+    phase = np.exp(-2j * np.pi * frequency * time[window])
+    return 2.0 / count * np.sum(values[..., window] * phase, axis=-1)
+
+
+def corrected_gain(s11, s12, s21, s22):
+    """Randall-Hock corrected open-loop gain, equation (5) of Szczepkowski and Farrell."""
+    return (s21 - s12) / (1 - s11 * s22 + s21 * s12 - 2 * s12)
+
+
+@dataclass
+class Sweep:
+    frequency: np.ndarray       # Hz, (n,)
+    s: np.ndarray               # (n, 2, 2), s[:, i, j] = S(i+1)(j+1)
+    drive_voltage: np.ndarray   # (n, 2), |V1| with port 1 driven, |V2| with port 2 driven
+    incident: float             # incident wave amplitude, V
+    settling: float             # largest change of a fundamental between half windows
+
+    @property
+    def gain(self):
+        return corrected_gain(self.s[:, 0, 0], self.s[:, 0, 1], self.s[:, 1, 0], self.s[:, 1, 1])
+
+
+# Transient measurement
+
+def port_expression(port):
+    if port.reference.lower() in ("0", "gnd"):
+        return f"v({port.node})"
+    return f"v({port.node})-v({port.reference})"
+
+
+def build_deck(netlist, port1, port2, runs, includes=(), options="", points=100,
+               settle_periods=30, measure_periods=10):
+    """ngspice deck that runs one transient per (frequency, drive port, amplitude) in RUNS."""
+    deck = ["* open-loop S-parameter runs"]
+    deck += [f".include {Path(item).resolve()}" for item in includes]
+    deck += [netlist.rstrip(), ""]
+
+    # ports, each a sine behind Z0 against its own reference
+    for index, port in ((1, port1), (2, port2)):
+        deck.append(f"Vport{index} oport_e{index} {port.reference} SIN(0 0 1e9 0 0 0)")
+        deck.append(f"Rport{index} oport_e{index} {port.node} {Z0:g}")
+    deck.append(f".options method=trap {options}".rstrip())
+
+    saves = {port1.node, port1.reference, port2.node, port2.reference, "oport_e1", "oport_e2"}
+    saves = [f"v({node})" for node in sorted(saves) if node.lower() not in ("0", "gnd")]
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves)]
+    for number, (frequency, driven, amplitude) in enumerate(runs):
+        period = 1.0 / frequency
+        step = period / points
+        amplitudes = [2 * amplitude if driven == index else 0.0 for index in (1, 2)]
+        for index in (1, 2):
+            deck.append(f"alter @vport{index}[sin] = [ 0 {amplitudes[index - 1]:.9g} {frequency:.12g} 0 0 0 ]")
+        start = settle_periods * period
+        stop = (settle_periods + measure_periods) * period
+        deck.append(f"tran {step:.9g} {stop:.12g} {start - 2 * step:.12g} {step:.9g}")
+        deck.append("linearize " + " ".join(saves))
+        deck.append(f"let port1 = {port_expression(port1)}")
+        deck.append(f"let port2 = {port_expression(port2)}")
+        deck.append(f"let source1 = {port_expression(Port('oport_e1', port1.reference))}")
+        deck.append(f"let source2 = {port_expression(Port('oport_e2', port2.reference))}")
+        deck.append(f"wrdata run{number:03d}.txt port1 port2 source1 source2")
+        deck.append("destroy all")
+    deck += ["quit", ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def measure(netlist, port1, port2, frequencies, incident, folder, name="openloop",
+            includes=(), options="", points=100, settle_periods=30, measure_periods=10,
+            settle_tolerance=0.02):
+    """Two transients a frequency, one driving each port; returns a Sweep.
+
+    INCIDENT is the incident wave amplitude at each driven port (half the source's open
+    circuit amplitude).
+    """
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if frequencies.size == 0 or np.any(frequencies <= 0):
+        raise OpenLoopError("frequencies must be positive")
+    if incident <= 0:
+        raise OpenLoopError("incident amplitude must be positive")
+    if measure_periods < 2 or measure_periods % 2:
+        raise OpenLoopError("measure_periods must be even")
+    check_netlist(netlist)
+    for line in logical_lines(netlist):
+        word = line.split()[0].lower()
+        if word in (".end", ".control", ".tran", ".ac", ".dc", ".op", ".noise"):
+            raise OpenLoopError(f"the netlist must hold the circuit alone, not '{word}'")
+    nodes = top_level_nodes(netlist)
+    for port in (port1, port2):
+        for node in (port.node, port.reference):
+            if node.lower() not in ("0", "gnd") and node.lower() not in nodes:
+                raise OpenLoopError(f"port node {node} is not a top-level node of the netlist")
+    if port1.node.lower() == port2.node.lower():
+        raise OpenLoopError("both ports name the same node")
+
+    runs = [(frequency, driven, incident) for frequency in frequencies for driven in (1, 2)]
+    deck = build_deck(netlist, port1, port2, runs, includes, options, points,
+                      settle_periods, measure_periods)
+    files = [f"run{number:03d}.txt" for number in range(len(runs))]
+    try:
+        ngspice.run(deck, folder, name, expect=files)
+    except ngspice.SimulationError as error:
+        raise OpenLoopError(str(error)) from error
+
+    s = np.zeros((len(frequencies), 2, 2), dtype=complex)
+    drive = np.zeros((len(frequencies), 2))
+    settling = 0.0
+    names = ["port1", "port2", "source1", "source2"]
+    for number, (frequency, driven, _) in enumerate(runs):
+        columns = ngspice.read_wrdata(Path(folder) / files[number], names)
+        data = np.array([columns[key] for key in names])
+        whole = fundamental(columns["time"], data, frequency, measure_periods)
+        half = measure_periods // 2
+        cut = int(round(half * points))
+        early = fundamental(columns["time"][:-cut], data[:, :-cut], frequency, half)
+        late = fundamental(columns["time"], data, frequency, half)
+        scale = np.abs(late[:2]).max()
+        settling = max(settling, float(np.abs(late[:2] - early[:2]).max() / scale))
+
+        # waves with port k's source E_k behind Z0: a_k = E_k / 2, b_k = V_k - a_k
+        incident_wave = whole[1 + driven] / 2
+        row = number // 2
+        voltages = whole[:2]
+        waves = voltages.copy()
+        waves[driven - 1] -= incident_wave
+        s[row, :, driven - 1] = waves / incident_wave
+        drive[row, driven - 1] = abs(voltages[driven - 1])
+    if settling > settle_tolerance:
+        raise OpenLoopError(f"fundamentals still moved by {settling:.2%} between half windows; "
+                            "settle for more periods")
+    return Sweep(frequencies, s, drive, incident, settling)
+
+
+# Reading the gain
+
+def zero_phase(frequency, gain):
+    """Frequencies where arg G falls through zero, linearly interpolated."""
+    phase = np.angle(gain)
+    found = []
+    for index in range(len(frequency) - 1):
+        if phase[index] > 0 >= phase[index + 1] and phase[index] - phase[index + 1] < np.pi:
+            fraction = phase[index] / (phase[index] - phase[index + 1])
+            found.append(frequency[index] + fraction * (frequency[index + 1] - frequency[index]))
+    return np.array(found)
+
+
+@dataclass
+class Resonance:
+    frequency: float     # Hz, arg G = 0
+    gain_db: float       # |G| at that frequency
+    loaded_q: float      # (f0 / 2) |d arg G / df|
+    forward: float       # |S21| / |S12| there
+    sweeps: list
+
+
+def resonance(sweep):
+    """Zero-phase frequency, gain and loaded Q from a sweep that brackets one crossing.
+
+    The phase and loaded Q conditions are equations (3) and (4) of Szczepkowski and
+    Farrell, with Q = (f0 / 2) |d arg G / df| at arg G = 0.
+    """
+    gain = sweep.gain
+    crossings = zero_phase(sweep.frequency, gain)
+    if crossings.size == 0:
+        raise OpenLoopError("arg G does not fall through zero in the sweep "
+                            f"({sweep.frequency[0]:.4g} to {sweep.frequency[-1]:.4g} Hz)")
+    magnitude = np.abs(gain)
+    best = max(crossings, key=lambda f: np.interp(f, sweep.frequency, magnitude))
+    centre = float(best)
+
+    # local cubic in phase and quadratic in dB around the crossing
+    nearest = np.argsort(np.abs(sweep.frequency - centre))[:min(5, len(sweep.frequency))]
+    nearest = np.sort(nearest)
+    if len(nearest) < 4:
+        raise OpenLoopError("need at least four frequencies around the zero-phase point")
+    x = sweep.frequency[nearest] / centre - 1
+    phase = np.unwrap(np.angle(gain[nearest]))
+    phase -= 2 * np.pi * np.round(np.interp(0.0, x, phase) / (2 * np.pi))
+    cubic = np.polyfit(x, phase, 3)
+    roots = np.roots(cubic)
+    roots = roots[np.abs(roots.imag) < 1e-12].real
+    if roots.size == 0:
+        raise OpenLoopError("no real zero of the fitted phase")
+    root = roots[np.argmin(np.abs(roots))]
+    if not x.min() <= root <= x.max():
+        raise OpenLoopError("zero-phase point falls outside the fine sweep")
+    slope = np.polyval(np.polyder(cubic), root)
+    decibels = 20 * np.log10(magnitude[nearest])
+    gain_db = float(np.polyval(np.polyfit(x, decibels, 2), root))
+
+    forward = np.interp(root, x, forward_ratio(sweep.s[nearest]))
+    return Resonance(centre * (1 + root), gain_db, abs(slope) / 2, float(forward), [sweep])
+
+
+def forward_ratio(s):
+    return np.abs(s[:, 1, 0]) / np.maximum(np.abs(s[:, 0, 1]), 1e-300)
+
+
+def require_forward(result):
+    """Refuse a two-port whose reverse transmission is the stronger one at f0."""
+    if result.forward <= 1:
+        raise OpenLoopError(
+            f"|S12| exceeds |S21| at the zero-phase point (|S21/S12| = {result.forward:.3g}): "
+            "port 1 must be the loop's input and port 2 its output")
+    return result
+
+
+def small_signal(netlist, port1, port2, frequencies, folder, incident=2e-3, fine_step=0.005,
+                 refinements=3, **settings):
+    """Zero-phase frequency, gain margin and loaded Q at small drive.
+
+    A coarse sweep over FREQUENCIES finds the crossing, then five points FINE_STEP apart
+    (as a fraction of f0) are centred on it until they bracket it (at most REFINEMENTS).
+    """
+    coarse = measure(netlist, port1, port2, frequencies, incident, folder, "coarse", **settings)
+    if np.abs(coarse.s[:, 1, 0]).max() <= np.abs(coarse.s[:, 0, 1]).max():
+        raise OpenLoopError("|S12| exceeds |S21| over the coarse sweep: "
+                            "port 1 must be the loop's input and port 2 its output")
+    crossings = zero_phase(coarse.frequency, coarse.gain)
+    if crossings.size == 0:
+        raise OpenLoopError("arg G does not fall through zero in the coarse sweep "
+                            f"({coarse.frequency[0]:.4g} to {coarse.frequency[-1]:.4g} Hz)")
+    magnitude = np.abs(coarse.gain)
+    centre = max(crossings, key=lambda f: np.interp(f, coarse.frequency, magnitude))
+    sweeps = [coarse]
+    for attempt in range(refinements):
+        fine = measure(netlist, port1, port2, centre * (1 + fine_step * np.arange(-2, 3)),
+                       incident, folder, f"fine{attempt}", **settings)
+        sweeps.append(fine)
+        try:
+            result = resonance(fine)
+        except OpenLoopError:
+            found = zero_phase(fine.frequency, fine.gain)
+            if found.size:
+                centre = float(found[0])
+            elif np.angle(fine.gain[-1]) > 0:
+                centre = fine.frequency[-1] * (1 + 2 * fine_step)
+            else:
+                centre = fine.frequency[0] * (1 - 2 * fine_step)
+            continue
+        result.sweeps = sweeps
+        return require_forward(result)
+    raise OpenLoopError(f"fine sweep did not settle on the zero-phase point in {refinements} tries")
+
+
+@dataclass
+class Compression:
+    port_voltage: float   # |V1| where |G| = 1 at its zero-phase frequency, V
+    incident: float       # incident amplitude there, V
+    frequency: float      # zero-phase frequency there, Hz
+    levels: list          # (incident, |V1|, |G|, f0) of every level measured
+
+
+def gain_at_level(netlist, port1, port2, centre, incident, folder, name, step, **settings):
+    """|G|, f0 and |V1| at one drive level, from three frequencies around CENTRE."""
+    sweep = measure(netlist, port1, port2, centre * (1 + step * np.arange(-1, 2)),
+                    incident, folder, name, **settings)
+    gain = sweep.gain
+    x = sweep.frequency / centre - 1
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * np.pi * np.round(phase[1] / (2 * np.pi))
+    quadratic = np.polyfit(x, phase, 2)
+    roots = np.roots(quadratic)
+    roots = roots[np.abs(roots.imag) < 1e-12].real
+    root = roots[np.argmin(np.abs(roots))] if roots.size else 0.0
+    root = float(np.clip(root, x[0], x[-1]))
+    magnitude = float(np.polyval(np.polyfit(x, np.abs(gain), 2), root))
+    voltage = float(np.interp(root, x, sweep.drive_voltage[:, 0]))
+    forward = float(np.interp(root, x, forward_ratio(sweep.s)))
+    return magnitude, centre * (1 + root), voltage, forward
+
+
+def compression(netlist, port1, port2, centre, folder, levels, bisections=4, step=0.01,
+                **settings):
+    """Drive level where |G| at the zero-phase frequency falls through 1.
+
+    LEVELS are rising incident amplitudes. The first level where |G| drops below 1 after
+    one at or above 1 brackets the crossing, which is then bisected in log amplitude.
+    """
+    levels = sorted(float(level) for level in levels)
+    table = []
+    bracket = None
+    for number, level in enumerate(levels):
+        magnitude, frequency, voltage, forward = gain_at_level(
+            netlist, port1, port2, centre, level, folder, f"level{number}", step, **settings)
+        table.append((level, voltage, magnitude, frequency))
+        centre = frequency
+        if magnitude < 1 and len(table) > 1 and table[-2][2] >= 1:
+            bracket = [table[-2], table[-1]]
+            break
+    if bracket is None:
+        raise NoCompression("|G| does not fall through 1 over incident amplitudes "
+                            f"{levels[0]:.3g} to {levels[-1]:.3g} V: "
+                            + ", ".join(f"{row[0]:.3g} V -> {row[2]:.3f}" for row in table), table)
+    for number in range(bisections):
+        level = float(np.sqrt(bracket[0][0] * bracket[1][0]))
+        magnitude, frequency, voltage, forward = gain_at_level(
+            netlist, port1, port2, centre, level, folder, f"bisect{number}", step, **settings)
+        row = (level, voltage, magnitude, frequency)
+        table.append(row)
+        bracket[0 if magnitude >= 1 else 1] = row
+    if forward <= 1:
+        raise OpenLoopError("|S12| exceeds |S21| at the compression point: "
+                            "port 1 must be the loop's input and port 2 its output")
+
+    # log-linear between the bracketing levels
+    low, high = bracket
+    fraction = np.log(low[2]) / (np.log(low[2]) - np.log(high[2]))
+    voltage = float(np.exp(np.log(low[1]) + fraction * (np.log(high[1]) - np.log(low[1]))))
+    incident = float(np.exp(np.log(low[0]) + fraction * (np.log(high[0]) - np.log(low[0]))))
+    frequency = float(low[3] + fraction * (high[3] - low[3]))
+    return Compression(voltage, incident, frequency, table)
+
+
+# Closed-loop reference
+
+def window_fundamental(time, value, start, stop, cycles):
+    """Fundamental amplitude over [START, STOP], which spans exactly CYCLES periods."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    integrand = samples * np.exp(-2j * np.pi * cycles * (grid - start) / (stop - start))
+    area = np.sum((integrand[1:] + integrand[:-1]) * np.diff(grid)) / 2
+    return 2 * abs(area) / (stop - start)
+
+
+def steady_amplitude(time, value, periods=10, tolerance=0.01):
+    """Fundamental amplitude and frequency over the last PERIODS cycles of an oscillation.
+
+    Raises OpenLoopError when the PERIODS cycles before give an amplitude more than
+    TOLERANCE away, since the oscillation has then not settled.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    tail = time >= time[-1] - (time[-1] - time[0]) / 4
+    level = float(np.mean(value[tail]))
+    edges = ngspice.crossings(time, value, level, "rise")
+    if len(edges) < 2 * periods + 1:
+        raise OpenLoopError(f"only {len(edges)} rising crossings, need {2 * periods + 1}")
+    late = window_fundamental(time, value, edges[-periods - 1], edges[-1], periods)
+    early = window_fundamental(time, value, edges[-2 * periods - 1], edges[-periods - 1], periods)
+    if abs(late - early) > tolerance * late:
+        raise OpenLoopError(f"amplitude still moving: {early:.4g} V then {late:.4g} V over "
+                            f"{periods} periods each")
+    return late, periods / (edges[-1] - edges[-periods - 1])

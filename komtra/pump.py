@@ -1,0 +1,177 @@
+"""Detector and pump measurements: charge balance, ripple and reference spur."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _clean(name, values, least=2):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < least:
+        raise MeasurementError(f"{name} needs at least {least} values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return array
+
+
+def net_charge(time, current, start, stop):
+    """Charge of CURRENT between START and STOP, trapezoidal on the solver's own points."""
+    time = _clean("time", time)
+    current = _clean("current", current)
+    if time.size != current.size:
+        raise MeasurementError("time and current differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not monotonic")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g}..{stop:g} s is outside the record")
+
+    # include both window ends so that uneven steps do not bias the sum
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def zero_crossing(offsets, charges):
+    """Offset at which the net charge per cycle is zero, by linear interpolation.
+
+    Uses the pair of neighbouring offsets (in sorted order) whose charges have
+    opposite signs and lie closest to zero. A set with no sign change fails.
+    """
+    offsets = _clean("offsets", offsets)
+    charges = _clean("charges", charges)
+    if offsets.size != charges.size:
+        raise MeasurementError("offsets and charges differ in length")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) == 0):
+        raise MeasurementError("an offset is repeated")
+
+    exact = np.nonzero(charges == 0)[0]
+    if exact.size:
+        return float(offsets[exact[0]])
+    change = np.nonzero(np.sign(charges[:-1]) != np.sign(charges[1:]))[0]
+    if change.size == 0:
+        raise MeasurementError("the charge does not change sign over the offsets tried")
+    best = change[np.argmin(np.abs(charges[change]) + np.abs(charges[change + 1]))]
+    x0, x1 = offsets[best], offsets[best + 1]
+    q0, q1 = charges[best], charges[best + 1]
+    return float(x0 - q0 * (x1 - x0) / (q1 - q0))
+
+
+def next_offset(offsets, charges, step, limit):
+    """Next offset to try in the search for zero charge.
+
+    While no sign change is bracketed the search steps by STEP away from the
+    point nearest zero, downhill on the charge's slope; once bracketed it
+    interpolates. Offsets stay within +-LIMIT.
+    """
+    offsets = _clean("offsets", offsets, least=1)
+    charges = _clean("charges", charges, least=1)
+    if offsets.size != charges.size:
+        raise MeasurementError("offsets and charges differ in length")
+    if step <= 0 or limit <= 0:
+        raise MeasurementError("step and limit must be positive")
+
+    if offsets.size >= 2:
+        try:
+            return float(np.clip(zero_crossing(offsets, charges), -limit, limit))
+        except MeasurementError:
+            pass
+
+    # more up charge means the reference leads too far, so lower the offset
+    nearest = int(np.argmin(np.abs(charges)))
+    if offsets.size >= 2:
+        slope = np.polyfit(offsets, charges, 1)[0]
+        if slope <= 0:
+            raise MeasurementError("net charge does not rise with the offset")
+        guess = offsets[nearest] - charges[nearest] / slope
+        move = float(np.clip(guess - offsets[nearest], -4 * step, 4 * step))
+    else:
+        move = -step if charges[nearest] > 0 else step
+    return float(np.clip(offsets[nearest] + move, -limit, limit))
+
+
+def fundamental(time, value, frequency, cycles):
+    """Amplitude (peak) of VALUE at FREQUENCY over the last CYCLES whole periods.
+
+    A straight line is fitted together with the sine and cosine, so a slow
+    drift of the filter voltage does not leak into the bin.
+    """
+    time = _clean("time", time, least=4)
+    value = _clean("value", value, least=4)
+    if time.size != value.size:
+        raise MeasurementError("time and value differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
+        raise MeasurementError("frequency must be positive and cycles a whole number")
+    span = cycles / frequency
+    start = time[-1] - span
+    if start < time[0]:
+        raise MeasurementError(f"record of {time[-1] - time[0]:g} s is shorter than {cycles} cycles")
+
+    # even grid fine enough for the pump's few-hundred-ps spikes
+    points = 4096 * int(cycles)
+    grid = start + span * np.arange(points) / points
+    samples = np.interp(grid, time, value)
+    phase = 2 * np.pi * frequency * (grid - start)
+    basis = np.column_stack((np.ones(points), (grid - start) / span, np.cos(phase), np.sin(phase)))
+    solution = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return float(math.hypot(solution[2], solution[3]))
+
+
+def spur_dbc(kvco_hz_per_v, amplitude_v, reference_hz):
+    """Sideband of narrow-band FM: (Kvco * Vm / fref) / 2 relative to the carrier."""
+    for name, number in (("Kvco", kvco_hz_per_v), ("ripple", amplitude_v), ("reference", reference_hz)):
+        if not math.isfinite(number) or number <= 0:
+            raise MeasurementError(f"{name} must be positive and finite, got {number}")
+    return 20 * math.log10(kvco_hz_per_v * amplitude_v / (2 * reference_hz))
+
+
+def gain(frequency_low, frequency_high, vctrl_low, vctrl_high):
+    """Oscillator gain in Hz/V from two settled runs; it must rise with vctrl."""
+    for number in (frequency_low, frequency_high, vctrl_low, vctrl_high):
+        if not math.isfinite(number):
+            raise MeasurementError("a gain input is not finite")
+    if vctrl_high <= vctrl_low:
+        raise MeasurementError("the two control voltages are not in order")
+    slope = (frequency_high - frequency_low) / (vctrl_high - vctrl_low)
+    if slope <= 0:
+        raise MeasurementError(f"frequency does not rise with vctrl ({slope:g} Hz/V)")
+    return slope
+
+
+def pulse_widths(time, value, level, start=None):
+    """Widths of the high pulses of VALUE, each rise paired with the next fall."""
+    from komtra.ngspice import crossings
+
+    time = _clean("time", time)
+    value = _clean("value", value)
+    if time.size != value.size:
+        raise MeasurementError("time and value differ in length")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if start is not None:
+        rises = rises[rises >= start]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(float(later[0] - rise))
+    return widths
+
+
+def flag_state(levels, threshold):
+    """1 if every sample is high, 0 if every one is low, 0.5 if the flag toggles."""
+    levels = _clean("flag samples", levels, least=1)
+    high = levels > threshold
+    if high.all():
+        return 1.0
+    if not high.any():
+        return 0.0
+    return 0.5

@@ -1,0 +1,187 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from komtra import openloop
+from komtra.openloop import OpenLoopError, Port
+
+CASES = Path(__file__).parent / "cases" / "openloop"
+INPUT = Port("p1", "vg")
+OUTPUT = Port("p2", "vg")
+
+# tank two-port values, as in its netlist
+GM, RIN, RT, CT, LT, CF = 20e-3, 200.0, 200.0, 4e-12, 6.332574e-9, 1e-12
+RP = RIN * RT / (RIN + RT)
+F0 = 1 / (2 * np.pi * np.sqrt(LT * CT))
+Q = 2 * np.pi * F0 * CT * RP
+
+
+def tank_s(frequency):
+    """S-parameters of the tank two-port in 50 ohm, from its admittance matrix."""
+    omega = 2 * np.pi * np.asarray(frequency)
+    out = []
+    for w in np.atleast_1d(omega):
+        y = np.array([[1 / RIN + 1j * w * CF, -1j * w * CF],
+                      [-GM - 1j * w * CF, 1 / RT + 1j * w * CT + 1 / (1j * w * LT) + 1j * w * CF]])
+        unit = np.eye(2)
+        out.append((unit - 50 * y) @ np.linalg.inv(unit + 50 * y))
+    return np.array(out)
+
+
+@pytest.fixture(scope="module")
+def tank():
+    return openloop.read_netlist(CASES / "tank_twoport.spice")
+
+
+# formula and DFT
+
+def test_corrected_gain_matches_loop_admittance():
+    rng = np.random.default_rng(7)
+    y = rng.normal(size=(2, 2)) * 1e-2 + 1j * rng.normal(size=(2, 2)) * 1e-2
+    expected = (y[0, 1] - y[1, 0]) / (y[0, 0] + y[1, 1] + 2 * y[0, 1])
+    for z0 in (25.0, 50.0, 75.0):
+        s = (np.eye(2) - z0 * y) @ np.linalg.inv(np.eye(2) + z0 * y)
+        gain = openloop.corrected_gain(s[0, 0], s[0, 1], s[1, 0], s[1, 1])
+        assert gain == pytest.approx(expected, rel=1e-9)
+
+
+def test_fundamental_of_known_sine():
+    time = np.arange(1000) * 1e-11
+    values = 0.3 * np.cos(2 * np.pi * 1e9 * time - 0.4) + 0.1 * np.cos(2 * np.pi * 3e9 * time) + 1.0
+    phasor = openloop.fundamental(time, values, 1e9, 10)
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-9)
+    assert np.angle(phasor) == pytest.approx(-0.4, abs=1e-9)
+    with pytest.raises(OpenLoopError):
+        openloop.fundamental(time, values, 1.07e9, 3)
+
+
+# tank two-port with a known answer
+
+def test_tank_s_parameters_match_analysis(tank, tmp_path):
+    frequencies = [0.9e9, 1.0e9, 1.1e9]
+    sweep = openloop.measure(tank, INPUT, OUTPUT, frequencies, 2e-3, tmp_path, points=200)
+    assert np.abs(sweep.s - tank_s(frequencies)).max() < 2e-3
+    assert np.abs(sweep.s[:, 0, 1]).min() > 0.3
+
+
+def test_tank_gain_frequency_and_q(tank, tmp_path):
+    result = openloop.small_signal(tank, INPUT, OUTPUT, np.arange(0.7e9, 1.31e9, 0.05e9),
+                                   tmp_path, points=200)
+    assert result.gain_db == pytest.approx(20 * np.log10(GM * RP), abs=0.02)
+    assert result.frequency == pytest.approx(F0, rel=5e-4)
+    assert result.loaded_q == pytest.approx(Q, rel=5e-3)
+
+    # a doubled or sign-swapped S12 must land outside the tolerances above
+    fine = result.sweeps[-1]
+    for s12 in (2 * fine.s[:, 0, 1], -fine.s[:, 0, 1]):
+        wrong = openloop.Sweep(fine.frequency, fine.s.copy(), fine.drive_voltage, fine.incident, 0.0)
+        wrong.s[:, 0, 1] = s12
+        gain = wrong.gain
+        crossing = openloop.zero_phase(wrong.frequency, gain)
+        assert crossing.size == 0 or abs(crossing[0] / F0 - 1) > 5e-3 \
+            or abs(20 * np.log10(np.abs(gain[2])) - 20 * np.log10(GM * RP)) > 0.05
+
+
+def test_reversed_ports_are_refused(tank, tmp_path):
+    with pytest.raises(OpenLoopError, match="port 1 must be the loop's input"):
+        openloop.small_signal(tank, OUTPUT, INPUT, np.arange(0.7e9, 1.31e9, 0.05e9), tmp_path)
+
+
+def test_tanh_compression_amplitude(tmp_path):
+    netlist = openloop.read_netlist(CASES / "tanh_twoport.spice")
+    result = openloop.compression(netlist, INPUT, OUTPUT, F0, tmp_path, [0.01, 0.03, 0.1, 0.3])
+
+    # describing function of 2 mA tanh(v / 0.1 V) falls to 1 / Rp
+    theta = (np.arange(4096) + 0.5) / 4096 * 2 * np.pi
+    low, high = 0.01, 1.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        current = 2e-3 * np.tanh(middle * np.sin(theta) / 0.1)
+        if 2 * np.mean(current * np.sin(theta)) / middle * RP > 1:
+            low = middle
+        else:
+            high = middle
+    assert result.port_voltage == pytest.approx(low, rel=0.01)
+    assert result.frequency == pytest.approx(F0, rel=2e-3)
+
+
+# bad input
+
+def test_truncated_netlist_fails(tmp_path):
+    with pytest.raises(OpenLoopError, match="truncated"):
+        openloop.read_netlist(CASES / "tank_twoport_truncated.spice")
+    text = (CASES / "tank_twoport_truncated.spice").read_text()
+    with pytest.raises(OpenLoopError, match="truncated"):
+        openloop.measure(text, INPUT, OUTPUT, [1e9], 2e-3, tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OpenLoopError, match="does not exist"):
+        openloop.read_netlist(tmp_path / "absent.spice")
+
+
+def test_unknown_port_node_fails(tank, tmp_path):
+    with pytest.raises(OpenLoopError, match="not a top-level node"):
+        openloop.measure(tank, Port("p3", "vg"), OUTPUT, [1e9], 2e-3, tmp_path)
+
+
+# broken loop of the cross-coupled core
+
+def test_broken_loop_rewires_only_xcbn():
+    text = openloop.read_netlist(CASES / "cross_coupled.spice")
+    opened = openloop.broken_loop(text).splitlines()
+    original = openloop.subcircuit(text, "vco_core")
+    assert opened[0].split()[1] == "vco_core_open"
+    assert opened[0].split()[2:] == original[0].split()[2:] + ["loop_in"]
+    assert len(opened) == len(original) and opened[-1] == ".ends vco_core_open"
+    changed = [(old, new) for old, new in zip(original[1:-1], opened[1:-1]) if old != new]
+    assert changed == [("XCBN tank_p gn toy_block", "XCBN loop_in gn toy_block")]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("XCBP tank_n gp toy_block\n", ""), "no instance XCBP"),
+    (lambda text: text.replace("XMN tank_n gn", "XMN tank_p gn"), "XMN must have drain tank_n"),
+    (lambda text: text.replace(".subckt vco_core ", ".subckt vco_other "), "no .subckt vco_core"),
+    (lambda text: text[:text.index("RBN gn")], "truncated"),
+])
+def test_broken_loop_refuses_a_bad_core(edit, message):
+    text = edit((CASES / "cross_coupled.spice").read_text())
+    with pytest.raises(OpenLoopError, match=message):
+        openloop.check_netlist(text)
+        openloop.broken_loop(text)
+
+
+def test_cross_coupled_core_opens_and_runs(tmp_path):
+    text = openloop.read_netlist(CASES / "cross_coupled.spice")
+    bench = text + openloop.broken_loop(text) + """
+Vdd vdd 0 1.8
+Vbias vbias 0 1.3
+Rbias vbias vb_start 1k
+X1 tank_p tank_n 0 vb_start 0 0 vdd vdd 0 0 0 0 vdd 0 loop_in vco_core_open
+X2 tank_p tank_n vdd 0 toy_coil
+"""
+    result = openloop.small_signal(bench, Port("loop_in", "tank_n"), Port("tank_p", "tank_n"),
+                                   np.arange(4.0e9, 5.61e9, 0.2e9), tmp_path)
+    assert 4.6e9 < result.frequency < 5.0e9
+    assert result.gain_db > 3
+    assert result.forward > 3
+
+
+# closed-loop amplitude
+
+def test_steady_amplitude_of_known_sine():
+    time = np.sort(np.random.default_rng(3).uniform(0, 20e-9, 20000))
+    values = 0.5 * np.sin(2 * np.pi * 4.8e9 * time + 0.3) + 0.05 * np.sin(2 * np.pi * 9.6e9 * time) + 1.8
+    amplitude, frequency = openloop.steady_amplitude(time, values)
+    assert amplitude == pytest.approx(0.5, rel=1e-3)
+    assert frequency == pytest.approx(4.8e9, rel=1e-4)
+
+
+def test_steady_amplitude_refuses_a_growing_oscillation():
+    time = np.linspace(0, 20e-9, 20001)
+    values = (0.1 + 0.02e9 * time) * np.sin(2 * np.pi * 4.8e9 * time)
+    with pytest.raises(OpenLoopError, match="still moving"):
+        openloop.steady_amplitude(time, values)
+    with pytest.raises(OpenLoopError, match="crossings"):
+        openloop.steady_amplitude(time[:2000], values[:2000], periods=10)

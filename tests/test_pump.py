@@ -1,0 +1,157 @@
+import math
+
+import numpy as np
+import pytest
+
+from komtra import pump
+
+FREF = 150e6
+
+
+def uneven_grid(stop, points, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, points)
+    return np.concatenate(([0.0], np.cumsum(steps) * stop / np.sum(steps)))
+
+
+# charge per cycle
+
+def test_net_charge_of_a_pulse_and_its_sign():
+    time = uneven_grid(10e-9, 4000)
+    current = np.where((time > 2e-9) & (time < 3e-9), 0.4e-3, 0.0)
+    assert pump.net_charge(time, current, 1e-9, 5e-9) == pytest.approx(0.4e-12, rel=0.01)
+    assert pump.net_charge(time, -current, 1e-9, 5e-9) == pytest.approx(-0.4e-12, rel=0.01)
+    assert pump.net_charge(time, current, 3.5e-9, 9e-9) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_net_charge_rejects_bad_input():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(pump.MeasurementError):
+        pump.net_charge(time, np.ones(100), 1e-9, 2e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.net_charge(time, np.ones(101), 5e-9, 12e-9)
+    garbled = np.ones(101)
+    garbled[40] = np.nan
+    with pytest.raises(pump.MeasurementError):
+        pump.net_charge(time, garbled, 1e-9, 9e-9)
+
+
+# zero of the charge against offset
+
+@pytest.mark.parametrize("zero", [37e-12, -37e-12, 0.0])
+def test_zero_crossing_of_both_signs_in_either_order(zero):
+    offsets = np.array([-80e-12, 0.0, 40e-12, 120e-12]) + 3e-12
+    charges = 0.4e-3 * (offsets - zero)
+    assert pump.zero_crossing(offsets, charges) == pytest.approx(zero, abs=1e-15)
+    assert pump.zero_crossing(offsets[::-1], charges[::-1]) == pytest.approx(zero, abs=1e-15)
+
+
+def test_zero_crossing_is_not_fooled_by_a_gain_of_two():
+    offsets = [0.0, 40e-12]
+    assert pump.zero_crossing(offsets, [-4e-15, 12e-15]) == pytest.approx(10e-12)
+    assert pump.zero_crossing(offsets, [-8e-15, 8e-15]) == pytest.approx(20e-12)
+
+
+def test_zero_crossing_needs_a_sign_change_and_clean_input():
+    with pytest.raises(pump.MeasurementError):
+        pump.zero_crossing([0.0, 40e-12], [1e-15, 5e-15])
+    with pytest.raises(pump.MeasurementError):
+        pump.zero_crossing([0.0], [1e-15])
+    with pytest.raises(pump.MeasurementError):
+        pump.zero_crossing([0.0, 40e-12], [1e-15, float("nan")])
+    with pytest.raises(pump.MeasurementError):
+        pump.zero_crossing([0.0, 0.0], [-1e-15, 1e-15])
+
+
+def test_next_offset_moves_against_the_charge():
+    assert pump.next_offset([0.0], [2e-15], 40e-12, 1e-9) == pytest.approx(-40e-12)
+    assert pump.next_offset([0.0], [-2e-15], 40e-12, 1e-9) == pytest.approx(40e-12)
+    # bracketed: interpolate
+    assert pump.next_offset([0.0, 40e-12], [-2e-15, 14e-15], 40e-12, 1e-9) == pytest.approx(5e-12)
+    # not bracketed: extrapolate along the slope, at most four steps
+    assert pump.next_offset([0.0, 40e-12], [4e-15, 20e-15], 40e-12, 1e-9) == pytest.approx(-10e-12)
+    assert pump.next_offset([0.0, 40e-12], [400e-15, 416e-15], 40e-12, 1e-9) == pytest.approx(-160e-12)
+
+
+def test_next_offset_refuses_a_falling_charge():
+    with pytest.raises(pump.MeasurementError):
+        pump.next_offset([0.0, 40e-12], [4e-15, 2e-15], 40e-12, 1e-9)
+
+
+# ripple at the reference frequency
+
+def test_fundamental_of_a_known_sine_with_drift_and_harmonic():
+    time = uneven_grid(20 / FREF, 30000)
+    value = (0.9 + 2e-3 * np.sin(2 * np.pi * FREF * time + 0.7)
+             + 1e-3 * np.cos(2 * np.pi * 2 * FREF * time) + 0.05 * time * FREF / 20)
+    assert pump.fundamental(time, value, FREF, 4) == pytest.approx(2e-3, rel=0.005)
+    doubled = 0.9 + 4e-3 * np.sin(2 * np.pi * FREF * time)
+    assert pump.fundamental(time, doubled, FREF, 4) == pytest.approx(4e-3, rel=0.005)
+
+
+def test_fundamental_of_narrow_spikes():
+    # triangles 300 ps wide and 3 mV high: area 0.45 pVs, fundamental close to 2 * area * f
+    time = uneven_grid(10 / FREF, 40000)
+    phase = np.mod(time * FREF, 1.0) / FREF
+    spike = 3e-3 * np.clip(1 - np.abs(phase - 1e-9) / 150e-12, 0, None)
+    expected = 2 * 0.5 * 3e-3 * 300e-12 * FREF * abs(np.sinc(FREF * 150e-12)) ** 2
+    assert pump.fundamental(time, spike, FREF, 4) == pytest.approx(expected, rel=0.01)
+
+
+def test_fundamental_rejects_short_or_garbled_records():
+    time = np.linspace(0, 3 / FREF, 3000)
+    value = np.sin(2 * np.pi * FREF * time)
+    with pytest.raises(pump.MeasurementError):
+        pump.fundamental(time, value, FREF, 4)
+    value[100] = np.inf
+    with pytest.raises(pump.MeasurementError):
+        pump.fundamental(time, value, FREF, 2)
+    with pytest.raises(pump.MeasurementError):
+        pump.fundamental(time[::-1], np.sin(time), FREF, 2)
+    with pytest.raises(pump.MeasurementError):
+        pump.fundamental(time, np.sin(time), FREF, 1.5)
+
+
+# spur and oscillator gain
+
+def test_spur_from_gain_and_ripple():
+    assert pump.spur_dbc(300e6, 7.943e-3, FREF) == pytest.approx(-42.0, abs=0.01)
+    assert pump.spur_dbc(300e6, 2 * 7.943e-3, FREF) == pytest.approx(-42.0 + 20 * math.log10(2), abs=0.01)
+    assert pump.spur_dbc(600e6, 7.943e-3, FREF) == pytest.approx(-42.0 + 20 * math.log10(2), abs=0.01)
+    for bad in (0.0, -1e-3, float("nan")):
+        with pytest.raises(pump.MeasurementError):
+            pump.spur_dbc(300e6, bad, FREF)
+
+
+def test_gain_needs_rising_frequency_and_ordered_voltages():
+    assert pump.gain(4.785e9, 4.815e9, 0.85, 0.95) == pytest.approx(300e6)
+    with pytest.raises(pump.MeasurementError):
+        pump.gain(4.815e9, 4.785e9, 0.85, 0.95)
+    with pytest.raises(pump.MeasurementError):
+        pump.gain(4.785e9, 4.815e9, 0.95, 0.85)
+    with pytest.raises(pump.MeasurementError):
+        pump.gain(float("nan"), 4.815e9, 0.85, 0.95)
+
+
+# detector pulses and flag
+
+def test_pulse_widths_and_start():
+    time = np.linspace(0, 20e-9, 200001)
+    value = np.zeros_like(time)
+    for rise in (2e-9, 8e-9, 14e-9):
+        value[(time >= rise) & (time < rise + 370e-12)] = 1.8
+    widths = pump.pulse_widths(time, value, 0.9)
+    assert widths == pytest.approx([370e-12] * 3, abs=0.2e-12)
+    assert len(pump.pulse_widths(time, value, 0.9, start=5e-9)) == 2
+    with pytest.raises(pump.MeasurementError):
+        pump.pulse_widths(time, value[:-1], 0.9)
+
+
+def test_flag_state():
+    assert pump.flag_state([1.8, 1.7, 1.79], 0.9) == 1.0
+    assert pump.flag_state([0.0, 0.1], 0.9) == 0.0
+    assert pump.flag_state([0.0, 1.8], 0.9) == 0.5
+    assert pump.flag_state([1.8, 0.0], 0.9) == 0.5
+    with pytest.raises(pump.MeasurementError):
+        pump.flag_state([], 0.9)
+    with pytest.raises(pump.MeasurementError):
+        pump.flag_state([1.8, float("nan")], 0.9)

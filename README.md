@@ -1,0 +1,73 @@
+# Komtra
+
+Komtra is a 4.8 GHz integer-N charge-pump PLL on SKY130, the local oscillator and
+sampling clock of a battery-powered transceiver. A 150 MHz reference is compared
+with the oscillator divided by 32 in five TSPC stages. The oscillator is a class-C
+cross-coupled NMOS LC core with no tail source: the pair starts with its gate bias
+above threshold and is stepped below threshold once the amplitude has built. It is
+tuned by a 4-bit switched MIM bank and an AC-coupled nfet_01v8 varactor.
+
+```
+            +-----+  up  +----+        +-----+  tank  +---------+  lo (4.8 GHz)
+ ref ->buf->| PFD |----->| CP |-vctrl->| LPF |--+---->| VCO     |-->cml2cmos--+--> LO port
+ 150 MHz  | |     |  dn  |    |        +-----+  |     | core +  |             |
+          | +-----+----->+----+                 |     | coil    |             v
+          |    ^ fb 150 MHz                     |     +---------+       five TSPC /2
+          |    +------------------------------------------------------------(/32)
+          |                                       ^ band, bias     ^ amp_ok       |
+          +--> /2 --> clk 75 MHz --> logic -------+----------------+---- /4 <-----+
+                                     (sequencer, search counter, lock, registers)   37.5 MHz
+```
+
+RESULTS_TABLE
+
+## Blocks
+
+Every analog block is one hand-written SPICE subcircuit in `analog/`, with the
+reason for each size beside the device. `analog/komtra_pll.spice` ties them
+together and is included by the closed-loop deck. The coil is a pi model in
+`models/coil.spice` and is never drawn.
+
+| Block | Function |
+|---|---|
+| `vco_core` | Cross-coupled nfet_g5v0d10v5 pair with res_high_po gate bias and MIM DC blocks, start and class-C bias select, AC-coupled nfet_01v8 varactors biased from `vvar`, 4-bit MIM bank |
+| `bias` | Start and class-C gate bias, `vvar`, `vmid`, pump and buffer reference currents, amplitude and vctrl window thresholds |
+| `refbuf` | Reference squaring buffer and the `ref_ok` missing-edge detector |
+| `pfd` | Tri-state detector with a reset delay and the `late` flag |
+| `cp` | Single-ended pump with `en`, `ref_ok` and `hold` |
+| `lpf` | Passive second-order filter |
+| `vmon` | vctrl window comparators |
+| `peakdet` | Tank peak detector and comparator |
+| `cml2cmos` | CML stage and CML-to-CMOS converter driving the divider and the LO port |
+| `tspc_div2_fast`, `tspc_div2` | TSPC divide-by-2 stages of the feedback divider |
+| `refdiv2`, `fbdiv4` | 75 MHz logic clock and 37.5 MHz band-counter clock |
+
+The open-loop extractor in `komtra/openloop.py` breaks the oscillator's loop with
+the virtual-ground transformation and applies the Randall-Hock corrected gain to
+the large-signal S-parameters, as described in "Using large signal S-parameters
+to design low power class-B and class-C CMOS cross-coupled voltage controlled
+oscillators" (Szczepkowski and Farrell, section 2).
+
+## Checking
+
+The project needs `ngspice` (45), Python 3 with NumPy, pytest and matplotlib, and
+the sign-off command `signoff`, which is installed on the design machines and is
+not part of this repository. Only a `signoff run` whose last line reads
+SIGNOFF PASS is signed off. Until every row of the specification is built and met,
+the run ends in SIGNOFF OPEN, and `signoff/pending` lists what is still open with
+its reason.
+
+The test command is
+
+```
+make check
+```
+
+which runs the unit tests and `signoff run signoff/komtra.toml`. CI calls it from
+`.ci/run`. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make lock` | Typical closed loop on transistors, and the lock transient plot `doc/plots/lock.png` |
+| `make tuning` | Tuning curves at typical, `doc/plots/tuning.png` |
+| `make sweep-corners` | Closed loop at the slow and fast corners, outside CI |
