@@ -1,65 +1,63 @@
 * CML input buffer and CML-to-CMOS converter on the tank
 .subckt cml2cmos tank_p tank_n icml_ref en lo vdd vss
 
-* enable inverter, minimum size
-XEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* enable inverter
+XEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum
+XEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 
-* 50 uA reference diode, l=0.5 for mirror accuracy
-XMD icml_ref icml_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference mirror
+XMD icml_ref icml_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 50 uA diode, long for matching
+XSG tg en icml_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ carries no DC current
+XSO tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ grounds the tail gate when disabled
+XCG tg vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, holds tg against the tail's 2f ripple
 
-* tail gate follows the diode only while enabled, and is grounded otherwise
-XSG tg en icml_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSO tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 50 fF holds tg against the 2f ripple on the tail
-XCG tg vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* input common mode
+XMB vcm tg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit, 50 uA
+XRB vdd vcm vss sky130_fd_pr__res_high_po w=0.5 l=13.5  $ 9.5 kohm, vcm about 0.5 V below vdd
+XCB vcm vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF
 
-* input common mode, 50 uA through 9.6 kohm puts vcm about 0.5 V below vdd
-XMB vcm tg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB vdd vcm vss sky130_fd_pr__res_high_po w=0.5 l=13.5
-XCB vcm vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* AC coupling from the tank
+XCCP tank_p gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, sets the input capacitance with the pair's gate
+XCCN tank_n gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF
+XRGP vcm gp vss sky130_fd_pr__res_high_po w=0.35 l=20.5  $ 20 kohm, corner near 160 MHz
+XRGN vcm gn vss sky130_fd_pr__res_high_po w=0.35 l=20.5  $ 20 kohm
 
-* AC coupling from the tank, 50 fF into about 15 fF of gate, 20 kohm bias
-XCCP tank_p gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCCN tank_n gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XRGP vcm gp vss sky130_fd_pr__res_high_po w=0.35 l=20.5
-XRGN vcm gn vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+* CML pair
+XMT tail tg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ 800 uA, 16 units of the diode
+XM1 on gp tail vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ lvt keeps the tail in saturation at vcm
+XM2 op gn tail vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ matches XM1
+XRLP vdd op vss sky130_fd_pr__res_high_po w=2 l=5.7  $ 1.1 kohm, about 0.9 V swing
+XRLN vdd on vss sky130_fd_pr__res_high_po w=2 l=5.7  $ 1.1 kohm
 
-* CML pair, 800 uA tail (16 units of the diode), 1 kohm loads for about 0.8 V swing
-XMT tail tg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-* lvt pair keeps the tail in saturation with vcm at 1.3 V
-XM1 on gp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2 op gn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRLP vdd op vss sky130_fd_pr__res_high_po w=2 l=4.9
-XRLN vdd on vss sky130_fd_pr__res_high_po w=2 l=4.9
+* AC coupling into the self-biased inverters
+XCXP op xip sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ 60 fF, about four times the inverter's gate
+XCXN on xin sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ 60 fF
 
-* AC coupling into the self-biased inverters, 60 fF
-XCXP op xip sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XCXN on xin sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* self-biased inverters
+* The xip side drives nothing and only balances the CML loads.
+XAPP xop xip vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98  $ matches XANP
+XAPN xop xip vss vss sky130_fd_pr__nfet_01v8_lvt w=6.9 l=0.15 ad=2.001 as=2.001 pd=14.38 ps=14.38  $ matches XANN
+XANP xon xin vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98  $ sized at the slow corners
+XANN xon xin vss vss sky130_fd_pr__nfet_01v8_lvt w=6.9 l=0.15 ad=2.001 as=2.001 pd=14.38 ps=14.38  $ lvt gains most with the input near mid-rail
+XRFP xop fp vss sky130_fd_pr__res_high_po w=0.35 l=42.5  $ 40 kohm feedback
+XRFN xon fn vss sky130_fd_pr__res_high_po w=0.35 l=42.5  $ 40 kohm feedback
+XTPN fp en xip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ opens the feedback when disabled
+XTPP fp enb xip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+XTNN fn en xin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+XTNP fn enb xin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 
-* self-biased inverters, 40 kohm feedback opened when disabled
-* the xip side carries no driver and only balances the CML loads
-XAPP xop xip vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XAPN xop xip vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XANP xon xin vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XANN xon xin vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRFP xop fp vss sky130_fd_pr__res_high_po w=0.35 l=42.5
-XRFN xon fn vss sky130_fd_pr__res_high_po w=0.35 l=42.5
-XTPN fp en xip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTPP fp enb xip vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTNN fn en xin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTNP fn enb xin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* disabled state, xip high and xin low, so lo rests low with no current
-XDP xip en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN xin enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* disabled state
+* xip is pulled high and xin low, so lo rests low and no inverter is left at its trip point.
+XDP xip en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+XDN xin enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 
 * lo driver, in phase with tank_p
-* p to n of 1.5 instead of 2 centres the duty cycle at the slow corner
-XCP lo xon vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XCN lo xon vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The nfet is the stronger side on purpose. A duty cycle below 50% gives the first TSPC stage's
+* pfets a longer low phase, which sets its speed at the slow corners.
+XCP lo xon vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=0.15 ad=1.653 as=1.653 pd=11.98 ps=11.98  $ weaker side, see above
+XCN lo xon vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ drives about 25 fF of clock and port
 
-* wiring, about 10 um from each tank pin, 8 um on op and on, 15 um on lo
+* wiring, 10 um from each tank pin, 8 um on op and on, 15 um on lo
 cwtp tank_p vss 1f
 cwtn tank_n vss 1f
 cwop op vss 1.5f

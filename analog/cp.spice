@@ -11,22 +11,22 @@ XMOP on onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 XMON on onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 
 * nfet reference, 20 uA into two 10 uA units
-XMREF icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.18 V overdrive, long for output resistance
+XMREF icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.18 V overdrive, long for output resistance
 XMPASS icp_ref on nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate line only, no dc current
 XMNOFF nb onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the tail off
 XCNB nb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF against switching kicks
 
 * pfet reference, a 20 uA copy into two pfet units
-XMNP pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as the reference
-XMPREF pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.18 V overdrive
+XMNP pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as the reference
+XMPREF pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.18 V overdrive
 XMPOFF pb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds the tail off
 XCPB vdd pb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF against switching kicks
 
 * Tails. The pfet tail has 41 units to 40 in the nfet one because its diode
 * sits at a higher source-drain voltage than the tail does at mid-rail, which
 * costs it about 2.5% of current.
-XMTN tn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 mA
-XMTP tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=41 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.4 mA
+XMTN tn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 mA
+XMTP tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=41 mult=41 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.4 mA
 
 * Steering pairs. The switch sources sit on the tail drains near the rail, so
 * they see almost the full supply as gate drive anywhere in the vctrl window.

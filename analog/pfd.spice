@@ -1,6 +1,6 @@
 * Tri-state phase-frequency detector with reset delay and late flag
 
-* inverter
+* inverter, minimum by default
 .subckt pfd_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -40,25 +40,25 @@ Xm2 b c vdd vss pfd_inv
 Xt2 c a clk clkb vdd vss pfd_tg
 * slave, open while clk is high
 Xt3 b s clk clkb vdd vss pfd_tg
-Xs1 s rst q vdd vss pfd_nor2 wn=0.84 wp=3.36
+Xs1 s rst q vdd vss pfd_nor2 wn=0.84 wp=3.36 $ twice minimum, q also drives the reset nand and outputs
 Xs2 q f vdd vss pfd_inv
 Xt4 f s clkb clk vdd vss pfd_tg
 .ends pfd_dff
 
-* Delay stage of the reset path, long channels for a slow and even edge
+* delay stage, long channels for a slow and even edge
 .subckt pfd_delay a y vdd vss
-Xi1 a m vdd vss pfd_inv wn=0.42 wp=0.84 l=0.3
-Xi2 m y vdd vss pfd_inv wn=0.42 wp=0.84 l=0.3
+Xi1 a m vdd vss pfd_inv wn=0.42 wp=0.84 l=0.3 $ about 75 ps an inverter at tt
+Xi2 m y vdd vss pfd_inv wn=0.42 wp=0.84 l=0.3 $ about 75 ps an inverter at tt
 .ends pfd_delay
 
 * Complementary outputs of one channel. The positive output goes through a
 * pass gate so that both polarities see two stages from n1 and switch together.
 .subckt pfd_outs q pos neg vdd vss
-Xa q n1 vdd vss pfd_inv wn=0.84 wp=1.68
-Xb n1 n2 vdd vss pfd_inv wn=0.84 wp=1.68
-Xc n2 neg vdd vss pfd_inv wn=1.5 wp=3
-Xt n1 n3 vdd vss vdd vss pfd_tg wn=0.5 wp=1
-Xd n3 pos vdd vss pfd_inv wn=1.5 wp=3
+Xa q n1 vdd vss pfd_inv wn=0.84 wp=1.68 $ fanout of three
+Xb n1 n2 vdd vss pfd_inv wn=0.84 wp=1.68 $ fanout of two
+Xc n2 neg vdd vss pfd_inv wn=1.5 wp=3 $ one pump switch gate and its wire, about 25 fF
+Xt n1 n3 vdd vss vdd vss pfd_tg wn=0.5 wp=1 $ narrow, so pos and neg cross within a few ps
+Xd n3 pos vdd vss pfd_inv wn=1.5 wp=3 $ one pump switch gate and its wire, about 25 fF
 .ends pfd_outs
 
 .subckt pfd ref fb up upb dn dnb late vdd vss
@@ -70,16 +70,18 @@ Xfd vdd fb rst rstb qd vdd vss pfd_dff
 * reset path with its delay
 Xrn qu qd rn vdd vss pfd_nand2
 Xr1 rn r1 vdd vss pfd_delay
-Xr3 r1 rst vdd vss pfd_inv wn=0.84 wp=1.68
-Xr4 rst rstb vdd vss pfd_inv wn=0.84 wp=1.68
+Xr2 r1 rst vdd vss pfd_inv wn=0.84 wp=1.68 $ four gates and the wire
+Xr3 rst rstb vdd vss pfd_inv wn=0.84 wp=1.68 $ four gates and the wire
 
 * outputs to the pump
 Xou qu up upb vdd vss pfd_outs
 Xod qd dn dnb vdd vss pfd_outs
 
-* Late flag. The sample clocks trail their own input edge by the reset path
-* plus about 0.5 ns, so a pulse longer than the reset pulse by that margin is
-* still high when sampled.
+* Late flag. Each sample clock trails its own input edge by seven delay
+* stages, about the reset pulse plus 0.5 ns, so only a pulse that outlasts the
+* reset pulse by that margin is still high when sampled. The fb sampler is
+* needed because a leading fb is reset by the next ref edge before ref's own
+* sample is taken.
 Xlr1 ref lr1 vdd vss pfd_delay
 Xlr2 lr1 lr2 vdd vss pfd_delay
 Xlr3 lr2 lr3 vdd vss pfd_delay
@@ -94,6 +96,7 @@ Xlf4 lf3 lf4 vdd vss pfd_delay
 Xlf5 lf4 lf5 vdd vss pfd_delay
 Xlf6 lf5 lf6 vdd vss pfd_delay
 Xlf7 lf6 lf7 vdd vss pfd_delay
+* samplers, reset held off
 Xsu qu lr7 vss vdd su vdd vss pfd_dff
 Xsd qd lf7 vss vdd sd vdd vss pfd_dff
 Xln su sd ln vdd vss pfd_nor2

@@ -1,25 +1,26 @@
-* TSPC divide-by-2, sized for the lo rate
+* TSPC divide-by-2 for the first two stages, at the lo rate
 .subckt tspc_div2_fast clk q vdd vss
+* Sizes come from a search over both slow corners (ss at 125 C and at -40 C, 1.71 V) behind the
+* real buffer. The lvt nfets and the short clock-high phase of lo work together.
 
 * input p-latch, transparent while clk is low
-* qb feeds back straight into XP1 and XN1, so q is the divided clock; the lvt nfets buy speed at the slow corner
-XP1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP2 n1 clk a vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XN1 n1 qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ qb feedback, light to keep qb fast
+XP2 n1 clk a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ clocked, kept small for the lo load
+XN1 n1 qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ small, for a light load on qb
 
 * precharged stage, evaluates while clk is high
-XP3 n2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XN2 n2 n1 b vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN3 b clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3 n2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ precharge sets the speed at the slow corners
+XN2 n2 n1 b vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ data
+XN3 b clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ clocked foot
 
 * output n-latch, qb holds while clk is low
-XP4 qb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
-XN4 qb clk c vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XN5 c n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP4 qb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ pulls qb up early in the clock-high phase
+XN4 qb clk c vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88  $ clocked
+XN5 c n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.15 l=0.15 ad=0.6235 as=0.6235 pd=4.88 ps=4.88  $ data
 
 * output inverter
-XP5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the next stage's clock
+XN6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ drives the next stage's clock
 
 * wiring, about 4 um on n1 and n2 and 6 um on qb
 cwn1 n1 vss 0.5f

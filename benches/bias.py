@@ -17,7 +17,6 @@ EN_RISE = 0.2e-6
 STOP = 2.2e-6
 
 
-
 def loads():
     return f"""
 * receiving diodes of the pump and the buffer
@@ -111,7 +110,10 @@ def parse(log, names):
         found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
         if len(found) != 1:
             raise ngspice.SimulationError(f"no single value for {name} in the log")
-        values[name] = float(found[0])
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise ngspice.SimulationError(f"{name} is not a number: {found[0]}") from None
     return values
 
 
@@ -137,7 +139,7 @@ def main():
         raise ngspice.SimulationError(f"C1 already at {at_edge:.3f} V when en rises")
     settle = ngspice.settle_time(wave["time"], wave["v(vhold)"], en_time[0])
 
-    # taps and reference currents: the slowest one
+    # every other output, the slowest one
     others = [f"v({name})" for name in TAPS] + ["i(vicp)", "i(vicml)"]
     slowest = max(ngspice.settle_time(wave["time"], wave[name], en_time[0]) for name in others)
 
@@ -147,10 +149,11 @@ def main():
     print(f"icml_ua = {dc['icml_a'] * 1e6:.3f}")
     print(f"icp_r_v = {dc['icp_a'] * dc['filter_r_ohm']:.5f}")
     print(f"settle_us = {settle * 1e6:.4f}")
-    print(f"taps_settle_us = {slowest * 1e6:.4f}")
+    print(f"outputs_settle_us = {slowest * 1e6:.4f}")
     print(f"off_current_ua = {abs(dc['off_supply_a']) * 1e6:.4f}")
     print(f"off_vb_start_v = {abs(dc['off_vb_start_v']):.4f}")
     print(f"off_vb_run_v = {abs(dc['off_vb_run_v']):.4f}")
+    print(f"off_vmid_v = {abs(dc['off_vmid_v']):.4f}")
     print(f"power_mw = {dc['supply_a'] * vdd * 1e3:.4f}")
 
 

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Preset band and vctrl for 4.8 GHz in run mode, from the vco bench at each corner
 PRESETS = {
-    "tt_027C_1v80": (8, 0.90),
+    "tt_027C_1v80": (7, 1.008),
     "ss_125C_1v71": (8, 0.855),
     "ff_n40C_1v89": (8, 0.945),
 }
@@ -73,8 +73,8 @@ def build_deck(header, netlist, coil, vdd, band, vctrl0, ref_delay, stop, lpf_no
         "* preset vctrl on every filter node, and a kick to start the core",
         ".ic " + " ".join([f"v(vctrl)={vctrl0}"] + [f"v(xpll.xlpf.{node})={vctrl0}" for node in lpf_nodes]
                           + ([f"v(tank_p)={vdd + 0.02}", f"v(tank_n)={vdd - 0.02}"] if kick else [])),
-        "* KLU and device bypass cut the CPU time of this deck by about a third",
-        ".options klu bypass=1 method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
+        "* KLU cuts the CPU time of this deck by about a third against the default solver",
+        ".options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
         ".control",
         "save v(ref) v(fb) v(vctrl) i(vdd) v(tank_p) v(tank_n)",
         f"tran {MAX_STEP:.3e} {stop:.5e} 0 {MAX_STEP:.3e}",

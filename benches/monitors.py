@@ -17,11 +17,12 @@ RIPPLE_V = 0.005
 
 # Tank amplitude profile (ns, single-ended peak in V). The first 30 ns run with en low
 # at a large swing, the slow parts of the ramp (0.4 V/us) pass through both thresholds,
-# and 1.0 V stands for the start bias.
+# and 1.0 V stands for the start bias. The hold node needs the 50 ns dwell at 0.22 V to
+# come down from the start-bias swing before the falling threshold is measured.
 AMPLITUDE = [(0, 0.45), (30, 0.45), (31, 0.10), (120, 0.10), (150, 0.20), (450, 0.32),
-             (480, 1.00), (520, 1.00), (550, 0.22), (850, 0.10), (870, 0.05), (880, 0.05)]
+             (480, 1.00), (520, 1.00), (550, 0.22), (600, 0.22), (900, 0.10), (920, 0.05), (930, 0.05)]
 EN_RISE_NS = 30
-PEAK_WINDOWS_NS = {"on": (130, 540), "off": (540, 880)}
+PEAK_WINDOWS_NS = {"on": (130, 540), "off": (540, 930)}
 PEAK_POWER_NS = (100, 120)
 
 
@@ -39,8 +40,8 @@ def vctrl_profile(vdd):
             (16.0, low + span), (20.0, low - span), (20.5, 0.40), (21.0, 0.40)]
 
 
-def pwl(points, time_scale, value_scale=1.0):
-    return " ".join(f"{t * time_scale:.6g} {v * value_scale:.6g}" for t, v in points)
+def pwl(points, time_scale):
+    return " ".join(f"{t * time_scale:.6g} {v:.6g}" for t, v in points)
 
 
 def load_inverter(name, node):
@@ -79,12 +80,12 @@ xdut tank_p tank_n vref_amp en amp_ok vdd 0 peakdet
 {load_inverter("lok", "amp_ok")}
 .options method=trap
 .tran 7p {stop}n
-.save v(amp) v(tank_p) v(tank_n) v(amp_ok) i(vsup)
+.save v(amp) v(tank_p) v(tank_n) v(amp_ok) i(vsup) v(xdut.gatep) v(xdut.gaten) v(xdut.ddet) v(xdut.hold)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata peakdet.txt v(amp) v(tank_p) v(tank_n) v(amp_ok) i(vsup)
+wrdata peakdet.txt v(amp) v(tank_p) v(tank_n) v(amp_ok) i(vsup) v(xdut.gatep) v(xdut.gaten) v(xdut.ddet) v(xdut.hold)
 .endc
 .end
 """
@@ -162,18 +163,6 @@ def measure_load(folder, header, netlist):
     return float(found[0])
 
 
-def edges(time, value, vdd, start, stop):
-    """Mid-level flag edges in [start, stop], and the extra edges at 20% and 80% of vdd."""
-    found = {}
-    for share in (0.2, 0.5, 0.8):
-        for edge in ("rise", "fall"):
-            times = ngspice.crossings(time, value, share * vdd, edge)
-            found[(share, edge)] = times[(times >= start) & (times <= stop)]
-    mid = sorted([(t, "rise") for t in found[(0.5, "rise")]] + [(t, "fall") for t in found[(0.5, "fall")]])
-    counts = [len(found[(share, "rise")]) + len(found[(share, "fall")]) for share in (0.2, 0.5, 0.8)]
-    return mid, max(counts)
-
-
 def single_edge(mid, kind, label):
     picked = [t for t, edge in mid if edge == kind]
     if not picked:
@@ -189,7 +178,9 @@ def interpolate(points, scale, at):
 
 def measure_peakdet(folder, header, netlist, vdd):
     ngspice.run(peakdet_deck(header, netlist), folder, "peakdet", expect=["peakdet.txt"])
-    wave = ngspice.read_wrdata(folder / "peakdet.txt", ["v(amp)", "v(tank_p)", "v(tank_n)", "v(amp_ok)", "i(vsup)"])
+    followers = ["v(xdut.gatep)", "v(xdut.gaten)", "v(xdut.ddet)", "v(xdut.hold)"]
+    wave = ngspice.read_wrdata(folder / "peakdet.txt",
+                               ["v(amp)", "v(tank_p)", "v(tank_n)", "v(amp_ok)", "i(vsup)"] + followers)
     time = wave["time"]
     flag = wave["v(amp_ok)"]
     half_diff = (wave["v(tank_p)"] - wave["v(tank_n)"]) / 2
@@ -199,7 +190,7 @@ def measure_peakdet(folder, header, netlist, vdd):
     glitches = 0
     for name, kind in (("on", "rise"), ("off", "fall")):
         start, stop = (x * 1e-9 for x in PEAK_WINDOWS_NS[name])
-        mid, count = edges(time, flag, vdd, start, stop)
+        mid, count = ngspice.flag_edges(time, flag, vdd, start, stop)
         glitches += max(count - 1, 0)
         at = single_edge(mid, kind, f"amp_ok {name}")
         figures[f"amp_{name}_v"] = ngspice.amplitude_at(time, half_diff, at, period)
@@ -208,6 +199,11 @@ def measure_peakdet(folder, header, netlist, vdd):
     disabled = (time > 5e-9) & (time < (EN_RISE_NS - 2) * 1e-9)
     figures["amp_ok_disabled_max_v"] = float(np.max(flag[disabled]))
     figures["peakdet_off_na"] = float(abs(np.mean(wave["i(vsup)"][disabled])) * 1e9)
+
+    # largest terminal-pair voltage on the followers, which see the whole swing
+    gates = (wave["v(xdut.gatep)"], wave["v(xdut.gaten)"])
+    pairs = [wave["v(xdut.ddet)"] - gate for gate in gates] + [wave["v(xdut.hold)"] - gate for gate in gates]
+    figures["peakdet_stress_v"] = float(max(np.max(np.abs(pair)) for pair in pairs))
 
     start, stop = (x * 1e-9 for x in PEAK_POWER_NS)
     window = (time >= start) & (time <= stop)
@@ -230,7 +226,7 @@ def measure_vmon(folder, header, netlist, vdd):
     for flag, level, up_edge, down_edge in (("vc_lo", low, "fall", "rise"), ("vc_hi", high, "rise", "fall")):
         trips = []
         for (start, stop), kind in ((up, up_edge), (down, down_edge)):
-            mid, count = edges(time, wave[f"v({flag})"], vdd, start, stop)
+            mid, count = ngspice.flag_edges(time, wave[f"v({flag})"], vdd, start, stop)
             glitches += max(count - 1, 0)
             at = single_edge(mid, kind, flag)
             trips.append(interpolate(profile, 1e-6, at))
@@ -250,7 +246,7 @@ def measure_vmon(folder, header, netlist, vdd):
 
 
 def main():
-    header, netlist = ngspice.signoff_files()
+    header, netlist = (path.resolve() for path in ngspice.signoff_files())
     folder = ngspice.work_dir("build/dev/mon/bench")
     vdd = float(os.environ["SIGNOFF_VDD"])
 

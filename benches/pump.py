@@ -19,27 +19,29 @@ TARGET_HZ = 4.8e9
 SEARCH_CYCLES = 6
 SPUR_CYCLES = 16
 RIPPLE_CYCLES = 4
-SEARCH_RUNS = 6
+SEARCH_RUNS = 8
 SEARCH_STEP = 40e-12
-SEARCH_LIMIT = 1.5e-9
+SEARCH_LIMIT = 3e-9
 KVCO_STEP = 0.05
+# first reference edge, late enough for the feedback to lead by the whole search range
+EDGE = 4e-9
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def loop_deck(header, netlist, vdd, cycles, name):
+def loop_deck(header, netlist, vdd, cycles, name, lag, rhold):
     """Detector, pump and filter. A bench source holds vctrl at mid-rail through
     rhold; the same netlist serves the free-running spur run with rhold opened,
     so every run of one mismatch sample draws the same devices."""
     period = 1 / REFERENCE_HZ
-    stop = cycles * period
+    stop = EDGE + cycles * period
     return "\n".join([
         "* detector, pump and filter testbench",
         f".include {header}",
         f".include {netlist}",
-        ".param lag=0 rhold=1",
+        f".param lag={lag:.4e} rhold={rhold:g}",
         f"Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "Iref vdd icp_ref 20u",
@@ -48,8 +50,8 @@ def loop_deck(header, netlist, vdd, cycles, name):
         "Rhold hold_src vctrl {rhold}",
         "",
         "* clocks through 50 ohm and an inverter for the previous stage",
-        f"Vref refsrc 0 pulse({vdd} 0 1n 50p 50p {period / 2 - 50e-12} {period})",
-        f"Vfb fbsrc 0 pulse({vdd} 0 {{1n+lag}} 50p 50p {period / 2 - 50e-12} {period})",
+        f"Vref refsrc 0 pulse({vdd} 0 {EDGE} 50p 50p {period / 2 - 50e-12} {period})",
+        f"Vfb fbsrc 0 pulse({vdd} 0 {{{EDGE}+lag}} 50p 50p {period / 2 - 50e-12} {period})",
         "Rref refsrc refin 50",
         "Rfb fbsrc fbin 50",
         "XMrp ref refin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -107,14 +109,14 @@ def current_deck(header, netlist, vdd):
     ])
 
 
-def oscillator_deck(header, netlist, core, coil, vdd, vctrl, code, name):
+def oscillator_deck(header, netlist, coil, vdd, vctrl, code, name):
     """Core and coil at the start bias; a small kick on the tank starts it at once."""
     bits = [(code >> index) & 1 for index in range(4)]
     period = 1 / TARGET_HZ
     return "\n".join([
         "* oscillator gain point",
         f".include {header}",
-        f".include {netlist}" if core is None else f".include {core}",
+        f".include {netlist}",
         f".include {coil}",
         f"Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
@@ -142,32 +144,27 @@ def oscillator_deck(header, netlist, core, coil, vdd, vctrl, code, name):
 def static_offset(header, netlist, vdd, folder):
     """Offset of fb behind ref at which the pump's net charge per cycle is zero."""
     period = 1 / REFERENCE_HZ
-    start = 1e-9 + (SEARCH_CYCLES - 2.5) * period
+    start = EDGE + (SEARCH_CYCLES - 2.5) * period
     stop = start + 2 * period
     offsets, charges = [], []
     lag = 0.0
     for run in range(SEARCH_RUNS):
         name = f"offset{run}"
-        text = loop_deck(header, netlist, vdd, SEARCH_CYCLES, name).replace(".param lag=0", f".param lag={lag:.4e}")
-        ngspice.run(text, folder, name, expect=[f"{name}.txt"])
+        ngspice.run(loop_deck(header, netlist, vdd, SEARCH_CYCLES, name, lag, 1.0), folder, name,
+                    expect=[f"{name}.txt"])
         wave = ngspice.read_wrdata(folder / f"{name}.txt", ["i(vhold)"])
         # current into vctrl from the pump leaves through the holding source
         charge = pump.net_charge(wave["time"], wave["i(vhold)"], start, stop) / 2
         offsets.append(lag)
         charges.append(charge)
         print(f"# offset {lag * 1e12:8.2f} ps  net charge {charge * 1e15:8.3f} fC per cycle")
-        if len(offsets) >= 2:
+
+        # done once the zero is bracketed and the last try is within 0.4 fC, 1 ps at 0.4 mA
+        if len(offsets) >= 2 and abs(charge) < 0.4e-15:
             try:
-                found = pump.zero_crossing(offsets, charges)
+                return pump.zero_crossing(offsets, charges)
             except pump.MeasurementError:
-                found = None
-            # stop once the bracket is within 2 ps, which is 0.8 fC at 0.4 mA
-            if found is not None:
-                bracket = sorted(offsets)
-                below = max(x for x in bracket if x <= found)
-                above = min(x for x in bracket if x >= found)
-                if above - below <= 2e-12:
-                    return found
+                pass
         lag = pump.next_offset(offsets, charges, SEARCH_STEP, SEARCH_LIMIT)
         if any(abs(lag - seen) < 0.1e-12 for seen in offsets):
             return pump.zero_crossing(offsets, charges)
@@ -187,9 +184,8 @@ def pump_currents(header, netlist, vdd, folder):
 
 def ripple(header, netlist, vdd, folder, lag):
     name = "spur"
-    text = loop_deck(header, netlist, vdd, SPUR_CYCLES, name)
-    text = text.replace(".param lag=0 rhold=1", f".param lag={lag:.4e} rhold=1e12")
-    ngspice.run(text, folder, name, expect=[f"{name}.txt"])
+    ngspice.run(loop_deck(header, netlist, vdd, SPUR_CYCLES, name, lag, 1e12), folder, name,
+                expect=[f"{name}.txt"])
     wave = ngspice.read_wrdata(folder / f"{name}.txt", ["v(vctrl)"])
     settled = wave["v(vctrl)"][wave["time"] > wave["time"][-1] - RIPPLE_CYCLES / REFERENCE_HZ]
     print(f"# vctrl over the last cycles {settled.min():.4f} to {settled.max():.4f} V")
@@ -198,8 +194,8 @@ def ripple(header, netlist, vdd, folder, lag):
     return pump.fundamental(wave["time"], wave["v(vctrl)"], REFERENCE_HZ, RIPPLE_CYCLES)
 
 
-def oscillator_frequency(header, netlist, core, coil, vdd, vctrl, code, folder, name):
-    ngspice.run(oscillator_deck(header, netlist, core, coil, vdd, vctrl, code, name),
+def oscillator_frequency(header, netlist, coil, vdd, vctrl, code, folder, name):
+    ngspice.run(oscillator_deck(header, netlist, coil, vdd, vctrl, code, name),
                 folder, name, expect=[f"{name}.txt"])
     wave = ngspice.read_wrdata(folder / f"{name}.txt", ["v(tank_p)", "v(tank_n)"])
     difference = wave["v(tank_p)"] - wave["v(tank_n)"]
@@ -211,20 +207,18 @@ def oscillator_frequency(header, netlist, core, coil, vdd, vctrl, code, folder, 
 
 def oscillator_gain(header, netlist, vdd, folder):
     """Kvco at mid-rail in the band nearest the target, found by a four-step search."""
-    core = ROOT / "analog" / "vco_core.spice"
     coil = ROOT / "models" / "coil.spice"
-    for path in (core, coil):
-        if not path.is_file():
-            raise BenchError(f"{path.relative_to(ROOT)} is missing, so Kvco cannot be measured")
-    netlist_text = Path(netlist).read_text()
-    own = None if ".subckt vco_core" in netlist_text.lower() else core
+    if not coil.is_file():
+        raise BenchError("models/coil.spice is missing, so Kvco cannot be measured")
+    if ".subckt vco_core" not in Path(netlist).read_text().lower():
+        raise BenchError("vco_core is not among the bench's cells, so Kvco cannot be measured")
 
     # successive approximation, code 15 is the lowest band
     seen = {}
 
     def band(trial):
         if trial not in seen:
-            seen[trial] = oscillator_frequency(header, netlist, own, coil, vdd, vdd / 2, trial,
+            seen[trial] = oscillator_frequency(header, netlist, coil, vdd, vdd / 2, trial,
                                                folder, f"band{trial}")
             print(f"# band {trial:2d} at mid-rail {seen[trial] / 1e9:.4f} GHz")
         return seen[trial]
@@ -236,8 +230,8 @@ def oscillator_gain(header, netlist, vdd, folder):
     candidates = [code] + ([code + 1] if code < 15 else [])
     code = min(candidates, key=lambda trial: abs(band(trial) - TARGET_HZ))
 
-    low = oscillator_frequency(header, netlist, own, coil, vdd, vdd / 2 - KVCO_STEP, code, folder, "gain_low")
-    high = oscillator_frequency(header, netlist, own, coil, vdd, vdd / 2 + KVCO_STEP, code, folder, "gain_high")
+    low = oscillator_frequency(header, netlist, coil, vdd, vdd / 2 - KVCO_STEP, code, folder, "gain_low")
+    high = oscillator_frequency(header, netlist, coil, vdd, vdd / 2 + KVCO_STEP, code, folder, "gain_high")
     print(f"# band {code} gives {low / 1e9:.4f} and {high / 1e9:.4f} GHz at mid-rail -+{KVCO_STEP} V")
     return pump.gain(low, high, vdd / 2 - KVCO_STEP, vdd / 2 + KVCO_STEP)
 
@@ -252,6 +246,7 @@ def main():
     print(f"icp_dn_ua = {down * 1e6:.2f}")
 
     lag = static_offset(header, netlist, vdd, folder)
+    print(f"# zero net charge with fb {lag * 1e12:.2f} ps behind ref")
     print(f"static_phase_error_ps = {abs(lag) * 1e12:.2f}")
 
     amplitude = ripple(header, netlist, vdd, folder, lag)

@@ -14,9 +14,9 @@ import numpy as np  # noqa: E402
 
 from komtra import ngspice, vco  # noqa: E402
 
-# bias levels as shares of vdd (1.05 V, 0.85 V and 1.35 V at 1.8 V)
-VB_START = 0.5833
-VB_RUN = 0.4722
+# bias levels as shares of vdd (1.3 V, 0.93 V and 1.35 V at 1.8 V)
+VB_START = 0.7222
+VB_RUN = 0.515
 VVAR = 0.75
 
 TARGET_GHZ = 4.8
@@ -26,32 +26,40 @@ CODES = list(range(16))
 KICK = 0.2
 START = 15.0
 START_LONG = 50.0
-SETTLE = 60.0
-SETTLE_LONG = 150.0
-DWELL = 10.0
+RUN_SETTLE = 250.0
+VCTRL_SETTLE = 60.0
+STAIR_SETTLE = 50.0
+DWELL = 8.0
 WINDOW = 4.0
 EDGE = 0.1
 
 
-def bench_circuit(vdd, vctrl, code_steps, step_at):
-    """Core, coil and bench sources; CODE_STEPS lists (time in ns, code)."""
+def pwl(points):
+    return " ".join(f"{t:.4f}n {v:.4f}" for t, v in points)
+
+
+def bench_circuit(vdd, segments, start, step):
+    """Core, coil and bench sources for SEGMENTS, a list of (time in ns, code, vctrl)."""
     bits = []
     for bit in range(4):
         points = []
-        level = None
-        for time, code in code_steps:
-            new = vdd if (code >> bit) & 1 else 0.0
-            if level is None:
-                points.append((0.0, new))
-            elif new != level:
-                points += [(time, level), (time + EDGE, new)]
-            level = new
-        text = " ".join(f"{t:.4f}n {v:.4f}" for t, v in points)
-        bits.append(f"Vb{bit} b{bit}_src 0 pwl({text})\nRb{bit} b{bit}_src b{bit} 1k")
-    if step_at is None:
-        select = f"Vsel sel_src 0 {vdd}"
+        for time, code, _ in segments:
+            level = vdd if (code >> bit) & 1 else 0.0
+            if not points:
+                points.append((0.0, level))
+            elif level != points[-1][1]:
+                points += [(time, points[-1][1]), (time + EDGE, level)]
+        bits.append(f"Vb{bit} b{bit}_src 0 pwl({pwl(points)})\nRb{bit} b{bit}_src b{bit} 1k")
+    vctrl = []
+    for time, _, level in segments:
+        if not vctrl:
+            vctrl.append((0.0, level))
+        elif level != vctrl[-1][1]:
+            vctrl += [(time, vctrl[-1][1]), (time + 1.0, level)]
+    if step:
+        select = f"Vsel sel_src 0 pwl(0 {vdd} {start:.4f}n {vdd} {start + EDGE:.4f}n 0)"
     else:
-        select = f"Vsel sel_src 0 pwl(0 {vdd} {step_at:.4f}n {vdd} {step_at + EDGE:.4f}n 0)"
+        select = f"Vsel sel_src 0 {vdd}"
     return f"""
 Vdd vdd 0 {vdd}
 Xcoil tank_p tank_n vdd 0 coil
@@ -61,16 +69,19 @@ Xdut tank_p tank_n vctrl vb_start vb_run vvar sel_start en b0 b1 b2 b3 vdd 0 vco
 cw_load_p tank_p 0 40f
 cw_load_n tank_n 0 40f
 
-* bias block outputs, about 10 kohm from its res_high_po dividers
+* bias block outputs: about 20 kohm from its res_high_po string, 1 pF of decoupling
 Vbs vbs_src 0 {VB_START * vdd:.4f}
-Rbs vbs_src vb_start 10k
+Rbs vbs_src vb_start 20k
+Cbs vb_start 0 1p
 Vbr vbr_src 0 {VB_RUN * vdd:.4f}
-Rbr vbr_src vb_run 10k
+Rbr vbr_src vb_run 20k
+Cbr vb_run 0 1p
 Vvv vvar_src 0 {VVAR * vdd:.4f}
-Rvv vvar_src vvar 10k
+Rvv vvar_src vvar 20k
+Cvv vvar 0 1p
 
 * loop filter node: C1 held at vctrl behind R, C2 at the node
-Vvc vc_src 0 {vctrl:.4f}
+Vvc vc_src 0 pwl({pwl(vctrl)})
 Rvc vc_src vctrl 5.3k
 Cvc vctrl 0 2.4p
 
@@ -86,22 +97,20 @@ Ikick tank_n tank_p pwl(0 0 {KICK}n 0 {KICK + 0.1}n 4u {KICK + 0.2}n 0)
 """
 
 
-def plan(boost, vctrl, codes, start):
-    """Code schedule and measuring windows (code, start ns, stop ns, mode) of one transient."""
-    steps, windows = [], []
-    settle = SETTLE
-    if not boost and start >= START_LONG:
-        windows.append((codes[0], start - WINDOW, start, "start"))
-        settle = SETTLE_LONG
-    time = start + (settle if not boost else 20.0)
-    for index, code in enumerate(codes):
-        if index:
-            steps.append((time, code))
-            time += DWELL
-        else:
-            steps.append((0.0, code))
-        windows.append((code, time - WINDOW, time, "boost" if boost else "run"))
-    return steps, windows, time
+def plan(steps, start, step, start_window):
+    """Segments (time, code, vctrl) and windows (code, vctrl, t0, t1, mode) of one transient.
+
+    STEPS lists (code, vctrl, settle in ns). The first settles from the end of the start phase.
+    """
+    segments, windows = [], []
+    if start_window:
+        windows.append((steps[0][0], steps[0][1], start - WINDOW, start, "start"))
+    time = start
+    for index, (code, vctrl, settle) in enumerate(steps):
+        segments.append((0.0 if index == 0 else time, code, vctrl))
+        time += settle
+        windows.append((code, vctrl, time - WINDOW, time, "run" if step else "boost"))
+    return segments, windows, time
 
 
 def pair_names(devices):
@@ -123,20 +132,19 @@ def pair_names(devices):
     return [(vector(a), vector(b)) for a, b in sorted(pairs)]
 
 
-def run_transient(folder, name, header, netlist, vdd, vctrl, codes, boost, start, pairs, tstep):
-    steps, windows, stop = plan(boost, vctrl, codes, start)
-    step_at = None if boost else start
+def run_transient(folder, name, header, netlist, vdd, steps, start, step, start_window, pairs, tstep):
+    segments, windows, stop = plan(steps, start, step, start_window)
     stress = []
     for k, (a, b) in enumerate(pairs):
         expression = "-".join(node for node in (a, b) if node is not None)
         stress.append(f"let pair{k} = abs({expression})")
-        for w, (_, t0, t1, _) in enumerate(windows):
+        for w, (_, _, t0, t1, _) in enumerate(windows):
             stress.append(f"meas tran st_{k}_{w} max pair{k} from={t0:.4f}n to={t1:.4f}n")
     deck = f"""* vco bench {name}
 .include {header}
 .include {netlist}
 .include {ROOT / 'models' / 'coil.spice'}
-{bench_circuit(vdd, vctrl, steps, step_at)}
+{bench_circuit(vdd, segments, start, step)}
 .options method=trap
 .control
 set wr_singlescale
@@ -152,7 +160,7 @@ wrdata {name}.dat v(tank_p) v(tank_n) i(Vdd)
     peak_stress = stress_from_log(log, len(pairs), len(windows))
 
     results = []
-    for code, t0, t1, mode in windows:
+    for code, vctrl, t0, t1, mode in windows:
         inside = (wave["time"] >= t0 * 1e-9) & (wave["time"] <= t1 * 1e-9)
         time = wave["time"][inside]
         tank_p = wave["v(tank_p)"][inside]
@@ -189,14 +197,13 @@ def main():
     devices = vco.thin_oxide_devices(netlist.read_text(), "vco_core")
     pairs = pair_names(devices)
     stress = []
-    points = []
 
-    # every band at the window ends and vmid
-    for label, vctrl in (("low", low), ("mid", vmid), ("high", high)):
-        found, peak = run_transient(folder, f"bands_{label}", header, netlist, vdd, vctrl, CODES,
-                                    False, START, pairs, tstep)
-        points += found
-        stress.append(peak)
+    # every band at the low end, vmid and the high end of the window, after one class-C step
+    sweep = [(code, low, RUN_SETTLE if code == 0 else DWELL) for code in CODES]
+    sweep += [(code, vmid, VCTRL_SETTLE if code == 15 else DWELL) for code in reversed(CODES)]
+    sweep += [(code, high, VCTRL_SETTLE if code == 0 else DWELL) for code in CODES]
+    points, peak = run_transient(folder, "bands", header, netlist, vdd, sweep, START, True, False, pairs, tstep)
+    stress.append(peak)
 
     curves = {}
     for code in CODES:
@@ -205,34 +212,29 @@ def main():
     ranges = {code: (min(curves[code][1]), max(curves[code][1])) for code in CODES}
     band, _ = vco.locked_band(curves, TARGET_GHZ, vmid)
 
-    # locked band: inner grid, and the class-C step from a settled start
-    locked = [p for p in points if p["code"] == band]
-    # every Kvco point has the same history, so an unsettled bias shifts them alike
-    locked = [p for p in locked if not np.isclose(p["vctrl"], vmid)]
-    for j, vctrl in enumerate(grid):
-        if j in (0, 8):
-            continue
-        found, peak = run_transient(folder, f"locked_{j}", header, netlist, vdd, vctrl, [band],
-                                    False, START, pairs, tstep)
-        locked += found
-        stress.append(peak)
-    step, peak = run_transient(folder, "classc", header, netlist, vdd, vmid, [band],
-                               False, START_LONG, pairs, tstep)
+    # locked band: settled start, class-C step at vmid, then a vctrl staircase over the inner grid.
+    # The staircase climbs from the low end in equal steps so that every point lags its varactor
+    # gates by the same amount.
+    stair = [(band, vmid, RUN_SETTLE), (band, low, VCTRL_SETTLE)]
+    stair += [(band, vctrl, STAIR_SETTLE) for vctrl in grid[1:8]]
+    locked, peak = run_transient(folder, "locked", header, netlist, vdd, stair, START_LONG, True, True, pairs, tstep)
     stress.append(peak)
-    start_point = next(p for p in step if p["mode"] == "start")
-    run_point = next(p for p in step if p["mode"] == "run")
+    start_point = locked[0]
+    run_point = locked[1]
+    staircase = locked[3:]
 
-    # boost mode over every band at the low window end, where the varactors see most
-    boost, peak = run_transient(folder, "boost", header, netlist, vdd, low, CODES,
-                                True, START, pairs, tstep)
+    # boost mode at the low window end, where the varactors see most, and at both bank ends
+    _, peak = run_transient(folder, "boost", header, netlist, vdd,
+                            [(0, low, 20.0), (band, low, 10.0), (15, low, 10.0)],
+                            START, False, False, pairs, tstep)
     stress.append(peak)
-    boost_locked = next(p for p in boost if p["code"] == band)
 
-    locked_run = sorted((p["vctrl"], p["freq"] / 1e9) for p in locked if p["mode"] == "run")
-    fine = [(v, f) for v, f in locked_run if low + 1e-6 < v < high - 1e-6]
+    ends = [p for p in points if p["code"] == band and not np.isclose(p["vctrl"], vmid)]
+    fine = sorted((p["vctrl"], p["freq"] / 1e9) for p in staircase)
+    gain, spread = vco.kvco([v for v, _ in fine], [f for _, f in fine], vmid, 0.35 * width)
+    locked_run = sorted(fine + [(p["vctrl"], p["freq"] / 1e9) for p in ends])
     lock_v = [v for v, _ in locked_run]
     lock_f = [f for _, f in locked_run]
-    gain, spread = vco.kvco([v for v, _ in fine], [f for _, f in fine], vmid, 0.35 * width)
     vctrl_lock = vco.crossing_vctrl(lock_v, lock_f, TARGET_GHZ)
     if vctrl_lock is None:
         raise vco.MeasurementError(f"band {band} does not pass {TARGET_GHZ} GHz on the fine grid")
@@ -240,13 +242,12 @@ def main():
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "code", "vctrl_v", "freq_ghz"])
-        rows = {(p["code"], round(p["vctrl"], 6)): p["freq"] for p in points + locked if p["mode"] == "run"}
+        rows = {(p["code"], round(p["vctrl"], 6)): p["freq"] for p in points + staircase}
         for (code, vctrl), freq in sorted(rows.items()):
             writer.writerow([corner, code, f"{vctrl:.4f}", f"{freq / 1e9:.5f}"])
 
     at_mid = {p["code"]: p["freq"] for p in points if np.isclose(p["vctrl"], vmid)}
     steps = [100 * (at_mid[code] - at_mid[code + 1]) / at_mid[code] for code in CODES[:-1]]
-    centre = next(f for v, f in locked_run if np.isclose(v, vmid))
 
     figures = [
         ("fmin_ghz", min(r[0] for r in ranges.values())),
@@ -257,12 +258,12 @@ def main():
         ("kvco_spread_pct", spread),
         ("classc_shift_pct", abs(100 * (run_point["freq"] - start_point["freq"]) / start_point["freq"])),
         ("amplitude_run_v", run_point["amplitude"]),
-        ("amplitude_boost_v", boost_locked["amplitude"]),
+        ("amplitude_boost_v", start_point["amplitude"]),
         ("core_power_mw", run_point["power"] * 1e3),
         ("boost_power_mw", start_point["power"] * 1e3),
         ("locked_band", band),
         ("vctrl_lock_v", vctrl_lock),
-        ("fine_range_pct", 100 * (max(lock_f) - min(lock_f)) / centre),
+        ("fine_range_pct", 100 * (ranges[band][1] - ranges[band][0]) / (at_mid[band] / 1e9)),
         ("band_step_max_pct", max(steps)),
     ]
     for name, value in figures:

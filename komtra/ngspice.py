@@ -213,3 +213,27 @@ def passing_span(values, passed):
         return bottom, None
     top = float(levels[-1]) if good.all() else float(levels[np.argmin(good) - 1])
     return bottom, top
+
+
+def flag_edges(time, value, swing, start, stop):
+    """Edges of a logic flag between START and STOP.
+
+    Returns the (time, "rise" or "fall") crossings of half SWING in order, and the
+    largest crossing count at 20, 50 or 80% of SWING, which also counts runts.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise SimulationError("flag_edges needs equal lists of at least two samples")
+    counts = []
+    mid = []
+    for share in (0.2, 0.5, 0.8):
+        count = 0
+        for edge in ("rise", "fall"):
+            found = crossings(time, value, share * swing, edge)
+            found = found[(found >= start) & (found <= stop)]
+            count += len(found)
+            if share == 0.5:
+                mid += [(float(t), edge) for t in found]
+        counts.append(count)
+    return sorted(mid), max(counts)

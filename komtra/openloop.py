@@ -427,6 +427,8 @@ def small_signal(netlist, port1, port2, frequencies, folder, incident=2e-3, fine
 
     A coarse sweep over FREQUENCIES finds the crossing, then five points FINE_STEP apart
     (as a fraction of f0) are centred on it until they bracket it (at most REFINEMENTS).
+    Ports given the wrong way round, with |S12| above |S21|, are refused rather than
+    answered, since equation (5) is not symmetric in them.
     """
     coarse = measure(netlist, port1, port2, frequencies, incident, folder, "coarse", **settings)
     if np.abs(coarse.s[:, 1, 0]).max() <= np.abs(coarse.s[:, 0, 1]).max():

@@ -66,9 +66,9 @@ def zero_crossing(offsets, charges):
 def next_offset(offsets, charges, step, limit):
     """Next offset to try in the search for zero charge.
 
-    While no sign change is bracketed the search steps by STEP away from the
-    point nearest zero, downhill on the charge's slope; once bracketed it
-    interpolates. Offsets stay within +-LIMIT.
+    With one point the search steps by STEP against the sign of its charge.
+    With more it interpolates across a sign change, or else extrapolates along
+    the fitted slope from the point nearest zero. Offsets stay within +-LIMIT.
     """
     offsets = _clean("offsets", offsets, least=1)
     charges = _clean("charges", charges, least=1)
@@ -90,10 +90,9 @@ def next_offset(offsets, charges, step, limit):
         if slope <= 0:
             raise MeasurementError("net charge does not rise with the offset")
         guess = offsets[nearest] - charges[nearest] / slope
-        move = float(np.clip(guess - offsets[nearest], -4 * step, 4 * step))
     else:
-        move = -step if charges[nearest] > 0 else step
-    return float(np.clip(offsets[nearest] + move, -limit, limit))
+        guess = offsets[nearest] + (-step if charges[nearest] > 0 else step)
+    return float(np.clip(guess, -limit, limit))
 
 
 def fundamental(time, value, frequency, cycles):

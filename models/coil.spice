@@ -9,15 +9,15 @@
 .subckt coil tank_p tank_n ct vss
 
 * series branch, each half
-L_P tank_p mid_p 1.5n
-R_P mid_p ct 4.11
-L_N tank_n mid_n 1.5n
-R_N mid_n ct 4.11
+L_P tank_p mid_p 1.35n
+R_P mid_p ct 3.70
+L_N tank_n mid_n 1.35n
+R_N mid_n ct 3.70
 
 * oxide capacitance and substrate loss at the ends
 C_SUB_P tank_p sub_p 20f
-R_SUB_P sub_p vss 417
+R_SUB_P sub_p vss 498
 C_SUB_N tank_n sub_n 20f
-R_SUB_N sub_n vss 417
+R_SUB_N sub_n vss 498
 
 .ends coil

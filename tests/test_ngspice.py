@@ -166,3 +166,30 @@ def test_passing_span_refuses_garbled_lists():
         ngspice.passing_span([], [])
     with pytest.raises(ngspice.SimulationError):
         ngspice.passing_span([4.0, 4.2], [1, 0])
+
+
+def test_flag_edges_orders_edges_and_counts_runts():
+    time = np.linspace(0, 100e-9, 10001)
+    flag = np.where((time > 20e-9) & (time < 60e-9), 1.8, 0.0)
+    edges, most = ngspice.flag_edges(time, flag, 1.8, 0, 100e-9)
+    assert [kind for _, kind in edges] == ["rise", "fall"]
+    assert edges[0][0] == pytest.approx(20e-9, abs=0.02e-9)
+    assert edges[1][0] == pytest.approx(60e-9, abs=0.02e-9)
+    assert most == 2
+
+    inverted, most = ngspice.flag_edges(time, 1.8 - flag, 1.8, 0, 100e-9)
+    assert [kind for _, kind in inverted] == ["fall", "rise"]
+
+    runt = flag + np.where((time > 80e-9) & (time < 82e-9), 0.5, 0.0)
+    edges, most = ngspice.flag_edges(time, runt, 1.8, 0, 100e-9)
+    assert len(edges) == 2 and most == 4
+
+    edges, most = ngspice.flag_edges(time, flag, 1.8, 30e-9, 50e-9)
+    assert edges == [] and most == 0
+
+
+def test_flag_edges_rejects_garbled_input():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.flag_edges([0.0, 1.0, 2.0], [0.0, 1.8], 1.8, 0, 2)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.flag_edges([0.0], [0.0], 1.8, 0, 1)

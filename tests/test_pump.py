@@ -67,9 +67,10 @@ def test_next_offset_moves_against_the_charge():
     assert pump.next_offset([0.0], [-2e-15], 40e-12, 1e-9) == pytest.approx(40e-12)
     # bracketed: interpolate
     assert pump.next_offset([0.0, 40e-12], [-2e-15, 14e-15], 40e-12, 1e-9) == pytest.approx(5e-12)
-    # not bracketed: extrapolate along the slope, at most four steps
+    # not bracketed: extrapolate along the slope, never past the limit
     assert pump.next_offset([0.0, 40e-12], [4e-15, 20e-15], 40e-12, 1e-9) == pytest.approx(-10e-12)
-    assert pump.next_offset([0.0, 40e-12], [400e-15, 416e-15], 40e-12, 1e-9) == pytest.approx(-160e-12)
+    assert pump.next_offset([0.0, 40e-12], [-162e-15, -154e-15], 40e-12, 3e-9) == pytest.approx(810e-12)
+    assert pump.next_offset([0.0, 40e-12], [400e-15, 416e-15], 40e-12, 1e-9) == pytest.approx(-1e-9)
 
 
 def test_next_offset_refuses_a_falling_charge():

@@ -3,3 +3,7 @@
 The first TSPC divide-by-2 used standard-threshold devices (p-latch pfets 1.5 um, all other devices 1 um or less). Driven by a 50 ohm pulse with edges of a quarter period, it dropped edges above 5.5 GHz at ss_125C_1v71 (scratch run `sweep_tspc`). Widening the input p-latch made it worse, since qb then carries more gate.
 
 The first two stages became a cell of their own, `tspc_div2_fast`, with nfet_01v8_lvt throughout and a coordinate search over the widths at ss_125C_1v71 (scratch run `coord`). It reached 8 GHz with the same pulse and 7 GHz behind the real buffer.
+
+The divider testbench then ran once at a crossing outside the three corners, ss process at -40 C and 1.71 V with high resistors and capacitors (scratch run `cross_ss_cold`). The first stage divided by 4 from 5.4 GHz up, against about 5.7 GHz needed. At -40 C the ss pfet gives about 124 uA/um against 404 uA/um for the nfet, and the precharge of n2 reached only 0.75 V in the clock-low phase. `lo` also swung only down to 0.2 V, with a duty cycle of 53%.
+
+Wider precharge or latch pfets alone did not help, because they load `lo` and slow its edges. A random search with a fixed seed over the buffer's converter and the fast cell together, judged on the lower of the two slow corners (scratch runs `es1` and `es2`), moved the `lo` driver to a stronger nfet (duty cycle near 45%), raised the CML swing and reshaped the fast cell. The divider testbench then gave top_ghz of 6.0 at ss -40 C and 6.2 at ss_125C_1v71.
