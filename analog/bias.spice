@@ -4,7 +4,7 @@
 
 * Tap ratios of vdd. Each tap sits between two resistors whose lengths follow from these
 * ratios, so a level moves by editing its ratio, as long as the order within its string holds.
-.param k_run=0.515 k_start=0.5833 k_var=0.75
+.param k_run=0.53 k_start=0.7222 k_var=0.75
 .param k_lo=0.325 k_amp=0.40 k_mid=0.50 k_hi=0.675
 .param r_osc=108k r_cmp=400k
 

@@ -55,7 +55,7 @@ XDN xin enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * The nfet is the stronger side on purpose. A duty cycle below 50% gives the first TSPC stage's
 * pfets a longer low phase, which sets its speed at the slow corners.
 XCP lo xon vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=0.15 ad=1.653 as=1.653 pd=11.98 ps=11.98  $ weaker side, see above
-XCN lo xon vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ drives about 25 fF of clock and port
+XCN lo xon vss vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78  $ drives about 25 fF of clock and port
 
 * wiring, 10 um from each tank pin, 8 um on op and on, 15 um on lo
 cwtp tank_p vss 1f

@@ -1,12 +1,13 @@
 * TSPC divide-by-2 for the first two stages, at the lo rate
 .subckt tspc_div2_fast clk q vdd vss
-* Sizes come from a search over both slow corners (ss at 125 C and at -40 C, 1.71 V) behind the
-* real buffer. The lvt nfets and the short clock-high phase of lo work together.
+* Sizes come from a seeded search behind the real buffer over three slow cases (ss at 125 C and
+* at -40 C, both at 1.71 V, and ss at 125 C with low passives). The lvt nfets and the short
+* clock-high phase of lo work together.
 
 * input p-latch, transparent while clk is low
-XP1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ qb feedback, light to keep qb fast
+XP1 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ qb feedback
 XP2 n1 clk a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ clocked, kept small for the lo load
-XN1 n1 qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ small, for a light load on qb
+XN1 n1 qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ small, for a light load on qb
 
 * precharged stage, evaluates while clk is high
 XP3 n2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ precharge sets the speed at the slow corners
@@ -15,12 +16,12 @@ XN3 b clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.15 ad=0.667 as=0.667 pd=
 
 * output n-latch, qb holds while clk is low
 XP4 qb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98  $ pulls qb up early in the clock-high phase
-XN4 qb clk c vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88  $ clocked
+XN4 qb clk c vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ clocked
 XN5 c n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.15 l=0.15 ad=0.6235 as=0.6235 pd=4.88 ps=4.88  $ data
 
 * output inverter
-XP5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the next stage's clock
-XN6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ drives the next stage's clock
+XP5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28  $ weak side, so the next stage sees a short high phase
+XN6 q qb vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28  $ strong side, as in the lo driver
 
 * wiring, about 4 um on n1 and n2 and 6 um on qb
 cwn1 n1 vss 0.5f

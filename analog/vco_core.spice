@@ -9,7 +9,8 @@ XMN tank_n gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=15 ad=43.5 as=
 
 * amplitude limiter, a diode-connected pfet each way across the tank, nwell on its source
 * The pair has no tail to set its current, so without these the swing grows until the pair
-* reaches triode (1.5 V a side at typical) in both modes.
+* reaches triode (1.5 V a side at typical) in both modes. 4 um sets about 0.6 V a side at
+* typical in run mode.
 XLP tank_n tank_n tank_p tank_p sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLN tank_p tank_p tank_n tank_n sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -21,7 +22,7 @@ XCBN tank_p gn sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 XRBP vbias gp vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRBN vbias gn vss sky130_fd_pr__res_high_po w=0.35 l=10
 
-* bias select decode
+* bias select decode, minimum sizes since every node is static
 XI_ENB enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI_ENBP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI_SELB selb sel_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -41,7 +42,8 @@ XI_STBP s_startb s_start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 XI_RUB s_runb s_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI_RUBP s_runb s_run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bias select transmission gates, thin oxide, in the high-impedance path
+* bias select transmission gates, thin oxide, in the high-impedance path (a few kohm, small
+* beside the 10 kohm gate resistors)
 XTG_SN vb_start s_start vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTG_SP vb_start s_startb vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTG_RN vb_run s_run vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -84,6 +86,9 @@ XRVN2 var_low var_n2 vss sky130_fd_pr__res_high_po w=0.35 l=21
 * divider to the inverted bit, so the swing they carry stays clear of the junctions and of the
 * gate. The pull-downs take an on bit's plates to vss at once, because a switch that turns on
 * with its plates still at vdd/2 loads the tank hard enough to stop the core in run mode.
+* The plates are binary in effective capacitance: the small bits are drawn a little over
+* binary to make up for the fixed parasitics of their plates. Switches scale with their
+* plates, which gives a Q near 40 for the MSB when on.
 XBI0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBI0P bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC0P tank_p x0_p sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
@@ -133,7 +138,7 @@ XH3NT bb3 x3_n vss sky130_fd_pr__res_high_po w=0.35 l=100
 XH3NB x3_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * class-C compensation: in run mode the pair's gate capacitance falls and the frequency rises,
-* so a bank-style cell driven by s_run adds about 1.5 LSB back
+* so a bank-style cell driven by s_run adds about 1.3 LSB back
 XCCP tank_p xc_p sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 XCCN tank_n xc_n sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 XSC xc_p s_run xc_n vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16

@@ -13,7 +13,7 @@ from komtra import ngspice  # noqa: E402
 TANK_OHMS = 150
 IREF = 50e-6
 STEPS_PER_CYCLE = 50
-SETTLE = 2.5e-9
+SETTLE = 4e-9
 OUTPUT_PERIODS = 2.2
 TOLERANCE = 0.25
 

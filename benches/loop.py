@@ -16,9 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Preset band and vctrl for 4.8 GHz in run mode, from the vco bench at each corner
 PRESETS = {
-    "tt_027C_1v80": (7, 1.008),
-    "ss_125C_1v71": (8, 0.855),
-    "ff_n40C_1v89": (8, 0.945),
+    "tt_027C_1v80": (6, 0.923),
+    "ss_125C_1v71": (4, 0.866),
+    "ff_n40C_1v89": (8, 0.958),
 }
 
 START_STEP = 20e-9      # class-C step, after the amplitude has built

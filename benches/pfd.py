@@ -46,6 +46,8 @@ def deck(header, netlist, vdd):
         "Xcp up upb dn dnb vdd vdd vss icp_ref vmid vctrl vdd vss cp",
         "* logic flip-flop input",
         "Clate late vss 5f",
+        "* start the detector idle",
+        ".ic v(xpfd.qu)=0 v(xpfd.qd)=0",
         "",
         ".control",
         "set wr_singlescale",

@@ -14,9 +14,9 @@ import numpy as np  # noqa: E402
 
 from komtra import ngspice, vco  # noqa: E402
 
-# bias levels as shares of vdd (1.3 V, 0.93 V and 1.35 V at 1.8 V)
+# bias levels as shares of vdd (1.3 V, 0.954 V and 1.35 V at 1.8 V)
 VB_START = 0.7222
-VB_RUN = 0.515
+VB_RUN = 0.53
 VVAR = 0.75
 
 TARGET_GHZ = 4.8
@@ -26,9 +26,9 @@ CODES = list(range(16))
 KICK = 0.2
 START = 15.0
 START_LONG = 50.0
-RUN_SETTLE = 250.0
+RUN_SETTLE = 220.0
 VCTRL_SETTLE = 60.0
-STAIR_SETTLE = 50.0
+STAIR_SETTLE = 45.0
 DWELL = 8.0
 WINDOW = 4.0
 EDGE = 0.1
@@ -192,7 +192,7 @@ def main():
     low, high = vmid - width / 2, vmid + width / 2
     spacing = width / 8
     grid = [vmid + spacing * j for j in range(-4, 5)]
-    tstep = 1 / (50 * 5.6e9)
+    tstep = 1 / (50 * 5.45e9)
 
     devices = vco.thin_oxide_devices(netlist.read_text(), "vco_core")
     pairs = pair_names(devices)

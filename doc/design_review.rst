@@ -88,3 +88,62 @@ First round
      - Buffer and divider divide correctly up to 1.1 times the VCO's highest
        frequency at each corner.
      - ``divider`` bench at every corner. The logic case is not built yet.
+
+Second reading
+--------------
+
+Four more cases came from a second reading of the plan, with no simulation
+behind them. Each was checked against the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The inner window that chooses the band also ends lock. A part locked
+       in boost at 0.30 of the window's width from centre moves to 0.40 on a
+       write of run (the class-C shift), ``vmon`` flags it, and the LO is
+       lost for over 10 us although the write should move only the bias
+       select. A small drift with temperature does the same near 0.35.
+     - Drops a healthy lock
+     - The inner window is used only to choose the band in CLOSE and STEP. In
+       LOCKED, ``vwin_lo`` and ``vwin_hi`` move to the full vctrl window.
+       Mode changes and drift are to be tested from the inner window's edge.
+     - Not covered yet (logic, and a wide setting of the window levels).
+       Listed as open.
+   * - 11
+     - ``late`` sampled only at a delayed reference edge cannot see feedback
+       that leads, because the reference edge resets both outputs before
+       the sample. With a dead pump and the oscillator 0.1% fast, ``lock``
+       could rise on an unlocked LO.
+     - False lock
+     - The detector also samples ``dn`` at an equally delayed feedback edge
+       and ORs the two samples into ``late``. The logic must require the
+       flag clear over the whole count window.
+     - ``pfd`` bench rows late_on_lead, late_on_lag and late_clear_aligned
+       at every corner. The logic part is not built yet.
+   * - 12
+     - After a lost reference the feedback keeps the detector's ``dn`` high
+       until ``ref_ok`` falls, so the pump pulls vctrl to ground. When the
+       reference returns, the sequencer, still in LOCKED, raises ``lock``
+       with the LO far off frequency.
+     - False status
+     - ``ref_ok`` low sets a flag asynchronously that holds ``lock`` low and
+       sends the sequencer to SEARCH when the logic clock returns. Only
+       SEARCH clears it.
+     - ``clocks`` bench times ``ref_ok`` (row ref_ok_timeout). The logic
+       case is not built yet and is listed as open.
+   * - 13
+     - The plan replaced the transistor lock run by two substitute runs at
+       20 minutes, judged at typical alone. The specification allows the
+       substitutes only where a corner's whole run takes over 30 minutes.
+     - Hides a loop that never locks from a phase error
+     - The whole transistor loop runs at every corner. The two substitute
+       runs may stand in only at a corner whose own whole run is measured or
+       projected above 30 minutes.
+     - ``loop`` bench at every corner, CPU time in the README.

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from komtra.ngspice import crossings
+
 
 class MeasurementError(ValueError):
     pass
@@ -147,8 +149,6 @@ def gain(frequency_low, frequency_high, vctrl_low, vctrl_high):
 
 def pulse_widths(time, value, level, start=None):
     """Widths of the high pulses of VALUE, each rise paired with the next fall."""
-    from komtra.ngspice import crossings
-
     time = _clean("time", time)
     value = _clean("value", value)
     if time.size != value.size:

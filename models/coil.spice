@@ -1,10 +1,10 @@
 * Centre-tapped differential coil, pi model, Q = 10 at 4.8 GHz (differential, ct at AC ground)
 *
-* 3.0 nH differential (1.5 nH a half). The pair's swing is set by the triode limit rather
-* than by a tail current, so its power follows the tank's loss conductance, which falls as L
-* rises at a fixed Q. 3.0 nH is about the most that still tunes to 5.35 GHz with the pair,
-* the varactors, the bank's off capacitance and the 40 fF of buffer and detector on each side
-* (0.59 pF a side at 5.35 GHz).
+* 2.7 nH differential (1.35 nH a half). The swing is held by the limiter in the core, and
+* the pair's current follows the tank's loss conductance, which falls as L rises at a fixed Q.
+* 2.7 nH is about the most that still reaches 5.35 GHz with the pair, the varactors, the bank's
+* off capacitance and the 40 fF of buffer and detector on each side, all within 0.66 pF a side.
+* Series R of 3.70 ohm a half and 20 fF with 498 ohm to vss at each end give Q = 10.0.
 
 .subckt coil tank_p tank_n ct vss
 
