@@ -30,7 +30,7 @@ XRLP vdd op vss sky130_fd_pr__res_high_po w=2 l=5.7  $ 1.1 kohm, about 0.9 V swi
 XRLN vdd on vss sky130_fd_pr__res_high_po w=2 l=5.7  $ 1.1 kohm
 
 * AC coupling into the self-biased inverters
-XCXP op xip sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ 60 fF, about four times the inverter's gate
+XCXP op xip sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ 60 fF, about three times the inverter's gate
 XCXN on xin sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ 60 fF
 
 * self-biased inverters

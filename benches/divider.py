@@ -13,6 +13,9 @@ from komtra import ngspice  # noqa: E402
 TANK_OHMS = 150
 IREF = 50e-6
 STEPS_PER_CYCLE = 50
+
+# From its operating point the first stage needs up to about 3 ns to settle into dividing by 2
+# (ss at -40 C and 1.71 V, 6 GHz), so counting starts at 4 ns.
 SETTLE = 4e-9
 OUTPUT_PERIODS = 2.2
 TOLERANCE = 0.25
@@ -26,6 +29,7 @@ SEED = 7
 STAGES = ["d2", "d4", "d8", "d16", "fb"]
 INTERNAL = ["n1", "n2", "qb", "q"]
 INSTANCES = ["xdiv1", "xdiv2", "xdiv3", "xdiv4", "xdiv5"]
+SUPPLIES = {"buffer": "i(vbuf)", "fast": "i(vfast)", "slow": "i(vslow)"}
 
 # The LO port's next stage is taken as an inverter (nfet 2 um, pfet 4 um) driving 20 fF,
 # about 9 fF on lo. The feedback output carries the detector's input (10 fF) and a TSPC
@@ -79,7 +83,7 @@ xdiv5 d16 fb vdd_slow 0 tspc_div2
 set wr_singlescale
 set wr_vecnames
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata wave.txt v(lo) {' '.join(f'v({name})' for name in STAGES)} i(vbuf) i(vfast) i(vslow)
+wrdata wave.txt v(lo) {' '.join(f'v({name})' for name in STAGES)} {' '.join(SUPPLIES.values())}
 .endc
 .end
 """
@@ -149,6 +153,7 @@ def mean_power(wave, column, start, stop, vdd):
 
 
 def start_states(rng, vdd):
+    """Random rail levels on every stage's inner nodes, as .ic lines."""
     for _ in range(START_STATES):
         levels = rng.integers(0, 2, size=(len(INSTANCES), len(INTERNAL)))
         yield "\n".join(
@@ -168,7 +173,7 @@ def main():
     points += [(POWER_POINT, 0.4, state) for state in start_states(rng, vdd)]
 
     frequencies, results = [], []
-    power = {}
+    figures = {}
     for index, (ghz, amplitude, initial) in enumerate(points):
         frequency = ghz * 1e9
         stop = SETTLE + OUTPUT_PERIODS * 32 / frequency
@@ -177,7 +182,7 @@ def main():
                     folder / name, name, expect=["wave.txt"])
         wave = ngspice.read_wrdata(folder / name / "wave.txt",
                                    ["v(lo)"] + [f"v({n})" for n in STAGES]
-                                   + ["i(vbuf)", "i(vfast)", "i(vslow)"])
+                                   + list(SUPPLIES.values()))
         ok = divides(wave, frequency, SETTLE, stop, vdd)
         label = "start state" if initial else f"{amplitude} V"
         print(f"# {corner} {ghz:.1f} GHz {label}: {'divides by 32' if ok else 'MISCOUNTS'}")
@@ -187,11 +192,12 @@ def main():
         if ghz == POWER_POINT and amplitude == 0.4 and not initial:
             # whole tank cycles from the end of settling, so the averages carry no part cycle
             window_stop = SETTLE + np.floor((stop - SETTLE) * frequency) / frequency
-            power["buffer"] = mean_power(wave, "i(vbuf)", SETTLE, window_stop, vdd)
-            power["fast"] = mean_power(wave, "i(vfast)", SETTLE, window_stop, vdd)
-            power["slow"] = mean_power(wave, "i(vslow)", SETTLE, window_stop, vdd)
-            power["duty"] = ngspice.duty_cycle(wave["time"], wave["v(lo)"], vdd / 2,
-                                               SETTLE, window_stop)
+            for supply, column in SUPPLIES.items():
+                figures[supply] = mean_power(wave, column, SETTLE, window_stop, vdd)
+            figures["duty"] = ngspice.duty_cycle(wave["time"], wave["v(lo)"], vdd / 2,
+                                                 SETTLE, window_stop)
+    if len(figures) != 4:
+        raise ngspice.SimulationError(f"no {POWER_POINT} GHz point to measure power and duty cycle at")
 
     log = ngspice.run(port_deck(header, netlist, POWER_POINT * 1e9, vdd), folder / "port", "port")
     input_cap = echoed(log, "input_cap")
@@ -200,23 +206,23 @@ def main():
 
     sweep = [(f, ok) for f, ok, (_, _, initial) in zip(frequencies, results, points) if not initial]
     bottom, top = ngspice.passing_span([f for f, _ in sweep], [ok for _, ok in sweep])
-    starts_ok = all(ok for ok, (_, _, initial) in zip(results, points) if initial)
+    failed_starts = sum(1 for ok, (_, _, initial) in zip(results, points) if initial and not ok)
 
     print(f"top_ghz = {top if top is not None else 0.0:.2f}")
-    print(f"buffer_power_mw = {power['buffer'] * 1e3:.3f}")
-    print(f"divider_power_mw = {(power['fast'] + power['slow']) * 1e3:.3f}")
-    print(f"fast_stages_power_mw = {power['fast'] * 1e3:.3f}")
-    print(f"lo_duty_pct = {power['duty'] * 100:.1f}")
+    print(f"buffer_power_mw = {figures['buffer'] * 1e3:.3f}")
+    print(f"divider_power_mw = {(figures['fast'] + figures['slow']) * 1e3:.3f}")
+    print(f"fast_stages_power_mw = {figures['fast'] * 1e3:.3f}")
+    print(f"lo_duty_pct = {figures['duty'] * 100:.1f}")
     print(f"input_cap_ff = {input_cap * 1e15:.2f}")
     print(f"buffer_off_ua = {abs(off_current) * 1e6:.3f}")
     print(f"lo_off_v = {abs(off_lo):.3f}")
-    print(f"start_states_failed = {sum(1 for ok, (_, _, i) in zip(results, points) if i and not ok)}")
+    print(f"start_states_failed = {failed_starts}")
     if bottom is None:
         print("no sweep point divides by 32", file=sys.stderr)
         return 1
     print(f"bottom_ghz = {bottom:.2f}")
-    if not starts_ok:
-        print("a start state did not divide by 32", file=sys.stderr)
+    if failed_starts:
+        print(f"{failed_starts} start states did not divide by 32", file=sys.stderr)
     return 0
 
 
