@@ -21,7 +21,7 @@ lock:
 
 tuning:
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(TYPICAL)
-	$(PYTHON) benches/plot_tuning.py build/signoff/komtra.sim.vco/spec/vco/$(TYPICAL) doc/plots/tuning.png
+	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png build/signoff/komtra.sim.vco/spec/vco/$(TYPICAL)/tuning.csv
 
 # the closed loop at the other corners, outside CI
 sweep-corners:

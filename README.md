@@ -19,7 +19,30 @@ tuned by a 4-bit switched MIM bank and an AC-coupled nfet_01v8 varactor.
                                      (sequencer, search counter, lock, registers)   37.5 MHz
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (no layout exists yet), printed by
+`signoff run signoff/komtra.toml` in CI_RUN. Limits are the specification's.
+Rows that are not built yet stand in `signoff/pending`.
+
+| Row | Bench | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|---|
+ROWS
+
+The closed loop on transistors (`loop`) runs the whole deck of the corner for
+1.0 us from a preset band and vctrl with about 1 ns of phase error at the
+detector, in run mode, so the class-C step is in it. Its CPU time at typical was
+LOOP_CPU of one core. That is over the 20 minutes planned for it, so it is
+recorded here. It is under the 30 minutes a corner at which the specification
+allows two shorter runs in its place, so the whole transistor loop runs at
+every corner.
+
+Design targets that are not rows of the specification are printed by the block
+benches. These still miss their targets: the core's power in run mode (9.4 mW
+at typical against 4 mW planned), the Kvco spread over the inner window (14.8%
+at typical and 27.9% at the fast corner against 12%), the class-C frequency
+shift (0.67% at slow and 0.71% at fast against 0.5%) and the run amplitude at
+the fast corner (0.77 V against 0.7 V).
 
 ## Blocks
 
@@ -47,6 +70,18 @@ the virtual-ground transformation and applies the Randall-Hock corrected gain to
 the large-signal S-parameters, as described in "Using large signal S-parameters
 to design low power class-B and class-C CMOS cross-coupled voltage controlled
 oscillators" (Szczepkowski and Farrell, section 2).
+
+## The oscillator in run mode
+
+The pair starts at vb_start (0.72 vdd) with a large gain margin and is stepped
+to vb_run (0.53 vdd) once the amplitude has built. With no tail source nothing
+but the pair's own triode region would set the amplitude, which then grew to
+1.2 to 1.8 V a side and put 3 V across the thin-oxide varactors. A
+diode-connected pfet_01v8 each way across the tank now limits the swing to 0.46
+to 0.77 V. With the swing held there, a gate bias below threshold gives too
+little transconductance to keep the lowest band running at the slow corner, so
+the run bias is still about 0.1 V above the pair's threshold. Reaching a run
+bias below threshold is an open item in `signoff/pending`.
 
 ## Checking
 
