@@ -87,7 +87,8 @@ First round
      - False lock in the search
      - Buffer and divider divide correctly up to 1.1 times the VCO's highest
        frequency at each corner.
-     - ``divider`` bench at every corner. The logic case is not built yet.
+     - ``divider`` bench at every corner, row divider_top (6.3 GHz). The
+       logic case is not built yet.
 
 Second reading
 --------------

@@ -22,20 +22,53 @@ tuned by a 4-bit switched MIM bank and an AC-coupled nfet_01v8 varactor.
 ## Results
 
 Every figure below is from the schematic (no layout exists yet), printed by
-`signoff run signoff/komtra.toml` in CI_RUN. Limits are the specification's.
+`signoff run signoff/komtra.toml` in CI on commit 63a715a. Limits are the specification's.
 Rows that are not built yet stand in `signoff/pending`.
 
 | Row | Bench | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-ROWS
+| tuning_low | `vco` | <= 4.68 GHz | 4.239 | 4.105 | 4.368 |
+| tuning_high | `vco` | >= 4.92 GHz | 5.349 | 5.238 | 5.428 |
+| band_overlap | `vco` | >= 20 % | 77.8 | 75.3 | 79.2 |
+| thin_oxide_stress (stretch) | `vco` | <= 1.95 V | 1.94 | 1.76 | 2.14 |
+| start_gain_margin | `openloop` | >= 6 dB | 9.9 | 7.5 | 11.2 |
+| amplitude_prediction (stretch) | `openloop` | <= 10 % | 37.4 | 25.5 | 42.5 |
+| ref_spur | `pump` | <= -42 dBc | -80.6 | -74.8 | -80.6 |
+| lock_typical, lock_every_corner | `loop` | >= 1 | 1 | 1 | 1 |
+| static_phase_error | `loop` | <= 300 ps | 82 | 128 | 65 |
+| power (typical) | `loop` | <= 36 mW | 13.4 | 8.7 | 21.3 |
+| late_on_lead, late_on_lag | `pfd` | >= 1 | 1 | 1 | 1 |
+| ref_ok_timeout | `clocks` | <= 1.0 us | 0.46 | 0.63 | 0.34 |
+| window_threshold_error | `monitors` | <= 20 mV | 4.0 | 4.6 | 3.4 |
+| divider_top | `divider` | >= 6.3 GHz | 6.6 | 6.6 | 6.6 |
+| ref_spur_mismatch (10 samples, worst) | `pump` | <= -42 dBc | -70.5 | | |
+| static_phase_error_mismatch (10 samples, worst) | `pump` | <= 300 ps | 19.4 | | |
 
 The closed loop on transistors (`loop`) runs the whole deck of the corner for
 1.0 us from a preset band and vctrl with about 1 ns of phase error at the
 detector, in run mode, so the class-C step is in it. Its CPU time at typical was
-LOOP_CPU of one core. That is over the 20 minutes planned for it, so it is
-recorded here. It is under the 30 minutes a corner at which the specification
-allows two shorter runs in its place, so the whole transistor loop runs at
-every corner.
+17 minutes of one core in that run (`loop_cpu_s` = 1001), plus about 2 minutes
+for the 60 ns probe run that finds the feedback phase. A CI run of commit
+71788c0, with the same loop figures and more work sharing the machine, took
+28 minutes (`loop_cpu_s` = 1683). That is close to the 20 minutes planned and
+under the 30 minutes a corner above which the specification lets two shorter
+runs stand in its place, so the whole transistor loop runs at every corner.
+The whole of CI on commit 63a715a took 27 minutes on 8 cores. In a 20 ns trial
+at typical, putting the detector's behavioural stand-in in place of its
+transistor flip-flops and delay lines cut the time by a third, because every
+block is evaluated at each 4 ps step of the oscillator.
+
+![Lock transient at typical](doc/plots/lock.png)
+
+The plot shows the offset of each feedback edge from its reference edge at the
+detector and the control voltage, from the `loop` run at typical named above.
+After the pump is enabled at 40 ns the error grows for about 70 ns before vctrl
+starts to move, then the loop pulls in by about 250 ns and the rest is the slow
+tail of the filter's zero. The cause of that first delay has not been traced yet
+(the detector's state after the operating point and the class-C step still
+settling are both candidates). The tuning curves of the 16 bands at the
+three corners, from the `vco` bench of the same run, are in
+`doc/plots/tuning.png`.
 
 Design targets that are not rows of the specification are printed by the block
 benches. These still miss their targets: the core's power in run mode (9.4 mW
@@ -82,6 +115,21 @@ to 0.77 V. With the swing held there, a gate bias below threshold gives too
 little transconductance to keep the lowest band running at the slow corner, so
 the run bias is still about 0.1 V above the pair's threshold. Reaching a run
 bias below threshold is an open item in `signoff/pending`.
+
+## Debugging the loop
+
+`models/behavioural/` holds a behavioural stand-in for every block, with the
+same ports, made of XSPICE gates and controlled sources. They are never part of
+a sign-off run. The loop bench swaps any of them in for the transistors, so that
+a failure of the closed loop can be pinned on one block:
+
+```
+SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=build/dev/loop \
+    python3 benches/loop.py --behavioural pfd,cp
+```
+
+With every block behavioural the loop locks in about 15 s, which is how it was
+first closed.
 
 ## Checking
 
