@@ -109,9 +109,11 @@ oscillators" (Szczepkowski and Farrell, section 2).
 The pair starts at vb_start (0.72 vdd) with a large gain margin and is stepped
 to vb_run (0.53 vdd) once the amplitude has built. With no tail source nothing
 but the pair's own triode region would set the amplitude, which then grew to
-1.2 to 1.8 V a side and put 3 V across the thin-oxide varactors. A
-diode-connected pfet_01v8 each way across the tank now limits the swing to 0.46
-to 0.77 V. With the swing held there, a gate bias below threshold gives too
+1.2 to 1.8 V a side and put 3 V across the thin-oxide varactors (`vco` bench on
+the schematic of the first core, without a limiter, described in
+`doc/failures/vco-amplitude-unlimited.md`). A diode-connected pfet_01v8 each way
+across the tank now limits the swing to 0.46 to 0.77 V (`amplitude_run_v` of the
+`vco` bench in the CI run named under Results, schematic). With the swing held there, a gate bias below threshold gives too
 little transconductance to keep the lowest band running at the slow corner, so
 the run bias is still about 0.1 V above the pair's threshold. Reaching a run
 bias below threshold is an open item in `signoff/pending`.
