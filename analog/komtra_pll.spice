@@ -1,14 +1,14 @@
 * Komtra PLL, level above the leaf blocks (included by decks, not a cell)
 
-.subckt komtra_pll ref_in lo en sel_start hold cp_en b0 b1 b2 b3
+.subckt komtra_pll ref_in lo en sel_start wide hold cp_en b0 b1 b2 b3
 + ref ref_ok fb late amp_ok vc_lo vc_hi clk_logic clk_count vctrl tank_p tank_n vdd vss
 
 * bias and references
-xbias en vb_start vb_run vvar icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd vss bias
+xbias en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd vss bias
 
 * oscillator, coil outside the drawn core
 xcore tank_p tank_n vctrl vb_start vb_run vvar sel_start en b0 b1 b2 b3 vdd vss vco_core
-xcoil tank_p tank_n vdd vss coil
+xcoil tank_p tank_n vtank vss coil
 xpeak tank_p tank_n vref_amp en amp_ok vdd vss peakdet
 xbuf tank_p tank_n icml_ref en lo vdd vss cml2cmos
 
