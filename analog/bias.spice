@@ -1,39 +1,133 @@
-* Switched bias network
+* Switched bias network with the tank regulator and the pair replica
 
-.subckt bias en vb_start vb_run vvar icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd vss
+.subckt bias en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd vss
 
-* Tap ratios of vdd. Each tap sits between two resistors whose lengths follow from these
-* ratios, so a level moves by editing its ratio, as long as the order within its string holds.
-.param k_run=0.53 k_start=0.7222 k_var=0.75
-.param k_lo=0.325 k_amp=0.40 k_mid=0.50 k_hi=0.675
+* Levels. The tank supply levels and the replica offsets are the reference current times a w=1
+* res_high_po resistor, so they hold over supply, temperature and resistor process.
+.param vtank_run=1.0 vtank_start=1.0
+.param run_offset=0.05 start_offset=0.6
+.param k_var=0.75 k_amp=0.40 k_mid=0.50
 .param r_osc=108k r_cmp=400k
+.param iref=10u
 
 * res_high_po_0p35: 995 ohm/um of body plus 964 ohm of heads and end length
 .param rpu=995 rhead=964
 
-* enable inverter
+* res_high_po w=1: 325 ohm/um of body plus 379 ohm of heads and end length
+.param rpu1=325 rhead1=379
+
+* enable and select inverters
 XMinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives switch gates only
 XMinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XMselp selb sel_start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives switch gates only
+XMseln selb sel_start vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XMwidep wideb wide vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives switch gates only
+XMwiden wideb wide vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 
-* Oscillator string, 16.7 uA and about 20 kohm at each tap. Its top resistor is 270 ohm short
-* to make up for the switch. With en low the string drains every tap to vss.
-XMsw_osc top_osc enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 270 ohm on; l=0.5 keeps the off leakage at ff 125 C near 20 nA
-XRo4 top_osc vvar vss sky130_fd_pr__res_high_po_0p35 l={((1-k_var)*r_osc-rhead-270)/rpu} $ 27 kohm
-XRo3 vvar vb_start vss sky130_fd_pr__res_high_po_0p35 l={((k_var-k_start)*r_osc-rhead)/rpu} $ 3 kohm
-XRo2 vb_start vb_run vss sky130_fd_pr__res_high_po_0p35 l={((k_start-k_run)*r_osc-rhead)/rpu} $ 48 kohm
-XRo1 vb_run vss vss sky130_fd_pr__res_high_po_0p35 l={(k_run*r_osc-rhead)/rpu} $ 30 kohm
+* varactor divider, 16.7 uA and about 20 kohm at the tap. Its top resistor is 270 ohm short to
+* make up for the switch. With en low the divider drains vvar to vss.
+XMsw_osc top_osc enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 270 ohm on; l=0.5 keeps the off leakage at ff 125 C near 20 nA
+XRo2 top_osc vvar vss sky130_fd_pr__res_high_po_0p35 l={((1-k_var)*r_osc-rhead-270)/rpu} $ 27 kohm
+XRo1 vvar vss vss sky130_fd_pr__res_high_po_0p35 l={(k_var*r_osc-rhead)/rpu} $ 81 kohm
 
 * comparator string, 4.5 uA, gate loads only
 XMsw_cmp top_cmp enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.1 kohm on
-XRc5 top_cmp vwin_hi vss sky130_fd_pr__res_high_po_0p35 l={((1-k_hi)*r_cmp-rhead-1100)/rpu} $ 130 kohm
-XRc4 vwin_hi vhalf vss sky130_fd_pr__res_high_po_0p35 l={((k_hi-k_mid)*r_cmp-rhead)/rpu} $ 70 kohm
-XRc3 vhalf vref_amp vss sky130_fd_pr__res_high_po_0p35 l={((k_mid-k_amp)*r_cmp-rhead)/rpu} $ 40 kohm
-XRc2 vref_amp vwin_lo vss sky130_fd_pr__res_high_po_0p35 l={((k_amp-k_lo)*r_cmp-rhead)/rpu} $ 30 kohm
-XRc1 vwin_lo vss vss sky130_fd_pr__res_high_po_0p35 l={(k_lo*r_cmp-rhead)/rpu} $ 130 kohm
+XRc3 top_cmp vhalf vss sky130_fd_pr__res_high_po_0p35 l={((1-k_mid)*r_cmp-rhead-1100)/rpu} $ 200 kohm
+XRc2 vhalf vref_amp vss sky130_fd_pr__res_high_po_0p35 l={((k_mid-k_amp)*r_cmp-rhead)/rpu} $ 40 kohm
+XRc1 vref_amp vss vss sky130_fd_pr__res_high_po_0p35 l={(k_amp*r_cmp-rhead)/rpu} $ 160 kohm
+
+* Window taps. A 10 uA source into 45 kohm gives 0.45 V, and a 10 uA sink under 45 kohm from
+* vdd gives vdd - 0.45 V, the full window. The inner string adds 210 kohm between the two, which
+* moves its taps to vmid -/+ 0.35 (vdd - 0.9). No current flows in the select gates.
+* XMref runs with about 0.5 to 0.9 V across it, and at ss -40 C a mirror unit with 1.3 V across
+* it gives 4% more current. Each window source and sink therefore has a series resistor that
+* puts its drain near the voltage of its own diode or of nr at typical.
+XMwlf lo_full_drain pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
+XRwlfd lo_full_drain lo_full vss sky130_fd_pr__res_high_po w=1 l={(54k-rhead1)/rpu1} $ 54 kohm, drain near nr
+XRwlf lo_full vss vss sky130_fd_pr__res_high_po w=1 l={(0.45/iref-rhead1)/rpu1} $ 45 kohm
+XRwhf vdd hi_full vss sky130_fd_pr__res_high_po w=1 l={(0.45/iref-rhead1)/rpu1} $ 45 kohm
+XRwhfd hi_full hi_full_drain vss sky130_fd_pr__res_high_po w=1 l={(52k-rhead1)/rpu1} $ 52 kohm, drain near nw
+XMwhf hi_full_drain nw vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of XMnw
+XMwli lo_in_drain pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
+XRwlid lo_in_drain lo_in vss sky130_fd_pr__res_high_po w=1 l={(40k-rhead1)/rpu1} $ 40 kohm, drain near nr
+XRwli lo_in vss vss sky130_fd_pr__res_high_po w=1 l={(0.45/iref-rhead1)/rpu1} $ 45 kohm
+XRwmi lo_in hi_in vss sky130_fd_pr__res_high_po w=1 l={(0.45/iref*14/3-rhead1)/rpu1} $ 210 kohm
+XMsw_win top_win enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 270 ohm on, breaks the inner string when off
+XRwhi top_win hi_in vss sky130_fd_pr__res_high_po w=1 l={(0.45/iref-270-rhead1)/rpu1} $ 45 kohm less the switch
+XRwhid hi_in hi_in_drain vss sky130_fd_pr__res_high_po w=1 l={(38k-rhead1)/rpu1} $ 38 kohm, drain near nw
+XMwhi hi_in_drain nw vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of XMnw
+XMnwp nw_drain pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
+XRnwd nw_drain nw vss sky130_fd_pr__res_high_po w=1 l={(16k-rhead1)/rpu1} $ 16 kohm, drain near nr
+XMnw nw nw vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion for matching
+XMnwoff nw enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off state
+
+* window select gates
+XTlfn vwin_lo wide lo_full vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate loads only
+XTlfp vwin_lo wideb lo_full vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTlin vwin_lo wideb lo_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTlip vwin_lo wide lo_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XThfn vwin_hi wide hi_full vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XThfp vwin_hi wideb hi_full vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XThin vwin_hi wideb hi_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XThip vwin_hi wide hi_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Pair replicas, two fingers each. The run replica takes 40 uA, and a 20 uA sink pulls the run
+* resistor below its gate, so it carries 20 uA and vb_run sits a fixed drop under its gate
+* voltage. The start replica carries 20 uA through the start resistor on its own, so the start
+* source can run short of headroom at 1.71 V without moving vb_run.
+XMrs1 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 40 uA
+XMrs2 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrs3 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrs4 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrep vrep vrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the pair, for a low tap impedance
+XRrr vrep vb_run vss sky130_fd_pr__res_high_po w=1 l={(run_offset/(2*iref)-rhead1)/rpu1} $ 2.5 kohm
+XMrr1 vb_run nw vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of XMnw
+XMrr2 vb_run nw vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMss1 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 20 uA
+XMss2 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRrs vb_start vstart vss sky130_fd_pr__res_high_po w=1 l={(start_offset/(2*iref)-rhead1)/rpu1} $ 30 kohm
+XMsrep vstart vstart vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the pair
+XMrsoff vb_start enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off state
+XMrroff vb_run enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off state
+
+* tank supply references, one 10 uA unit each
+XMts vt_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+XRts vt_start vss vss sky130_fd_pr__res_high_po w=1 l={(vtank_start/iref-rhead1)/rpu1} $ 100 kohm
+XMtr vt_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+XRtr vt_run vss vss sky130_fd_pr__res_high_po w=1 l={(vtank_run/iref-rhead1)/rpu1} $ 100 kohm
+XCtref vt_ref vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF with 100 kohm, hides most of the reference overshoot at enable
+* The select gates are lvt, because at ss -40 C and 1.71 V a standard gate pair passing 1 V
+* is nearly off on both sides and the reference crept for over a microsecond.
+XTtsn vt_ref sel_start vt_start vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load only
+XTtsp vt_ref selb vt_start vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTtrn vt_ref selb vt_run vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTtrp vt_ref sel_start vt_run vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tank regulator amplifier, 20 uA
+XMat tt nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ five units of XMnb
+XMa1 ta vtank tt vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ l=1 for offset at a short delay
+XMa2 tg vt_ref tt vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMal1 ta ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the gate room to fall
+XMal2 tg ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCtc tg tcz sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF Miller, splits the gate and tank poles
+XRtz tcz vtank vss sky130_fd_pr__res_high_po w=1 l={(2k-rhead1)/rpu1} $ 2 kohm zero
+XMtoff tg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off state, pass device off
+
+* pass device and tank decoupling
+XMpass vtank tg vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.2 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.42 $ 15 mA before the core starts, with 0.5 V across it at ss -40 C; l=0.2 keeps the off leakage at ff 125 C near 60 nA
+XMtdis vtank enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drains the decoupling when off
+XCt1 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF each, 40 pF in all for the 9.6 GHz pulses
+XCt2 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCt3 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCt4 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCt5 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCt6 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCt7 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCt8 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * tap decoupling
-XCvs vb_start vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the class-C step
-XCvr vb_run vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCvs vb_start vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF against the class-C step
+XCvr vb_run vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 XCvv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XCwl vwin_lo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against comparator kickback
 XCwh vwin_hi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
@@ -93,8 +187,8 @@ XMin2 pg vc tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 XMld1 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt leaves room for vc up to 1.25 V
 XMld2 pg da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoff pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off state
-XCc pg ncz sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF Miller
-XRz ncz nr vss sky130_fd_pr__res_high_po_0p35 l=30 $ 31 kohm moves the Miller zero to the left half-plane
+XCc pg ncz sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF Miller, half the slew time of 1 pF at enable
+XRz ncz nr vss sky130_fd_pr__res_high_po_0p35 l=61 $ 62 kohm keeps the Miller zero in the left half-plane
 XMref nr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom above nr
 XRref1 nr nr1 vss sky130_fd_pr__res_high_po w=1 l=183 $ w=1 like the loop filter's R, 179 kohm in all
 XRref2 nr1 nr2 vss sky130_fd_pr__res_high_po w=1 l=183
@@ -115,6 +209,7 @@ cwicml icml_ref vss 60f $ 600 um to the buffer
 cwstart vb_start vss 30f $ 300 um to the core
 cwrun vb_run vss 30f $ 300 um to the core
 cwvar vvar vss 30f $ 300 um to the core
+cwtank vtank vss 50f $ 250 um of wide metal to the centre tap
 cwamp vref_amp vss 30f $ 300 um to the peak detector
 cwlo vwin_lo vss 20f $ 200 um to the window monitor
 cwhi vwin_hi vss 20f $ 200 um to the window monitor

@@ -9,7 +9,7 @@ Xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * current reference
 Xrefsw reftop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 kohm on, under 1% of the resistor
 Xrref reftop nbias vss sky130_fd_pr__res_high_po w=0.35 l=260 $ 240 kohm, about 5 uA
-Xrefdio nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ five times the 1 um sinks
+Xrefdio nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five times the 1 um sinks
 Xrefoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the mirrors off
 
 * pmos bias
@@ -31,6 +31,10 @@ Xccp tank_p gatep sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 Xccn tank_n gaten sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xcdp gatep vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, with about 4 fF of gate and wire
 Xcdn gaten vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* The tank pins rise together with vtank at enable, and the coupling capacitors then push their
+* charge through the gate resistors into vref_amp. This 1 pF keeps the lift of vref_amp well under
+* the threshold, so amp_ok cannot rise without a swing.
+Xcref vref_amp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 Xrgp vref_amp gatep vss sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kohm, 2 ns against the coupling capacitor
 Xrgn vref_amp gaten vss sky130_fd_pr__res_high_po w=0.35 l=54
 
@@ -59,22 +63,22 @@ Xtgln taplo ok repg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 Xtglp taplo okb repg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * comparator, pmos pair, c1 rises with the amplitude
-Xtail ctail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 4 uA for a short delay
-Xinr cdio hold ctail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion for gain
-Xind c1 rep ctail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail ctail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units, 4 uA for a short delay
+Xinr cdio hold ctail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ weak inversion for gain
+Xind c1 rep ctail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xldio cdio cdio vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, to keep c1 fast
 Xlout c1 cdio vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the diode
 
 * second stage
-Xcs c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the load device at twice its current
-Xcsload c2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 4 uA
+Xcs c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ twice the load device at twice its current
+Xcsload c2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units, 4 uA
 * c2 high means no amplitude, so the load turning on ahead of the first stage at enable cannot raise amp_ok.
 Xcsoff c2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 Xc1off c1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the second stage off while disabled
 
 * output, low while en is low
-Xnorpa norm c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stacked pmos at twice width
-Xnorpb ok enb norm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xnorpa norm c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94 $ stacked pmos at twice width
+Xnorpb ok enb norm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
 Xnorna ok c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnornb ok enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xokbp okb ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic

@@ -7,17 +7,18 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} p
 .ends pfd_inv
 
 * nand2, series nfets doubled to match the inverter
+* The series pair shares one strip at x, so each side carries half of it.
 .subckt pfd_nand2 a b y vdd vss wn=0.84 wp=0.84
 XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMNA y a x vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMNB x b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNA y a x vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.145} pd={2*(wn+0.29)} ps={wn+0.29}
+XMNB x b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.145} as={wn*0.29} pd={wn+0.29} ps={2*(wn+0.29)}
 .ends pfd_nand2
 
-* nor2, series pfets doubled
+* nor2, series pfets doubled, sharing x as in the nand2
 .subckt pfd_nor2 a b y vdd vss wn=0.42 wp=1.68
-XMPA x a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMPB y b x vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPA x a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.145} as={wp*0.29} pd={wp+0.29} ps={2*(wp+0.29)}
+XMPB y b x vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.145} pd={2*(wp+0.29)} ps={wp+0.29}
 XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends pfd_nor2

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bias network bench: levels, reference currents, Icp*R, vmid settling, power."""
+"""Bias network bench: levels, replica margins, window taps, reference currents, Icp*R, settling, power."""
 
 import os
 import re
@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from komtra import ngspice  # noqa: E402
 
-LEVELS = ["vb_start", "vb_run", "vvar", "vmid", "vref_amp", "vwin_lo", "vwin_hi"]
+LEVELS = ["vb_start", "vb_run", "vvar", "vtank", "vmid", "vref_amp", "vwin_lo", "vwin_hi"]
 TAPS = [name for name in LEVELS if name != "vmid"]
 EN_RISE = 0.2e-6
 STOP = 2.2e-6
@@ -19,6 +19,15 @@ STOP = 2.2e-6
 
 def loads():
     return f"""
+* mode pins, run bias and inner window
+Vsel selin 0 0
+Rsel selin sel_start 1k
+Vwide widein 0 0
+Rwide widein wide 1k
+
+* tank supply load, about 5 mA at 1 V
+XRtank vtank 0 0 sky130_fd_pr__res_high_po_5p73 l=2.24
+
 * receiving diodes of the pump and the buffer
 Vicp icp_ref dcp 0
 XMdcp dcp dcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,7 +65,7 @@ def dc_deck(header, netlist, vdd):
 Vdd vdd 0 {vdd}
 Ven enin 0 {vdd}
 Ren enin en 1k
-Xdut en vb_start vb_run vvar icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
+Xdut en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
 {loads()}
 .control
 op
@@ -69,16 +78,32 @@ echo "icp_a = $&x_icp"
 echo "icml_a = $&x_icml"
 echo "supply_a = $&x_supply"
 echo "filter_r_ohm = $&x_rf"
+let x_vth = @m.xdut.xmrep.msky130_fd_pr__nfet_g5v0d10v5[vth]
+echo "replica_vth = $&x_vth"
+alter vwide dc={vdd}
+op
+let x_lofull = v(vwin_lo)
+let x_hifull = v(vwin_hi)
+echo "vwin_lo_full = $&x_lofull"
+echo "vwin_hi_full = $&x_hifull"
+alter vwide dc=0
+alter vsel dc={vdd}
+op
+let x_tstart = v(vtank)
+echo "vtank_start = $&x_tstart"
+alter vsel dc=0
 alter ven dc=0
 op
 let x_off = -i(vdd)
 let x_offmid = v(vmid)
 let x_offstart = v(vb_start)
 let x_offrun = v(vb_run)
+let x_offtank = v(vtank)
 echo "off_supply_a = $&x_off"
 echo "off_vmid_v = $&x_offmid"
 echo "off_vb_start_v = $&x_offstart"
 echo "off_vb_run_v = $&x_offrun"
+echo "off_vtank_v = $&x_offtank"
 .endc
 .end
 """
@@ -91,7 +116,7 @@ def tran_deck(header, netlist, vdd):
 Vdd vdd 0 {vdd}
 Ven enin 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 100e-12} {vdd})
 Ren enin en 1k
-Xdut en vb_start vb_run vvar icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
+Xdut en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
 {loads()}
 .ic v(vhold)=0
 .control
@@ -125,7 +150,8 @@ def main():
     log = ngspice.run(dc_deck(header, netlist, vdd), folder, "bias_dc")
     names = [f"{name}_v" for name in LEVELS] + ["icp_a", "icml_a", "supply_a", "filter_r_ohm",
                                                  "off_supply_a", "off_vmid_v", "off_vb_start_v",
-                                                 "off_vb_run_v"]
+                                                 "off_vb_run_v", "off_vtank_v", "replica_vth",
+                                                 "vwin_lo_full", "vwin_hi_full", "vtank_start"]
     dc = parse(log, names)
 
     ngspice.run(tran_deck(header, netlist, vdd), folder, "bias_tran", expect=["settle.txt"])
@@ -145,6 +171,25 @@ def main():
 
     for name in LEVELS:
         print(f"{name}_v = {dc[name + '_v']:.4f}")
+    print(f"vtank_start_v = {dc['vtank_start']:.4f}")
+    print(f"replica_vth_v = {dc['replica_vth']:.4f}")
+    print(f"run_bias_margin_mv = {(dc['replica_vth'] - dc['vb_run_v']) * 1e3:.2f}")
+    print(f"start_bias_above_mv = {(dc['vb_start_v'] - dc['replica_vth']) * 1e3:.2f}")
+
+    # window taps against vmid -/+ share * (vdd - 0.9)
+    taps = {"inner": (dc["vwin_lo_v"], dc["vwin_hi_v"], 0.35),
+            "full": (dc["vwin_lo_full"], dc["vwin_hi_full"], 0.5)}
+    errors = []
+    for width, (low, high, share) in taps.items():
+        half = share * (vdd - 0.9)
+        low_error = low - (vdd / 2 - half)
+        high_error = high - (vdd / 2 + half)
+        errors += [abs(low_error), abs(high_error)]
+        print(f"vwin_lo_{width}_v = {low:.4f}")
+        print(f"vwin_hi_{width}_v = {high:.4f}")
+        print(f"vwin_lo_{width}_error_mv = {abs(low_error) * 1e3:.2f}")
+        print(f"vwin_hi_{width}_error_mv = {abs(high_error) * 1e3:.2f}")
+    print(f"window_tap_error_mv = {max(errors) * 1e3:.2f}")
     print(f"icp_ua = {dc['icp_a'] * 1e6:.3f}")
     print(f"icml_ua = {dc['icml_a'] * 1e6:.3f}")
     print(f"icp_r_v = {dc['icp_a'] * dc['filter_r_ohm']:.5f}")
@@ -154,6 +199,7 @@ def main():
     print(f"off_vb_start_v = {abs(dc['off_vb_start_v']):.4f}")
     print(f"off_vb_run_v = {abs(dc['off_vb_run_v']):.4f}")
     print(f"off_vmid_v = {abs(dc['off_vmid_v']):.4f}")
+    print(f"off_vtank_v = {abs(dc['off_vtank_v']):.4f}")
     print(f"power_mw = {dc['supply_a'] * vdd * 1e3:.4f}")
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Testbench for the tank peak detector and the vctrl window monitor."""
+"""Testbench for the tank peak detector and the vctrl window monitor, fed by the bias cell."""
 
 import os
 import re
@@ -15,29 +15,46 @@ F_TANK = 4.8e9
 F_RIPPLE = 150e6
 RIPPLE_V = 0.005
 
-# Tank amplitude profile (ns, single-ended peak in V). The first 30 ns run with en low
-# at a large swing, the slow parts of the ramp (0.4 V/us) pass through both thresholds,
-# and 1.0 V stands for the start bias. The hold node needs the 50 ns dwell at 0.22 V to
-# come down from the start-bias swing before the falling threshold is measured.
-AMPLITUDE = [(0, 0.45), (30, 0.45), (31, 0.10), (120, 0.10), (150, 0.20), (450, 0.32),
-             (480, 1.00), (520, 1.00), (550, 0.22), (600, 0.22), (900, 0.10), (920, 0.05), (930, 0.05)]
+# The tank swings around vtank, which the core loads with about 3 mA. The run amplitude is
+# 0.5 to 0.7 V single-ended peak, and the start bias swings up to about 0.8 V.
+CORE_LOAD_OHMS = 200
+RUN_AMPLITUDE_MIN = 0.5
+START_AMPLITUDE = 0.8
+
+# Tank amplitude profile (ns, single-ended peak in V). The first 30 ns run with en low at
+# the start swing. The slow parts of the ramps (0.4 V/us) pass through both thresholds. The
+# dwells hold the smallest run amplitude, the start swing and the class-C step down to the
+# run amplitude, then the tank stops. The hold node needs the 50 ns dwell at 0.20 V to come
+# down from the larger swings before the falling threshold is measured.
+AMPLITUDE = [(0, START_AMPLITUDE), (30, START_AMPLITUDE), (31, 0.10), (80, 0.10), (100, 0.17),
+             (450, 0.31), (480, RUN_AMPLITUDE_MIN), (530, RUN_AMPLITUDE_MIN),
+             (560, START_AMPLITUDE), (600, START_AMPLITUDE), (630, RUN_AMPLITUDE_MIN),
+             (670, RUN_AMPLITUDE_MIN), (700, 0.20), (750, 0.20), (1000, 0.10), (1020, 0.0),
+             (1100, 0.0)]
 EN_RISE_NS = 30
-PEAK_WINDOWS_NS = {"on": (130, 540), "off": (540, 930)}
-PEAK_POWER_NS = (100, 120)
+PEAK_WINDOWS_NS = {"on": (80, 480), "off": (700, 1100)}
+HELD_WINDOWS_NS = {"run": [(500, 530), (650, 670)], "start": [(580, 600)]}
+STOPPED_WINDOW_NS = (1040, 1100)
+PEAK_POWER_NS = (60, 80)
+
+# Enable with no oscillation: the bias, vtank and the detector start together.
+QUIET_STOP_US = 2.0
+
+WINDOWS = {"inner": (0, 0.35), "full": (1, 0.5)}
 
 
-def window_levels(vdd):
+def window_levels(vdd, share):
     vmid = vdd / 2
-    return vmid - 0.35 * (vdd - 0.9), vmid + 0.35 * (vdd - 0.9)
+    return vmid - share * (vdd - 0.9), vmid + share * (vdd - 0.9)
 
 
-def vctrl_profile(vdd):
-    """Ramp (us, V) across the window, slow within 40 mV of each level."""
-    low, high = window_levels(vdd)
-    span = 0.04
-    return [(0, 0.40), (1.0, 0.40), (1.5, low - span), (5.5, low + span), (6.0, high - span),
-            (10.0, high + span), (10.5, 1.45), (11.0, 1.45), (11.5, high + span), (15.5, high - span),
-            (16.0, low + span), (20.0, low - span), (20.5, 0.40), (21.0, 0.40)]
+def vctrl_profile(low, high):
+    """Ramp (us, V) across the window, slow within 30 mV of each level."""
+    span = 0.03
+    below, above = low - 0.1, high + 0.1
+    return [(0, below), (1.0, below), (1.3, low - span), (4.3, low + span), (4.8, high - span),
+            (7.8, high + span), (8.2, above), (8.6, above), (8.9, high + span), (11.9, high - span),
+            (12.4, low + span), (15.4, low - span), (15.8, below), (16.0, below)]
 
 
 def pwl(points, time_scale):
@@ -53,7 +70,48 @@ def load_inverter(name, node):
             f"c{name} {node} 0 10f\n")
 
 
-def peakdet_deck(header, netlist):
+def bias_block(enable, wide):
+    """The bias cell on its own supply, with the loads of the blocks that are not in the bench."""
+    return f"""* bias cell and its other loads
+vbias vdd_bias 0 {{vdd}}
+vbsel sel_src 0 {{vdd}}
+rbsel sel_src sel_start 50
+vbwide wide_src 0 {wide}
+rbwide wide_src wide 50
+xbias {enable} sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd_bias 0 bias
+rcore vtank 0 {CORE_LOAD_OHMS}
+XLcp1 icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLcp2 icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLcml icml_ref icml_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+"""
+
+
+def bias_deck(header, netlist):
+    return f"""* bias cell operating point for the peak detector
+.include {header}
+.include {netlist}
+.param probe=0
+
+vbias_en bias_en 0 {{vdd}}
+{bias_block("bias_en", "{vdd}")}
+iprobe 0 vref_amp {{probe}}
+.control
+op
+let vref = v(vref_amp)
+let vtank = v(vtank)
+echo vref_amp $&vref
+echo vtank $&vtank
+alterparam probe=1e-6
+reset
+op
+let probed = v(vref_amp)
+echo vref_probed $&probed
+.endc
+.end
+"""
+
+
+def peakdet_deck(header, netlist, bias):
     stop = AMPLITUDE[-1][0]
     return f"""* peak detector amplitude ramp
 .include {header}
@@ -64,15 +122,14 @@ vload vdd_load 0 {{vdd}}
 ven en_src 0 pwl(0 0 {EN_RISE_NS}n 0 {EN_RISE_NS + 0.1}n {{vdd}})
 ren en_src en 50
 
-* vref_amp as the bias divider gives it, about 100 kohm
-vref vref_src 0 {{0.4*vdd}}
-rref vref_src vref_amp 100k
-cref vref_amp 0 50f
+* vref_amp and vtank at the bias cell's operating point, behind its output resistance
+vref vref_src 0 {bias["vref_amp"]:.6f}
+rref vref_src vref_amp {bias["vref_rout"]:.6g}
 
-* differential tank drive around vdd, 150 ohm a side
+* differential tank drive around vtank, 150 ohm a side
 vamp amp 0 pwl({pwl(AMPLITUDE, 1e-9)})
-bp tank_p_src 0 v = {{vdd}} + v(amp)*sin(2*pi*{F_TANK:g}*time)
-bn tank_n_src 0 v = {{vdd}} - v(amp)*sin(2*pi*{F_TANK:g}*time)
+bp tank_p_src 0 v = {bias["vtank"]:.6f} + v(amp)*sin(2*pi*{F_TANK:g}*time)
+bn tank_n_src 0 v = {bias["vtank"]:.6f} - v(amp)*sin(2*pi*{F_TANK:g}*time)
 rp tank_p_src tank_p 150
 rn tank_n_src tank_n 150
 
@@ -91,12 +148,41 @@ wrdata peakdet.txt v(amp) v(tank_p) v(tank_n) v(amp_ok) i(vsup) v(xdut.gatep) v(
 """
 
 
-def vmon_deck(header, netlist, vdd):
-    low, high = window_levels(vdd)
-    profile = vctrl_profile(vdd)
+def quiet_deck(header, netlist):
+    return f"""* peak detector and bias enabled together, no oscillation
+.include {header}
+.include {netlist}
+
+vsup vdd 0 {{vdd}}
+vload vdd_load 0 {{vdd}}
+ven en_src 0 pwl(0 0 {EN_RISE_NS}n 0 {EN_RISE_NS + 0.1}n {{vdd}})
+ren en_src en 50
+{bias_block("en", "{vdd}")}
+* the stopped tank sits on vtank through the coil
+rp vtank tank_p 150
+rn vtank tank_n 150
+
+xdut tank_p tank_n vref_amp en amp_ok vdd 0 peakdet
+{load_inverter("lok", "amp_ok")}
+.options method=trap
+.tran 0.1n {QUIET_STOP_US}u 0 1n
+.save v(amp_ok) v(vref_amp) v(vtank)
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata quiet.txt v(amp_ok) v(vref_amp) v(vtank)
+.endc
+.end
+"""
+
+
+def vmon_deck(header, netlist, vdd, wide, share):
+    low, high = window_levels(vdd, share)
+    profile = vctrl_profile(low, high)
     stop = profile[-1][0]
-    step = 1 / F_RIPPLE / 25
-    return f"""* vctrl window monitor ramp
+    step = 1 / F_RIPPLE / 16
+    return f"""* vctrl window monitor ramp, wide = {wide}
 .include {header}
 .include {netlist}
 
@@ -104,15 +190,8 @@ vsup vdd 0 {{vdd}}
 vload vdd_load 0 {{vdd}}
 ven en_src 0 pwl(0 0 0.5u 0 0.5001u {{vdd}})
 ren en_src en 50
-
-* window levels behind the bias divider's impedance
-vlo vwin_lo_src 0 {low:.6f}
-vhi vwin_hi_src 0 {high:.6f}
-rlo vwin_lo_src vwin_lo 100k
-rhi vwin_hi_src vwin_hi 100k
-clo vwin_lo 0 50f
-chi vwin_hi 0 50f
-
+vbias_en bias_en 0 {{vdd}}
+{bias_block("bias_en", wide * vdd)}
 * vctrl with the reference ripple, from the pump node
 vramp ramp 0 pwl({pwl(profile, 1e-6)})
 bvc vctrl_src 0 v = v(ramp) + {RIPPLE_V:g}*sin(2*pi*{F_RIPPLE:g}*time)
@@ -123,28 +202,28 @@ xdut vctrl vwin_lo vwin_hi en vc_lo vc_hi vdd 0 vmon
 {load_inverter("lhi", "vc_hi")}
 .options method=trap
 .tran {step:.4g} {stop}u
-.save v(ramp) v(vc_lo) v(vc_hi) i(vsup)
+.save v(ramp) v(vc_lo) v(vc_hi) i(vsup) v(vwin_lo) v(vwin_hi)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata vmon.txt v(ramp) v(vc_lo) v(vc_hi) i(vsup)
+wrdata vmon.txt v(ramp) v(vc_lo) v(vc_hi) i(vsup) v(vwin_lo) v(vwin_hi)
 .endc
 .end
 """
 
 
-def load_deck(header, netlist):
+def load_deck(header, netlist, bias):
     return f"""* tank load of the peak detector
 .include {header}
 .include {netlist}
 
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vref vref_src 0 {{0.4*vdd}}
-rref vref_src vref_amp 100k
-vtp tank_p 0 dc {{vdd}} ac 1
-vtn tank_n 0 dc {{vdd}}
+vref vref_src 0 {bias["vref_amp"]:.6f}
+rref vref_src vref_amp {bias["vref_rout"]:.6g}
+vtp tank_p 0 dc {bias["vtank"]:.6f} ac 1
+vtn tank_n 0 dc {bias["vtank"]:.6f}
 xdut tank_p tank_n vref_amp en amp_ok vdd 0 peakdet
 .control
 ac lin 1 {F_TANK:g} {F_TANK:g}
@@ -155,8 +234,8 @@ print load_ff
 """
 
 
-def measure_load(folder, header, netlist):
-    log = ngspice.run(load_deck(header, netlist), folder, "load")
+def measure_load(folder, header, netlist, bias):
+    log = ngspice.run(load_deck(header, netlist, bias), folder, "load")
     found = re.findall(r"^load_ff\s*=\s*(\S+)", log, re.MULTILINE)
     if len(found) != 1:
         raise ngspice.SimulationError("load deck printed no load_ff")
@@ -176,8 +255,32 @@ def interpolate(points, scale, at):
     return float(np.interp(at, times, values))
 
 
-def measure_peakdet(folder, header, netlist, vdd):
-    ngspice.run(peakdet_deck(header, netlist), folder, "peakdet", expect=["peakdet.txt"])
+def inside(time, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise ngspice.SimulationError(f"too few samples between {start:g} and {stop:g} s")
+    return window
+
+
+def echoed(log, name):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == name:
+            return float(words[1])
+    raise ngspice.SimulationError(f"the deck printed no {name}")
+
+
+def measure_bias(folder, header, netlist):
+    log = ngspice.run(bias_deck(header, netlist), folder, "bias")
+    bias = {name: echoed(log, name) for name in ("vref_amp", "vtank", "vref_probed")}
+    bias["vref_rout"] = (bias["vref_probed"] - bias["vref_amp"]) / 1e-6
+    if not 1e3 < bias["vref_rout"] < 1e7:
+        raise ngspice.SimulationError(f"vref_amp output resistance of {bias['vref_rout']:g} ohm")
+    return bias
+
+
+def measure_peakdet(folder, header, netlist, vdd, bias):
+    ngspice.run(peakdet_deck(header, netlist, bias), folder, "peakdet", expect=["peakdet.txt"])
     followers = ["v(xdut.gatep)", "v(xdut.gaten)", "v(xdut.ddet)", "v(xdut.hold)"]
     wave = ngspice.read_wrdata(folder / "peakdet.txt",
                                ["v(amp)", "v(tank_p)", "v(tank_n)", "v(amp_ok)", "i(vsup)"] + followers)
@@ -188,15 +291,27 @@ def measure_peakdet(folder, header, netlist, vdd):
 
     figures = {}
     glitches = 0
-    for name, kind in (("on", "rise"), ("off", "fall")):
+    for name, kind, key in (("on", "rise", "amp_trip_v"), ("off", "fall", "amp_release_v")):
         start, stop = (x * 1e-9 for x in PEAK_WINDOWS_NS[name])
         mid, count = ngspice.flag_edges(time, flag, vdd, start, stop)
         glitches += max(count - 1, 0)
         at = single_edge(mid, kind, f"amp_ok {name}")
-        figures[f"amp_{name}_v"] = ngspice.amplitude_at(time, half_diff, at, period)
+        figures[key] = ngspice.amplitude_at(time, half_diff, at, period)
+    figures["amp_run_margin_v"] = RUN_AMPLITUDE_MIN - figures["amp_trip_v"]
+
+    # amp_ok must hold through the run and start swings and the step between them
+    held_start = PEAK_WINDOWS_NS["on"][1] * 1e-9
+    held_stop = PEAK_WINDOWS_NS["off"][0] * 1e-9
+    _, count = ngspice.flag_edges(time, flag, vdd, held_start, held_stop)
+    glitches += count
+    for name, windows in HELD_WINDOWS_NS.items():
+        lowest = min(float(np.min(flag[inside(time, a * 1e-9, b * 1e-9)])) for a, b in windows)
+        figures[f"amp_ok_held_{name}"] = 1 if lowest > 0.9 * vdd else 0
+    stopped = inside(time, *(x * 1e-9 for x in STOPPED_WINDOW_NS))
+    figures["amp_ok_clear_stopped"] = 1 if np.max(flag[stopped]) < 0.1 * vdd else 0
 
     # en low with a large swing holds amp_ok low and draws no current
-    disabled = (time > 5e-9) & (time < (EN_RISE_NS - 2) * 1e-9)
+    disabled = inside(time, 5e-9, (EN_RISE_NS - 2) * 1e-9)
     figures["amp_ok_disabled_max_v"] = float(np.max(flag[disabled]))
     figures["peakdet_off_na"] = float(abs(np.mean(wave["i(vsup)"][disabled])) * 1e9)
 
@@ -205,43 +320,56 @@ def measure_peakdet(folder, header, netlist, vdd):
     pairs = [wave["v(xdut.ddet)"] - gate for gate in gates] + [wave["v(xdut.hold)"] - gate for gate in gates]
     figures["peakdet_stress_v"] = float(max(np.max(np.abs(pair)) for pair in pairs))
 
-    start, stop = (x * 1e-9 for x in PEAK_POWER_NS)
-    window = (time >= start) & (time <= stop)
+    window = inside(time, *(x * 1e-9 for x in PEAK_POWER_NS))
     figures["peakdet_power_uw"] = float(abs(np.mean(wave["i(vsup)"][window])) * vdd * 1e6)
+    figures["vref_amp_v"] = bias["vref_amp"]
+    figures["tank_common_mode_v"] = bias["vtank"]
     return figures, glitches
 
 
-def measure_vmon(folder, header, netlist, vdd):
-    ngspice.run(vmon_deck(header, netlist, vdd), folder, "vmon", expect=["vmon.txt"])
-    wave = ngspice.read_wrdata(folder / "vmon.txt", ["v(ramp)", "v(vc_lo)", "v(vc_hi)", "i(vsup)"])
+def measure_quiet(folder, header, netlist, vdd):
+    ngspice.run(quiet_deck(header, netlist), folder, "quiet", expect=["quiet.txt"])
+    wave = ngspice.read_wrdata(folder / "quiet.txt", ["v(amp_ok)", "v(vref_amp)", "v(vtank)"])
     time = wave["time"]
-    low, high = window_levels(vdd)
-    profile = vctrl_profile(vdd)
+    after = inside(time, EN_RISE_NS * 1e-9, QUIET_STOP_US * 1e-6)
+    highest = float(np.max(wave["v(amp_ok)"][after]))
+    return {"amp_ok_quiet_max_v": highest,
+            "amp_ok_clear_quiet": 1 if highest < 0.1 * vdd else 0}
+
+
+def measure_vmon(folder, header, netlist, vdd, wide, share, label):
+    ngspice.run(vmon_deck(header, netlist, vdd, wide, share), folder, "vmon", expect=["vmon.txt"])
+    wave = ngspice.read_wrdata(folder / "vmon.txt",
+                               ["v(ramp)", "v(vc_lo)", "v(vc_hi)", "i(vsup)", "v(vwin_lo)", "v(vwin_hi)"])
+    time = wave["time"]
+    low, high = window_levels(vdd, share)
+    profile = vctrl_profile(low, high)
 
     figures = {}
     glitches = 0
     errors = []
-    up = (1.0e-6, 10.5e-6)
-    down = (11.0e-6, 20.5e-6)
+    up = (1.0e-6, 8.2e-6)
+    down = (8.6e-6, 15.8e-6)
+    steady = inside(time, 4.4e-6, 4.7e-6)
     for flag, level, up_edge, down_edge in (("vc_lo", low, "fall", "rise"), ("vc_hi", high, "rise", "fall")):
         trips = []
         for (start, stop), kind in ((up, up_edge), (down, down_edge)):
             mid, count = ngspice.flag_edges(time, wave[f"v({flag})"], vdd, start, stop)
             glitches += max(count - 1, 0)
-            at = single_edge(mid, kind, flag)
+            at = single_edge(mid, kind, f"{flag} ({label})")
             trips.append(interpolate(profile, 1e-6, at))
         errors += [abs(trip - level) for trip in trips]
-        figures[f"{flag}_trip_v"] = float(np.mean(trips))
-        figures[f"{flag}_hysteresis_mv"] = abs(trips[1] - trips[0]) * 1e3
+        figures[f"{flag}_trip_{label}_v"] = float(np.mean(trips))
+        figures[f"{flag}_hysteresis_{label}_mv"] = abs(trips[1] - trips[0]) * 1e3
+        tap = "v(vwin_lo)" if flag == "vc_lo" else "v(vwin_hi)"
+        figures[f"{flag}_tap_error_{label}_mv"] = abs(float(np.mean(wave[tap][steady])) - level) * 1e3
 
-    disabled = (time > 0.05e-6) & (time < 0.45e-6)
-    figures["vmon_disabled_max_v"] = float(max(np.max(wave["v(vc_lo)"][disabled]), np.max(wave["v(vc_hi)"][disabled])))
-    figures["vmon_off_na"] = float(abs(np.mean(wave["i(vsup)"][disabled])) * 1e9)
-
-    # supply power with vctrl inside the window
-    window = (time >= 5.6e-6) & (time <= 5.9e-6)
-    figures["power_uw"] = float(abs(np.mean(wave["i(vsup)"][window])) * vdd * 1e6)
-    figures["vmon_error_mv"] = max(errors) * 1e3
+    disabled = inside(time, 0.05e-6, 0.45e-6)
+    figures[f"vmon_disabled_max_{label}_v"] = float(max(np.max(wave["v(vc_lo)"][disabled]),
+                                                        np.max(wave["v(vc_hi)"][disabled])))
+    figures[f"vmon_off_{label}_na"] = float(abs(np.mean(wave["i(vsup)"][disabled])) * 1e9)
+    figures[f"vmon_power_{label}_uw"] = float(abs(np.mean(wave["i(vsup)"][steady])) * vdd * 1e6)
+    figures[f"vmon_error_{label}_mv"] = max(errors) * 1e3
     return figures, glitches
 
 
@@ -251,14 +379,21 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
-        peak, peak_glitches = measure_peakdet(folder, header, netlist, vdd)
-        window, window_glitches = measure_vmon(folder, header, netlist, vdd)
-        peak["tank_load_ff"] = measure_load(folder, header, netlist)
+        bias = measure_bias(folder, header, netlist)
+        peak, glitches = measure_peakdet(folder, header, netlist, vdd, bias)
+        peak.update(measure_quiet(folder, header, netlist, vdd))
+        peak["tank_load_ff"] = measure_load(folder, header, netlist, bias)
+        window = {}
+        for label, (wide, share) in WINDOWS.items():
+            figures, count = measure_vmon(folder / label, header, netlist, vdd, wide, share, label)
+            window.update(figures)
+            glitches += count
     except ngspice.SimulationError as error:
         print(f"monitors: {error}", file=sys.stderr)
         return 1
 
-    figures = {**peak, **window, "flag_glitches": peak_glitches + window_glitches}
+    window["vmon_error_mv"] = max(window[f"vmon_error_{label}_mv"] for label in WINDOWS)
+    figures = {**peak, **window, "flag_glitches": glitches}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

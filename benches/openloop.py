@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Open-loop bench of vco_core: corrected gain margin, zero-phase frequency, loaded Q and amplitude."""
+"""Open-loop bench of vco_core on the bias cell: corrected gain margin at the start bias, and the run amplitude."""
 
 import os
 import sys
@@ -11,60 +11,71 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from komtra import ngspice, openloop  # noqa: E402
 from komtra.openloop import OpenLoopError, Port  # noqa: E402
-
-# bank code of the 4.8 GHz band, b3 the MSB
-BAND = 8
+from komtra.presets import PRESETS  # noqa: E402
 
 COIL = Path("models/coil.spice")
 COARSE = np.arange(3.8e9, 5.81e9, 0.2e9)
 SMALL = 0.01
-# incident drive levels, V; beyond these the junctions of the 1.8 V devices on the tank
-# conduct so hard that a run can stall
-START_LEVELS = [0.05, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0]
+# Incident drive levels, V. Beyond these the junctions of the 1.8 V devices on the tank
+# conduct so hard that a run can stall.
 RUN_LEVELS = [0.1, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0]
 SETTINGS = dict(points=100, settle_periods=30, measure_periods=10)
+
+# closed-loop transient in run mode, ns
+STEP_AT = 20
+RUN_SETTLE = 200
+STOPPED = 0.01          # V, single-ended amplitude below which the core counts as stopped
 
 PORT1 = Port("loop_in", "tank_n")
 PORT2 = Port("tank_p", "tank_n")
 
 
-def testbench(core, start):
-    """Supplies, bias taps and controls around one core instance, with the coil."""
-    bits = " ".join("vdd" if BAND >> bit & 1 else "0" for bit in range(4))
-    sel = "vdd" if start else "0"
+def testbench(core, code, select):
+    """The core and coil on the bias cell, vctrl held at vmid as in BIAS_UP and SEARCH.
+
+    SELECT is the sel_start pin's source. The filter stands in as R, C1 and C2 of its
+    plan values behind the hold switch's 2 kohm, since only its load on vctrl matters here.
+    """
+    bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(4))
     extra = " loop_in" if core.endswith("_open") else ""
     return f"""
-* supply and coil centre tap
+* supply and logic pins
 Vdd vdd 0 {{vdd}}
-X_coil tank_p tank_n vdd 0 coil
+Ven en_src 0 {{vdd}}
+Ren en_src en 100
+Vsel sel_src 0 {select}
+Rsel sel_src sel_start 100
+Vwide wide 0 0
 
-* bias taps as the bias network's divider gives them, about 20 kohm with 1 pF
-Vb_start b_start_src 0 {{0.7222*vdd}}
-Rb_start b_start_src vb_start 20k
-Cb_start vb_start 0 1p
-Vb_run b_run_src 0 {{0.2778*vdd}}
-Rb_run b_run_src vb_run 20k
-Cb_run vb_run 0 1p
-Vb_var b_var_src 0 {{0.75*vdd}}
-Rb_var b_var_src vvar 20k
-Cb_var vvar 0 1p
+* bias cell, coil centre tap on the regulated tank supply
+X_bias en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
+X_coil tank_p tank_n vtank 0 coil
 
-* vctrl held at vmid through the pump's hold switch, with the loop filter
-Vmid vmid_src 0 {{vdd/2}}
-Rhold vmid_src vctrl 1k
+* reference current loads, the pump's and the buffer's input diodes
+X_icp1 icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+X_icp2 icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+X_icml icml_ref icml_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vctrl held at vmid with the filter's load
+Rhold vmid vctrl 2k
 Rfilter vctrl c1 5.3k
 Cfilter1 c1 0 45p
 Cfilter2 vctrl 0 2.4p
 
-X_core tank_p tank_n vctrl vb_start vb_run vvar {sel} vdd {bits} vdd 0{extra} {core}
+X_core tank_p tank_n vctrl vb_start vb_run vvar sel_start en {bits} vdd 0{extra} {core}
 """
 
 
-def closed_loop(folder, includes, start):
-    """Transient of the whole core and coil; returns the single-ended amplitude and frequency."""
-    deck = ["* vco_core closed-loop amplitude"]
+def closed_loop(folder, includes, code):
+    """Transient of the core started at the start bias and stepped to the run bias.
+
+    Returns the single-ended amplitude and the frequency once the run has settled, or
+    None when the core has stopped.
+    """
+    select = f"pwl(0 {{vdd}} {STEP_AT}n {{vdd}} {STEP_AT + 0.1}n 0)"
+    deck = ["* vco_core run amplitude"]
     deck += [f".include {Path(item).resolve()}" for item in includes]
-    deck.append(testbench("vco_core", start))
+    deck.append(testbench("vco_core", code, select))
     deck += [
         "* kick to start the oscillation",
         "Ikick 0 tank_p PWL(0 0 20p 1m 40p 0)",
@@ -73,7 +84,7 @@ def closed_loop(folder, includes, start):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(tank_p) v(tank_n)",
-        "tran 4p 60n 0 4p",
+        f"tran 4p {STEP_AT + RUN_SETTLE}n 0 4p",
         "let half = (v(tank_p) - v(tank_n)) / 2",
         "wrdata closed.txt half",
         "quit",
@@ -82,54 +93,79 @@ def closed_loop(folder, includes, start):
     ]
     ngspice.run("\n".join(deck) + "\n", folder, "closed", expect=["closed.txt"])
     columns = ngspice.read_wrdata(Path(folder) / "closed.txt", ["half"])
-    return openloop.steady_amplitude(columns["time"], columns["half"])
+    time, half = columns["time"], columns["half"]
+    last = time >= time[-1] - 2e-9
+    if np.ptp(half[last]) / 2 < STOPPED:
+        return None
+    return openloop.steady_amplitude(time, half)
+
+
+def lock_band():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in PRESETS:
+        raise OpenLoopError(f"komtra/presets.py has no lock band for corner {corner!r}")
+    return PRESETS[corner]["band"]
 
 
 def main():
     header, netlist_path = ngspice.signoff_files()
     folder = ngspice.work_dir()
     netlist = openloop.read_netlist(netlist_path)
+    openloop.subcircuit(netlist, "bias")
     openloop.read_netlist(COIL)
     opened = openloop.broken_loop(netlist)
     includes = [header, netlist_path, COIL]
+    band = lock_band()
 
-    # small signal at the start bias
+    # small signal at the start bias, at both bank ends and the lock band
     clock = cpu_seconds()
-    start_bench = opened + testbench("vco_core_open", start=True)
-    small = openloop.small_signal(start_bench, PORT1, PORT2, COARSE, folder / "small",
-                                  incident=SMALL, includes=includes, **SETTINGS)
-    print(f"gain_margin_db = {small.gain_db:.3f}")
-    print(f"zero_phase_ghz = {small.frequency / 1e9:.4f}")
-    print(f"loaded_q = {small.loaded_q:.3f}")
+    margins = {}
+    for code in sorted({0, 15, band}):
+        bench = opened + testbench("vco_core_open", code, "{vdd}")
+        small = openloop.small_signal(bench, PORT1, PORT2, COARSE, folder / f"small{code}",
+                                      incident=SMALL, includes=includes, **SETTINGS)
+        margins[code] = small.gain_db
+        print(f"gain_margin_code{code}_db = {small.gain_db:.3f}")
+        print(f"zero_phase_code{code}_ghz = {small.frequency / 1e9:.4f}")
+        print(f"loaded_q_code{code} = {small.loaded_q:.3f}", flush=True)
+    worst = min(margins, key=margins.get)
+    print(f"gain_margin_db = {margins[worst]:.3f}")
+    print(f"gain_margin_worst_code = {worst}")
     print(f"small_signal_cpu_s = {cpu_seconds() - clock:.1f}", flush=True)
 
-    # The port voltage is tank_p against the virtual ground tank_n, so it is the
-    # differential amplitude and a single-ended peak is half of it.
-    start = openloop.compression(start_bench, PORT1, PORT2, small.frequency, folder / "start",
-                                 START_LEVELS, bisections=3, includes=includes, **SETTINGS)
-    predicted = start.port_voltage / 2
-    amplitude, frequency = closed_loop(folder / "closed", includes, start=True)
-
-    print(f"compression_amplitude_v = {predicted:.4f}")
-    print(f"compression_zero_phase_ghz = {start.frequency / 1e9:.4f}")
-    print(f"transient_amplitude_v = {amplitude:.4f}")
-    print(f"transient_frequency_ghz = {frequency / 1e9:.4f}")
-    print(f"amplitude_error_pct = {abs(predicted - amplitude) / amplitude * 100:.2f}", flush=True)
-
-    # class-C run bias, where |G| first rises with amplitude
-    run_bench = opened + testbench("vco_core_open", start=False)
+    # Run amplitude at the lock band. The port voltage is tank_p against the virtual
+    # ground tank_n, so it is the differential amplitude and a single-ended peak is half of it.
+    clock = cpu_seconds()
+    try:
+        steady = closed_loop(folder / "closed", includes, band)
+    except OpenLoopError as error:
+        print(f"note: the run-mode transient at code {band} has no steady amplitude, "
+              f"so amplitude_error_pct has no figure: {error}")
+        return
+    if steady is None:
+        print(f"note: the oscillator stopped after the class-C step at code {band}, "
+              "so amplitude_error_pct has no figure")
+        return
+    amplitude, frequency = steady
+    print(f"transient_amplitude_run_v = {amplitude:.4f}")
+    print(f"transient_frequency_run_ghz = {frequency / 1e9:.4f}", flush=True)
+    run_bench = opened + testbench("vco_core_open", band, "0")
     try:
         run = openloop.compression(run_bench, PORT1, PORT2, frequency, folder / "run",
                                    RUN_LEVELS, bisections=3, includes=includes, **SETTINGS)
-        run_amplitude, run_levels = run.port_voltage / 2, run.levels
     except openloop.NoCompression as error:
-        print(f"note: no compression point at the run bias: {error}")
-        run_amplitude, run_levels = None, error.levels
-    run_peak = max(run_levels, key=lambda row: row[2])
-    if run_amplitude is not None:
-        print(f"compression_amplitude_run_v = {run_amplitude:.4f}")
-    print(f"run_peak_gain_db = {20 * np.log10(run_peak[2]):.3f}")
-    print(f"run_peak_gain_amplitude_v = {run_peak[1] / 2:.4f}")
+        peak = max(error.levels, key=lambda row: row[2])
+        print(f"run_peak_gain_db = {20 * np.log10(peak[2]):.3f}")
+        print(f"note: no compression point at the run bias, so amplitude_error_pct has no figure: {error}")
+        return
+    predicted = run.port_voltage / 2
+    peak = max(run.levels, key=lambda row: row[2])
+    print(f"compression_amplitude_run_v = {predicted:.4f}")
+    print(f"compression_zero_phase_run_ghz = {run.frequency / 1e9:.4f}")
+    print(f"run_peak_gain_db = {20 * np.log10(peak[2]):.3f}")
+    print(f"run_peak_gain_amplitude_v = {peak[1] / 2:.4f}")
+    print(f"amplitude_error_pct = {abs(predicted - amplitude) / amplitude * 100:.2f}")
+    print(f"amplitude_cpu_s = {cpu_seconds() - clock:.1f}")
 
 
 def cpu_seconds():

@@ -27,8 +27,17 @@ def deck(header, netlist, vdd):
         ".param lag=0",
         f"Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        "Iref vdd icp_ref 20u",
-        f"Vmid vmid 0 {vdd / 2}",
+        "",
+        "* bias in run mode, with the buffer's input diode on icml_ref",
+        f"Vbias_en bias_en 0 {vdd}",
+        "Vsel sel_start 0 0",
+        f"Vwide wide 0 {vdd}",
+        "Xbias bias_en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp",
+        "+ vwin_lo vwin_hi vdd vss bias",
+        "XMcml icml_ref icml_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Camp vref_amp vss 5f",
+        "",
+        "* pump output held at mid-rail",
         f"Vctrl vctrl 0 {vdd / 2}",
         "",
         "* clocks through 50 ohm and an inverter for the previous stage",
@@ -41,7 +50,7 @@ def deck(header, netlist, vdd):
         "XMfp fb fbin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XMfn fb fbin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "",
-        "* detector with the pump as its load, vctrl held at mid-rail",
+        "* detector with the pump as its load",
         "Xpfd ref fb up upb dn dnb late vdd vss pfd",
         "Xcp up upb dn dnb vdd vdd vss icp_ref vmid vctrl vdd vss cp",
         "* logic flip-flop input",
@@ -66,6 +75,10 @@ def deck(header, netlist, vdd):
 
 def main():
     header, netlist = ngspice.signoff_files()
+    text = Path(netlist).read_text().lower()
+    for cell in ("pfd", "cp", "bias"):
+        if f".subckt {cell} " not in text:
+            raise ngspice.SimulationError(f"{cell} is not among the bench's cells")
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = ngspice.work_dir()
     period = 1 / REFERENCE_HZ

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Detector, pump and filter testbench: static phase error, pump currents and reference spur."""
+"""Detector, pump and filter testbench: balance point, reference spur, pump currents and enable."""
 
 import os
 import re
@@ -15,248 +15,401 @@ from komtra import ngspice
 from komtra import pump
 
 REFERENCE_HZ = 150e6
+PERIOD = 1 / REFERENCE_HZ
 TARGET_HZ = 4.8e9
-SEARCH_CYCLES = 6
-SPUR_CYCLES = 16
-RIPPLE_CYCLES = 4
-SEARCH_RUNS = 8
-SEARCH_STEP = 40e-12
-SEARCH_LIMIT = 3e-9
-KVCO_STEP = 0.05
-# first reference edge, late enough for the feedback to lead by the whole search range
 EDGE = 4e-9
+# Each cycle's charge is taken from a quarter period before its reference edge, so that the
+# falling clock edges half a period later never sit on a window's end.
+WINDOW_LEAD = PERIOD / 4
+LOOP_STEP = 10e-12
+VCO_STEP = 1 / TARGET_HZ / 50
+
+# Balance search, one run of three lags per try. The lags stay within 15 ps of each other,
+# because the pump's current at 150 MHz is interpolated between them as well.
+WARM_CYCLES = 1
+SWEEP = (-15e-12, 0.0, 15e-12)
+SEARCH_RUNS = 4
+SEARCH_LIMIT = 3e-9
+
+# pump enable, 1.5 ns ahead of the next reference edge
+ENABLE_LAG = 1e-9
+ENABLE_LEAD = 1.5e-9
+SETTLED_CYCLE = 3
+
+# oscillator gain, run mode after the class-C step, which the presets may lengthen
+SELECT_AT = 12e-9
+CLASSC_SETTLE = 60e-9
+KVCO_STEP = 0.05
+DWELL = 15e-9
+MEASURE = 6e-9
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def loop_deck(header, netlist, vdd, cycles, name, lag, rhold):
-    """Detector, pump and filter. A bench source holds vctrl at mid-rail through
-    rhold; the same netlist serves the free-running spur run with rhold opened,
-    so every run of one mismatch sample draws the same devices."""
-    period = 1 / REFERENCE_HZ
-    stop = EDGE + cycles * period
-    return "\n".join([
-        "* detector, pump and filter testbench",
-        f".include {header}",
-        f".include {netlist}",
-        f".param lag={lag:.4e} rhold={rhold:g}",
-        f"Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "Iref vdd icp_ref 20u",
-        f"Vmid vmid 0 {vdd / 2}",
-        f"Vhold hold_src 0 {vdd / 2}",
-        "Rhold hold_src vctrl {rhold}",
-        "",
-        "* clocks through 50 ohm and an inverter for the previous stage",
-        f"Vref refsrc 0 pulse({vdd} 0 {EDGE} 50p 50p {period / 2 - 50e-12} {period})",
-        f"Vfb fbsrc 0 pulse({vdd} 0 {{{EDGE}+lag}} 50p 50p {period / 2 - 50e-12} {period})",
-        "Rref refsrc refin 50",
-        "Rfb fbsrc fbin 50",
-        "XMrp ref refin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "XMrn ref refin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "XMfp fb fbin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "XMfn fb fbin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "",
-        "Xpfd ref fb up upb dn dnb late vdd vss pfd",
-        "Xcp up upb dn dnb vdd vdd vss icp_ref vmid vctrl vdd vss cp",
-        "Xlpf vctrl vss lpf",
-        "Clate late vss 5f",
-        "* Start the detector idle. A flip-flop left set by the operating point can make it",
-        "* read a lag L as a lead of one period less L, with long dn pulses.",
-        f".ic v(vctrl)={vdd / 2} v(xlpf.mid)={vdd / 2} v(xpfd.qu)=0 v(xpfd.qd)=0",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 10p {stop} 0 10p",
-        f"wrdata {name}.txt i(vhold) v(vctrl)",
-        ".endc",
-        ".end",
-        "",
-    ])
+def window_points(vdd, lock):
+    """Lock point and both ends of the inner window."""
+    half = 0.35 * (vdd - 0.9)
+    return {"low": vdd / 2 - half, "lock": lock, "high": vdd / 2 + half}
 
 
-def current_deck(header, netlist, vdd):
-    """Pump alone with its switches held, for the dc currents at mid-rail."""
-    return "\n".join([
-        "* pump currents at mid-rail",
-        f".include {header}",
-        f".include {netlist}",
-        f"Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "Iref vdd icp_ref 20u",
-        f"Vmid vmid 0 {vdd / 2}",
-        f"Vctrl vctrl 0 {vdd / 2}",
-        f"Vup up 0 {vdd}",
-        "Vupb upb 0 0",
-        "Vdn dn 0 0",
-        f"Vdnb dnb 0 {vdd}",
-        "Xcp up upb dn dnb vdd vdd vss icp_ref vmid vctrl vdd vss cp",
-        ".control",
-        "op",
-        "let up_current = i(vctrl)",
-        "echo icp_up_amps $&up_current",
-        "alter vup dc=0",
-        f"alter vupb dc={vdd}",
-        f"alter vdn dc={vdd}",
-        "alter vdnb dc=0",
-        "op",
-        "let dn_current = -i(vctrl)",
-        "echo icp_dn_amps $&dn_current",
-        ".endc",
-        ".end",
-        "",
-    ])
+def lock_point(corner):
+    try:
+        from komtra import presets
+    except ImportError as error:
+        raise BenchError(f"the loop presets cannot be read ({error})")
+    if corner not in presets.PRESETS:
+        raise BenchError(f"komtra/presets.py holds no lock point for corner {corner}")
+    entry = presets.PRESETS[corner]
+    band, vctrl = int(entry["band"]), float(entry["vctrl_v"])
+    if not 0 <= band <= 15:
+        raise BenchError(f"preset band {band} is outside 0 to 15")
+    settle = max(CLASSC_SETTLE, 1e-9 * float(entry.get("classc_settle_ns", 0)))
+    return band, vctrl, settle
 
 
-def oscillator_deck(header, netlist, coil, vdd, vctrl, code, name):
-    """Core and coil at the start bias; a small kick on the tank starts it at once."""
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(levels, vdd, edge=100e-12):
+    """Logic level from a list of (time, high) changes, through a real edge."""
+    points = [(0.0, vdd * levels[0][1])]
+    for at, high in levels[1:]:
+        points += [(at, points[-1][1]), (at + edge, vdd * high)]
+    return pwl(points)
+
+
+def feedback_source(vdd, lags, cycles):
+    """Feedback pulses one reference period apart, each with its own lag.
+
+    The source is inverted by the previous stage, so fb rises where it falls.
+    """
+    points = [(0.0, vdd)]
+    for k in range(cycles):
+        lag = lags[min(k, len(lags) - 1)]
+        fall = EDGE + k * PERIOD + lag
+        rise = fall + PERIOD / 2
+        points += [(fall, vdd), (fall + 50e-12, 0.0), (rise, 0.0), (rise + 50e-12, vdd)]
+    return pwl(points)
+
+
+def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True,
+         lags=None, cycles=0, hold="held", pump_on=None, core_on=False, start_ic=None, kick=False,
+         vectors=("i(vhold)", "v(vctrl)"), analysis=None):
+    """The bench netlist. Without LOOP it stops after the oscillator and its bias.
+
+    Every kit device of the oscillator deck comes first and in the same order in the
+    loop deck, so that a mismatch sample draws the same devices in every run. Only the
+    sources and the initial state change between runs.
+
+    VCTRL is a level or a list of (time, level) for the holding source, and HOLD is held
+    (through 1 ohm), free (left to the filter) or tee (held at DC only, for an ac run).
+    LAGS gives the feedback lag of each cycle (none for still clocks), PUMP_ON a list of
+    (time, high) for the pump's enable, START_IC the (up, dn) detector state at the
+    operating point, and ANALYSIS control lines in place of the transient.
+    """
+    if hold not in ("held", "free", "tee"):
+        raise BenchError(f"unknown hold mode {hold}")
     bits = [(code >> index) & 1 for index in range(4)]
-    period = 1 / TARGET_HZ
-    return "\n".join([
-        "* oscillator gain point",
+    hold_source = pwl(vctrl) if isinstance(vctrl, list) else f"dc {vctrl}"
+    level = vctrl[0][1] if isinstance(vctrl, list) else vctrl
+    select = steps([(0.0, 0), (SELECT_AT, 1)] if core_on else [(0.0, 1)], vdd)
+    kick_source = "pwl(0 0 0.2n 0 0.3n 20u 0.4n 0)" if kick else "dc 0"
+    lines = [
+        "* detector, pump and filter testbench",
         f".include {header}",
         f".include {netlist}",
         f".include {coil}",
         f"Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        f"Vctrl vctrl 0 {vctrl}",
-        "Vstart vb_start 0 1.3",
-        "Vrun vb_run 0 0.6",
-        f"Vvar vvar 0 {vdd / 2 + 0.45}",
-        f"Vsel sel_start 0 {vdd}",
-        f"Ven en 0 {vdd}",
-        *[f"Vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits)],
-        "Xcore tank_p tank_n vctrl vb_start vb_run vvar sel_start en b0 b1 b2 b3 vdd vss vco_core",
-        "Xcoil tank_p tank_n vdd vss coil",
-        f".ic v(tank_p)={vdd + 0.1} v(tank_n)={vdd - 0.1}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {period / 50} 30n 0 {period / 50}",
-        f"wrdata {name}.txt v(tank_p) v(tank_n)",
-        ".endc",
-        ".end",
         "",
-    ])
+        "* logic pins, locked state in run mode",
+        f"Vbias_en bias_en 0 {vdd}",
+        f"Vwide wide 0 {vdd}",
+        f"Vcore_en core_en 0 {vdd if core_on else 0}",
+        *[f"Vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits)],
+        f"Vsel selsrc 0 {select}",
+        "Rsel selsrc sel_in 50",
+        "",
+        "* bias, with the buffer's input diode on icml_ref",
+        "Xbias bias_en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp",
+        "+ vwin_lo vwin_hi vdd vss bias",
+        "XMcml icml_ref icml_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Camp vref_amp vss 5f",
+        "",
+        "* oscillator on vctrl, coil on vtank",
+        "Xcore tank_p tank_n vctrl vb_start vb_run vvar sel_start core_en b0 b1 b2 b3 vdd vss vco_core",
+        "Xcoil tank_p tank_n vtank vss coil",
+        f"Ikick tank_n tank_p {kick_source}",
+        "XMsp sel_start sel_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XMsn sel_start sel_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "",
+        "* vctrl held through 1 ohm, left to the filter, or held at DC through a choke",
+        f"Vhold hold_src 0 {hold_source}",
+        *(["Rhold hold_src hold_choke 1", "Lhold hold_choke vctrl 1", "Iprobe vss vctrl dc 0 ac 1"]
+          if hold == "tee" else [f"Rhold hold_src vctrl {1e12 if hold == 'free' else 1:g}"]),
+        "",
+    ]
+    if loop:
+        if lags is None:
+            ref = fb = f"dc {vdd}"
+        else:
+            ref = f"pulse({vdd} 0 {EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})"
+            fb = feedback_source(vdd, lags, cycles)
+        up, dn = start_ic or (0, 0)
+        lines += [
+            "* window monitor on vctrl, flip-flop inputs on its flags",
+            "Xmon vctrl vwin_lo vwin_hi bias_en vc_lo vc_hi vdd vss vmon",
+            "Clo vc_lo vss 5f",
+            "Chi vc_hi vss 5f",
+            "",
+            "* pump enable and reference monitor from the logic",
+            f"Vpen pensrc 0 {steps(pump_on or [(0.0, 1)], vdd)}",
+            "Rpen pensrc pen_in 50",
+            "XMpp cp_en_b pen_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "XMpn cp_en_b pen_in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+            "XMqp cp_en cp_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "XMqn cp_en cp_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+            f"Vref_ok ref_ok 0 {vdd}",
+            "Vhold_pin hold 0 0",
+            "",
+            "* clocks through 50 ohm and an inverter for the previous stage",
+            f"Vref refsrc 0 {ref}",
+            f"Vfb fbsrc 0 {fb}",
+            "Rref refsrc refin 50",
+            "Rfb fbsrc fbin 50",
+            "XMrp ref refin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "XMrn ref refin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "XMfp fb fbin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "XMfn fb fbin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "",
+            "Xpfd ref fb up upb dn dnb late vdd vss pfd",
+            "Xcp up upb dn dnb cp_en ref_ok hold icp_ref vmid vctrl vdd vss cp",
+            "Xlpf vctrl vss lpf",
+            "Clate late vss 5f",
+            "",
+            "* Start the detector in a known state. A flip-flop left set by the operating point can",
+            "* make it read a lag L as a lead of one period less L, with long dn pulses.",
+            f".ic v(xpfd.qu)={vdd * up} v(xpfd.qd)={vdd * dn}",
+            f".nodeset v(xpfd.qu)={vdd * up} v(xpfd.qd)={vdd * dn}",
+            *([f".ic v(vctrl)={level} v(xlpf.mid)={level}"] if hold == "free" else []),
+            "",
+        ]
+    run = analysis or [
+        f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+        f"wrdata {name}.txt {' '.join(vectors)}",
+    ]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", *run, ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def static_offset(header, netlist, vdd, folder):
-    """Offset of fb behind ref at which the pump's net charge per cycle is zero."""
-    period = 1 / REFERENCE_HZ
-    start = EDGE + (SEARCH_CYCLES - 2.5) * period
-    stop = start + 2 * period
-    offsets, charges = [], []
-    lag = 0.0
-    for run in range(SEARCH_RUNS):
-        name = f"offset{run}"
-        ngspice.run(loop_deck(header, netlist, vdd, SEARCH_CYCLES, name, lag, 1.0), folder, name,
-                    expect=[f"{name}.txt"])
-        wave = ngspice.read_wrdata(folder / f"{name}.txt", ["i(vhold)"])
-        # current into vctrl from the pump leaves through the holding source
-        charge = pump.net_charge(wave["time"], wave["i(vhold)"], start, stop) / 2
-        offsets.append(lag)
-        charges.append(charge)
-        print(f"# offset {lag * 1e12:8.2f} ps  net charge {charge * 1e15:8.3f} fC per cycle")
+class Bench:
+    def __init__(self, header, netlist, vdd, folder, code, settle):
+        self.header, self.netlist, self.vdd, self.folder, self.code = header, netlist, vdd, folder, code
+        self.settle = settle
+        self.coil = ROOT / "models" / "coil.spice"
+        if not self.coil.is_file():
+            raise BenchError("models/coil.spice is missing")
+        text = Path(netlist).read_text().lower()
+        for cell in ("pfd", "cp", "lpf", "vco_core", "bias", "vmon"):
+            if f".subckt {cell} " not in text:
+                raise BenchError(f"{cell} is not among the bench's cells")
 
-        # done once the zero is bracketed and the last try is within 0.4 fC, 1 ps at 0.4 mA
-        if len(offsets) >= 2 and abs(charge) < 0.4e-15:
+    def run(self, name, stop, step, vctrl, vectors, **options):
+        raw = options.pop("raw", False)
+        text = deck(self.header, self.netlist, self.coil, self.vdd, name, stop, step, self.code,
+                    vctrl, vectors=vectors, **options)
+        if raw:
+            return ngspice.run(text, self.folder, name)
+        ngspice.run(text, self.folder, name, expect=[f"{name}.txt"])
+        return ngspice.read_wrdata(self.folder / f"{name}.txt", list(vectors))
+
+    # pump currents
+
+    def currents(self, vctrl):
+        """Up and dn currents at VCTRL, the detector held in each state from the operating point.
+
+        Each state starts at DC, because a tail whose branch has just switched after a long
+        pulse kicks its bias line through its gate-drain capacitance for some 15 ns.
+        """
+        values = []
+        for label, state in (("up", (1, 0)), ("dn", (0, 1))):
+            wave = self.run(f"current_{label}_{vctrl:.3f}", 2e-9, 0.1e-9, vctrl, ("i(vhold)",), start_ic=state)
+            # current into vctrl from the pump leaves through the holding source
+            values.append(abs(float(wave["i(vhold)"][-1])))
+        return values
+
+    # balance point and pump current at the reference frequency
+
+    def charges(self, name, vctrl, lags, warm):
+        """Net pump charge and current phasor in each cycle of LAGS, after warm-up cycles at WARM."""
+        cycles = WARM_CYCLES + len(lags)
+        stop = EDGE + (cycles - 1) * PERIOD + PERIOD - WINDOW_LEAD + 0.1e-9
+        sequence = [warm] * WARM_CYCLES + list(lags)
+        wave = self.run(name, stop, LOOP_STEP, vctrl, ("i(vhold)",), lags=sequence, cycles=cycles)
+        charges, phasors = [], []
+        for k in range(WARM_CYCLES, cycles):
+            start = EDGE + k * PERIOD - WINDOW_LEAD
+            # current into vctrl from the pump leaves through the holding source
+            charges.append(pump.net_charge(wave["time"], wave["i(vhold)"], start, start + PERIOD))
+            phasors.append(pump.phasor(wave["time"], wave["i(vhold)"], REFERENCE_HZ, start))
+        return charges, phasors
+
+    def balance(self, label, vctrl, centre):
+        """Feedback lag at which the pump's net charge per cycle is zero, searched from
+        CENTRE, and the pump's current at the reference frequency there."""
+        offsets, charges, phasors = [], [], []
+        for run in range(SEARCH_RUNS):
+            lags = [centre + step for step in SWEEP]
+            found, currents = self.charges(f"balance_{label}{run}", vctrl, lags, centre)
+            for lag, charge in zip(lags, found):
+                print(f"# {label} {vctrl:.3f} V  lag {lag * 1e12:8.2f} ps  net charge {charge * 1e15:8.3f} fC")
+            offsets += lags
+            charges += found
+            phasors += currents
             try:
-                return pump.zero_crossing(offsets, charges)
+                lag = pump.zero_crossing(offsets, charges)
             except pump.MeasurementError:
-                pass
-        lag = pump.next_offset(offsets, charges, SEARCH_STEP, SEARCH_LIMIT)
-        if any(abs(lag - seen) < 0.1e-12 for seen in offsets):
-            return pump.zero_crossing(offsets, charges)
-    return pump.zero_crossing(offsets, charges)
+                centre = pump.next_offset(offsets, charges, SWEEP[-1], SEARCH_LIMIT)
+                continue
+            order = np.argsort(offsets)
+            sorted_offsets = np.asarray(offsets)[order]
+            sorted_phasors = np.asarray(phasors)[order]
+            current = (np.interp(lag, sorted_offsets, sorted_phasors.real)
+                       + 1j * np.interp(lag, sorted_offsets, sorted_phasors.imag))
+            return lag, complex(current)
+        raise BenchError(f"no zero of the net charge at {vctrl:.3f} V after {SEARCH_RUNS} runs")
 
-
-def pump_currents(header, netlist, vdd, folder):
-    log = ngspice.run(current_deck(header, netlist, vdd), folder, "currents")
-    values = {}
-    for key in ("icp_up_amps", "icp_dn_amps"):
-        match = re.findall(rf"^{key}\s+(\S+)\s*$", log, re.MULTILINE)
+    def impedance(self, label, vctrl):
+        """Impedance at vctrl at the reference frequency, filter and every load on it, the
+        pump enabled and idle."""
+        name = f"impedance_{label}"
+        log = self.run(name, 0, LOOP_STEP, vctrl, (), hold="tee", analysis=[
+            f"ac lin 1 {REFERENCE_HZ:g} {REFERENCE_HZ:g}",
+            "let zr = real(v(vctrl))",
+            "let zi = imag(v(vctrl))",
+            "echo impedance_ohm $&zr $&zi",
+        ], raw=True)
+        match = re.findall(r"^impedance_ohm\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
         if len(match) != 1:
-            raise BenchError(f"could not read {key} from the current run")
-        values[key] = float(match[0])
-    return values["icp_up_amps"], values["icp_dn_amps"]
+            raise BenchError(f"could not read the impedance from {name}")
+        return complex(float(match[0][0]), float(match[0][1]))
 
+    # enable
 
-def ripple(header, netlist, vdd, folder, lag):
-    name = "spur"
-    ngspice.run(loop_deck(header, netlist, vdd, SPUR_CYCLES, name, lag, 1e12), folder, name,
-                expect=[f"{name}.txt"])
-    wave = ngspice.read_wrdata(folder / f"{name}.txt", ["v(vctrl)"])
-    settled = wave["v(vctrl)"][wave["time"] > wave["time"][-1] - RIPPLE_CYCLES / REFERENCE_HZ]
-    print(f"# vctrl over the last cycles {settled.min():.4f} to {settled.max():.4f} V")
-    if abs(np.mean(settled) - vdd / 2) > 0.05:
-        raise BenchError(f"vctrl drifted to {np.mean(settled):.3f} V, away from mid-rail")
-    return pump.fundamental(wave["time"], wave["v(vctrl)"], REFERENCE_HZ, RIPPLE_CYCLES)
+    def enable(self, vctrl):
+        """Charge of the first cycle after the pump is enabled, as a share of a settled cycle."""
+        cycles = SETTLED_CYCLE + 1
+        stop = EDGE + SETTLED_CYCLE * PERIOD + PERIOD - WINDOW_LEAD + 0.1e-9
+        enable_at = EDGE + PERIOD - ENABLE_LEAD
+        errors = {}
+        for label, lag in (("up", ENABLE_LAG), ("dn", -ENABLE_LAG)):
+            wave = self.run(f"enable_{label}", stop, LOOP_STEP, vctrl, ("i(vhold)",),
+                            lags=[lag], cycles=cycles, pump_on=[(0.0, 0), (enable_at, 1)])
 
+            def cycle(k):
+                start = EDGE + k * PERIOD - WINDOW_LEAD
+                return pump.net_charge(wave["time"], wave["i(vhold)"], start, start + PERIOD)
 
-def oscillator_frequency(header, netlist, coil, vdd, vctrl, code, folder, name):
-    ngspice.run(oscillator_deck(header, netlist, coil, vdd, vctrl, code, name),
-                folder, name, expect=[f"{name}.txt"])
-    wave = ngspice.read_wrdata(folder / f"{name}.txt", ["v(tank_p)", "v(tank_n)"])
-    difference = wave["v(tank_p)"] - wave["v(tank_n)"]
-    swing = np.ptp(difference[wave["time"] > 20e-9])
-    if swing < 0.2:
-        raise BenchError(f"oscillator swing of {swing:.3f} V at code {code} is too small to count")
-    return ngspice.frequency(wave["time"], difference, 0.0, start=20e-9)
+            first, settled = cycle(1), cycle(SETTLED_CYCLE)
+            errors[label] = pump.relative_error_pct(first, settled)
+            print(f"# enable {label}: first cycle {first * 1e15:.1f} fC, settled {settled * 1e15:.1f} fC")
+        return errors
 
+    # oscillator gain
 
-def oscillator_gain(header, netlist, vdd, folder):
-    """Kvco at mid-rail in the band nearest the target, found by a four-step search."""
-    coil = ROOT / "models" / "coil.spice"
-    if not coil.is_file():
-        raise BenchError("models/coil.spice is missing, so Kvco cannot be measured")
-    if ".subckt vco_core" not in Path(netlist).read_text().lower():
-        raise BenchError("vco_core is not among the bench's cells, so Kvco cannot be measured")
+    def gain(self, points):
+        """Kvco in run mode at each point, from one staircase of vctrl after the class-C step."""
+        levels = []
+        for value in points.values():
+            levels += [value - KVCO_STEP, value + KVCO_STEP]
+        start = SELECT_AT + self.settle
+        staircase = [(0.0, levels[0])]
+        for index, level in enumerate(levels[1:], start=1):
+            at = start + index * DWELL
+            staircase += [(at, staircase[-1][1]), (at + 0.2e-9, level)]
+        stop = start + len(levels) * DWELL
+        wave = self.run("gain", stop, VCO_STEP, staircase, ("v(tank_p)", "v(tank_n)"),
+                        loop=False, core_on=True, kick=True)
+        difference = wave["v(tank_p)"] - wave["v(tank_n)"]
 
-    # successive approximation, code 15 is the lowest band
-    seen = {}
+        frequencies = []
+        for index, level in enumerate(levels):
+            end = start + (index + 1) * DWELL
+            window = (wave["time"] > end - MEASURE) & (wave["time"] <= end)
+            swing = np.ptp(difference[window]) / 2
+            if swing < 0.1:
+                raise BenchError(f"run-mode swing of {swing:.3f} V at vctrl {level:.3f} V, the core has stopped")
+            early = ngspice.frequency(wave["time"], difference, 0.0, start=end - MEASURE, stop=end - MEASURE / 2)
+            late = ngspice.frequency(wave["time"], difference, 0.0, start=end - MEASURE / 2, stop=end)
+            frequencies.append((early, late))
+            print(f"# vctrl {level:.3f} V  {late / 1e9:.5f} GHz  swing {swing:.3f} V")
 
-    def band(trial):
-        if trial not in seen:
-            seen[trial] = oscillator_frequency(header, netlist, coil, vdd, vdd / 2, trial,
-                                               folder, f"band{trial}")
-            print(f"# band {trial:2d} at mid-rail {seen[trial] / 1e9:.4f} GHz")
-        return seen[trial]
-
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if band(code | bit) > TARGET_HZ:
-            code |= bit
-    candidates = [code] + ([code + 1] if code < 15 else [])
-    code = min(candidates, key=lambda trial: abs(band(trial) - TARGET_HZ))
-
-    low = oscillator_frequency(header, netlist, coil, vdd, vdd / 2 - KVCO_STEP, code, folder, "gain_low")
-    high = oscillator_frequency(header, netlist, coil, vdd, vdd / 2 + KVCO_STEP, code, folder, "gain_high")
-    print(f"# band {code} gives {low / 1e9:.4f} and {high / 1e9:.4f} GHz at mid-rail -+{KVCO_STEP} V")
-    return pump.gain(low, high, vdd / 2 - KVCO_STEP, vdd / 2 + KVCO_STEP)
+        gains = {}
+        for k, name in enumerate(points):
+            (low_early, low), (high_early, high) = frequencies[2 * k], frequencies[2 * k + 1]
+            step = high - low
+            for early, late in frequencies[2 * k: 2 * k + 2]:
+                if abs(late - early) > 0.05 * abs(step):
+                    raise BenchError(f"frequency still moving by {abs(late - early) / 1e6:.2f} MHz "
+                                     f"at the {name} point, against a step of {step / 1e6:.2f} MHz")
+            gains[name] = pump.gain(low, high, points[name] - KVCO_STEP, points[name] + KVCO_STEP)
+        return gains
 
 
 def main():
     header, netlist = ngspice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER is not set, so the lock point cannot be chosen")
     folder = ngspice.work_dir()
+    code, lock, settle = lock_point(corner)
+    points = window_points(vdd, lock)
+    bench = Bench(header, netlist, vdd, folder, code, settle)
+    print(f"# band {code}, points " + ", ".join(f"{k} {v:.3f} V" for k, v in points.items()))
 
-    up, down = pump_currents(header, netlist, vdd, folder)
+    up, down = bench.currents(vdd / 2)
     print(f"icp_up_ua = {up * 1e6:.2f}")
     print(f"icp_dn_ua = {down * 1e6:.2f}")
+    for name in ("low", "high"):
+        up_point, down_point = bench.currents(points[name])
+        print(f"# {name} {points[name]:.3f} V: up {up_point * 1e6:.2f} uA, dn {down_point * 1e6:.2f} uA")
 
-    lag = static_offset(header, netlist, vdd, folder)
-    print(f"# zero net charge with fb {lag * 1e12:.2f} ps behind ref")
-    print(f"static_phase_error_ps = {abs(lag) * 1e12:.2f}")
+    errors = bench.enable(points["lock"])
+    print(f"enable_up_error_pct = {errors['up']:.2f}")
+    print(f"enable_dn_error_pct = {errors['dn']:.2f}")
+    print(f"enable_current_error_pct = {pump.highest(errors)[1]:.2f}")
 
-    amplitude = ripple(header, netlist, vdd, folder, lag)
-    print(f"# 150 MHz ripple on vctrl {amplitude * 1e3:.4f} mV peak")
+    gains = bench.gain(points)
+    lags, spurs, shunts = {}, {}, {}
+    for name, value in points.items():
+        # the balance moves about linearly with vctrl, so the last two points give a start
+        seen = [(points[key], lags[key]) for key in lags][-2:]
+        centre = 0.0
+        if len(seen) == 2:
+            (v0, l0), (v1, l1) = seen
+            centre = float(np.clip(l0 + (l1 - l0) * (value - v0) / (v1 - v0), -SEARCH_LIMIT, SEARCH_LIMIT))
+        lags[name], current = bench.balance(name, value, centre)
+        impedance = bench.impedance(name, value)
+        ripple = abs(current * impedance)
+        shunts[name] = (1 / impedance).imag / (2 * np.pi * REFERENCE_HZ)
+        spurs[name] = pump.spur_dbc(gains[name], ripple, REFERENCE_HZ)
+        print(f"# {name} {value:.3f} V: balance with fb {lags[name] * 1e12:.2f} ps behind ref, "
+              f"pump current {abs(current) * 1e6:.3f} uA and impedance {abs(impedance):.1f} ohm "
+              f"at 150 MHz, ripple {ripple * 1e3:.4f} mV, shunt {shunts[name] * 1e12:.3f} pF, "
+              f"Kvco {gains[name] / 1e6:.1f} MHz/V, spur {spurs[name]:.2f} dBc")
 
-    kvco = oscillator_gain(header, netlist, vdd, folder)
-    print(f"# Kvco {kvco / 1e6:.1f} MHz/V")
-    print(f"ref_spur_dbc = {pump.spur_dbc(kvco, amplitude, REFERENCE_HZ):.2f}")
+    worst, lag = pump.highest({name: abs(value) for name, value in lags.items()})
+    print(f"# worst balance point at the {worst} point")
+    print(f"static_phase_error_ps = {lag * 1e12:.2f}")
+    worst, spur = pump.highest(spurs)
+    print(f"# worst spur at the {worst} point")
+    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"kvco_mhz_per_v = {gains['lock'] / 1e6:.1f}")
+    print(f"vctrl_shunt_pf = {shunts['lock'] * 1e12:.3f}")
 
 
 if __name__ == "__main__":

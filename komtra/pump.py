@@ -97,33 +97,25 @@ def next_offset(offsets, charges, step, limit):
     return float(np.clip(guess, -limit, limit))
 
 
-def fundamental(time, value, frequency, cycles):
-    """Amplitude (peak) of VALUE at FREQUENCY over the last CYCLES whole periods.
-
-    A straight line is fitted together with the sine and cosine, so a slow
-    drift of the filter voltage does not leak into the bin.
-    """
-    time = _clean("time", time, least=4)
-    value = _clean("value", value, least=4)
+def phasor(time, value, frequency, start):
+    """Complex amplitude (peak) of VALUE at FREQUENCY over the one period from START."""
+    time = _clean("time", time)
+    value = _clean("value", value)
     if time.size != value.size:
         raise MeasurementError("time and value differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time is not strictly increasing")
-    if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
-        raise MeasurementError("frequency must be positive and cycles a whole number")
-    span = cycles / frequency
-    start = time[-1] - span
-    if start < time[0]:
-        raise MeasurementError(f"record of {time[-1] - time[0]:g} s is shorter than {cycles} cycles")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not monotonic")
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise MeasurementError(f"frequency must be positive, got {frequency}")
+    stop = start + 1 / frequency
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"period {start:g}..{stop:g} s is outside the record")
 
-    # even grid fine enough for the pump's few-hundred-ps spikes
-    points = 4096 * int(cycles)
-    grid = start + span * np.arange(points) / points
-    samples = np.interp(grid, time, value)
-    phase = 2 * np.pi * frequency * (grid - start)
-    basis = np.column_stack((np.ones(points), (grid - start) / span, np.cos(phase), np.sin(phase)))
-    solution = np.linalg.lstsq(basis, samples, rcond=None)[0]
-    return float(math.hypot(solution[2], solution[3]))
+    # the solver's own points, so a pulse of a few steps keeps its area
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value) * np.exp(-2j * np.pi * frequency * (grid - start))
+    return complex(2 * frequency * np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
 
 
 def spur_dbc(kvco_hz_per_v, amplitude_v, reference_hz):
@@ -174,3 +166,24 @@ def flag_state(levels, threshold):
     if not high.any():
         return 0.0
     return 0.5
+
+
+def relative_error_pct(value, reference):
+    """Distance of VALUE from REFERENCE as a percentage of REFERENCE."""
+    for name, number in (("value", value), ("reference", reference)):
+        if not math.isfinite(number):
+            raise MeasurementError(f"{name} is not finite ({number})")
+    if reference == 0:
+        raise MeasurementError("the reference is zero")
+    return 100 * abs(value / reference - 1)
+
+
+def highest(named):
+    """Name and value of the largest entry of NAMED, a mapping of names to numbers."""
+    if not named:
+        raise MeasurementError("no values to pick the highest from")
+    for name, number in named.items():
+        if not isinstance(number, (int, float)) or not math.isfinite(number):
+            raise MeasurementError(f"{name} is not a finite number ({number!r})")
+    name = max(named, key=lambda key: named[key])
+    return name, float(named[name])

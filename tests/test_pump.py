@@ -78,38 +78,47 @@ def test_next_offset_refuses_a_falling_charge():
         pump.next_offset([0.0, 40e-12], [4e-15, 2e-15], 40e-12, 1e-9)
 
 
-# ripple at the reference frequency
+# pump current at the reference frequency
 
-def test_fundamental_of_a_known_sine_with_drift_and_harmonic():
-    time = uneven_grid(20 / FREF, 30000)
-    value = (0.9 + 2e-3 * np.sin(2 * np.pi * FREF * time + 0.7)
-             + 1e-3 * np.cos(2 * np.pi * 2 * FREF * time) + 0.05 * time * FREF / 20)
-    assert pump.fundamental(time, value, FREF, 4) == pytest.approx(2e-3, rel=0.005)
-    doubled = 0.9 + 4e-3 * np.sin(2 * np.pi * FREF * time)
-    assert pump.fundamental(time, doubled, FREF, 4) == pytest.approx(4e-3, rel=0.005)
+def test_phasor_of_a_known_sine_and_its_phase():
+    start = 1 / FREF
+    time = uneven_grid(3 / FREF, 30000)
+    value = 1e-4 + 2e-6 * np.cos(2 * np.pi * FREF * (time - start) - 0.7)
+    value += 1e-6 * np.cos(2 * np.pi * 2 * FREF * time)
+    found = pump.phasor(time, value, FREF, start)
+    assert abs(found) == pytest.approx(2e-6, rel=0.002)
+    assert np.angle(found) == pytest.approx(-0.7, abs=0.002)
+    assert abs(pump.phasor(time, 2 * value, FREF, start)) == pytest.approx(4e-6, rel=0.002)
 
 
-def test_fundamental_of_narrow_spikes():
-    # triangles 300 ps wide and 3 mV high: area 0.45 pVs, fundamental close to 2 * area * f
-    time = uneven_grid(10 / FREF, 40000)
+def test_phasor_of_a_pulse_train():
+    # 0.4 mA for 1 ns each period: the fundamental is 2 * Q * f * sinc(f * width)
+    time = uneven_grid(4 / FREF, 40000)
     phase = np.mod(time * FREF, 1.0) / FREF
-    spike = 3e-3 * np.clip(1 - np.abs(phase - 1e-9) / 150e-12, 0, None)
-    expected = 2 * 0.5 * 3e-3 * 300e-12 * FREF * abs(np.sinc(FREF * 150e-12)) ** 2
-    assert pump.fundamental(time, spike, FREF, 4) == pytest.approx(expected, rel=0.01)
+    current = np.where((phase > 1e-9) & (phase < 2e-9), 0.4e-3, 0.0)
+    expected = 2 * 0.4e-3 * 1e-9 * FREF * np.sinc(FREF * 1e-9)
+    found = pump.phasor(time, current, FREF, 1 / FREF)
+    assert abs(found) == pytest.approx(expected, rel=0.01)
+    # the pulse centre lies 1.5 ns into the period, so the phase lags by that much
+    assert np.angle(found) == pytest.approx(-2 * np.pi * FREF * 1.5e-9, abs=0.02)
+    assert pump.phasor(time, -current, FREF, 1 / FREF) == pytest.approx(-found, rel=1e-9)
 
 
-def test_fundamental_rejects_short_or_garbled_records():
-    time = np.linspace(0, 3 / FREF, 3000)
+def test_phasor_rejects_short_or_garbled_records():
+    time = np.linspace(0, 1.5 / FREF, 3000)
     value = np.sin(2 * np.pi * FREF * time)
     with pytest.raises(pump.MeasurementError):
-        pump.fundamental(time, value, FREF, 4)
-    value[100] = np.inf
+        pump.phasor(time, value, FREF, 1 / FREF)
     with pytest.raises(pump.MeasurementError):
-        pump.fundamental(time, value, FREF, 2)
+        pump.phasor(time, value[:-1], FREF, 0.0)
+    garbled = value.copy()
+    garbled[100] = np.nan
     with pytest.raises(pump.MeasurementError):
-        pump.fundamental(time[::-1], np.sin(time), FREF, 2)
+        pump.phasor(time, garbled, FREF, 0.0)
     with pytest.raises(pump.MeasurementError):
-        pump.fundamental(time, np.sin(time), FREF, 1.5)
+        pump.phasor(time[::-1], value, FREF, 0.0)
+    with pytest.raises(pump.MeasurementError):
+        pump.phasor(time, value, 0.0, 0.0)
 
 
 # spur and oscillator gain
@@ -156,3 +165,29 @@ def test_flag_state():
         pump.flag_state([], 0.9)
     with pytest.raises(pump.MeasurementError):
         pump.flag_state([1.8, float("nan")], 0.9)
+
+
+# enable error and worst point
+
+def test_relative_error_in_both_directions():
+    assert pump.relative_error_pct(367.6e-15, 365.2e-15) == pytest.approx(0.657, abs=0.001)
+    assert pump.relative_error_pct(0.0, 365.2e-15) == pytest.approx(100.0)
+    assert pump.relative_error_pct(2 * 365.2e-15, 365.2e-15) == pytest.approx(100.0)
+    assert pump.relative_error_pct(-380e-15, -400e-15) == pytest.approx(5.0)
+    with pytest.raises(pump.MeasurementError):
+        pump.relative_error_pct(1.0, 0.0)
+    with pytest.raises(pump.MeasurementError):
+        pump.relative_error_pct(float("nan"), 1.0)
+
+
+def test_highest_in_either_order():
+    assert pump.highest({"low": -61.0, "lock": -70.5, "high": -58.2}) == ("high", -58.2)
+    assert pump.highest({"high": -58.2, "lock": -70.5, "low": -61.0}) == ("high", -58.2)
+    assert pump.highest({"up": 0.3, "dn": 12.0}) == ("dn", 12.0)
+    assert pump.highest({"dn": 12.0, "up": 0.3}) == ("dn", 12.0)
+    with pytest.raises(pump.MeasurementError):
+        pump.highest({})
+    with pytest.raises(pump.MeasurementError):
+        pump.highest({"lock": float("nan"), "low": 1.0})
+    with pytest.raises(pump.MeasurementError):
+        pump.highest({"lock": "3.5"})
