@@ -2,10 +2,10 @@
 
 .subckt bias en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd vss
 
-* Levels. The tank supply levels and the replica offsets are the reference current times a w=1
+* Levels. The tank supply levels and the replica lifts are the reference current times a w=1
 * res_high_po resistor, so they hold over supply, temperature and resistor process.
-.param vtank_run=1.0 vtank_start=1.0
-.param run_offset=0.05 start_offset=0.6
+.param vtank_run=0.6 vtank_start=0.6
+.param run_lift=0.092 start_lift=0.30
 .param k_var=0.75 k_amp=0.40 k_mid=0.50
 .param r_osc=108k r_cmp=400k
 .param iref=10u
@@ -71,42 +71,47 @@ XThfp vwin_hi wideb hi_full vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XThin vwin_hi wideb hi_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XThip vwin_hi wide hi_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Pair replicas, two fingers each. The run replica takes 40 uA, and a 20 uA sink pulls the run
-* resistor below its gate, so it carries 20 uA and vb_run sits a fixed drop under its gate
-* voltage. The start replica carries 20 uA through the start resistor on its own, so the start
-* source can run short of headroom at 1.71 V without moving vb_run.
-XMrs1 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 40 uA
-XMrs2 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrs3 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrs4 vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrep vrep vrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the pair, for a low tap impedance
-XRrr vrep vb_run vss sky130_fd_pr__res_high_po w=1 l={(run_offset/(2*iref)-rhead1)/rpu1} $ 2.5 kohm
-XMrr1 vb_run nw vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of XMnw
-XMrr2 vb_run nw vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMss1 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 20 uA
-XMss2 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRrs vb_start vstart vss sky130_fd_pr__res_high_po w=1 l={(start_offset/(2*iref)-rhead1)/rpu1} $ 30 kohm
-XMsrep vstart vstart vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two fingers of the pair
+* Pair replica, 20 fingers of the pair's own 5 um unit at 0.2 uA/um, in weak inversion. There
+* its gate sits 120 to 180 mV under the kit's threshold, and the spread over corners is the
+* smallest of any fixed current density (56 mV, against 116 mV at 4 uA/um). Two 10 uA branches
+* lift the gate voltage by fixed drops, which puts vb_run 28 to 81 mV under the threshold (the
+* weak corners closest) and vb_start 125 to 183 mV over it.
+XMrr vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
+XRrr vb_run vrep vss sky130_fd_pr__res_high_po w=1 l={(run_lift/iref-rhead1)/rpu1} $ 9.2 kohm
+XMss vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
+XRrs vb_start vrep vss sky130_fd_pr__res_high_po w=1 l={(start_lift/iref-rhead1)/rpu1} $ 30 kohm
+XMrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ twenty fingers of the pair's unit
 XMrsoff vb_start enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off state
 XMrroff vb_run enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off state
 
-* tank supply references, one 10 uA unit each
-XMts vt_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-XRts vt_start vss vss sky130_fd_pr__res_high_po w=1 l={(vtank_start/iref-rhead1)/rpu1} $ 100 kohm
-XMtr vt_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-XRtr vt_run vss vss sky130_fd_pr__res_high_po w=1 l={(vtank_run/iref-rhead1)/rpu1} $ 100 kohm
-XCtref vt_ref vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF with 100 kohm, hides most of the reference overshoot at enable
-* The select gates are lvt, because at ss -40 C and 1.71 V a standard gate pair passing 1 V
-* is nearly off on both sides and the reference crept for over a microsecond.
+* tank supply references, one 10 uA unit each, drains near nr
+XMts vt_start_drain pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+XRtsd vt_start_drain vt_start vss sky130_fd_pr__res_high_po w=1 l={(40k-rhead1)/rpu1} $ 40 kohm
+XRts vt_start vss vss sky130_fd_pr__res_high_po w=1 l={(vtank_start/iref-rhead1)/rpu1} $ 60 kohm
+XMtr vt_run_drain pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+XRtrd vt_run_drain vt_run vss sky130_fd_pr__res_high_po w=1 l={(40k-rhead1)/rpu1} $ 40 kohm
+XRtr vt_run vss vss sky130_fd_pr__res_high_po w=1 l={(vtank_run/iref-rhead1)/rpu1} $ 60 kohm
+* The filter's lag about cancels the 30% overshoot of the reference current at enable. It is
+* sized for 60 kohm, so a new level needs the start-up overshoot checked again.
+XCtref vt_ref vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
+* The select gates are lvt, because at ss -40 C and 1.71 V a standard gate pair passing a level
+* near 1 V is nearly off on both sides and the reference crept for over a microsecond.
 XTtsn vt_ref sel_start vt_start vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load only
 XTtsp vt_ref selb vt_start vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTtrn vt_ref selb vt_run vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTtrp vt_ref sel_start vt_run vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tank regulator amplifier, 20 uA
+* Both inputs go through matched lvt pfet followers, which lift the 0.6 V level by about 0.6 V
+* into the range of an nfet pair. That keeps the pfet loads, and with them an output range up to
+* the pass device's cut-off.
+XMfs1 tank_up pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
+XMf1 vss vtank tank_up tank_up sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ body on the source; wide, so the lift stays small
+XMfs2 ref_up pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
+XMf2 vss vt_ref ref_up ref_up sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMat tt nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ five units of XMnb
-XMa1 ta vtank tt vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ l=1 for offset at a short delay
-XMa2 tg vt_ref tt vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMa1 ta tank_up tt vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ l=1 for offset at a short delay
+XMa2 tg ref_up tt vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMal1 ta ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the gate room to fall
 XMal2 tg ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCtc tg tcz sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF Miller, splits the gate and tank poles
@@ -114,7 +119,8 @@ XRtz tcz vtank vss sky130_fd_pr__res_high_po w=1 l={(2k-rhead1)/rpu1} $ 2 kohm z
 XMtoff tg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off state, pass device off
 
 * pass device and tank decoupling
-XMpass vtank tg vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.2 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.42 $ 15 mA before the core starts, with 0.5 V across it at ss -40 C; l=0.2 keeps the off leakage at ff 125 C near 60 nA
+XMpass vtank tg vdd vdd sky130_fd_pr__pfet_01v8 w=2000 l=0.2 nf=200 ad=290 as=292.9 pd=2058 ps=2078.58 $ 6 mA at ss -40 C with the gate at the amplifier's 0.55 V floor; l=0.2 keeps the off leakage at ff 125 C near 30 nA
+XRbleed vtank vss vss sky130_fd_pr__res_high_po w=1 l={(10k-rhead1)/rpu1} $ 10 kohm, holds the level with the core stopped
 XMtdis vtank enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drains the decoupling when off
 XCt1 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF each, 40 pF in all for the 9.6 GHz pulses
 XCt2 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -25,8 +25,8 @@ Xrdivc taplo vss vss sky130_fd_pr__res_high_po w=0.35 l=142.05 $ 300 kohm in all
 
 * ac coupling and gate bias from vref_amp
 * The coupling capacitor and the shunt MIM put 0.75 of the tank swing on the follower gate. At the start-bias
-* swing (1.0 V) the gate then stays within 1.95 V of the follower drain, and the ratio of the two MIMs holds
-* over the capacitor corners.
+* swing (up to 0.8 V) the followers then stay within 1.75 V across any two terminals, and the ratio of the
+* two MIMs holds over the capacitor corners.
 Xccp tank_p gatep sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 Xccn tank_n gaten sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xcdp gatep vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, with about 4 fF of gate and wire

@@ -17,9 +17,9 @@ XMN tank_n gn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.
 XCBP tank_n gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XCBN tank_p gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
-* gate bias resistors, 10 kohm each, light on the tank and quick for the class-C step
-XRBP vbias gp vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-XRBN vbias gn vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+* gate bias resistors, 5 kohm each, light on the tank and quick for the class-C step
+XRBP vbias gp vss sky130_fd_pr__res_high_po w=0.35 l=4.06
+XRBN vbias gn vss sky130_fd_pr__res_high_po w=0.35 l=4.06
 
 * bias select decode
 * The decode outputs drive the select gates and the compensation cell, whose off plates swing

@@ -25,8 +25,8 @@ Rsel selin sel_start 1k
 Vwide widein 0 0
 Rwide widein wide 1k
 
-* tank supply load, about 5 mA at 1 V
-XRtank vtank 0 0 sky130_fd_pr__res_high_po_5p73 l=2.24
+* tank supply load, about 4 mA at 0.6 V
+XRtank vtank 0 0 sky130_fd_pr__res_high_po_5p73 l=1.4
 
 * receiving diodes of the pump and the buffer
 Vicp icp_ref dcp 0
@@ -78,7 +78,7 @@ echo "icp_a = $&x_icp"
 echo "icml_a = $&x_icml"
 echo "supply_a = $&x_supply"
 echo "filter_r_ohm = $&x_rf"
-let x_vth = @m.xdut.xmrep.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let x_vth = @m.xdut.xmrep.msky130_fd_pr__nfet_01v8[vth]
 echo "replica_vth = $&x_vth"
 alter vwide dc={vdd}
 op

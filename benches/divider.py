@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from komtra import ngspice  # noqa: E402
 
 TANK_OHMS = 150
-IREF = 50e-6
 STEPS_PER_CYCLE = 50
 
 # The coil's centre tap sits on vtank, so the tank swings around it and not around vdd.
@@ -48,6 +47,16 @@ BUFFER_NODES = ["v(xbuf.gp)", "v(xbuf.gn)", "v(xbuf.tail)", "v(xbuf.op)", "v(xbu
 NFET = "msky130_fd_pr__nfet_01v8"
 LVT = "msky130_fd_pr__nfet_01v8_lvt"
 
+# icml_ref as the bias cell makes it: 50 uA at typical from a fixed voltage across a res_high_po
+# of the bias reference's width, so it follows the resistor corner and temperature as the bias
+# current does (42.6 uA at ss_125C_1v71 and 59.6 uA at ff_n40C_1v89 on the bias testbench).
+REFERENCE = """
+vir vir 0 0.5
+XRir vir irr 0 sky130_fd_pr__res_high_po w=1 l=29.6
+vis irr 0 0
+fir vdd icml_ref vis 1
+"""
+
 # The LO port's next stage is taken as an inverter (nfet 2 um, pfet 4 um) driving 20 fF,
 # about 9 fF on lo. The feedback output carries the detector's input (10 fF) and a TSPC
 # input standing in for the divide-by-4.
@@ -79,7 +88,7 @@ vbuf vdd vdd_buf 0
 vfast vdd vdd_fast 0
 vslow vdd vdd_slow 0
 ven en 0 {{vdd}}
-iref vdd icml_ref {IREF}
+{REFERENCE}
 
 * tank, a differential sine around its common mode behind the tank's own impedance
 vtp sp 0 sin({TANK_COMMON_MODE} {amplitude} {frequency})
@@ -115,7 +124,7 @@ def port_deck(header, netlist, frequency, vdd):
 vdd vdd 0 {{vdd}}
 vbuf vdd vdd_buf 0
 ven en 0 {{enable}}
-iref vdd icml_ref {IREF}
+{REFERENCE}
 vtp sp 0 dc {TANK_COMMON_MODE} ac 1
 vtn sn 0 dc {TANK_COMMON_MODE} ac 1 180
 rtp sp tank_p {TANK_OHMS}

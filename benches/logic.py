@@ -2,7 +2,6 @@
 """Logic bench: komtra_ctrl around the real-number model, and its reset test, in Icarus."""
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -188,7 +187,11 @@ def simulate(binary, folder, words, name):
     try:
         result = subprocess.run(["vvp", "-n", str(binary)] + words, cwd=folder, timeout=RUN_LIMIT_S,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired:
+    except subprocess.TimeoutExpired as timeout:
+        output = timeout.stdout or b""
+        if isinstance(output, bytes):
+            output = output.decode(errors="replace")
+        (folder / f"{name}.log").write_text(output)
         raise BenchError(f"{name}: no end within {RUN_LIMIT_S} s") from None
     (folder / f"{name}.log").write_text(result.stdout)
     if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout):
@@ -200,8 +203,8 @@ CHECK = re.compile(r"^check (\S+) (pass|fail) ?(.*)$")
 SUMMARY = re.compile(r"^case (\S+) checks (\d+) failed (\d+) end ([0-9.]+) us$")
 
 
-def read_case(text, name):
-    """Checks of one case from its log, with the summary line matched against them."""
+def read_case(text, name, case):
+    """Checks of CASE from its log, with the summary line matched against them."""
     checks = []
     summary = None
     for line in text.splitlines():
@@ -216,6 +219,8 @@ def read_case(text, name):
                 raise BenchError(f"{name}: cannot read '{line}'")
     if summary is None:
         raise BenchError(f"{name}: the run ended without its summary line")
+    if summary.group(1) != case:
+        raise BenchError(f"{name}: the log is of case {summary.group(1)}")
     count, failed = int(summary.group(2)), int(summary.group(3))
     if count != len(checks) or failed != sum(1 for _, ok, _ in checks if not ok) or count == 0:
         raise BenchError(f"{name}: summary says {count} checks, {failed} failed, the log holds {len(checks)}")
@@ -267,7 +272,7 @@ def main():
             run_name = f"{set_name}.{case}"
             words = model.plusargs(params, knobs) + [f"+case={case}"]
             words += [f"+{key}={value:.12g}" for key, value in settings.items()]
-            checks, end_us = read_case(simulate(binary, folder, words, run_name), run_name)
+            checks, end_us = read_case(simulate(binary, folder, words, run_name), run_name, case)
             missed = [name for name, ok, _ in checks if not ok]
             results.append((run_name, missed))
             verdict = "miss" if missed else "pass"
@@ -286,8 +291,6 @@ def main():
     print(f"cases = {len(results)}")
     print(f"failures = {failures}")
     print(f"cpu_s = {cpu:.1f}")
-    if not math.isfinite(cpu):
-        raise BenchError("no CPU time was read")
 
 
 if __name__ == "__main__":

@@ -103,12 +103,11 @@ module logic_tb;
   logic monitoring = 1'b0;
   localparam real OFF_LIMIT = 4e-6;
 
-  integer false_locks = 0, late_drops = 0, lock_without_reference = 0, pump_against_hold = 0;
+  integer false_locks = 0, stale_locks = 0, lock_without_reference = 0, pump_against_hold = 0;
   integer band_off_start_bias = 0, early_class_c = 0, unknown_outputs = 0;
   integer lock_rises = 0, lock_falls = 0, band_moves = 0, state_entries [0:7];
   integer driving_state = 0;
-  real start_bias_since = 0.0, last_lock_rise = -1.0, last_lock_fall = -1.0;
-  real off_since = -1.0;
+  real start_bias_since = 0.0, off_since = -1.0;
 
   initial foreach (state_entries[i]) state_entries[i] = 0;
 
@@ -118,10 +117,10 @@ module logic_tb;
     if (monitoring && lock === 1'b1 && magnitude(frequency_error()) > 0.01) begin
       if (off_since < 0.0) off_since = now();
       if (now() - off_since > OFF_LIMIT) begin
-        if (late_drops == 0)
+        if (stale_locks == 0)
           note($sformatf("lock high at %.3f us with the LO %.3f %% off since %.3f us",
                          now() * 1e6, frequency_error() * 100.0, off_since * 1e6));
-        late_drops++;
+        stale_locks++;
       end
     end else begin
       off_since = -1.0;
@@ -148,7 +147,12 @@ module logic_tb;
   end
 
   always @(posedge clk_logic) driving_state <= ctrl.state_code;
-  always @(ctrl.state_code) if (monitoring) state_entries[ctrl.state_code]++;
+  always @(ctrl.state_code) begin
+    if (monitoring) begin
+      state_entries[ctrl.state_code]++;
+      note($sformatf("state %0d at %.3f us, band %0d", ctrl.state_code, now() * 1e6, band));
+    end
+  end
 
   always @(negedge clk_logic) begin
     if (monitoring) begin
@@ -165,15 +169,15 @@ module logic_tb;
 
   always @(band) if (monitoring) band_moves++;
 
-  always @(posedge lock) if (monitoring) begin lock_rises++; last_lock_rise = now(); end
-  always @(negedge lock) if (monitoring) begin lock_falls++; last_lock_fall = now(); end
+  always @(posedge lock) if (monitoring) lock_rises++;
+  always @(negedge lock) if (monitoring) lock_falls++;
 
   task automatic check_invariants();
     check("lock_rises_on_frequency", false_locks == 0,
           $sformatf("%0d rises of lock with the LO more than 0.2 %% off", false_locks));
-    check("lock_follows_loss", late_drops == 0,
+    check("lock_follows_loss", stale_locks == 0,
           $sformatf("%0d reference edges with lock high and the LO more than 1 %% off for over %.0f us",
-                    late_drops, OFF_LIMIT * 1e6));
+                    stale_locks, OFF_LIMIT * 1e6));
     check("lock_needs_ref_ok", lock_without_reference == 0,
           $sformatf("%0d times lock high with ref_ok low", lock_without_reference));
     check("hold_stops_pump", pump_against_hold == 0,
@@ -188,6 +192,8 @@ module logic_tb;
 
   // Serial port at 10 MHz
 
+  real last_rise, last_write;
+
   task automatic frame(input logic [15:0] bits, output logic [7:0] data);
     data = '0;
     csn = 1'b0;
@@ -197,6 +203,7 @@ module logic_tb;
       #(sclk_half * PS_PER_S);
       if (i < 8) data[i] = sdo;
       sclk = 1'b1;
+      last_rise = now();
       #(sclk_half * PS_PER_S);
       sclk = 1'b0;
     end
@@ -206,12 +213,33 @@ module logic_tb;
     #(2.0 * sclk_half * PS_PER_S);
   endtask
 
-  real last_write;
-
+  // a write takes effect at the last rise of its frame
   task automatic write_mode(input logic [1:0] mode);
     logic [7:0] unused;
     frame({1'b0, MODE_REGISTER, 6'd0, mode}, unused);
-    last_write = now();
+    last_write = last_rise;
+  endtask
+
+  task automatic write_register(input logic [6:0] address, input logic [7:0] value);
+    logic [7:0] unused;
+    frame({1'b0, address, value}, unused);
+  endtask
+
+  // a frame cut short by csn after BITS bits
+  task automatic partial_frame(input logic [15:0] bits, input int count);
+    csn = 1'b0;
+    #(sclk_half * PS_PER_S);
+    for (int i = 15; i > 15 - count; i--) begin
+      sdi = bits[i];
+      #(sclk_half * PS_PER_S);
+      sclk = 1'b1;
+      #(sclk_half * PS_PER_S);
+      sclk = 1'b0;
+    end
+    #(sclk_half * PS_PER_S);
+    csn = 1'b1;
+    sdi = 1'b0;
+    #(2.0 * sclk_half * PS_PER_S);
   endtask
 
   task automatic read_register(input logic [6:0] address, output logic [7:0] data);
@@ -240,7 +268,7 @@ module logic_tb;
   endtask
 
   task automatic hold_for(input real duration);
-    #(duration * PS_PER_S);
+    if (duration > 0.0) #(duration * PS_PER_S);
   endtask
 
   // Common steps
@@ -286,6 +314,7 @@ module logic_tb;
     real written;
     write_mode(mode);
     written = last_write;
+    note($sformatf("mode written at %.3f us", written * 1e6));
     wait_for_lock(1'b1, written + 25e-6, locked);
     check("lock_within_20us", locked && now() - written <= 20e-6,
           $sformatf("lock %.2f us after the write, band %0d", (now() - written) * 1e6, band));
@@ -575,6 +604,12 @@ module logic_tb;
     check_lock_kept("lock_kept_on_rewrite", 3e-6);
     check("rewrite_leaves_locked", state_entries[STEP_STATE] == steps && ctrl.state_code == LOCKED_STATE,
           $sformatf("STEP entered %0d times after the rewrite", state_entries[STEP_STATE] - steps));
+    steps = state_entries[STEP_STATE];
+    write_register(STATUS_REGISTER, 8'hff);
+    write_register(7'h05, 8'hff);
+    check_lock_kept("lock_kept_on_other_writes", 1e-6);
+    check("other_writes_ignored", state_entries[STEP_STATE] == steps && sel_start === 1'b1,
+          $sformatf("STEP entered %0d times, sel_start %b", state_entries[STEP_STATE] - steps, sel_start));
     write_mode(RUN);
     check_lock_kept("lock_kept_on_run_write", 5e-6);
     steps = state_entries[STEP_STATE];
@@ -636,6 +671,9 @@ module logic_tb;
     hold_for(0.5e-6);
     check("off_disables", en === 1'b0 && cp_en === 1'b0 && hold === 1'b0 && lock === 1'b0 && cal_fail === 1'b0,
           $sformatf("en %b cp_en %b hold %b lock %b cal_fail %b", en, cp_en, hold, lock, cal_fail));
+    partial_frame({1'b0, MODE_REGISTER, 8'd1}, 12);
+    hold_for(0.5e-6);
+    check("short_frame_ignored", en === 1'b0, $sformatf("en %b after a frame of 12 bits", en));
     write_mode(RESERVED);
     hold_for(1e-6);
     check("reserved_mode_is_off", en === 1'b0, $sformatf("en %b with mode 3", en));
@@ -675,6 +713,20 @@ module logic_tb;
 
   // Sequence
 
+  localparam real CASE_LIMIT = 150e-6;
+
+  task automatic finish_case();
+    check_invariants();
+    $display("case %s checks %0d failed %0d end %.2f us", case_name, checks, failed, now() * 1e6);
+    $finish;
+  endtask
+
+  initial begin
+    #(CASE_LIMIT * PS_PER_S);
+    check("case_ends", 1'b0, $sformatf("still running at %.0f us", CASE_LIMIT * 1e6));
+    finish_case();
+  end
+
   initial begin
     #1;
     hold_for(0.2e-6);
@@ -706,8 +758,6 @@ module logic_tb;
     else if (case_name == "amplitude_lost") amplitude_lost();
     else $fatal(1, "unknown case %s", case_name);
 
-    check_invariants();
-    $display("case %s checks %0d failed %0d end %.2f us", case_name, checks, failed, now() * 1e6);
-    $finish;
+    finish_case();
   end
 endmodule

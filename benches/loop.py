@@ -41,6 +41,7 @@ PROBES = [
 ]
 # inner nodes among them, by cell (the pump's nfet tails hang on icp_ref itself)
 PROBE_OWNERS = {"vb_core": ("vco_core", "vbias"), "pump_pb": ("cp", "pb")}
+DETECTOR_STATES = ("qu", "qd")
 
 
 def control(name, node, source):
@@ -52,7 +53,8 @@ def step(before, after, at, vdd):
     return f"pwl(0 {before * vdd} {at:.5e} {before * vdd} {at + EDGE:.5e} {after * vdd})"
 
 
-def build_deck(header, cells, coil, vdd, entry, lpf_nodes, ref_start, close_at, stop, wave, probes, kick):
+def build_deck(header, cells, coil, vdd, entry, lpf_nodes, ref_start, close_at, stop, wave, probes, kick,
+               detector=True):
     """The whole PLL in run mode. CLOSE_AT None leaves the pump disabled for the whole run."""
     period = loop.REFERENCE_PERIOD
     pump = "dc 0" if close_at is None else step(0, 1, close_at, vdd)
@@ -93,12 +95,14 @@ def build_deck(header, cells, coil, vdd, entry, lpf_nodes, ref_start, close_at, 
                   "ikick tank_n tank_p pwl(0 0 0.2n 0 0.3n 20u 0.4n 0)", ""]
     levels = [f"v(vctrl)={entry['vctrl_v']}"]
     levels += [f"v(xpll.xlpf.{node})={entry['filter_v'][node]}" for node in lpf_nodes]
+    lines += ["* vctrl and every filter node at the lock voltage", ".ic " + " ".join(levels)]
+    if detector:
+        lines += [
+            "* The detector starts idle. Its first edge after that is a feedback edge, because the",
+            "* reference starts late, so it cannot settle in the steady state that reads a lead as a lag.",
+            ".ic " + " ".join(f"v(xpll.xpfd.{node})=0" for node in DETECTOR_STATES),
+        ]
     lines += [
-        "* vctrl and every filter node at the lock voltage",
-        ".ic " + " ".join(levels),
-        "* The detector starts idle. Its first edge after that is a feedback edge, because the",
-        "* reference starts late, so it cannot settle in the steady state that reads a lead as a lag.",
-        ".ic v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0",
         "",
         "* KLU cuts the CPU time of this deck by about a third against the default solver",
         ".options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
@@ -136,6 +140,14 @@ def check_probes(text):
     for column, (cell, node) in PROBE_OWNERS.items():
         if node not in loop.subckt_nodes(text, cell):
             raise SystemExit(f"loop bench: {cell} has no node {node} to save as {column}")
+
+
+def check_detector(text):
+    """Fail when the detector's flip-flop outputs, which the deck starts idle, are not there."""
+    nodes = loop.subckt_nodes(text, "pfd")
+    for node in DETECTOR_STATES:
+        if node not in nodes:
+            raise SystemExit(f"loop bench: pfd has no node {node} to start idle")
 
 
 def cpu_of_children():
@@ -276,7 +288,7 @@ def main():
     parser.add_argument("--stop", type=float, default=STOP)
     args = parser.parse_args()
 
-    header, netlist = ngspice.signoff_files()
+    header, netlist = (path.resolve() for path in ngspice.signoff_files())
     folder = ngspice.work_dir()
     corner = os.environ.get("SIGNOFF_CORNER", "tt_027C_1v80")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -286,7 +298,7 @@ def main():
 
     behavioural = [name.strip() for name in args.behavioural.split(",") if name.strip()]
     text, coil = cells_text(netlist, behavioural)
-    cells = folder / "loop_cells.spice"
+    cells = (folder / "loop_cells.spice").resolve()
     cells.write_text(text)
     lpf_nodes = loop.subckt_nodes(text, "lpf")
     entry = loop.preset(PRESETS, corner, lpf_nodes)
@@ -294,6 +306,9 @@ def main():
     probes = PROBES if not behavioural else []
     if probes:
         check_probes(text)
+    detector = "pfd" not in behavioural
+    if detector:
+        check_detector(text)
 
     settle = entry.get("classc_settle_ns")
     if settle is None:
@@ -317,7 +332,7 @@ def main():
     probe_stop = close_at + (PROBE_CYCLES + 1.5) * period
     clock = cpu_of_children()
     deck = build_deck(header, cells, coil, vdd, entry, lpf_nodes, probe_ref_start, None, probe_stop,
-                      "probe.txt", [], kick)
+                      "probe.txt", [], kick, detector)
     ngspice.run(deck, folder, "loop_probe", expect=["probe.txt"])
     print(f"probe_cpu_s = {cpu_of_children() - clock:.1f}")
     ref_start = probe_phase(folder, "loop_probe", vdd, close_at, probe_ref_start)
@@ -325,7 +340,7 @@ def main():
     # loop run
     clock = cpu_of_children()
     deck = build_deck(header, cells, coil, vdd, entry, lpf_nodes, ref_start, close_at, args.stop,
-                      "loop.txt", probes, kick)
+                      "loop.txt", probes, kick, detector)
     ngspice.run(deck, folder, "loop", expect=["loop.txt"] + (["probes.txt"] if probes else []))
     cpu = cpu_of_children() - clock
 

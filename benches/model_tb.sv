@@ -32,8 +32,9 @@ module model_tb;
     $fdisplay(events, "assert %.4f %s", $realtime, text);
   endtask
 
+  // Icarus reads $isunknown of a concatenation as unknown, so the XOR reduction is used
   always @(posedge clk_logic)
-    if (rst_n && $isunknown({en, sel_start, wide, hold, cp_en, band, lock, cal_fail}))
+    if (rst_n && (^{en, sel_start, wide, hold, cp_en, band, lock, cal_fail}) === 1'bx)
       failure("unknown_output");
 
   always @(posedge cal_fail) if (rst_n) failure("cal_fail_in_cold_start");
@@ -92,6 +93,7 @@ module model_tb;
     write_register(MODE_REGISTER, {6'd0, RUN});
     written = 1'b1;
     $fdisplay(events, "write %.4f", $realtime);
+    if (stop * PS_PER_S <= $realtime) $fatal(1, "stop %g s comes before the mode write ends", stop);
     #((stop * PS_PER_S) - $realtime);
     if (!locked_once) failure("never_locked");
     $fdisplay(events, "end %.4f %0d %.6f %0d", $realtime, band, vctrl, lock);

@@ -28,20 +28,26 @@ VCO_STEP = 1 / TARGET_HZ / 50
 # because the pump's current at 150 MHz is interpolated between them as well.
 WARM_CYCLES = 1
 SWEEP = (-15e-12, 0.0, 15e-12)
-SEARCH_RUNS = 4
+SEARCH_RUNS = 6
 SEARCH_LIMIT = 3e-9
+# First guess of how far the balance moves with vctrl, from the charge that the tail nodes
+# share with vctrl when they switch from the dump node
+BALANCE_SLOPE = 0.22e-9
 
-# pump enable, 1.5 ns ahead of the next reference edge
+# pump enable, 1.5 ns ahead of a reference edge
 ENABLE_LAG = 1e-9
 ENABLE_LEAD = 1.5e-9
 SETTLED_CYCLE = 3
 
-# oscillator gain, run mode after the class-C step, which the presets may lengthen
+# oscillator gain, run mode after the class-C step, whose settling the presets may give
 SELECT_AT = 12e-9
-CLASSC_SETTLE = 60e-9
+CLASSC_SETTLE = 100e-9
 KVCO_STEP = 0.05
-DWELL = 15e-9
-MEASURE = 6e-9
+DWELL = 12e-9
+MEASURE = 5e-9
+# The drift between the two lower levels of a point may be as large as the step itself,
+# because only its curvature over two dwells enters the gain, a few percent at most.
+DRIFT_LIMIT = 1.0
 
 
 class BenchError(RuntimeError):
@@ -51,7 +57,7 @@ class BenchError(RuntimeError):
 def window_points(vdd, lock):
     """Lock point and both ends of the inner window."""
     half = 0.35 * (vdd - 0.9)
-    return {"low": vdd / 2 - half, "lock": lock, "high": vdd / 2 + half}
+    return {"lock": lock, "low": vdd / 2 - half, "high": vdd / 2 + half}
 
 
 def lock_point(corner):
@@ -65,7 +71,7 @@ def lock_point(corner):
     band, vctrl = int(entry["band"]), float(entry["vctrl_v"])
     if not 0 <= band <= 15:
         raise BenchError(f"preset band {band} is outside 0 to 15")
-    settle = max(CLASSC_SETTLE, 1e-9 * float(entry.get("classc_settle_ns", 0)))
+    settle = 1e-9 * float(entry.get("classc_settle_ns", CLASSC_SETTLE * 1e9))
     return band, vctrl, settle
 
 
@@ -105,16 +111,15 @@ def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True
     sources and the initial state change between runs.
 
     VCTRL is a level or a list of (time, level) for the holding source, and HOLD is held
-    (through 1 ohm), free (left to the filter) or tee (held at DC only, for an ac run).
+    (through 1 ohm) or tee (held at DC only, for an ac run).
     LAGS gives the feedback lag of each cycle (none for still clocks), PUMP_ON a list of
     (time, high) for the pump's enable, START_IC the (up, dn) detector state at the
     operating point, and ANALYSIS control lines in place of the transient.
     """
-    if hold not in ("held", "free", "tee"):
+    if hold not in ("held", "tee"):
         raise BenchError(f"unknown hold mode {hold}")
     bits = [(code >> index) & 1 for index in range(4)]
     hold_source = pwl(vctrl) if isinstance(vctrl, list) else f"dc {vctrl}"
-    level = vctrl[0][1] if isinstance(vctrl, list) else vctrl
     select = steps([(0.0, 0), (SELECT_AT, 1)] if core_on else [(0.0, 1)], vdd)
     kick_source = "pwl(0 0 0.2n 0 0.3n 20u 0.4n 0)" if kick else "dc 0"
     lines = [
@@ -146,10 +151,10 @@ def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True
         "XMsp sel_start sel_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XMsn sel_start sel_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "",
-        "* vctrl held through 1 ohm, left to the filter, or held at DC through a choke",
+        "* vctrl held through 1 ohm, or at DC only through a choke",
         f"Vhold hold_src 0 {hold_source}",
         *(["Rhold hold_src hold_choke 1", "Lhold hold_choke vctrl 1", "Iprobe vss vctrl dc 0 ac 1"]
-          if hold == "tee" else [f"Rhold hold_src vctrl {1e12 if hold == 'free' else 1:g}"]),
+          if hold == "tee" else ["Rhold hold_src vctrl 1"]),
         "",
     ]
     if loop:
@@ -165,7 +170,7 @@ def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True
             "Clo vc_lo vss 5f",
             "Chi vc_hi vss 5f",
             "",
-            "* pump enable and reference monitor from the logic",
+            "* pump enable from the logic, reference present",
             f"Vpen pensrc 0 {steps(pump_on or [(0.0, 1)], vdd)}",
             "Rpen pensrc pen_in 50",
             "XMpp cp_en_b pen_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
@@ -194,7 +199,6 @@ def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True
             "* make it read a lag L as a lead of one period less L, with long dn pulses.",
             f".ic v(xpfd.qu)={vdd * up} v(xpfd.qd)={vdd * dn}",
             f".nodeset v(xpfd.qu)={vdd * up} v(xpfd.qd)={vdd * dn}",
-            *([f".ic v(vctrl)={level} v(xlpf.mid)={level}"] if hold == "free" else []),
             "",
         ]
     run = analysis or [
@@ -272,7 +276,8 @@ class Bench:
             try:
                 lag = pump.zero_crossing(offsets, charges)
             except pump.MeasurementError:
-                centre = pump.next_offset(offsets, charges, SWEEP[-1], SEARCH_LIMIT)
+                # the slope of the last run only, since the charge is not linear far from balance
+                centre = pump.next_offset(lags, found, SWEEP[-1], SEARCH_LIMIT)
                 continue
             order = np.argsort(offsets)
             sorted_offsets = np.asarray(offsets)[order]
@@ -282,20 +287,27 @@ class Bench:
             return lag, complex(current)
         raise BenchError(f"no zero of the net charge at {vctrl:.3f} V after {SEARCH_RUNS} runs")
 
-    def impedance(self, label, vctrl):
-        """Impedance at vctrl at the reference frequency, filter and every load on it, the
-        pump enabled and idle."""
-        name = f"impedance_{label}"
-        log = self.run(name, 0, LOOP_STEP, vctrl, (), hold="tee", analysis=[
-            f"ac lin 1 {REFERENCE_HZ:g} {REFERENCE_HZ:g}",
-            "let zr = real(v(vctrl))",
-            "let zi = imag(v(vctrl))",
-            "echo impedance_ohm $&zr $&zi",
-        ], raw=True)
-        match = re.findall(r"^impedance_ohm\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
-        if len(match) != 1:
-            raise BenchError(f"could not read the impedance from {name}")
-        return complex(float(match[0][0]), float(match[0][1]))
+    def impedances(self, points):
+        """Impedance at vctrl at the reference frequency at each point, with the filter and
+        every load on it, the pump enabled and idle."""
+        analysis = []
+        for name, value in points.items():
+            analysis += [
+                f"alter vhold dc={value:.6g}",
+                f"ac lin 1 {REFERENCE_HZ:g} {REFERENCE_HZ:g}",
+                "let zr = real(v(vctrl))",
+                "let zi = imag(v(vctrl))",
+                f"echo impedance_ohm {name} $&zr $&zi",
+            ]
+        log = self.run("impedance", 0, LOOP_STEP, list(points.values())[0], (), hold="tee",
+                       analysis=analysis, raw=True)
+        values = {}
+        for name in points:
+            match = re.findall(rf"^impedance_ohm {name}\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
+            if len(match) != 1:
+                raise BenchError(f"could not read the impedance at the {name} point")
+            values[name] = complex(float(match[0][0]), float(match[0][1]))
+        return values
 
     # enable
 
@@ -321,42 +333,54 @@ class Bench:
     # oscillator gain
 
     def gain(self, points):
-        """Kvco in run mode at each point, from one staircase of vctrl after the class-C step."""
+        """Kvco in run mode at each point, and the capacitance that the running core's vctrl
+        pin presents there, from one staircase of vctrl after the class-C step.
+
+        Each point takes three levels, below, above and below again, so that a slow drift of
+        the oscillator left from the class-C step drops out of the difference.
+        """
         levels = []
         for value in points.values():
-            levels += [value - KVCO_STEP, value + KVCO_STEP]
+            levels += [value - KVCO_STEP, value + KVCO_STEP, value - KVCO_STEP]
         start = SELECT_AT + self.settle
         staircase = [(0.0, levels[0])]
         for index, level in enumerate(levels[1:], start=1):
             at = start + index * DWELL
             staircase += [(at, staircase[-1][1]), (at + 0.2e-9, level)]
         stop = start + len(levels) * DWELL
-        wave = self.run("gain", stop, VCO_STEP, staircase, ("v(tank_p)", "v(tank_n)"),
+        wave = self.run("gain", stop, VCO_STEP, staircase, ("v(tank_p)", "v(tank_n)", "i(vhold)"),
                         loop=False, core_on=True, kick=True)
+        time = wave["time"]
         difference = wave["v(tank_p)"] - wave["v(tank_n)"]
+        edges = ngspice.crossings(time, difference, 0.0, "rise")
 
         frequencies = []
         for index, level in enumerate(levels):
             end = start + (index + 1) * DWELL
-            window = (wave["time"] > end - MEASURE) & (wave["time"] <= end)
+            window = (time > end - MEASURE) & (time <= end)
             swing = np.ptp(difference[window]) / 2
             if swing < 0.1:
                 raise BenchError(f"run-mode swing of {swing:.3f} V at vctrl {level:.3f} V, the core has stopped")
-            early = ngspice.frequency(wave["time"], difference, 0.0, start=end - MEASURE, stop=end - MEASURE / 2)
-            late = ngspice.frequency(wave["time"], difference, 0.0, start=end - MEASURE / 2, stop=end)
-            frequencies.append((early, late))
-            print(f"# vctrl {level:.3f} V  {late / 1e9:.5f} GHz  swing {swing:.3f} V")
+            frequencies.append(ngspice.frequency(time, difference, 0.0, start=end - MEASURE, stop=end))
+            print(f"# vctrl {level:.3f} V  {frequencies[-1] / 1e9:.5f} GHz  differential swing {swing:.3f} V")
 
-        gains = {}
+        gains, loads = {}, {}
         for k, name in enumerate(points):
-            (low_early, low), (high_early, high) = frequencies[2 * k], frequencies[2 * k + 1]
-            step = high - low
-            for early, late in frequencies[2 * k: 2 * k + 2]:
-                if abs(late - early) > 0.05 * abs(step):
-                    raise BenchError(f"frequency still moving by {abs(late - early) / 1e6:.2f} MHz "
-                                     f"at the {name} point, against a step of {step / 1e6:.2f} MHz")
+            before, high, after = frequencies[3 * k: 3 * k + 3]
+            low = (before + after) / 2
+            if abs(after - before) > DRIFT_LIMIT * abs(high - low):
+                raise BenchError(f"the oscillator drifted by {abs(after - before) / 1e6:.2f} MHz at the {name} "
+                                 f"point, against a step of {abs(high - low) / 1e6:.2f} MHz, so it has not settled")
             gains[name] = pump.gain(low, high, points[name] - KVCO_STEP, points[name] + KVCO_STEP)
-        return gains
+
+            # Charge into the pin over the step up, between tank edges, so that the pin's
+            # current at the oscillation frequency and its harmonics adds up to nothing.
+            at = start + (3 * k + 1) * DWELL
+            first = edges[edges < at][-1]
+            last = edges[edges < at + DWELL][-1]
+            charge = -pump.net_charge(time, wave["i(vhold)"], first, last)
+            loads[name] = charge / (2 * KVCO_STEP)
+        return gains, loads
 
 
 def main():
@@ -374,42 +398,46 @@ def main():
     up, down = bench.currents(vdd / 2)
     print(f"icp_up_ua = {up * 1e6:.2f}")
     print(f"icp_dn_ua = {down * 1e6:.2f}")
-    for name in ("low", "high"):
-        up_point, down_point = bench.currents(points[name])
-        print(f"# {name} {points[name]:.3f} V: up {up_point * 1e6:.2f} uA, dn {down_point * 1e6:.2f} uA")
 
     errors = bench.enable(points["lock"])
     print(f"enable_up_error_pct = {errors['up']:.2f}")
     print(f"enable_dn_error_pct = {errors['dn']:.2f}")
     print(f"enable_current_error_pct = {pump.highest(errors)[1]:.2f}")
 
-    gains = bench.gain(points)
-    lags, spurs, shunts = {}, {}, {}
+    lags, currents = {}, {}
     for name, value in points.items():
-        # the balance moves about linearly with vctrl, so the last two points give a start
+        # the balance moves about linearly with vctrl, so the points already seen give a start
         seen = [(points[key], lags[key]) for key in lags][-2:]
         centre = 0.0
-        if len(seen) == 2:
+        if len(seen) == 1:
+            centre = seen[0][1] + BALANCE_SLOPE * (value - seen[0][0])
+        elif len(seen) == 2:
             (v0, l0), (v1, l1) = seen
-            centre = float(np.clip(l0 + (l1 - l0) * (value - v0) / (v1 - v0), -SEARCH_LIMIT, SEARCH_LIMIT))
-        lags[name], current = bench.balance(name, value, centre)
-        impedance = bench.impedance(name, value)
-        ripple = abs(current * impedance)
-        shunts[name] = (1 / impedance).imag / (2 * np.pi * REFERENCE_HZ)
-        spurs[name] = pump.spur_dbc(gains[name], ripple, REFERENCE_HZ)
-        print(f"# {name} {value:.3f} V: balance with fb {lags[name] * 1e12:.2f} ps behind ref, "
-              f"pump current {abs(current) * 1e6:.3f} uA and impedance {abs(impedance):.1f} ohm "
-              f"at 150 MHz, ripple {ripple * 1e3:.4f} mV, shunt {shunts[name] * 1e12:.3f} pF, "
-              f"Kvco {gains[name] / 1e6:.1f} MHz/V, spur {spurs[name]:.2f} dBc")
-
+            centre = l0 + (l1 - l0) * (value - v0) / (v1 - v0)
+        centre = float(np.clip(centre, -SEARCH_LIMIT, SEARCH_LIMIT))
+        lags[name], currents[name] = bench.balance(name, value, centre)
+        print(f"# {name} {value:.3f} V: balance with fb {lags[name] * 1e12:.2f} ps behind ref")
     worst, lag = pump.highest({name: abs(value) for name, value in lags.items()})
-    print(f"# worst balance point at the {worst} point")
+    print(f"# worst balance at the {worst} point")
     print(f"static_phase_error_ps = {lag * 1e12:.2f}")
+
+    gains, loads = bench.gain(points)
+    impedances = bench.impedances(points)
+    spurs = {}
+    for name, value in points.items():
+        ripple = abs(currents[name] * impedances[name])
+        shunt = (1 / impedances[name]).imag / (2 * np.pi * REFERENCE_HZ)
+        spurs[name] = pump.spur_dbc(gains[name], ripple, REFERENCE_HZ)
+        print(f"# {name} {value:.3f} V: pump current {abs(currents[name]) * 1e6:.3f} uA and impedance "
+              f"{abs(impedances[name]):.1f} ohm at 150 MHz, ripple {ripple * 1e3:.4f} mV, Kvco "
+              f"{gains[name] / 1e6:.1f} MHz/V, spur {spurs[name]:.2f} dBc, shunt at vctrl {shunt * 1e12:.3f} pF "
+              f"with the core idle, running core's pin {loads[name] * 1e12:.3f} pF")
+        if name == "lock":
+            print(f"vctrl_shunt_pf = {shunt * 1e12:.3f}")
     worst, spur = pump.highest(spurs)
     print(f"# worst spur at the {worst} point")
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"kvco_mhz_per_v = {gains['lock'] / 1e6:.1f}")
-    print(f"vctrl_shunt_pf = {shunts['lock'] * 1e12:.3f}")
 
 
 if __name__ == "__main__":

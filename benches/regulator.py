@@ -22,13 +22,13 @@ EDGE = 0.1
 KICKS = 8
 KICK_PERIOD = 100.0
 
-# windows, ns
+# windows, ns (settling is read on vtank averaged over AVERAGE, about five periods)
 FINAL = 50.0
 RIPPLE = 20.0
 AVERAGE = 1.0
 
 TSTEP = 1 / (40 * 5.45e9)
-MIN_SWING = 0.2
+MIN_AMPLITUDE = 0.1
 
 
 def lock_band():
@@ -78,7 +78,7 @@ Xcore tank_p tank_n vctrl vb_start vb_run vvar sel_start en {bits(code)} vdd 0 v
 XRvc vmid vctrl 0 sky130_fd_pr__res_high_po w=1 l=15.1
 XCvc vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 {receivers()}
-* Start-up kicks, 0.4 fC each, through the start phase only. The bias comes up over several
+* Start-up kicks, about 1 fC each, through the start phase only. The bias comes up over several
 * hundred ns, and a single early kick finds the pair still off.
 Ikick tank_n tank_p pulse(0 4u {KICK_PERIOD}n {EDGE}n {EDGE}n {EDGE}n {KICK_PERIOD}n {KICKS})
 .options method=trap
@@ -92,19 +92,15 @@ wrdata regulator.dat v(vtank) i(vct) v(tank_p) v(tank_n) v(en) v(sel_start)
 """
 
 
-def open_bias(netlist_text):
-    """The bias subcircuit as bias_open, with the regulator's feedback gate on a new port loop_in."""
+def open_bias(netlist_text, device="XMf1"):
+    """The bias subcircuit as bias_open, with the regulator's feedback gate (DEVICE) on a new port loop_in."""
     lines = openloop.subcircuit(netlist_text, "bias")
-    found = []
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if fields[0].upper() == "XMA1":
-            found.append(index)
+    found = [index for index, line in enumerate(lines) if line.split()[0].upper() == device.upper()]
     if len(found) != 1:
-        raise ngspice.SimulationError(f"bias has {len(found)} instances XMa1, expected one")
+        raise ngspice.SimulationError(f"bias has {len(found)} instances {device}, expected one")
     fields = lines[found[0]].split()
     if len(fields) < 5 or fields[2].lower() != "vtank":
-        raise ngspice.SimulationError(f"XMa1 must have its gate on vtank: {lines[found[0]]}")
+        raise ngspice.SimulationError(f"{device} must have its gate on vtank: {lines[found[0]]}")
     fields[2] = "loop_in"
     lines = list(lines)
     lines[found[0]] = " ".join(fields)
@@ -180,26 +176,24 @@ def smoothed(time, value, span):
     return grid[count - 1:], np.convolve(uniform, kernel, mode="valid")
 
 
-def mode_figures(wave, mode, start, stop):
-    """Final level, ripple, load and swing over the last part of one mode."""
+def mode_figures(wave, stop):
+    """Level, ripple, load and single-ended tank amplitude over the last part of a mode ending at STOP."""
     level = float(np.mean(window(wave, "v(vtank)", stop - FINAL, stop)))
     ripple = float(np.ptp(window(wave, "v(vtank)", stop - RIPPLE, stop)))
     load = float(np.mean(window(wave, "i(vct)", stop - FINAL, stop)))
-    differential = window(wave, "v(tank_p)", stop - RIPPLE, stop) - window(wave, "v(tank_n)", stop - RIPPLE, stop)
-    swing = float(np.ptp(differential)) / 2
-    return dict(level=level, ripple=ripple, load=load, swing=swing)
+    amplitude = float(np.ptp(window(wave, "v(tank_p)", stop - RIPPLE, stop))) / 2
+    return dict(level=level, ripple=ripple, load=load, amplitude=amplitude)
 
 
 def settling(time, level, start, stop):
-    """Settle time to 1% of the level at STOP and the largest excursion from it, from START (ns)."""
+    """From START to STOP (ns): settle time to 1% of the final level, overshoot and largest excursion."""
     inside = (time >= start * 1e-9) & (time <= stop * 1e-9)
     record_time = time[inside]
     record = level[inside]
     if len(record) < 3:
         raise ngspice.SimulationError(f"no smoothed record between {start} and {stop} ns")
     settle = ngspice.settle_time(record_time, record, record_time[0]) + record_time[0] - start * 1e-9
-    excursion = float(np.max(np.abs(record - record[-1])))
-    return settle, excursion
+    return settle, float(np.max(record) - record[-1]), float(np.max(np.abs(record - record[-1])))
 
 
 def main():
@@ -216,30 +210,30 @@ def main():
     if len(en_edges) != 1 or len(step_edges) != 1:
         raise ngspice.SimulationError(f"expected one en edge and one step, saw {len(en_edges)} and {len(step_edges)}")
 
-    start = mode_figures(wave, "start", EN_RISE, STEP)
-    run = mode_figures(wave, "run", STEP, STOP)
+    start = mode_figures(wave, STEP)
+    run = mode_figures(wave, STOP)
     time, level = smoothed(wave["time"], wave["v(vtank)"], AVERAGE * 1e-9)
-    enable_settle, enable_peak = settling(time, level, en_edges[0] * 1e9, STEP)
-    step_settle, step_peak = settling(time, level, step_edges[0] * 1e9, STOP)
+    enable_settle, enable_overshoot, _ = settling(time, level, en_edges[0] * 1e9, STEP)
+    step_settle, _, step_peak = settling(time, level, step_edges[0] * 1e9, STOP)
 
     print(f"# band {code}, schematic")
     print(f"vtank_start_v = {start['level']:.4f}")
     print(f"vtank_run_v = {run['level']:.4f}")
     print(f"vtank_load_start_ma = {start['load'] * 1e3:.3f}")
     print(f"vtank_load_run_ma = {run['load'] * 1e3:.3f}")
-    print(f"tank_swing_start_v = {start['swing']:.4f}")
-    print(f"tank_swing_run_v = {run['swing']:.4f}")
+    print(f"tank_amplitude_start_v = {start['amplitude']:.4f}")
+    print(f"tank_amplitude_run_v = {run['amplitude']:.4f}")
     print(f"vtank_ripple_start_mv = {start['ripple'] * 1e3:.3f}")
     print(f"vtank_ripple_run_mv = {run['ripple'] * 1e3:.3f}")
     print(f"vtank_ripple_mv = {max(start['ripple'], run['ripple']) * 1e3:.3f}")
     print(f"vtank_settle_ns = {enable_settle * 1e9:.2f}")
-    print(f"vtank_enable_peak_mv = {enable_peak * 1e3:.2f}")
+    print(f"vtank_enable_overshoot_mv = {max(enable_overshoot, 0.0) * 1e3:.2f}")
     print(f"vtank_step_settle_ns = {step_settle * 1e9:.2f}")
     print(f"vtank_step_peak_mv = {step_peak * 1e3:.2f}")
 
     # loop gain at each mode's measured load
     opened = open_bias(netlist.read_text(errors="replace"))
-    margins, crossovers = [], []
+    margins = []
     for mode, figures, select in (("start", start, True), ("run", run, False)):
         load = max(figures["load"], 1e-4)
         log = ngspice.run(ac_deck(header, netlist, opened, vdd, load, select), folder, f"regulator_ac_{mode}")
@@ -250,14 +244,13 @@ def main():
         print(f"vtank_phase_margin_{mode}_deg = {ac['margin_deg']:.2f}")
         print(f"vtank_dc_gain_{mode}_db = {ac['dc_gain']:.2f}")
         margins.append(ac["margin_deg"])
-        crossovers.append(ac["ugf"])
     print(f"vtank_phase_margin_deg = {min(margins):.2f}")
 
     # A core that stopped leaves the ripple and settling figures meaningless.
     for mode, figures in (("start", start), ("run", run)):
-        if figures["swing"] < MIN_SWING:
+        if figures["amplitude"] < MIN_AMPLITUDE:
             raise ngspice.SimulationError(f"the core is not oscillating in {mode} mode "
-                                          f"({figures['swing']:.3f} V a side), band {code}")
+                                          f"({figures['amplitude']:.3f} V a side), band {code}")
 
 
 if __name__ == "__main__":

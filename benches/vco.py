@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator core with its coil: tuning, Kvco, class-C step, amplitude, power and oxide stress."""
+"""Oscillator core with its coil, bias, buffer and detector: tuning, Kvco, class-C step, power and stress."""
 
 import csv
 import os
@@ -14,103 +14,97 @@ import numpy as np  # noqa: E402
 
 from komtra import ngspice, vco  # noqa: E402
 
-# bias levels as shares of vdd (1.3 V, 0.954 V and 1.35 V at 1.8 V)
-VB_START = 0.7222
-VB_RUN = 0.53
-VVAR = 0.75
-
 TARGET_GHZ = 4.8
 CODES = list(range(16))
+REPLICA = "xmrep"
 
 # timing of each transient, ns
 KICK = 0.2
-START = 15.0
-START_LONG = 50.0
-RUN_SETTLE = 220.0
-VCTRL_SETTLE = 60.0
-STAIR_SETTLE = 45.0
-DWELL = 8.0
-WINDOW = 4.0
+BAND_START = 6.0
+BAND_RUN = 24.0
+BAND_HIGH = 16.0
+START_LONG = 20.0
+RUN_SETTLE = 100.0
+STAIR_SETTLE = 12.0
+WINDOW = 3.0
 EDGE = 0.1
+
+# A band counts as running when its swing at the end of its run is at least this, and has fallen
+# by no more than the share below over the last 10 ns. A core that cannot hold below threshold
+# decays for tens of ns before it collapses, so the trend matters as much as the level.
+RUNNING_V = 0.2
+RUNNING_DROP = 0.02
+
+# class-C settling: per-cycle frequency averaged over 16 cycles, held within 0.1%
+SETTLE_CYCLES = 16
+SETTLE_TOLERANCE = 1e-3
 
 
 def pwl(points):
     return " ".join(f"{t:.4f}n {v:.4f}" for t, v in points)
 
 
-def bench_circuit(vdd, segments, start, step):
-    """Core, coil and bench sources for SEGMENTS, a list of (time in ns, code, vctrl)."""
+def steps_to_pwl(changes, edge):
+    """PWL points of a level that takes each (time in ns, level) of CHANGES in turn."""
+    points = []
+    for time, level in changes:
+        if not points:
+            points.append((0.0, level))
+        elif level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + edge, level)]
+    return points
+
+
+def bench_circuit(vdd, codes, select, vctrl, kicks):
+    """Core, coil, bias, buffer with its first divider and detector, and the bench sources.
+
+    CODES, SELECT and VCTRL list (time in ns, level) changes. KICKS lists times of start kicks.
+    """
     bits = []
     for bit in range(4):
-        points = []
-        for time, code, _ in segments:
-            level = vdd if (code >> bit) & 1 else 0.0
-            if not points:
-                points.append((0.0, level))
-            elif level != points[-1][1]:
-                points += [(time, points[-1][1]), (time + EDGE, level)]
-        bits.append(f"Vb{bit} b{bit}_src 0 pwl({pwl(points)})\nRb{bit} b{bit}_src b{bit} 1k")
-    vctrl = []
-    for time, _, level in segments:
-        if not vctrl:
-            vctrl.append((0.0, level))
-        elif level != vctrl[-1][1]:
-            vctrl += [(time, vctrl[-1][1]), (time + 1.0, level)]
-    if step:
-        select = f"Vsel sel_src 0 pwl(0 {vdd} {start:.4f}n {vdd} {start + EDGE:.4f}n 0)"
-    else:
-        select = f"Vsel sel_src 0 {vdd}"
+        changes = [(time, vdd if (code >> bit) & 1 else 0.0) for time, code in codes]
+        bits.append(f"Vb{bit} b{bit}_src 0 pwl({pwl(steps_to_pwl(changes, EDGE))})\nRb{bit} b{bit}_src b{bit} 1k")
+    kick = "\n".join(f"Ikick{k} tank_n tank_p pwl(0 0 {t:.4f}n 0 {t + 0.1:.4f}n 40u {t + 0.2:.4f}n 0)"
+                     for k, t in enumerate(kicks))
     return f"""
 Vdd vdd 0 {vdd}
-Xcoil tank_p tank_n vdd 0 coil
+Xbias en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
+Vct vtank ct 0
+Xcoil tank_p tank_n ct 0 coil
 Xdut tank_p tank_n vctrl vb_start vb_run vvar sel_start en b0 b1 b2 b3 vdd 0 vco_core
 
-* buffer and peak detector inputs, estimated 40 fF a side
-cw_load_p tank_p 0 40f
-cw_load_n tank_n 0 40f
+* tank loads: buffer with the first divider stage, and the peak detector
+Xbuf tank_p tank_n icml_ref en lo vdd 0 cml2cmos
+Xdiv lo q vdd 0 tspc_div2_fast
+* second divider stage, about 3 fF of clock gate and 20 um of wire
+cw_q q 0 5f
+* LO port, 60 um of wire to its next stage
+cw_port lo 0 6f
+Xpeak tank_p tank_n vref_amp en amp_ok vdd 0 peakdet
+* amp_ok to the logic input, one gate
+cw_amp amp_ok 0 2f
 
-* bias block outputs: about 20 kohm from its res_high_po string, 1 pF of decoupling
-Vbs vbs_src 0 {VB_START * vdd:.4f}
-Rbs vbs_src vb_start 20k
-Cbs vb_start 0 1p
-Vbr vbr_src 0 {VB_RUN * vdd:.4f}
-Rbr vbr_src vb_run 20k
-Cbr vb_run 0 1p
-Vvv vvar_src 0 {VVAR * vdd:.4f}
-Rvv vvar_src vvar 20k
-Cvv vvar 0 1p
+* pump reference diode, two units of the pump's own
+XMicp icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* loop filter node: C1 held at vctrl behind R, C2 at the node
-Vvc vc_src 0 pwl({pwl(vctrl)})
-Rvc vc_src vctrl 5.3k
+* vctrl from a stiff bench source with C2 at the node, so that a step settles within the
+* varactor gates' own 5 ns instead of the loop filter's 13 ns
+Vvc vc_src 0 pwl({pwl(steps_to_pwl(vctrl, 0.5))})
+Rvc vc_src vctrl 100
 Cvc vctrl 0 2.4p
 
 * control inputs from logic, 1 kohm and 100 ps edges
 Ven en_src 0 {vdd}
 Ren en_src en 1k
-{select}
+Vwide wide_src 0 0
+Rwide wide_src wide 1k
+Vsel sel_src 0 pwl({pwl(steps_to_pwl(select, EDGE))})
 Rsel sel_src sel_start 1k
 {chr(10).join(bits)}
 
-* start-up kick, about 1 mV across the tank
-Ikick tank_n tank_p pwl(0 0 {KICK}n 0 {KICK + 0.1}n 4u {KICK + 0.2}n 0)
+* start-up kicks, about 1 mV across the tank
+{kick}
 """
-
-
-def plan(steps, start, step, start_window):
-    """Segments (time, code, vctrl) and windows (code, vctrl, t0, t1, mode) of one transient.
-
-    STEPS lists (code, vctrl, settle in ns). The first settles from the end of the start phase.
-    """
-    segments, windows = [], []
-    if start_window:
-        windows.append((steps[0][0], steps[0][1], start - WINDOW, start, "start"))
-    time = start
-    for index, (code, vctrl, settle) in enumerate(steps):
-        segments.append((0.0 if index == 0 else time, code, vctrl))
-        time += settle
-        windows.append((code, vctrl, time - WINDOW, time, "run" if step else "boost"))
-    return segments, windows, time
 
 
 def pair_names(devices):
@@ -132,53 +126,132 @@ def pair_names(devices):
     return [(vector(a), vector(b)) for a, b in sorted(pairs)]
 
 
-def run_transient(folder, name, header, netlist, vdd, steps, start, step, start_window, pairs, tstep):
-    segments, windows, stop = plan(steps, start, step, start_window)
-    stress = []
+def run_transient(folder, name, header, netlist, vdd, plan, pairs, tstep):
+    """Run one transient and return its waveforms and the stress in each mode.
+
+    PLAN holds the level changes (codes, select, vctrl, kicks) and the stop time in ns. The stress
+    is the largest voltage across any terminal pair of a 1.8 V device of the core, taken in run
+    mode (sel_start low) and in boost (sel_start high), after the first 2 ns.
+    """
+    stress = [f"let run_mode = v(sel_start) lt {vdd / 2:.4f}", "let boost_mode = 1 - run_mode"]
     for k, (a, b) in enumerate(pairs):
         expression = "-".join(node for node in (a, b) if node is not None)
         stress.append(f"let pair{k} = abs({expression})")
-        for w, (_, _, t0, t1, _) in enumerate(windows):
-            stress.append(f"meas tran st_{k}_{w} max pair{k} from={t0:.4f}n to={t1:.4f}n")
+        for mode in ("run", "boost"):
+            stress.append(f"let {mode}{k} = pair{k} * {mode}_mode")
+            stress.append(f"meas tran st_{mode}_{k} max {mode}{k} from=2n to={plan['stop']:.4f}n")
+    vectors = "v(tank_p) v(tank_n) v(vtank) i(Vct) v(vb_run) v(sel_start)"
+    nodes = sorted({node for pair in pairs for node in pair if node} | set(vectors.split()))
     deck = f"""* vco bench {name}
 .include {header}
 .include {netlist}
 .include {ROOT / 'models' / 'coil.spice'}
-{bench_circuit(vdd, segments, start, step)}
+{bench_circuit(vdd, plan['codes'], plan['select'], plan['vctrl'], plan['kicks'])}
 .options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-tran {tstep:.4g} {stop:.4f}n 0 {tstep:.4g}
-wrdata {name}.dat v(tank_p) v(tank_n) i(Vdd)
+save {' '.join(nodes)}
+tran {tstep:.4g} {plan['stop']:.4f}n 0 {tstep:.4g}
+wrdata {name}.dat {vectors}
 {chr(10).join(stress)}
 .endc
 .end
 """
     log = ngspice.run(deck, folder, name, expect=[f"{name}.dat"])
-    wave = ngspice.read_wrdata(folder / f"{name}.dat", ["v(tank_p)", "v(tank_n)", "i(Vdd)"])
-    peak_stress = stress_from_log(log, len(pairs), len(windows))
-
-    results = []
-    for code, vctrl, t0, t1, mode in windows:
-        inside = (wave["time"] >= t0 * 1e-9) & (wave["time"] <= t1 * 1e-9)
-        time = wave["time"][inside]
-        tank_p = wave["v(tank_p)"][inside]
-        swing = vco.single_ended_peak(tank_p)
-        if swing < 0.1:
-            raise ngspice.SimulationError(f"{name}: code {code} has no oscillation ({swing:.3f} V) in {mode} mode")
-        freq = ngspice.frequency(time, tank_p - wave["v(tank_n)"][inside], 0.0)
-        power = -vdd * float(np.mean(wave["i(Vdd)"][inside]))
-        results.append(dict(code=code, vctrl=vctrl, mode=mode, freq=freq, amplitude=swing, power=power))
-    return results, peak_stress
+    wave = ngspice.read_wrdata(folder / f"{name}.dat", vectors.split())
+    selected = wave["v(sel_start)"][wave["time"] >= 2e-9]
+    modes = [mode for mode, present in (("run", np.any(selected < vdd / 2)), ("boost", np.any(selected >= vdd / 2)))
+             if present]
+    return wave, stress_from_log(log, len(pairs), modes)
 
 
-def stress_from_log(log, count, windows):
-    values = dict(re.findall(r"^(st_\d+_\d+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE))
-    expected = count * windows
-    if len(values) != expected:
-        raise ngspice.SimulationError(f"read {len(values)} of {expected} stress measures")
-    return max(float(value) for value in values.values())
+def stress_from_log(log, count, modes):
+    """Largest stress measure of each mode that the run visited."""
+    values = dict(re.findall(r"^st_(\w+?_\d+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE))
+    peaks = {}
+    for mode in modes:
+        found = [float(values[f"{mode}_{k}"]) for k in range(count) if f"{mode}_{k}" in values]
+        if len(found) != count:
+            raise ngspice.SimulationError(f"read {len(found)} of {count} stress measures in {mode} mode")
+        peaks[mode] = max(found)
+    return peaks
+
+
+def window(wave, t0, t1):
+    inside = (wave["time"] >= t0 * 1e-9) & (wave["time"] <= t1 * 1e-9)
+    if np.count_nonzero(inside) < 20:
+        raise ngspice.SimulationError(f"too few samples between {t0} and {t1} ns")
+    return {key: value[inside] for key, value in wave.items()}
+
+
+def measure(wave, t0, t1):
+    """Frequency, single-ended swing and power from vtank over one window."""
+    part = window(wave, t0, t1)
+    swing = vco.single_ended_peak(part["v(tank_p)"])
+    if swing < 0.05:
+        return dict(freq=None, amplitude=swing, power=vco.supply_power(part["v(vtank)"], part["i(Vct)"]))
+    freq = ngspice.frequency(part["time"], part["v(tank_p)"] - part["v(tank_n)"], 0.0)
+    return dict(freq=freq, amplitude=swing, power=vco.supply_power(part["v(vtank)"], part["i(Vct)"]))
+
+
+def band_plan(vdd, low, high):
+    """Each band set and started at the start bias, stepped to the run bias at the low window end,
+    then moved to the high end."""
+    codes, select, vctrl, kicks, windows = [], [], [], [], []
+    time = 0.0
+    for code in CODES:
+        select.append((time, vdd))
+        vctrl.append((time, low))
+        codes.append((time + 1.0, code))
+        kicks.append(time + 1.0 + KICK)
+        time += BAND_START
+        select.append((time, 0.0))
+        time += BAND_RUN
+        windows.append((code, "low", time))
+        vctrl.append((time, high))
+        time += BAND_HIGH
+        windows.append((code, "high", time))
+    return dict(codes=codes, select=select, vctrl=vctrl, kicks=kicks, stop=time, windows=windows)
+
+
+def run_bands(folder, header, netlist, vdd, low, high, pairs, tstep):
+    plan = band_plan(vdd, low, high)
+    wave, stress = run_transient(folder, "bands", header, netlist, vdd, plan, pairs, tstep)
+    bands = {code: {} for code in CODES}
+    for code, end, stop in plan["windows"]:
+        late = measure(wave, stop - WINDOW, stop)
+        early = measure(wave, stop - 10.0 - WINDOW, stop - 10.0)
+        running = vco.keeps_running(early["amplitude"], late["amplitude"], RUNNING_V, RUNNING_DROP)
+        bands[code][end] = dict(late, running=running)
+    return bands, stress
+
+
+def replica_margin(folder, header, netlist, vdd):
+    """Replica's own threshold, vb_run and vtank at the operating point in run mode."""
+    model = vco.device_model(netlist.read_text(), "bias", REPLICA)
+    vth = f"@m.xbias.{REPLICA}.m{model}[vth]"
+    plan = dict(codes=[(0.0, 8)], select=[(0.0, 0.0)], vctrl=[(0.0, vdd / 2)], kicks=[])
+    deck = f"""* vco bench replica
+.include {header}
+.include {netlist}
+.include {ROOT / 'models' / 'coil.spice'}
+{bench_circuit(vdd, plan['codes'], plan['select'], plan['vctrl'], plan['kicks'])}
+.control
+op
+print {vth} v(vb_run) v(vb_start) v(vtank)
+.endc
+.end
+"""
+    log = ngspice.run(deck, folder, "replica")
+    values = {}
+    for key, label in ((re.escape(vth), "vth"), (r"v\(vb_run\)", "vb_run"), (r"v\(vb_start\)", "vb_start"),
+                       (r"v\(vtank\)", "vtank")):
+        found = re.findall(rf"^{key}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"replica deck printed {len(found)} values of {label}")
+        values[label] = float(found[0])
+    return values
 
 
 def main():
@@ -196,74 +269,94 @@ def main():
 
     devices = vco.thin_oxide_devices(netlist.read_text(), "vco_core")
     pairs = pair_names(devices)
-    stress = []
+    stress = {"run": [], "boost": []}
 
-    # every band at the low end, vmid and the high end of the window, after one class-C step
-    sweep = [(code, low, RUN_SETTLE if code == 0 else DWELL) for code in CODES]
-    sweep += [(code, vmid, VCTRL_SETTLE if code == 15 else DWELL) for code in reversed(CODES)]
-    sweep += [(code, high, VCTRL_SETTLE if code == 0 else DWELL) for code in CODES]
-    points, peak = run_transient(folder, "bands", header, netlist, vdd, sweep, START, True, False, pairs, tstep)
-    stress.append(peak)
+    bias = replica_margin(folder, header, netlist, vdd)
 
-    curves = {}
-    for code in CODES:
-        chosen = sorted((p["vctrl"], p["freq"]) for p in points if p["code"] == code)
-        curves[code] = ([v for v, _ in chosen], [f / 1e9 for _, f in chosen])
-    ranges = {code: (min(curves[code][1]), max(curves[code][1])) for code in CODES}
+    # every band started at the start bias, then stepped to class-C, at both window ends
+    bands, peak = run_bands(folder, header, netlist, vdd, low, high, pairs, tstep)
+    for mode, value in peak.items():
+        stress[mode].append(value)
+    running = [code for code in CODES if all(bands[code][end]["running"] for end in ("low", "high"))]
+    print(f"bands_running = {len(running)}")
+    stopped = [code for code in CODES if code not in running]
+    if stopped:
+        raise vco.MeasurementError(f"bands {stopped} stop in run mode, so the tuning cannot be measured")
+
+    curves = {code: ([low, high], [bands[code]["low"]["freq"] / 1e9, bands[code]["high"]["freq"] / 1e9])
+              for code in CODES}
+    ranges = {code: tuple(sorted(curves[code][1])) for code in CODES}
     band, _ = vco.locked_band(curves, TARGET_GHZ, vmid)
 
-    # locked band: settled start, class-C step at vmid, then a vctrl staircase over the inner grid.
-    # The staircase climbs from the low end in equal steps so that every point lags its varactor
-    # gates by the same amount.
-    stair = [(band, vmid, RUN_SETTLE), (band, low, VCTRL_SETTLE)]
-    stair += [(band, vctrl, STAIR_SETTLE) for vctrl in grid[1:8]]
-    locked, peak = run_transient(folder, "locked", header, netlist, vdd, stair, START_LONG, True, True, pairs, tstep)
-    stress.append(peak)
-    start_point = locked[0]
-    run_point = locked[1]
-    staircase = locked[3:]
+    # locked band: settled start at vmid, class-C step, then a vctrl staircase over the grid
+    step_at = START_LONG
+    settled = step_at + RUN_SETTLE
+    changes = [(0.0, vmid), (settled, grid[0])]
+    windows = [("start", step_at - WINDOW, step_at), ("run", settled - WINDOW, settled)]
+    time = settled + STAIR_SETTLE
+    windows.append((grid[0], time - WINDOW, time))
+    for vctrl in grid[1:]:
+        changes.append((time, vctrl))
+        time += STAIR_SETTLE
+        windows.append((vctrl, time - WINDOW, time))
+    plan = dict(codes=[(0.0, band)], select=[(0.0, vdd), (step_at, 0.0)], vctrl=changes, kicks=[KICK], stop=time)
+    wave, peak = run_transient(folder, "locked", header, netlist, vdd, plan, pairs, tstep)
+    for mode, value in peak.items():
+        stress[mode].append(value)
+    start_point = measure(wave, step_at - WINDOW, step_at)
+    run_point = measure(wave, settled - WINDOW, settled)
+    staircase = [(v, measure(wave, t0, t1)) for v, t0, t1 in windows[2:]]
+    if start_point["freq"] is None or run_point["freq"] is None or any(p["freq"] is None for _, p in staircase):
+        raise vco.MeasurementError(f"band {band} does not keep running through the locked-band run")
 
-    # boost mode at the low window end, where the varactors see most, and at both bank ends
-    _, peak = run_transient(folder, "boost", header, netlist, vdd,
-                            [(0, low, 20.0), (band, low, 10.0), (15, low, 10.0)],
-                            START, False, False, pairs, tstep)
-    stress.append(peak)
+    part = window(wave, step_at, settled)
+    times, freqs = vco.cycle_frequencies(part["time"], part["v(tank_p)"] - part["v(tank_n)"], SETTLE_CYCLES)
+    settle = ngspice.settle_time(times, freqs, step_at * 1e-9, SETTLE_TOLERANCE)
 
-    ends = [p for p in points if p["code"] == band and not np.isclose(p["vctrl"], vmid)]
-    fine = sorted((p["vctrl"], p["freq"] / 1e9) for p in staircase)
+    # boost: start bias held, at the low window end where the varactors see most
+    boost_plan = dict(codes=[(0.0, 0), (12.0, band), (20.0, 15)], select=[(0.0, vdd)], vctrl=[(0.0, low)],
+                      kicks=[KICK], stop=28.0)
+    _, peak = run_transient(folder, "boost", header, netlist, vdd, boost_plan, pairs, tstep)
+    stress["boost"].append(peak["boost"])
+
+    fine = [(v, p["freq"] / 1e9) for v, p in staircase]
     gain, spread = vco.kvco([v for v, _ in fine], [f for _, f in fine], vmid, 0.35 * width)
-    locked_run = sorted(fine + [(p["vctrl"], p["freq"] / 1e9) for p in ends])
-    lock_v = [v for v, _ in locked_run]
-    lock_f = [f for _, f in locked_run]
-    vctrl_lock = vco.crossing_vctrl(lock_v, lock_f, TARGET_GHZ)
+    vctrl_lock = vco.crossing_vctrl([v for v, _ in fine], [f for _, f in fine], TARGET_GHZ)
     if vctrl_lock is None:
-        raise vco.MeasurementError(f"band {band} does not pass {TARGET_GHZ} GHz on the fine grid")
+        raise vco.MeasurementError(f"band {band} does not pass {TARGET_GHZ} GHz on the fine grid in run mode")
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "code", "vctrl_v", "freq_ghz"])
-        rows = {(p["code"], round(p["vctrl"], 6)): p["freq"] for p in points + staircase}
+        rows = {(code, round(vctrl, 6)): freq for code in CODES for vctrl, freq in zip(*curves[code])}
+        rows.update({(band, round(v, 6)): f for v, f in fine})
         for (code, vctrl), freq in sorted(rows.items()):
-            writer.writerow([corner, code, f"{vctrl:.4f}", f"{freq / 1e9:.5f}"])
+            writer.writerow([corner, code, f"{vctrl:.4f}", f"{freq:.5f}"])
 
-    at_mid = {p["code"]: p["freq"] for p in points if np.isclose(p["vctrl"], vmid)}
-    steps = [100 * (at_mid[code] - at_mid[code + 1]) / at_mid[code] for code in CODES[:-1]]
+    at_low = {code: bands[code]["low"]["freq"] for code in CODES}
+    steps = [100 * (at_low[code] - at_low[code + 1]) / at_low[code] for code in CODES[:-1]]
 
     figures = [
         ("fmin_ghz", min(r[0] for r in ranges.values())),
         ("fmax_ghz", max(r[1] for r in ranges.values())),
         ("overlap_pct", vco.band_overlap_pct(ranges)),
-        ("peak_thin_oxide_v", max(stress)),
+        ("peak_thin_oxide_v", max(stress["run"] + stress["boost"])),
+        ("peak_thin_oxide_run_v", max(stress["run"])),
+        ("peak_thin_oxide_boost_v", max(stress["boost"])),
         ("kvco_mhz_per_v", gain * 1e3),
         ("kvco_spread_pct", spread),
         ("classc_shift_pct", abs(100 * (run_point["freq"] - start_point["freq"]) / start_point["freq"])),
+        ("classc_settle_ns", settle * 1e9),
         ("amplitude_run_v", run_point["amplitude"]),
         ("amplitude_boost_v", start_point["amplitude"]),
+        ("amplitude_run_min_v", min(bands[code][end]["amplitude"] for code in CODES for end in ("low", "high"))),
+        ("run_bias_margin_mv", 1e3 * (bias["vth"] - bias["vb_run"])),
+        ("vtank_v", bias["vtank"]),
         ("core_power_mw", run_point["power"] * 1e3),
         ("boost_power_mw", start_point["power"] * 1e3),
         ("locked_band", band),
         ("vctrl_lock_v", vctrl_lock),
-        ("fine_range_pct", 100 * (ranges[band][1] - ranges[band][0]) / (at_mid[band] / 1e9)),
+        ("fine_range_pct", 100 * (ranges[band][1] - ranges[band][0]) / (at_low[band] / 1e9)),
         ("band_step_max_pct", max(steps)),
     ]
     for name, value in figures:

@@ -1,7 +1,7 @@
 """Real-number model of the loop: block fits, model runs and the loop's figures."""
 
+import json
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -152,7 +152,7 @@ def model_sources():
 
 def compile_bench(folder, bench, extra=(), name=None):
     """Icarus build of the model with the testbench BENCH and any EXTRA sources."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / f"{name or Path(bench).stem}.vvp"
     sources = [str(path) for path in model_sources()] + [str(path) for path in extra] + [str(bench)]
@@ -165,7 +165,7 @@ def compile_bench(folder, bench, extra=(), name=None):
 
 def run_binary(binary, folder, params, knobs=None, settings=None, name="model"):
     """Run an Icarus build with the parameters, knobs and testbench SETTINGS as plusargs."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     words = plusargs(params, knobs)
     words += [f"+{key}={value}" for key, value in (settings or {}).items()]
     log_path = folder / f"{name}.log"
@@ -459,7 +459,7 @@ def oscillator_deck(header, netlist, vdd, codes, select, vctrl, stop, wave):
         "",
         "* start-up kick, about 5 mV across the tank",
         "ikick tank_n tank_p pwl(0 0 0.2n 0 0.3n 20u 0.4n 0)",
-        ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
+        ".options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
         ".control",
         "save v(tank_p) v(tank_n) v(amp_ok)",
         f"tran {FIT_STEP:.4e} {stop:.6e} 0 {FIT_STEP:.4e}",
@@ -539,7 +539,7 @@ def measure_tuning(header, netlist, folder, vdd, band):
     ngspice.run(deck, folder, "fit_tuning", expect=["tuning.txt"])
     wave = ngspice.read_wrdata(Path(folder) / "tuning.txt", ["v(tank_p)", "v(tank_n)", "v(amp_ok)"])
     centres, frequencies = cycle_frequency(wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"])
-    bins = np.arange(4e-9, stop, 1e-9)
+    bins = np.arange(8e-9, stop, 1e-9)
     times, values = [], []
     for start in bins:
         inside = (centres >= start) & (centres < start + 1e-9)
@@ -591,21 +591,27 @@ def fit_tuning(measured, vdd):
     if np.count_nonzero(boost) < 12 or np.count_nonzero(run) < 40:
         raise ModelError("the tuning run has too few points before or after the class-C step")
 
-    best = None
-    responses = {}
-    for pole in POLE_TAUS:
-        for ratio in (ZERO_RATIOS if pole > 0 else [0.0]):
-            dv = varactor_response(time, measured["levels"], pole, ratio * pole) - vmid
-            responses[(pole, ratio)] = dv
-            for settle in CLASSC_TAUS:
-                columns = [boost, boost * dv, boost * dv ** 2,
-                           run, run * dv, run * dv ** 2, run * dv ** 3,
-                           run * np.exp(-(time - step_at) / settle)]
-                matrix = np.column_stack(columns)[use]
-                coefficients, *_ = np.linalg.lstsq(matrix, logf[use], rcond=None)
-                residual = float(np.sqrt(np.mean((matrix @ coefficients - logf[use]) ** 2)))
-                if best is None or residual < best[0]:
-                    best = (residual, pole, ratio, settle, coefficients)
+    def residual_of(pole, ratio, settle):
+        dv = varactor_response(time, measured["levels"], pole, ratio * pole) - vmid
+        columns = [boost, boost * dv, boost * dv ** 2,
+                   run, run * dv, run * dv ** 2, run * dv ** 3,
+                   run * np.exp(-(time - step_at) / settle)]
+        matrix = np.column_stack(columns)[use]
+        coefficients, *_ = np.linalg.lstsq(matrix, logf[use], rcond=None)
+        residual = float(np.sqrt(np.mean((matrix @ coefficients - logf[use]) ** 2)))
+        return (residual, pole, ratio, settle, coefficients)
+
+    # coarse grid, then two rounds of a finer grid around the best point
+    best = min((residual_of(pole, ratio, settle)
+                for pole in POLE_TAUS for ratio in (ZERO_RATIOS if pole > 0 else [0.0])
+                for settle in CLASSC_TAUS), key=lambda entry: entry[0])
+    for spread in (1.5, 1.15):
+        _, pole, ratio, settle, _ = best
+        poles = [pole * spread ** k for k in (-1, -0.5, 0, 0.5, 1)] if pole > 0 else [0.0]
+        ratios = [min(max(ratio + 0.05 * k * (spread - 1) / 0.5, 0.0), 0.95) for k in (-2, -1, 0, 1, 2)]
+        settles = [settle * spread ** k for k in (-1, -0.5, 0, 0.5, 1)]
+        best = min([best] + [residual_of(p, r, s) for p in poles for r in ratios for s in settles],
+                   key=lambda entry: entry[0])
 
     residual, pole, ratio, settle, c = best
     full = 0.5 * (vdd - 0.9)
@@ -997,3 +1003,81 @@ def figures(params, folder):
         out["phase_margin_boost_lock_deg"] = point["phase_margin_deg"]
         out["kvco_boost_lock_mhz_per_v"] = boost / 1e6
     return {name: float(value) for name, value in out.items()}
+
+
+# Fit of every block at one corner
+
+DESIGN_VALUES = ("model_step", "ref_frequency", "vco_start_delay", "amp_ok_fall", "divider_delay",
+                 "count_clock_delay", "logic_clock_delay", "ref_delay", "ref_ok_timeout", "vmon_offset")
+
+
+def fit(header, netlist, folder, corner, vdd):
+    """Measure the blocks at one corner in ngspice and return the model's parameters.
+
+    Measured: every band at vmid and the start bias, the lock band's tuning curve
+    at both biases with the varactor lag and the class-C settling (from a vctrl
+    staircase), the detector's reset pulse and late sampling delay, the pump's
+    charge gain at vmid with its dc slopes and compliance, the hold path, and R,
+    C1 and C2 with the other blocks' load on vctrl. The names in DESIGN_VALUES
+    keep their design values, since no row depends on them.
+    """
+    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ModelError(f"{path} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(vdd)
+
+    bands = measure_bands(header, netlist, folder, vdd)
+    band = int(np.argmin(np.abs(np.array(bands["bands"]) - TARGET_HZ)))
+    measured = measure_tuning(header, netlist, folder, vdd, band)
+    tuning = fit_tuning(measured, vdd)
+    detector = measure_detector(header, netlist, folder, vdd)
+    pump = measure_pump(header, netlist, folder, vdd)
+    lpf = measure_filter(header, netlist, folder, vdd)
+
+    params = design_params()
+    params.update({f"f_band{code}": frequency for code, frequency in enumerate(bands["bands"])})
+    params.update({
+        "vdd": vdd,
+        "tune_1": tuning["tune"][0],
+        "tune_2": tuning["tune"][1],
+        "tune_3": tuning["tune"][2],
+        "classc_shift": tuning["classc_shift"],
+        "classc_tau": tuning["classc_tau"],
+        "varactor_pole_tau": tuning["varactor_pole_tau"],
+        "varactor_zero_tau": tuning["varactor_zero_tau"],
+        "amp_ok_rise": bands["amp_ok_rise"],
+        "pfd_reset_delay": detector["reset"],
+        "pfd_late_delay": detector["late_delay"],
+        "icp_up": detector["icp_up"],
+        "icp_dn": detector["icp_dn"],
+        "icp_up_slope": pump["up_slope"],
+        "icp_dn_slope": pump["dn_slope"],
+        "pump_compliance": 2 * max(pump["up_half_room"], pump["dn_half_room"]),
+        "hold_resistance": pump["hold_resistance"],
+        "lpf_r": lpf["r"],
+        "lpf_c1": lpf["c1"],
+        "lpf_c2": lpf["c2"] + lpf["load"],
+    })
+    check_params(params)
+
+    # extras for the figures and the record, ignored by the model itself
+    params.update({
+        "corner": corner,
+        "fit_band": band,
+        "boost_tune_1": tuning["boost_tune"][0],
+        "boost_tune_2": tuning["boost_tune"][1],
+        "tuning_residual_pct": tuning["residual_pct"],
+        "boost_against_band_pct": 100 * (tuning["f_boost_mid"] / bands["bands"][band] - 1),
+        "lpf_c2_placed": lpf["c2"],
+        "vctrl_load": lpf["load"],
+        "icp_up_dc": pump["up_dc"],
+        "icp_dn_dc": pump["dn_dc"],
+        "charge_aligned": detector["charge_aligned"],
+        "amp_ok_bands": [int(flag) for flag in bands["amp_ok"]],
+        "amp_ok_run": int(measured["amp_ok_run"]),
+        "design_values": list(DESIGN_VALUES),
+    })
+    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    return params

@@ -137,3 +137,77 @@ def thin_oxide_devices(netlist, cell):
     if not devices:
         raise MeasurementError(f"{cell} holds no 1.8 V device")
     return devices
+
+
+def supply_power(voltage, current):
+    """Mean power delivered by a supply, from its voltage and the current it sources.
+
+    A mean that is not positive means the current is sensed the wrong way round and is refused.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != current.shape or voltage.size < 2:
+        raise MeasurementError("a supply power needs matching voltage and current records")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise MeasurementError("a supply record holds a value that is not finite")
+    power = float(np.mean(voltage * current))
+    if not power > 0:
+        raise MeasurementError(f"the supply delivers {power:g} W, so its current is sensed backwards")
+    return power
+
+
+def keeps_running(early, late, least, drop):
+    """Whether a swing of LATE, taken after EARLY, shows an oscillator that holds.
+
+    It holds when LATE is at least LEAST and has fallen from EARLY by no more than the share DROP.
+    """
+    values = [float(early), float(late), float(least), float(drop)]
+    if not all(np.isfinite(values)) or min(values) < 0 or not 0 < drop < 1:
+        raise MeasurementError("keeps_running needs finite swings, a positive level and a drop below 1")
+    return bool(late >= least and late >= (1 - drop) * early)
+
+
+def cycle_frequencies(time, value, cycles):
+    """Frequency over each run of CYCLES periods between rising zero crossings of VALUE.
+
+    Returns the middle time and the mean frequency of every run, stepping one period at a time.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasurementError("cycle frequencies need matching time and value records")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("cycle frequencies need finite samples in time order")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasurementError("cycle frequencies need a whole number of cycles")
+    cycles = int(cycles)
+    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    fraction = value[index] / (value[index] - value[index + 1])
+    edges = time[index] + fraction * (time[index + 1] - time[index])
+    if len(edges) < cycles + 2:
+        raise MeasurementError(f"only {len(edges)} rising crossings for runs of {cycles} cycles")
+    spans = edges[cycles:] - edges[:-cycles]
+    return 0.5 * (edges[cycles:] + edges[:-cycles]), cycles / spans
+
+
+def device_model(netlist, cell, instance):
+    """Kit model of INSTANCE in subcircuit CELL, in lower case."""
+    inside = False
+    found = []
+    for raw in netlist.splitlines():
+        words = raw.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword == instance.lower():
+            found.append([word for word in words[1:] if "=" not in word])
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} instances named {instance} in {cell}")
+    models = [word for word in found[0] if word.startswith("sky130_fd_pr__")]
+    if len(models) != 1:
+        raise MeasurementError(f"cannot read the model of {instance} in {cell}")
+    return models[0].lower()

@@ -20,31 +20,37 @@ case cold_run checks 2 failed 1 end 22.00 us
 
 
 def test_case_log_is_read():
-    checks, end = logic.read_case(GOOD, "cold_run")
+    checks, end = logic.read_case(GOOD, "cold_run", "cold_run")
     assert [(name, ok) for name, ok, _ in checks] == [("lock_within_20us", True), ("lock_held", False)]
     assert end == pytest.approx(22.0)
 
 
 def test_garbled_check_line_fails():
     with pytest.raises(logic.BenchError):
-        logic.read_case(GOOD.replace("check lock_held fail", "check lock_held maybe"), "cold_run")
+        garbled = GOOD.replace("check lock_held fail", "check lock_held maybe")
+        logic.read_case(garbled, "cold_run", "cold_run")
 
 
 def test_missing_summary_fails():
     with pytest.raises(logic.BenchError):
-        logic.read_case("\n".join(GOOD.splitlines()[:3]), "cold_run")
+        logic.read_case("\n".join(GOOD.splitlines()[:3]), "cold_run", "cold_run")
 
 
 def test_summary_that_disagrees_fails():
     with pytest.raises(logic.BenchError):
-        logic.read_case(GOOD.replace("failed 1", "failed 0"), "cold_run")
+        logic.read_case(GOOD.replace("failed 1", "failed 0"), "cold_run", "cold_run")
     with pytest.raises(logic.BenchError):
-        logic.read_case(GOOD.replace("checks 2", "checks 3"), "cold_run")
+        logic.read_case(GOOD.replace("checks 2", "checks 3"), "cold_run", "cold_run")
+
+
+def test_log_of_another_case_fails():
+    with pytest.raises(logic.BenchError):
+        logic.read_case(GOOD, "cold_boost", "cold_boost")
 
 
 def test_case_without_checks_fails():
     with pytest.raises(logic.BenchError):
-        logic.read_case("case cold_run checks 0 failed 0 end 1.00 us\n", "cold_run")
+        logic.read_case("case cold_run checks 0 failed 0 end 1.00 us\n", "cold_run", "cold_run")
 
 
 def test_reset_count_is_read():

@@ -1,0 +1,277 @@
+import math
+
+import numpy as np
+import pytest
+
+from komtra import model
+
+
+# second-order loop with a known answer
+
+def second_order(icp, kvco, r, c1, divide=32):
+    """Crossover, phase margin and -3 dB bandwidth (Hz) of K (1 + s tau) / s^2 in closed form."""
+    k = icp * kvco / (divide * c1)
+    tau = r * c1
+    crossover = math.sqrt((k * k * tau * tau + math.sqrt(k ** 4 * tau ** 4 + 4 * k * k)) / 2)
+    margin = math.degrees(math.atan(crossover * tau))
+    natural = math.sqrt(k)
+    zeta = tau * natural / 2
+    a = 1 + 2 * zeta * zeta
+    bandwidth = natural * math.sqrt(a + math.sqrt(a * a + 1))
+    return crossover / (2 * math.pi), margin, bandwidth / (2 * math.pi)
+
+
+def response(icp, kvco, r=5.3e3, c1=45e-12, c2=0.0, delay=0.0, pole_tau=0.0, zero_tau=0.0):
+    return model.loop_response(
+        lambda f: model.open_loop_gain(f, icp, kvco, r, c1, c2, pole_tau, zero_tau, delay))
+
+
+def test_second_order_loop_matches_closed_form():
+    crossover, margin, bandwidth = second_order(0.4e-3, 300e6, 5.3e3, 45e-12)
+    found_bandwidth, found_margin, found_crossover = response(0.4e-3, 300e6)
+    assert found_crossover == pytest.approx(crossover, rel=1e-3)
+    assert found_margin == pytest.approx(margin, abs=0.05)
+    assert found_bandwidth == pytest.approx(bandwidth, rel=1e-3)
+
+
+@pytest.mark.parametrize("icp, kvco", [(0.8e-3, 300e6), (0.4e-3, 600e6), (0.2e-3, 300e6), (0.4e-3, 150e6)])
+def test_a_factor_of_two_in_icp_or_kvco_moves_the_answer(icp, kvco):
+    nominal = response(0.4e-3, 300e6)
+    moved = response(icp, kvco)
+    crossover, margin, bandwidth = second_order(icp, kvco, 5.3e3, 45e-12)
+    assert moved[0] == pytest.approx(bandwidth, rel=1e-3)
+    assert abs(moved[0] / nominal[0] - 1) > 0.3
+    assert abs(moved[1] - nominal[1]) > 3
+
+
+def test_sampling_delay_costs_its_phase_at_crossover():
+    bandwidth, margin, crossover = response(0.4e-3, 300e6)
+    delay = 0.5 / 150e6
+    _, delayed, same_crossover = response(0.4e-3, 300e6, delay=delay)
+    assert same_crossover == pytest.approx(crossover, rel=1e-4)
+    assert delayed == pytest.approx(margin - math.degrees(2 * math.pi * crossover * delay), abs=0.05)
+
+
+def test_varactor_lag_costs_phase_and_a_lead_would_be_refused():
+    _, plain, _ = response(0.4e-3, 300e6, c2=2.4e-12)
+    _, lagged, _ = response(0.4e-3, 300e6, c2=2.4e-12, pole_tau=20e-9, zero_tau=5e-9)
+    assert plain - lagged > 5
+
+
+def test_design_values_give_the_planned_loop():
+    point = model.loop_point(model.design_params(), 6, 0.9)
+    assert point["bandwidth_hz"] == pytest.approx(4.96e6, rel=0.02)
+    assert point["phase_margin_deg"] == pytest.approx(59.7, abs=0.5)
+
+
+# worst of three
+
+@pytest.mark.parametrize("values, worst", [
+    ([4.5e6, 5.8e6, 5.0e6], 5.8e6),
+    ([5.0e6, 4.1e6, 5.85e6], 4.1e6),
+    ([3.9e6, 5.0e6, 6.05e6], 3.9e6),
+    ([6.3e6, 5.0e6, 3.8e6], 6.3e6),
+])
+def test_worst_bandwidth_in_both_orders(values, worst):
+    assert model.worst_bandwidth(values) == worst
+    assert model.worst_bandwidth(values[::-1]) == worst
+
+
+def test_worst_margin_in_both_orders():
+    assert model.worst_margin([62.0, 57.5, 60.0]) == 57.5
+    assert model.worst_margin([60.0, 57.5, 62.0]) == 57.5
+    with pytest.raises(model.ModelError):
+        model.worst_margin([60.0, float("nan")])
+    with pytest.raises(model.ModelError):
+        model.worst_bandwidth([])
+
+
+# model against deck
+
+def decay(edges, start, step, tau):
+    return step * np.exp(-(edges - start) / tau)
+
+
+def test_step_error_of_a_known_gap():
+    period = 1 / 150e6
+    deck_edges = 40e-9 + period * np.arange(150)
+    deck = decay(deck_edges, 40e-9, -0.4e-9, 100e-9)
+    model_edges = deck_edges + period / 2
+    trajectory = decay(model_edges, 40e-9, -0.4e-9, 100e-9)
+    exact = model.step_error_pct(model_edges, trajectory, deck_edges, deck, -0.4e-9)
+    assert exact < 2.0
+
+    gapped = trajectory.copy()
+    gapped[60:] += 40e-12
+    assert model.step_error_pct(model_edges, gapped, deck_edges, deck, -0.4e-9) == pytest.approx(10.0, abs=0.2)
+    assert model.step_error_pct(model_edges, gapped, deck_edges, deck, 0.4e-9) == pytest.approx(10.0, abs=0.2)
+
+
+def test_step_error_of_a_mirrored_response_is_large():
+    edges = 40e-9 + np.arange(100) / 150e6
+    deck = decay(edges, 40e-9, -0.4e-9, 100e-9)
+    assert model.step_error_pct(edges, -deck, edges, deck, -0.4e-9) == pytest.approx(200.0)
+
+
+def test_step_error_refuses_bad_input():
+    edges = np.arange(10) * 1e-9
+    offsets = np.zeros(10)
+    with pytest.raises(model.ModelError):
+        model.step_error_pct(edges, offsets[:5], edges, offsets, 1e-9)
+    with pytest.raises(model.ModelError):
+        model.step_error_pct(edges, offsets, edges + 1e-6, offsets, 1e-9)
+    with pytest.raises(model.ModelError):
+        model.step_error_pct(edges, offsets, edges, offsets, 0.0)
+    garbled = offsets.copy()
+    garbled[3] = np.nan
+    with pytest.raises(model.ModelError):
+        model.step_error_pct(edges, garbled, edges, offsets, 1e-9)
+
+
+# settling
+
+def test_settle_time_finds_the_last_edge_outside():
+    edges = np.arange(700) / 150e6
+    offsets = np.where(edges < 1.5e-6, 100e-12, 10e-12)
+    offsets[300] = -30e-12
+    settled = model.settle_time(edges, offsets, 0.0)
+    assert settled == pytest.approx(edges[301])
+
+
+def test_settle_time_of_a_record_that_never_settles():
+    edges = np.arange(600) / 150e6
+    assert model.settle_time(edges, np.full(600, 30e-12), 0.0) is None
+    assert model.settle_time(edges, np.where(edges < 3.5e-6, 30e-12, 0.0), 0.0) is None
+
+
+# parameters and records
+
+def test_parameters_must_be_complete():
+    params = model.design_params()
+    del params["lpf_c1"]
+    with pytest.raises(model.ModelError):
+        model.plusargs(params)
+    params = model.design_params()
+    params["icp_up"] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.check_params(params)
+    with pytest.raises(model.ModelError):
+        model.plusargs(model.design_params(), {"no_such_knob": 1})
+
+
+def test_spread_sets_reach_both_sides_of_the_design():
+    design = model.design_params()
+    slow, fast = model.spread_params()
+    assert slow["f_band0"] < design["f_band0"] < fast["f_band0"]
+    for params in (slow, fast):
+        model.check_params(params)
+
+
+def test_garbled_event_line_fails(tmp_path):
+    path = tmp_path / "events.txt"
+    path.write_text("ref 1000.0 0.9\nfb 1200.0\nref 7666.6 zero\n")
+    with pytest.raises(model.ModelError):
+        model.read_events(path)
+    with pytest.raises(model.ModelError):
+        model.read_events(tmp_path / "missing.txt")
+
+
+def test_sweep_file_without_its_column_fails(tmp_path):
+    path = tmp_path / "pump_up.txt"
+    path.write_text(" v-sweep i(vvctrl)\n 0.0 1e-4\n 0.1 2e-4\n")
+    scale, columns = model._read_sweep(path, ["i(vvctrl)"])
+    assert list(scale) == [0.0, 0.1]
+    with pytest.raises(model.ModelError):
+        model._read_sweep(path, ["i(vhold)"])
+    path.write_text(" v-sweep i(vvctrl)\n 0.0 1e-4\n 0.1\n")
+    with pytest.raises(model.ModelError):
+        model._read_sweep(path, ["i(vvctrl)"])
+
+
+def test_dead_oscillator_record_fails():
+    time = np.linspace(0, 10e-9, 2001)
+    with pytest.raises(model.ModelError):
+        model.cycle_frequency(time, np.zeros_like(time))
+    centres, frequencies = model.cycle_frequency(time, np.sin(2 * np.pi * 4.8e9 * time + 0.1))
+    assert np.mean(frequencies) == pytest.approx(4.8e9, rel=1e-4)
+    with pytest.raises(model.ModelError):
+        model.window_frequency(centres, frequencies, 9.5e-9, 10e-9)
+
+
+def test_fit_refuses_a_missing_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    with pytest.raises(model.ModelError):
+        model.fit(header, tmp_path / "cells.spice", tmp_path / "fit", "tt_027C_1v80", 1.8)
+
+
+def test_tuning_fit_recovers_a_known_lag_and_curve():
+    vdd = 1.8
+    levels, step_at, stop = model.tuning_plan(vdd)
+    time = np.arange(4.5e-9, stop, 1e-9)
+    dv = model.varactor_response(time, levels, 4e-9, 2e-9) - vdd / 2
+    shift = -0.004 * (1 - np.exp(-(time - step_at) / 10e-9))
+    run = time >= step_at
+    frequency = np.where(run, 4.8e9 * (1 + shift) * (1 + 0.07 * dv - 0.02 * dv ** 2),
+                         4.8e9 * (1 + 0.075 * dv))
+    fitted = model.fit_tuning({"time": time, "frequency": frequency, "levels": levels, "step_at": step_at}, vdd)
+    assert fitted["tune"][0] == pytest.approx(0.07, rel=0.03)
+    assert fitted["boost_tune"][0] == pytest.approx(0.075, rel=0.03)
+    assert fitted["classc_shift"] == pytest.approx(-0.004, rel=0.05)
+    assert fitted["varactor_pole_tau"] == pytest.approx(4e-9, rel=0.35)
+    assert fitted["residual_pct"] < 0.02
+
+
+# the model itself, in Icarus
+
+def test_model_feedback_period_is_exact(tmp_path):
+    params = model.design_params()
+    for code in range(16):
+        params[f"f_band{code}"] = 4.8e9 * 1.001
+    params["classc_shift"] = 0.0
+    binary = model.compile_bench(tmp_path, model.BENCHES / "model_step_tb.sv")
+    model.run_binary(binary, tmp_path, params, {"vctrl_start": 0.9},
+                     {"band": 3, "ref_start": 30e-9, "start_step": 20e-9, "close_at": 1.0, "stop": 200e-9})
+    events = model.read_events(tmp_path / "events.txt")
+    periods = np.diff(events["fb"][:, 0])[5:]
+    assert np.all(np.abs(periods - 32 / (4.8e9 * 1.001)) < 2e-15)
+
+
+def test_model_closes_a_phase_step(tmp_path):
+    edges, offsets = model.phase_step(model.design_params(), tmp_path, 6, 0.885, 0.4e-9, 40e-9, 1.0e-6)
+    assert offsets[0] == pytest.approx(-0.4e-9, abs=30e-12)
+    assert np.all(np.abs(offsets[-32:]) < 25e-12)
+    assert edges[0] > 40e-9
+
+
+def averaged_loop(params, band, vctrl, first_edge, first_offset, stop, gain=1.0, step=2e-12):
+    """Offset against time of the loop with the detector averaged over each reference period."""
+    icp = gain * model.pump_current(params, vctrl)
+    kvco = model.oscillator_gain(params, band, vctrl)
+    r, c1, c2 = params["lpf_r"], params["lpf_c1"], params["lpf_c2"]
+    pole, zero = params["varactor_pole_tau"], params["varactor_zero_tau"]
+    period = 1 / params["ref_frequency"]
+    carrier = params["ref_frequency"] * model.DIVIDE
+    offset, node, inner, lagged = first_offset, 0.0, 0.0, 0.0
+    times, offsets = [], []
+    for k in range(int((stop - first_edge) / step)):
+        current = icp * offset / period
+        node, inner = (node + (current - (node - inner) / r) / c2 * step,
+                       inner + (node - inner) / (r * c1) * step)
+        lagged += (node - lagged) / pole * step
+        gate = zero / pole * node + (1 - zero / pole) * lagged
+        offset -= kvco * gate / carrier * step
+        if k % 250 == 0:
+            times.append(first_edge + k * step)
+            offsets.append(offset)
+    return np.array(times), np.array(offsets)
+
+
+def test_model_step_follows_the_averaged_loop(tmp_path):
+    params = model.design_params()
+    edges, offsets = model.phase_step(params, tmp_path, 6, 0.885, 0.4e-9, 40e-9, 1.0e-6)
+    time, linear = averaged_loop(params, 6, 0.885, edges[0], offsets[0], 1.0e-6)
+    gap = np.max(np.abs(np.interp(edges, time, linear) - offsets)) / 0.4e-9
+    assert gap < 0.15
+    time, doubled = averaged_loop(params, 6, 0.885, edges[0], offsets[0], 1.0e-6, gain=2.0)
+    assert np.max(np.abs(np.interp(edges, time, doubled) - offsets)) / 0.4e-9 > 0.2
