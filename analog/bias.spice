@@ -71,16 +71,23 @@ XThfp vwin_hi wideb hi_full vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XThin vwin_hi wideb hi_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XThip vwin_hi wide hi_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Pair replica, 20 fingers of the pair's own 5 um unit at 0.2 uA/um, in weak inversion. There
+* Pair replica, 80 fingers of the pair's own 5 um unit at 0.2 uA/um, in weak inversion. There
 * its gate sits 120 to 180 mV under the kit's threshold, and the spread over corners is the
-* smallest of any fixed current density (56 mV, against 116 mV at 4 uA/um). Two 10 uA branches
+* smallest of any fixed current density (56 mV, against 116 mV at 4 uA/um). Two 40 uA branches
 * lift the gate voltage by fixed drops, which puts vb_run 28 to 81 mV under the threshold (the
-* weak corners closest) and vb_start 125 to 183 mV over it.
-XMrr vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
-XRrr vb_run vrep vss sky130_fd_pr__res_high_po w=1 l={(run_lift/iref-rhead1)/rpu1} $ 9.2 kohm
-XMss vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
-XRrs vb_start vrep vss sky130_fd_pr__res_high_po w=1 l={(start_lift/iref-rhead1)/rpu1} $ 30 kohm
-XMrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ twenty fingers of the pair's unit
+* weak corners closest) and vb_start 125 to 183 mV over it. The currents are four units each so
+* that the taps recover from the class-C step through about 2.7 and 7.9 kohm.
+XMrr1 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 40 uA
+XMrr2 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr3 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr4 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRrr vb_run vrep vss sky130_fd_pr__res_high_po w=1 l={(run_lift/(4*iref)-rhead1)/rpu1} $ 2.3 kohm
+XMss1 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 40 uA
+XMss2 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMss3 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMss4 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRrs vb_start vrep vss sky130_fd_pr__res_high_po w=1 l={(start_lift/(4*iref)-rhead1)/rpu1} $ 7.5 kohm
+XMrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 $ eighty fingers of the pair's unit
 XMrsoff vb_start enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off state
 XMrroff vb_run enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off state
 
@@ -132,8 +139,14 @@ XCt7 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCt8 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * tap decoupling
-XCvs vb_start vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF against the class-C step
-XCvr vb_run vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
+* The core's gates and DC blocks, about 2.4 pF, move by about 0.2 V at each bias change and
+* share their charge with the tap they are switched to. 33 pF keeps vb_run's kick near 15 mV.
+XCvs1 vb_start vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF each, 16 pF in all
+XCvs2 vb_start vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XCvr1 vb_run vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF each, 33 pF in all
+XCvr2 vb_run vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XCvr3 vb_run vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XCvr4 vb_run vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 XCvv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XCwl vwin_lo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against comparator kickback
 XCwh vwin_hi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF

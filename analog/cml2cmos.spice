@@ -12,11 +12,11 @@ XSO tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XCG tg vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, holds tg against the tail's 2f ripple
 
 * input common mode
-* vcm is 50 uA into a resistor to ground, so it stays near 1.2 V at every corner. Hung from vdd it
+* vcm is 50 uA into a resistor to ground, so it stays at 1.1 to 1.2 V at every corner. Hung from vdd it
 * reached 1.46 V at ff_n40C_1v89, and the gates then swung to 2.1 V at the start swing.
 XMB vpm tg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 50 uA
-XMPD vpm vpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 0.15 V overdrive
-XMPS vcm vpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 0.5 V of headroom at 1.71 V
+XMPD vpm vpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches XMPS
+XMPS vcm vpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 0.24 V or more clear of triode at 1.71 V
 XRB vcm vss vss sky130_fd_pr__res_high_po w=1 l=76.7 $ 25 kohm, the width of the bias reference resistor, so I R tracks
 XCB vcm vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF against the 25 kohm source
 

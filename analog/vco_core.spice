@@ -10,53 +10,53 @@
 * this width keeps code 15 running at ss 125 C with the run bias 80 mV below threshold. A
 * g5v0d10v5 pair would need about 250 um and a 3 pF DC block for the same, which leaves no
 * tank capacitance for the top band.
-XMP tank_p gp vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
-XMN tank_n gn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+XMP tank_p gp vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3 $ see above
+XMN tank_n gn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3 $ matches XMP
 
 * gate DC blocks, 1.1 pF, about seven times the gate capacitance at the run bias
-XCBP tank_n gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCBN tank_p gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCBP tank_n gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ gate coupling near 0.85
+XCBN tank_p gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ matches XCBP
 
 * gate bias resistors, 5 kohm each, light on the tank and quick for the class-C step
-XRBP vbias gp vss sky130_fd_pr__res_high_po w=0.35 l=4.06
-XRBN vbias gn vss sky130_fd_pr__res_high_po w=0.35 l=4.06
+XRBP vbias gp vss sky130_fd_pr__res_high_po w=0.35 l=4.06 $ see above
+XRBN vbias gn vss sky130_fd_pr__res_high_po w=0.35 l=4.06 $ matches XRBP
 
 * bias select decode
 * The decode outputs drive the select gates and the compensation cell, whose off plates swing
 * with the tank. Gates are sized so that this kick stays within a few tens of mV.
-XI_ENB enb en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI_ENBP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI_SELB selb sel_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI_SELBP selb sel_start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI_ENB enb en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, holds enb against the select edges
+XI_ENBP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XI_ENB
+XI_SELB selb sel_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate loads only
+XI_SELBP selb sel_start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 
 * start = sel_start and en, run = not sel_start and en (two NOR2)
-XN_ST1 s_start selb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XN_ST2 s_start enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP_ST1 st_mid selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP_ST2 s_start enb st_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN_RU1 s_run sel_start vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XN_RU2 s_run enb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XP_RU1 ru_mid sel_start vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP_RU2 s_run enb ru_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XI_STB s_startb s_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI_STBP s_startb s_start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI_RUB s_runb s_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI_RUBP s_runb s_run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN_ST1 s_start selb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum against kicks
+XN_ST2 s_start enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XN_ST1
+XP_ST1 st_mid selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pair at twice the width
+XP_ST2 s_start enb st_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XP_ST1
+XN_RU1 s_run sel_start vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds s_run against the compensation cell
+XN_RU2 s_run enb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XN_RU1
+XP_RU1 ru_mid sel_start vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stacked pair at twice the width
+XP_RU2 s_run enb ru_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XP_RU1
+XI_STB s_startb s_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate loads only
+XI_STBP s_startb s_start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XI_RUB s_runb s_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate and divider loads only
+XI_RUBP s_runb s_run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 
 * The off compensation cell kicks s_run with the tank's second harmonic, and the select edges
 * kick enb and s_start. A small MIM on each holds them within a few tens of mV of the rail.
-XCSR s_run vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCEN enb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCSS s_start vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCSR s_run vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+XCEN enb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+XCSS s_start vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 
 * bias select transmission gates, a few kohm, small beside the gate resistors
-XTG_SN vb_start s_start vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTG_SP vb_start s_startb vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTG_RN vb_run s_run vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTG_RP vb_run s_runb vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTG_SN vb_start s_start vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm, static path
+XTG_SP vb_start s_startb vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for mobility
+XTG_RN vb_run s_run vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XTG_SN
+XTG_RP vb_run s_runb vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XTG_SP
 
 * en = 0 pulls the gate bias to vss
-XM_OFF vbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_OFF vbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, small
 
 * varactors, two slices a side, gates AC-coupled through MIM
 * A res_high_po ladder from vdd to vss through vvar gives the slices' gate biases, var_high at
@@ -64,35 +64,36 @@ XM_OFF vbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 * any vdd, so the ladder draws nothing from vvar. The upper slice has its source, drain and body
 * on vctrl in an isolated p-well. The lower slice keeps its body on vss, because with its body on
 * vctrl it would reach accumulation in the upper half of the window and cancel the upper slice.
-XRL1 vdd var_high vss sky130_fd_pr__res_high_po w=1 l={((1-k_high)*0.45/i_ladder-380)/325}
-XRL2 var_high vvar vss sky130_fd_pr__res_high_po w=1 l={(k_high*0.45/i_ladder-380)/325}
-XRL3 vvar var_low vss sky130_fd_pr__res_high_po w=1 l={((1-k_low)*1.35/i_ladder-380)/325}
-XRL4 var_low vss vss sky130_fd_pr__res_high_po w=1 l={(k_low*1.35/i_ladder-380)/325}
+* res_high_po w=1: 325 ohm/um of body plus 380 ohm of heads
+XRL1 vdd var_high vss sky130_fd_pr__res_high_po w=1 l={((1-k_high)*0.45/i_ladder-380)/325} $ top share of the upper half
+XRL2 var_high vvar vss sky130_fd_pr__res_high_po w=1 l={(k_high*0.45/i_ladder-380)/325} $ rest of the upper half
+XRL3 vvar var_low vss sky130_fd_pr__res_high_po w=1 l={((1-k_low)*1.35/i_ladder-380)/325} $ top share of the lower half
+XRL4 var_low vss vss sky130_fd_pr__res_high_po w=1 l={(k_low*1.35/i_ladder-380)/325} $ rest of the lower half
 
 * tap decoupling
 * Both gates of a slice pull on their tap at every vctrl step. Without these MIMs the ladder's
 * resistance adds to the gate resistors and brings the gates' corner down to a few MHz, inside
 * the loop's crossover.
-XCDH var_high vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XCDL var_low vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCDH var_high vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.5 pF, tap corner below the gates' own
+XCDL var_low vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ matches XCDH
 
 * upper slice
-XVP1 vctrl var_p1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
-XVN1 vctrl var_n1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+XVP1 vctrl var_p1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ upper half of the window, l=0.5 for a gentle C-V
+XVN1 vctrl var_n1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches XVP1
 * The coupling MIM is kept small beside the slice, so that less of the swing reaches its gate and
 * the gate stays within 1.95 V of vctrl at the window's low end in boost at the fast corner.
-XCVP1 tank_p var_p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCVN1 tank_n var_n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRVP1 var_high var_p1 vss sky130_fd_pr__res_high_po w=0.35 l=4.06
-XRVN1 var_high var_n1 vss sky130_fd_pr__res_high_po w=0.35 l=4.06
+XCVP1 tank_p var_p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about twice the slice
+XCVN1 tank_n var_n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches XCVP1
+XRVP1 var_high var_p1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kohm, gate corner above 30 MHz
+XRVN1 var_high var_n1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches XRVP1
 
 * lower slice
-XVP2 vctrl var_p2 vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XVN2 vctrl var_n2 vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCVP2 tank_p var_p2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCVN2 tank_n var_n2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XRVP2 var_low var_p2 vss sky130_fd_pr__res_high_po w=0.35 l=4.06
-XRVN2 var_low var_n2 vss sky130_fd_pr__res_high_po w=0.35 l=4.06
+XVP2 vctrl var_p2 vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ lower half of the window
+XVN2 vctrl var_n2 vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matches XVP2
+XCVP2 tank_p var_p2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about three times the slice
+XCVN2 tank_n var_n2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ matches XCVP2
+XRVP2 var_low var_p2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ as XRVP1
+XRVN2 var_low var_n2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches XRVP2
 
 * switched bank, bit i: MIM a side, a differential nfet_01v8 switch between the bottom plates
 * and a pull-down on each plate. An off bit's plates sit at vdd/2 from a res_high_po divider to
@@ -103,66 +104,66 @@ XRVN2 var_low var_n2 vss sky130_fd_pr__res_high_po w=0.35 l=4.06
 * are 0.5 of the switch to keep the plates of an on bit within a few tens of mV of vss.
 * The plates are binary in effective capacitance. The small bits are drawn a little over binary
 * to make up for the fixed parasitics of their plates.
-XBI0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBI0P bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC0P tank_p x0_p sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
-XC0N tank_n x0_n sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
-XS0 x0_p b0 x0_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XD0P x0_p b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XD0N x0_n b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XH0PT bb0 x0_p vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH0PB x0_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH0NT bb0 x0_n vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH0NB x0_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XBI0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider loads only
+XBI0P bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XC0P tank_p x0_p sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74 $ bit 0, 1 LSB
+XC0N tank_n x0_n sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74 $ matches XC0P
+XS0 x0_p b0 x0_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ scales with its plates, Q near 40 on
+XD0P x0_p b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the switch
+XD0N x0_n b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the switch
+XH0PT bb0 x0_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
+XH0PB x0_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
+XH0NT bb0 x0_n vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
+XH0NB x0_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
 
-XBI1 bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBI1P bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC1P tank_p x1_p sky130_fd_pr__cap_mim_m3_1 w=4.92 l=4.92
-XC1N tank_n x1_n sky130_fd_pr__cap_mim_m3_1 w=4.92 l=4.92
-XS1 x1_p b1 x1_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XD1P x1_p b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XD1N x1_n b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1PT bb1 x1_p vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH1PB x1_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH1NT bb1 x1_n vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH1NB x1_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XBI1 bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider loads only
+XBI1P bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XC1P tank_p x1_p sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 $ bit 1, 2 LSB
+XC1N tank_n x1_n sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 $ matches XC1P
+XS1 x1_p b1 x1_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ scales with its plates, Q near 40 on
+XD1P x1_p b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the switch
+XD1N x1_n b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the switch
+XH1PT bb1 x1_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
+XH1PB x1_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
+XH1NT bb1 x1_n vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
+XH1NB x1_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
 
-XBI2 bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBI2P bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC2P tank_p x2_p sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95
-XC2N tank_n x2_n sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95
-XS2 x2_p b2 x2_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XD2P x2_p b2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XD2N x2_n b2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XH2PT bb2 x2_p vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH2PB x2_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH2NT bb2 x2_n vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH2NB x2_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XBI2 bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider loads only
+XBI2P bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XC2P tank_p x2_p sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 $ bit 2, 4 LSB
+XC2N tank_n x2_n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 $ matches XC2P
+XS2 x2_p b2 x2_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ scales with its plates, Q near 40 on
+XD2P x2_p b2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half the switch
+XD2N x2_n b2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half the switch
+XH2PT bb2 x2_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
+XH2PB x2_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
+XH2NT bb2 x2_n vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
+XH2NB x2_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
 
-XBI3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBI3P bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC3P tank_p x3_p sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
-XC3N tank_n x3_n sky130_fd_pr__cap_mim_m3_1 w=9.82 l=9.82
-XS3 x3_p b3 x3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XD3P x3_p b3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XD3N x3_n b3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XH3PT bb3 x3_p vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH3PB x3_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH3NT bb3 x3_n vss sky130_fd_pr__res_high_po w=0.35 l=100
-XH3NB x3_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XBI3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider loads only
+XBI3P bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XC3P tank_p x3_p sky130_fd_pr__cap_mim_m3_1 w=10.44 l=10.44 $ bit 3, 8 LSB
+XC3N tank_n x3_n sky130_fd_pr__cap_mim_m3_1 w=10.44 l=10.44 $ matches XC3P
+XS3 x3_p b3 x3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ scales with its plates, Q near 40 on
+XD3P x3_p b3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ half the switch
+XD3N x3_n b3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ half the switch
+XH3PT bb3 x3_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
+XH3PB x3_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
+XH3NT bb3 x3_n vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
+XH3NB x3_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
 
 * class-C compensation
 * In run mode the pair's gate capacitance falls and the frequency rises, so a bank-style cell
 * driven by s_run adds the difference back.
-XCCP tank_p xc_p sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
-XCCN tank_n xc_n sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
-XSC xc_p s_run xc_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-XDCP xc_p s_run vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-XDCN xc_n s_run vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-XHCPT s_runb xc_p vss sky130_fd_pr__res_high_po w=0.35 l=100
-XHCPB xc_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-XHCNT s_runb xc_n vss sky130_fd_pr__res_high_po w=0.35 l=100
-XHCNB xc_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XCCP tank_p xc_p sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ cancels the shift at tt in the locked band
+XCCN tank_n xc_n sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ matches XCCP
+XSC xc_p s_run xc_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ scales with its plates like a bank bit
+XDCP xc_p s_run vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ full size, carries the second harmonic
+XDCN xc_n s_run vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ matches XDCP
+XHCPT s_runb xc_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers
+XHCPB xc_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers
+XHCNT s_runb xc_n vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers
+XHCNB xc_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers
 
 * estimated wire loads
 * tank buses, 150 um of metal 5 a side

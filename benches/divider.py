@@ -32,10 +32,12 @@ TOLERANCE = 0.25
 # checked at that limit and get a bisection of their own only if they fail there.
 LOW_POINTS = (3.6, 4.8)
 CLIMB_START = 6.0
-CLIMB_STEP = 0.4
+CLIMB_STEP = 0.5
 CLIMB_POINTS = 15
 BISECTIONS = 3
 POWER_POINT = 4.8
+
+# seeded random start states, two mid-band and two at the highest frequency the search can reach
 START_STATES = ((4.8, 0.5), (4.8, 0.5), (6.3, 0.5), (6.3, 0.5))
 SEED = 7
 
@@ -242,7 +244,7 @@ class Chain:
         return ok
 
     def climb(self, amplitude, good):
-        """Coarse steps up from CLIMB_START; the last pass and the first fail, or None."""
+        """Coarse steps up from CLIMB_START. Returns the last pass and the first fail, or None for the fail."""
         for step in range(CLIMB_POINTS):
             ghz = round(CLIMB_START + CLIMB_STEP * step, 3)
             if not self.point(ghz, amplitude):

@@ -53,8 +53,15 @@ def parameter_sets(step=MODEL_STEP):
     return sets
 
 
-def tune(params, dv):
+def tune(params, dv, mode):
+    """Fractional tuning at DV from vmid, on the run or the boost curve of the model."""
+    if mode == "boost":
+        return 1 + params["boost_tune_1"] * dv + params["boost_tune_2"] * dv ** 2
     return 1 + params["tune_1"] * dv + params["tune_2"] * dv ** 2 + params["tune_3"] * dv ** 3
+
+
+def shift(params, mode):
+    return params["classc_shift"] if mode == "run" else 0.0
 
 
 def inner_half(params):
@@ -65,22 +72,43 @@ def full_half(params):
     return 0.5 * (params["vdd"] - 0.9) - params["vmon_offset"]
 
 
+def lock_point(params, band_frequency, mode):
+    """vctrl - vmid at which a band of BAND_FREQUENCY (start bias, vmid) reaches the target in MODE."""
+    low, high = -1.0, 1.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if band_frequency * (1 + shift(params, mode)) * tune(params, middle, mode) < TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def travel(params, side):
+    """How far a write of run moves a boost lock at the inner edge outward on SIDE (V)."""
+    chosen = edge_bank(params, side, "boost")[6 if side == "low" else 0]
+    return abs(lock_point(params, chosen, "run")) - abs(lock_point(params, chosen, "boost"))
+
+
 def outward_side(params):
-    """The side of vmid toward which a write of run moves a boost lock."""
-    return "low" if params["classc_shift"] > 0 else "high"
+    """The side of vmid on which a write of run carries a boost lock at the inner edge further out.
+
+    The class-C shift and the change from the boost to the run tuning curve
+    both move the lock, so the side is found from the model's own curves.
+    """
+    return max(("low", "high"), key=lambda side: travel(params, side))
 
 
-def edge_bank(params, side, lock_shift):
-    """Band frequencies at the start bias that put the lock EDGE_MARGIN inside the inner window.
+def edge_bank(params, side, mode, margin=EDGE_MARGIN):
+    """Band frequencies at the start bias that put a lock in MODE MARGIN inside the inner window.
 
     On the low side the chosen band is fast and the search takes code 6,
     because code 7 is set 1.5% slow. On the high side the chosen band is slow,
-    so it must be code 0 with every other band slower. LOCK_SHIFT is the
-    class-C shift of the mode in which the lock is placed (0 for boost).
+    so it must be code 0 with every other band slower.
     """
-    dv = inner_half(params) - EDGE_MARGIN
+    dv = inner_half(params) - margin
     dv = -dv if side == "low" else dv
-    chosen = TARGET_HZ / ((1 + lock_shift) * tune(params, dv))
+    chosen = TARGET_HZ / ((1 + shift(params, mode)) * tune(params, dv, mode))
     bank = {}
     for code in range(16):
         if side == "low":
@@ -128,17 +156,20 @@ def plain(knobs=None):
 
 
 def class_c_case(params):
-    return with_bank(params, edge_bank(params, outward_side(params), 0.0)), {}, {}
+    """A boost lock close enough to the inner edge that a write of run carries it past the edge."""
+    side = outward_side(params)
+    margin = min(EDGE_MARGIN, 0.5 * travel(params, side))
+    return with_bank(params, edge_bank(params, side, "boost", margin)), {}, {}
 
 
 def drift_case(params):
-    bank = edge_bank(params, outward_side(params), params["classc_shift"])
+    bank = edge_bank(params, outward_side(params), "run")
     knobs = {"drift_per_s": drift_rate(params), "drift_start": DRIFT_START}
     return with_bank(params, bank), knobs, {"drift_span": DRIFT_SPAN}
 
 
 def past_full_case(params):
-    params = with_bank(params, edge_bank(params, "low", 0.0))
+    params = with_bank(params, edge_bank(params, "low", "boost"))
     params["classc_shift"] = 0.015
     return params, {}, {}
 
@@ -166,6 +197,7 @@ CASES = [
     ("mode_during_calibration", "design", plain()),
     ("mode_off", "design", plain()),
     ("amplitude_lost", "design", plain({"vco_stop_at": STOP_AT})),
+    ("amplitude_lost_in_run", "design", lambda params: (dict(params, amp_ok_in_run=0.0), {}, {})),
 ]
 
 

@@ -711,6 +711,25 @@ module logic_tb;
           $sformatf("cal_fail %b, BIAS_UP entered %0d times", cal_fail, state_entries[BIAS_UP_STATE]));
   endtask
 
+  // The model's peak detector is set to miss the class-C swing, so amp_ok
+  // falls at every step to run: the sequence must restart once, then fail.
+  task automatic amplitude_lost_in_run();
+    bit failed_seen;
+    real written;
+    write_mode(RUN);
+    written = last_write;
+    wait_for_cal_fail(written + 40e-6, failed_seen);
+    check("cal_fail_raised", failed_seen,
+          $sformatf("cal_fail %b %.2f us after the write", cal_fail, (now() - written) * 1e6));
+    check("restarted_once", state_entries[BIAS_UP_STATE] == 2 && state_entries[STEP_STATE] == 2,
+          $sformatf("BIAS_UP entered %0d times, STEP %0d times", state_entries[BIAS_UP_STATE],
+                    state_entries[STEP_STATE]));
+    check("lock_never_rises", lock_rises == 0, $sformatf("%0d rises of lock", lock_rises));
+    hold_for(0.1e-6);
+    check("start_bias_after_fail", sel_start === 1'b1 && cp_en === 1'b0,
+          $sformatf("sel_start %b cp_en %b", sel_start, cp_en));
+  endtask
+
   // Sequence
 
   localparam real CASE_LIMIT = 150e-6;
@@ -756,6 +775,7 @@ module logic_tb;
     else if (case_name == "mode_during_calibration") mode_during_calibration();
     else if (case_name == "mode_off") mode_off();
     else if (case_name == "amplitude_lost") amplitude_lost();
+    else if (case_name == "amplitude_lost_in_run") amplitude_lost_in_run();
     else $fatal(1, "unknown case %s", case_name);
 
     finish_case();

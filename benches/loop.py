@@ -234,7 +234,9 @@ def report_probes(folder, vdd, close_at, window_start, stop):
         shift = np.max(np.abs(columns[name][settling] - level))
         print(f"{name}_before_close_v = {level:.4f}")
         print(f"{name}_shift_after_close_mv = {shift * 1e3:.2f}")
-    print(f"vb_core_lock_v = {np.mean(columns['vb_core'][lock]):.4f}")
+    print(f"vb_core_close_v = {np.interp(close_at, time, columns['vb_core']):.4f}")
+    print(f"vb_core_lock_v = {loop.time_mean(time, columns['vb_core'], window_start, stop):.4f}")
+    print(f"vtank_close_v = {np.interp(close_at, time, columns['vtank']):.4f}")
     print(f"vtank_lock_v = {loop.time_mean(time, columns['vtank'], window_start, stop):.4f}")
     print(f"vtank_ripple_mv = {np.ptp(columns['vtank'][lock]) * 1e3:.2f}")
 

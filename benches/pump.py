@@ -17,31 +17,32 @@ from komtra import pump
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 TARGET_HZ = 4.8e9
-EDGE = 4e-9
+EDGE = 2e-9
 # Each cycle's charge is taken from a quarter period before its reference edge, so that the
 # falling clock edges half a period later never sit on a window's end.
 WINDOW_LEAD = PERIOD / 4
 LOOP_STEP = 10e-12
 VCO_STEP = 1 / TARGET_HZ / 50
 
-# Balance search, one run of three lags per try. The lags stay within 15 ps of each other,
+# Balance search, one run of three lags per try. The lags stay within 20 ps of each other,
 # because the pump's current at 150 MHz is interpolated between them as well.
 WARM_CYCLES = 1
-SWEEP = (-15e-12, 0.0, 15e-12)
+SWEEP = (-20e-12, 0.0, 20e-12)
 SEARCH_RUNS = 6
-SEARCH_LIMIT = 3e-9
-# First guess of how far the balance moves with vctrl, from the charge that the tail nodes
-# share with vctrl when they switch from the dump node
-BALANCE_SLOPE = 0.22e-9
+# a feedback edge ahead of the first reference edge must still fall after time zero
+SEARCH_LIMIT = EDGE - 0.2e-9
+# The tail nodes swing between the dump node at vmid and vctrl, and share their charge with
+# vctrl. About 87 fF of them (tt_027C_1v80, schematic) gives the first guess of how far the
+# balance moves with vctrl, that capacitance over the pump current.
+SHARED_CAPACITANCE = 87e-15
 
-# pump enable, 1.5 ns ahead of a reference edge
+# pump enable, 1.5 ns ahead of the first reference edge
 ENABLE_LAG = 1e-9
 ENABLE_LEAD = 1.5e-9
-SETTLED_CYCLE = 3
 
-# oscillator gain, run mode after the class-C step, whose settling the presets may give
+# oscillator gain, run mode after the class-C step
 SELECT_AT = 12e-9
-CLASSC_SETTLE = 100e-9
+CLASSC_SETTLE = 60e-9
 KVCO_STEP = 0.05
 DWELL = 12e-9
 MEASURE = 5e-9
@@ -71,8 +72,7 @@ def lock_point(corner):
     band, vctrl = int(entry["band"]), float(entry["vctrl_v"])
     if not 0 <= band <= 15:
         raise BenchError(f"preset band {band} is outside 0 to 15")
-    settle = 1e-9 * float(entry.get("classc_settle_ns", CLASSC_SETTLE * 1e9))
-    return band, vctrl, settle
+    return band, vctrl
 
 
 def pwl(points):
@@ -210,9 +210,8 @@ def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True
 
 
 class Bench:
-    def __init__(self, header, netlist, vdd, folder, code, settle):
+    def __init__(self, header, netlist, vdd, folder, code):
         self.header, self.netlist, self.vdd, self.folder, self.code = header, netlist, vdd, folder, code
-        self.settle = settle
         self.coil = ROOT / "models" / "coil.spice"
         if not self.coil.is_file():
             raise BenchError("models/coil.spice is missing")
@@ -312,22 +311,24 @@ class Bench:
     # enable
 
     def enable(self, vctrl):
-        """Charge of the first cycle after the pump is enabled, as a share of a settled cycle."""
-        cycles = SETTLED_CYCLE + 1
-        stop = EDGE + SETTLED_CYCLE * PERIOD + PERIOD - WINDOW_LEAD + 0.1e-9
-        enable_at = EDGE + PERIOD - ENABLE_LEAD
+        """Charge of the first cycle after the pump is enabled, against the same cycle of a
+        pump that was enabled from the start.
+
+        The pump is enabled 1.5 ns ahead of the first reference edge, so its first pulse
+        starts within 5 ns of the enable.
+        """
+        stop = EDGE + PERIOD - WINDOW_LEAD + 0.1e-9
+        start = EDGE - WINDOW_LEAD
         errors = {}
         for label, lag in (("up", ENABLE_LAG), ("dn", -ENABLE_LAG)):
-            wave = self.run(f"enable_{label}", stop, LOOP_STEP, vctrl, ("i(vhold)",),
-                            lags=[lag], cycles=cycles, pump_on=[(0.0, 0), (enable_at, 1)])
-
-            def cycle(k):
-                start = EDGE + k * PERIOD - WINDOW_LEAD
-                return pump.net_charge(wave["time"], wave["i(vhold)"], start, start + PERIOD)
-
-            first, settled = cycle(1), cycle(SETTLED_CYCLE)
-            errors[label] = pump.relative_error_pct(first, settled)
-            print(f"# enable {label}: first cycle {first * 1e15:.1f} fC, settled {settled * 1e15:.1f} fC")
+            charges = []
+            for case, enable in (("on", [(0.0, 1)]), ("enabled", [(0.0, 0), (EDGE - ENABLE_LEAD, 1)])):
+                wave = self.run(f"enable_{label}_{case}", stop, LOOP_STEP, vctrl, ("i(vhold)",),
+                                lags=[lag], cycles=1, pump_on=enable)
+                charges.append(pump.net_charge(wave["time"], wave["i(vhold)"], start, start + PERIOD))
+            errors[label] = pump.relative_error_pct(charges[1], charges[0])
+            print(f"# enable {label}: first cycle {charges[1] * 1e15:.1f} fC, "
+                  f"{charges[0] * 1e15:.1f} fC with the pump on from the start")
         return errors
 
     # oscillator gain
@@ -342,7 +343,7 @@ class Bench:
         levels = []
         for value in points.values():
             levels += [value - KVCO_STEP, value + KVCO_STEP, value - KVCO_STEP]
-        start = SELECT_AT + self.settle
+        start = SELECT_AT + CLASSC_SETTLE
         staircase = [(0.0, levels[0])]
         for index, level in enumerate(levels[1:], start=1):
             at = start + index * DWELL
@@ -390,9 +391,9 @@ def main():
     if not corner:
         raise BenchError("SIGNOFF_CORNER is not set, so the lock point cannot be chosen")
     folder = ngspice.work_dir()
-    code, lock, settle = lock_point(corner)
+    code, lock = lock_point(corner)
     points = window_points(vdd, lock)
-    bench = Bench(header, netlist, vdd, folder, code, settle)
+    bench = Bench(header, netlist, vdd, folder, code)
     print(f"# band {code}, points " + ", ".join(f"{k} {v:.3f} V" for k, v in points.items()))
 
     up, down = bench.currents(vdd / 2)
@@ -410,7 +411,7 @@ def main():
         seen = [(points[key], lags[key]) for key in lags][-2:]
         centre = 0.0
         if len(seen) == 1:
-            centre = seen[0][1] + BALANCE_SLOPE * (value - seen[0][0])
+            centre = seen[0][1] + SHARED_CAPACITANCE / ((up + down) / 2) * (value - seen[0][0])
         elif len(seen) == 2:
             (v0, l0), (v1, l1) = seen
             centre = l0 + (l1 - l0) * (value - v0) / (v1 - v0)

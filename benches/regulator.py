@@ -86,7 +86,7 @@ Ikick tank_n tank_p pulse(0 4u {KICK_PERIOD}n {EDGE}n {EDGE}n {EDGE}n {KICK_PERI
 set wr_singlescale
 set wr_vecnames
 tran {TSTEP:.4g} {STOP}n 0 {TSTEP:.4g}
-wrdata regulator.dat v(vtank) i(vct) v(tank_p) v(tank_n) v(en) v(sel_start)
+wrdata regulator.dat v(vtank) i(vct) v(tank_p) v(tank_n) v(en) v(sel_start) v(vb_run)
 .endc
 .end
 """
@@ -204,7 +204,7 @@ def main():
 
     ngspice.run(tran_deck(header, netlist, vdd, code), folder, "regulator_tran", expect=["regulator.dat"])
     wave = ngspice.read_wrdata(folder / "regulator.dat",
-                               ["v(vtank)", "i(vct)", "v(tank_p)", "v(tank_n)", "v(en)", "v(sel_start)"])
+                               ["v(vtank)", "i(vct)", "v(tank_p)", "v(tank_n)", "v(en)", "v(sel_start)", "v(vb_run)"])
     en_edges = ngspice.crossings(wave["time"], wave["v(en)"], vdd / 2, "rise")
     step_edges = ngspice.crossings(wave["time"], wave["v(sel_start)"], vdd / 2, "fall")
     if len(en_edges) != 1 or len(step_edges) != 1:
@@ -215,6 +215,10 @@ def main():
     time, level = smoothed(wave["time"], wave["v(vtank)"], AVERAGE * 1e-9)
     enable_settle, enable_overshoot, _ = settling(time, level, en_edges[0] * 1e9, STEP)
     step_settle, _, step_peak = settling(time, level, step_edges[0] * 1e9, STOP)
+
+    # run bias kick as the core's gates change over to vb_run
+    before = float(np.mean(window(wave, "v(vb_run)", STEP - FINAL, STEP)))
+    kick = float(np.max(window(wave, "v(vb_run)", STEP, STOP))) - before
 
     print(f"# band {code}, schematic")
     print(f"vtank_start_v = {start['level']:.4f}")
@@ -230,6 +234,7 @@ def main():
     print(f"vtank_enable_overshoot_mv = {max(enable_overshoot, 0.0) * 1e3:.2f}")
     print(f"vtank_step_settle_ns = {step_settle * 1e9:.2f}")
     print(f"vtank_step_peak_mv = {step_peak * 1e3:.2f}")
+    print(f"vb_run_step_kick_mv = {abs(kick) * 1e3:.2f}")
 
     # loop gain at each mode's measured load
     opened = open_bias(netlist.read_text(errors="replace"))

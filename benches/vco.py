@@ -20,11 +20,13 @@ REPLICA = "xmrep"
 
 # timing of each transient, ns
 KICK = 0.2
+FIRST_START = 20.0
 BAND_START = 6.0
 BAND_RUN = 24.0
+FIRST_RUN = 80.0
 BAND_HIGH = 16.0
 START_LONG = 20.0
-RUN_SETTLE = 100.0
+RUN_SETTLE = 150.0
 STAIR_SETTLE = 12.0
 WINDOW = 3.0
 EDGE = 0.1
@@ -205,9 +207,12 @@ def band_plan(vdd, low, high):
         vctrl.append((time, low))
         codes.append((time + 1.0, code))
         kicks.append(time + 1.0 + KICK)
-        time += BAND_START
+        # The first band also waits out vtank's settling after the swing builds from rest, and
+        # the first class-C step moves the gates by the whole start-to-run step, so its run is
+        # longer too. Later bands start from a running core for only a few ns.
+        time += FIRST_START if code == CODES[0] else BAND_START
         select.append((time, 0.0))
-        time += BAND_RUN
+        time += FIRST_RUN if code == CODES[0] else BAND_RUN
         windows.append((code, "low", time))
         vctrl.append((time, high))
         time += BAND_HIGH
@@ -309,9 +314,13 @@ def main():
     if start_point["freq"] is None or run_point["freq"] is None or any(p["freq"] is None for _, p in staircase):
         raise vco.MeasurementError(f"band {band} does not keep running through the locked-band run")
 
+    # Settling is taken to the frequency at the end of the record, and the drift over its last
+    # 20 ns is printed beside it, so that a record too short for the bias is seen as such.
     part = window(wave, step_at, settled)
     times, freqs = vco.cycle_frequencies(part["time"], part["v(tank_p)"] - part["v(tank_n)"], SETTLE_CYCLES)
-    settle = ngspice.settle_time(times, freqs, step_at * 1e-9, SETTLE_TOLERANCE)
+    settle = ngspice.settle_time(times, freqs, times[0], SETTLE_TOLERANCE, hold=0.0) + times[0] - step_at * 1e-9
+    tail = freqs[times >= times[-1] - 20e-9]
+    drift = 100 * abs(tail[-1] - tail[0]) / tail[-1]
 
     # boost: start bias held, at the low window end where the varactors see most
     boost_plan = dict(codes=[(0.0, 0), (12.0, band), (20.0, 15)], select=[(0.0, vdd)], vctrl=[(0.0, low)],
@@ -347,6 +356,7 @@ def main():
         ("kvco_spread_pct", spread),
         ("classc_shift_pct", abs(100 * (run_point["freq"] - start_point["freq"]) / start_point["freq"])),
         ("classc_settle_ns", settle * 1e9),
+        ("classc_drift_end_pct", drift),
         ("amplitude_run_v", run_point["amplitude"]),
         ("amplitude_boost_v", start_point["amplitude"]),
         ("amplitude_run_min_v", min(bands[code][end]["amplitude"] for code in CODES for end in ("low", "high"))),

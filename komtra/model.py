@@ -29,9 +29,9 @@ REFERENCE_LEAD = 3
 PARAMETERS = (
     ["vdd", "model_step", "ref_frequency"]
     + [f"f_band{code}" for code in range(16)]
-    + ["tune_1", "tune_2", "tune_3", "classc_shift", "classc_tau",
+    + ["tune_1", "tune_2", "tune_3", "boost_tune_1", "boost_tune_2", "classc_shift", "classc_tau",
        "varactor_pole_tau", "varactor_zero_tau", "vco_start_delay",
-       "amp_ok_rise", "amp_ok_fall",
+       "amp_ok_rise", "amp_ok_fall", "amp_ok_in_run",
        "divider_delay", "count_clock_delay", "logic_clock_delay", "ref_delay", "ref_ok_timeout",
        "pfd_reset_delay", "pfd_late_delay",
        "icp_up", "icp_dn", "icp_up_slope", "icp_dn_slope", "pump_compliance", "hold_resistance",
@@ -59,6 +59,8 @@ def design_params():
         "tune_1": 300e6 / 4.8e9,
         "tune_2": 0.0,
         "tune_3": 0.0,
+        "boost_tune_1": 300e6 / 4.8e9,
+        "boost_tune_2": 0.0,
         "classc_shift": 0.003,
         "classc_tau": 20e-9,
         "varactor_pole_tau": 4e-9,
@@ -66,6 +68,7 @@ def design_params():
         "vco_start_delay": 10e-9,
         "amp_ok_rise": 200e-9,
         "amp_ok_fall": 50e-9,
+        "amp_ok_in_run": 1.0,
         "divider_delay": 400e-12,
         "count_clock_delay": 200e-12,
         "logic_clock_delay": 200e-12,
@@ -104,6 +107,7 @@ def spread_params():
             params[f"f_band{code}"] *= 1 + sign * 0.03
         params["tune_1"] *= 1 - 0.28 if sign < 0 else 1 + 0.2
         params["tune_2"] = -sign * 0.03
+        params["boost_tune_1"] = params["tune_1"] * 0.92
         params["classc_shift"] = 0.0071 * (-1 if sign < 0 else 1)
         params["icp_up"] *= 1 + sign * 0.1
         params["icp_dn"] *= 1 + sign * 0.08
@@ -572,6 +576,7 @@ def varactor_response(time, levels, pole_tau, zero_tau, resolution=20e-12):
 POLE_TAUS = [0.0] + list(np.geomspace(0.3e-9, 30e-9, 16))
 ZERO_RATIOS = list(np.linspace(0.0, 0.9, 10))
 CLASSC_TAUS = list(np.geomspace(1e-9, 200e-9, 14))
+TUNING_RESIDUAL_LIMIT = 0.005
 
 
 def fit_tuning(measured, vdd):
@@ -614,6 +619,8 @@ def fit_tuning(measured, vdd):
                    key=lambda entry: entry[0])
 
     residual, pole, ratio, settle, c = best
+    if residual > TUNING_RESIDUAL_LIMIT:
+        raise ModelError(f"the tuning model misses the oscillator by {100 * residual:.2f}% rms")
     full = 0.5 * (vdd - 0.9)
     grid = np.linspace(-full, full, 41)
     run_ratio = np.exp(c[4] * grid + c[5] * grid ** 2 + c[6] * grid ** 3) - 1
@@ -785,7 +792,7 @@ def measure_pump(header, netlist, folder, vdd):
                 expect=["pump_up.txt", "pump_dn.txt", "pump_hold.txt"])
     curves = {}
     for name in ("up", "dn", "hold"):
-        scale, columns = _read_sweep(Path(folder) / f"pump_{name}.txt", ["i(vvctrl)"])
+        scale, columns = read_sweep(Path(folder) / f"pump_{name}.txt", ["i(vvctrl)"])
         curves[name] = (scale, columns["i(vvctrl)"])
     vmid = vdd / 2
     inner = INNER * (vdd - 0.9)
@@ -855,7 +862,7 @@ def filter_deck(header, netlist, vdd):
 def measure_filter(header, netlist, folder, vdd):
     """R, C1 and C2 of the filter, and the capacitance the other blocks hang on vctrl."""
     ngspice.run(filter_deck(header, netlist, vdd), folder, "fit_filter", expect=["filter.txt"])
-    frequency, data = _read_sweep(Path(folder) / "filter.txt", ["yf_re", "yf_im", "yl_im"])
+    frequency, data = read_sweep(Path(folder) / "filter.txt", ["yf_re", "yf_im", "yl_im"])
     omega = 2 * np.pi * frequency
     total = float(np.interp(1e3, frequency, data["yf_im"] / omega))
     shunt = float(np.interp(1e9, frequency, data["yf_im"] / omega))
@@ -867,7 +874,7 @@ def measure_filter(header, netlist, folder, vdd):
     return {"r": resistance, "c1": total - shunt, "c2": shunt, "load": load}
 
 
-def _read_sweep(path, names):
+def read_sweep(path, names):
     """Scale and named columns of a wrdata file of a dc or ac sweep."""
     path = Path(path)
     if not path.is_file():
@@ -946,10 +953,13 @@ def cold_start(params, folder, stop=COLD_START_STOP):
     return result
 
 
+def corner_frequency(tau):
+    """Frequency (Hz) of a pole or zero of time constant TAU, zero for none."""
+    return 1 / (2 * math.pi * tau) if tau > 0 else 0.0
+
+
 def boost_gain(params, band, vctrl):
-    """Kvco (Hz/V) at the start bias, from the boost curve when the fit has one."""
-    if "boost_tune_1" not in params:
-        return None
+    """Kvco (Hz/V) at the start bias from the boost curve."""
     dv = vctrl - params["vdd"] / 2
     return params[f"f_band{band}"] * (params["boost_tune_1"] + 2 * params["boost_tune_2"] * dv)
 
@@ -997,11 +1007,28 @@ def figures(params, folder):
     out["phase_margin_deg"] = worst_margin([out[f"phase_margin_{name}_deg"] for name in rows])
 
     boost = boost_gain(params, band, start["vctrl_lock"])
-    if boost is not None:
-        point = loop_point(params, band, start["vctrl_lock"], kvco=boost)
-        out["bandwidth_boost_lock_mhz"] = point["bandwidth_hz"] / 1e6
-        out["phase_margin_boost_lock_deg"] = point["phase_margin_deg"]
-        out["kvco_boost_lock_mhz_per_v"] = boost / 1e6
+    point = loop_point(params, band, start["vctrl_lock"], kvco=boost)
+    out["bandwidth_boost_lock_mhz"] = point["bandwidth_hz"] / 1e6
+    out["phase_margin_boost_lock_deg"] = point["phase_margin_deg"]
+    out["kvco_boost_lock_mhz_per_v"] = boost / 1e6
+
+    # fitted blocks, for the record
+    out.update({
+        "classc_shift_pct": 100 * params["classc_shift"],
+        "classc_settle_ns": 1e9 * params["classc_tau"],
+        "varactor_pole_mhz": corner_frequency(params["varactor_pole_tau"]) / 1e6,
+        "varactor_zero_mhz": corner_frequency(params["varactor_zero_tau"]) / 1e6,
+        "icp_up_ua": 1e6 * params["icp_up"],
+        "icp_dn_ua": 1e6 * params["icp_dn"],
+        "pfd_reset_ps": 1e12 * params["pfd_reset_delay"],
+        "lpf_r_kohm": 1e-3 * params["lpf_r"],
+        "lpf_c1_pf": 1e12 * params["lpf_c1"],
+        "lpf_c2_pf": 1e12 * params["lpf_c2"],
+    })
+    for name, scale, unit in (("vctrl_load", 1e12, "pf"), ("tuning_residual_pct", 1, ""),
+                              ("boost_against_band_pct", 1, "")):
+        if name in params:
+            out[name + ("_" + unit if unit else "")] = scale * params[name]
     return {name: float(value) for name, value in out.items()}
 
 
@@ -1043,11 +1070,14 @@ def fit(header, netlist, folder, corner, vdd):
         "tune_1": tuning["tune"][0],
         "tune_2": tuning["tune"][1],
         "tune_3": tuning["tune"][2],
+        "boost_tune_1": tuning["boost_tune"][0],
+        "boost_tune_2": tuning["boost_tune"][1],
         "classc_shift": tuning["classc_shift"],
         "classc_tau": tuning["classc_tau"],
         "varactor_pole_tau": tuning["varactor_pole_tau"],
         "varactor_zero_tau": tuning["varactor_zero_tau"],
         "amp_ok_rise": bands["amp_ok_rise"],
+        "amp_ok_in_run": float(measured["amp_ok_run"]),
         "pfd_reset_delay": detector["reset"],
         "pfd_late_delay": detector["late_delay"],
         "icp_up": detector["icp_up"],
@@ -1066,8 +1096,6 @@ def fit(header, netlist, folder, corner, vdd):
     params.update({
         "corner": corner,
         "fit_band": band,
-        "boost_tune_1": tuning["boost_tune"][0],
-        "boost_tune_2": tuning["boost_tune"][1],
         "tuning_residual_pct": tuning["residual_pct"],
         "boost_against_band_pct": 100 * (tuning["f_boost_mid"] / bands["bands"][band] - 1),
         "lpf_c2_placed": lpf["c2"],
@@ -1076,7 +1104,6 @@ def fit(header, netlist, folder, corner, vdd):
         "icp_dn_dc": pump["dn_dc"],
         "charge_aligned": detector["charge_aligned"],
         "amp_ok_bands": [int(flag) for flag in bands["amp_ok"]],
-        "amp_ok_run": int(measured["amp_ok_run"]),
         "design_values": list(DESIGN_VALUES),
     })
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")

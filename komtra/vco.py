@@ -109,7 +109,7 @@ def thin_oxide_devices(netlist, cell):
     """Instance name and (drain, gate, source, body) nets of every 1.8 V device in CELL."""
     lines = []
     for raw in netlist.splitlines():
-        line = raw.strip()
+        line = raw.split("$")[0].strip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):

@@ -42,7 +42,7 @@ module komtra_analog (
   refdiv2_model refdiv2 (.clk(detector_ref), .q(clk_logic));
 
   vco_model vco (.en, .sel_start, .band, .vctrl, .tick, .frequency, .running);
-  peakdet_model peakdet (.en, .running, .tick, .amp_ok);
+  peakdet_model peakdet (.en, .sel_start, .running, .tick, .amp_ok);
   divider_model divider (.frequency, .tick, .fb(detector_fb));
   fbdiv4_model fbdiv4 (.clk(detector_fb), .q(clk_count));
 

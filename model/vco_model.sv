@@ -14,13 +14,13 @@ module vco_model (
 
   real vdd, vmid;
   real band_frequency [0:15];
-  real tune_1, tune_2, tune_3;
+  real tune_1, tune_2, tune_3, boost_tune_1, boost_tune_2;
   real classc_shift, classc_tau;
   real varactor_pole_tau, varactor_zero_tau;
   real start_delay;
   real dead, stop_at, drift_rate, drift_start;
 
-  real lagged, varactor_gate, shift, last_time, enabled_at;
+  real lagged, varactor_gate, settled, last_time, enabled_at;
   logic enabled;
 
   initial begin
@@ -31,6 +31,8 @@ module vco_model (
     tune_1 = required("tune_1");
     tune_2 = required("tune_2");
     tune_3 = required("tune_3");
+    boost_tune_1 = required("boost_tune_1");
+    boost_tune_2 = required("boost_tune_2");
     classc_shift = required("classc_shift");
     classc_tau = required("classc_tau");
     varactor_pole_tau = required("varactor_pole_tau");
@@ -47,7 +49,7 @@ module vco_model (
 
     lagged = knob("vctrl_start", 0.0);
     varactor_gate = lagged;
-    shift = 0.0;
+    settled = 0.0;
     last_time = 0.0;
     enabled = 1'b0;
     enabled_at = 0.0;
@@ -62,7 +64,7 @@ module vco_model (
   endfunction
 
   always @(tick) begin
-    real now, step, dv, drift;
+    real now, step, dv, drift, run_tuning, boost_tuning;
     now = $realtime / PS_PER_S;
     step = now - last_time;
     last_time = now;
@@ -74,7 +76,9 @@ module vco_model (
     else
       varactor_gate = vctrl;
 
-    shift = follow(shift, sel_start ? 0.0 : classc_shift, classc_tau, step);
+    // The swing settles to its class-C level with one time constant, and both the
+    // shift and the tuning curve follow it from their start-bias values.
+    settled = follow(settled, sel_start ? 0.0 : 1.0, classc_tau, step);
 
     // start-up and stop
     if (en && !enabled) enabled_at = now;
@@ -83,10 +87,12 @@ module vco_model (
            && !(stop_at > 0.0 && now >= stop_at);
 
     dv = varactor_gate - vmid;
+    run_tuning = tune_1 * dv + tune_2 * dv * dv + tune_3 * dv * dv * dv;
+    boost_tuning = boost_tune_1 * dv + boost_tune_2 * dv * dv;
     drift = (now > drift_start) ? drift_rate * (now - drift_start) : 0.0;
     if (running)
-      frequency = band_frequency[band] * (1.0 + shift)
-                * (1.0 + tune_1 * dv + tune_2 * dv * dv + tune_3 * dv * dv * dv)
+      frequency = band_frequency[band] * (1.0 + classc_shift * settled)
+                * (1.0 + boost_tuning + (run_tuning - boost_tuning) * settled)
                 * (1.0 + drift);
     else
       frequency = 0.0;

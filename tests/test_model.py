@@ -179,13 +179,13 @@ def test_garbled_event_line_fails(tmp_path):
 def test_sweep_file_without_its_column_fails(tmp_path):
     path = tmp_path / "pump_up.txt"
     path.write_text(" v-sweep i(vvctrl)\n 0.0 1e-4\n 0.1 2e-4\n")
-    scale, columns = model._read_sweep(path, ["i(vvctrl)"])
+    scale, columns = model.read_sweep(path, ["i(vvctrl)"])
     assert list(scale) == [0.0, 0.1]
     with pytest.raises(model.ModelError):
-        model._read_sweep(path, ["i(vhold)"])
+        model.read_sweep(path, ["i(vhold)"])
     path.write_text(" v-sweep i(vvctrl)\n 0.0 1e-4\n 0.1\n")
     with pytest.raises(model.ModelError):
-        model._read_sweep(path, ["i(vvctrl)"])
+        model.read_sweep(path, ["i(vvctrl)"])
 
 
 def test_dead_oscillator_record_fails():
@@ -275,3 +275,12 @@ def test_model_step_follows_the_averaged_loop(tmp_path):
     assert gap < 0.15
     time, doubled = averaged_loop(params, 6, 0.885, edges[0], offsets[0], 1.0e-6, gain=2.0)
     assert np.max(np.abs(np.interp(edges, time, doubled) - offsets)) / 0.4e-9 > 0.2
+
+
+def test_tuning_fit_refuses_a_record_it_cannot_describe():
+    vdd = 1.8
+    levels, step_at, stop = model.tuning_plan(vdd)
+    time = np.arange(8.5e-9, stop, 1e-9)
+    frequency = 4.8e9 * (1 + 0.02 * np.sign(np.sin(time / 3e-9)))
+    with pytest.raises(model.ModelError):
+        model.fit_tuning({"time": time, "frequency": frequency, "levels": levels, "step_at": step_at}, vdd)

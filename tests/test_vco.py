@@ -78,7 +78,7 @@ XQ a b b b sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XP p g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 XS x_p g x_n vss sky130_fd_pr__nfet_01v8 w=5
 + l=0.15 nf=1
-XI y g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XI y g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ minimum, gate loads only
 XC p x_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends core
 """
