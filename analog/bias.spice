@@ -76,7 +76,7 @@ XThip vwin_hi wide hi_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * smallest of any fixed current density (56 mV, against 116 mV at 4 uA/um). Two 40 uA branches
 * lift the gate voltage by fixed drops, which puts vb_run 28 to 81 mV under the threshold (the
 * weak corners closest) and vb_start 125 to 183 mV over it. The currents are four units each so
-* that the taps recover from the class-C step through about 2.7 and 7.9 kohm.
+* that the taps recover from a bias change through about 2.7 and 7.9 kohm.
 XMrr1 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 40 uA
 XMrr2 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrr3 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -141,8 +141,10 @@ XCt8 vtank vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * tap decoupling
 * The core's gates and DC blocks, about 2.4 pF, move by about 0.2 V at each bias change and
 * share their charge with the tap they are switched to. 33 pF keeps vb_run's kick near 15 mV.
-XCvs1 vb_start vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF each, 16 pF in all
-XCvs2 vb_start vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+* vb_start has only 8 pF, so that at enable it still rises ahead of vtank and the core's swing
+* builds while vtank is ramping. With 16 pF the swing built on a settled vtank, and the drop of
+* the core's current at that moment lifted vtank by 31 mV at ss -40 C.
+XCvs vb_start vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF
 XCvr1 vb_run vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF each, 33 pF in all
 XCvr2 vb_run vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 XCvr3 vb_run vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64

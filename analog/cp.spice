@@ -27,16 +27,18 @@ XMTP tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=41 mult=41 ad=1.1883 as=1.1
 
 * Enable. A disabled pump sends both tail currents to the dump node, which keeps the tails
 * in saturation, and the series switches open both steering pairs.
-XMSUE ue onb tp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 mV drop at 0.4 mA
-XMSUD dump on tp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ near the drop of the enabled path
-XMSDE de on tn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 15 mV drop at 0.4 mA
-XMSDD dump onb tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near the drop of the enabled path
+XMSUE ue onb tp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 0.15 V drop at 0.4 mA, a wider one moves the balance at the window ends
+XMSUD dump on tp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the tail current only while disabled
+XMSDE de on tn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 90 mV drop at 0.4 mA, a wider one moves the balance at the window ends
+XMSDD dump onb tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the tail current only while disabled
 
-* Steering pairs. The switch sources sit near the rails, so they see almost
-* the full supply as gate drive anywhere in the vctrl window.
-XMSUP vctrl upb ue vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 30 mV drop at 0.4 mA
+* Steering pairs. At 0.4 mA the up switch drops about 0.39 V and the dn switch
+* about 0.23 V at mid-rail. With the enable switches in series, the up current
+* falls by about 5% at the top of the full vctrl window and the dn current by
+* about 2.5% at its bottom.
+XMSUP vctrl upb ue vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ the load the detector's output stage is sized for
 XMSUX dump up ue vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ matches the up switch
-XMSDN vctrl dn de vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 20 mV drop at 0.4 mA
+XMSDN vctrl dn de vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ the load the detector's output stage is sized for
 XMSDX dump dnb de vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches the dn switch
 
 * Dump node for the steered currents. The two currents cancel while both

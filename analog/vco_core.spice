@@ -3,7 +3,7 @@
 .subckt vco_core tank_p tank_n vctrl vb_start vb_run vvar sel_start en b0 b1 b2 b3 vdd vss
 
 * varactor gate taps as shares of the ladder halves, and the ladder current
-.param k_high=0.85 k_low=0.78 i_ladder=40u
+.param k_high=0.82 k_low=0.78 i_ladder=40u
 
 * cross-coupled pair
 * Thin oxide, 150 um a side: with vtank at 0.6 V no terminal pair passes 1.8 V in run, and
@@ -78,20 +78,20 @@ XCDH var_high vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.5 pF, tap corner belo
 XCDL var_low vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ matches XCDH
 
 * upper slice
-XVP1 vctrl var_p1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ upper half of the window, l=0.5 for a gentle C-V
-XVN1 vctrl var_n1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ matches XVP1
+XVP1 vctrl var_p1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ upper half of the window, l=0.5 for a gentle C-V
+XVN1 vctrl var_n1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ matches XVP1
 * The coupling MIM is kept small beside the slice, so that less of the swing reaches its gate and
 * the gate stays within 1.95 V of vctrl at the window's low end in boost at the fast corner.
-XCVP1 tank_p var_p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about twice the slice
-XCVN1 tank_n var_n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches XCVP1
+XCVP1 tank_p var_p1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about twice the slice
+XCVN1 tank_n var_n1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ matches XCVP1
 XRVP1 var_high var_p1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kohm, gate corner above 30 MHz
 XRVN1 var_high var_n1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches XRVP1
 
 * lower slice
-XVP2 vctrl var_p2 vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ lower half of the window
-XVN2 vctrl var_n2 vctrl vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matches XVP2
-XCVP2 tank_p var_p2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about three times the slice
-XCVN2 tank_n var_n2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ matches XCVP2
+XVP2 vctrl var_p2 vctrl vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ lower half of the window
+XVN2 vctrl var_n2 vctrl vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ matches XVP2
+XCVP2 tank_p var_p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about three times the slice
+XCVN2 tank_n var_n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches XCVP2
 XRVP2 var_low var_p2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ as XRVP1
 XRVN2 var_low var_n2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches XRVP2
 
@@ -155,11 +155,11 @@ XH3NB x3_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
 * class-C compensation
 * In run mode the pair's gate capacitance falls and the frequency rises, so a bank-style cell
 * driven by s_run adds the difference back.
-XCCP tank_p xc_p sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ cancels the shift at tt in the locked band
-XCCN tank_n xc_n sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ matches XCCP
-XSC xc_p s_run xc_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ scales with its plates like a bank bit
-XDCP xc_p s_run vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ full size, carries the second harmonic
-XDCN xc_n s_run vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ matches XDCP
+XCCP tank_p xc_p sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ cancels the shift at tt in the locked band
+XCCN tank_n xc_n sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ matches XCCP
+XSC xc_p s_run xc_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ scales with its plates like a bank bit
+XDCP xc_p s_run vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ full size, carries the second harmonic
+XDCN xc_n s_run vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matches XDCP
 XHCPT s_runb xc_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers
 XHCPB xc_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers
 XHCNT s_runb xc_n vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers

@@ -26,7 +26,8 @@ Vwide widein 0 0
 Rwide widein wide 1k
 
 * tank supply load, about 4 mA at 0.6 V
-XRtank vtank 0 0 sky130_fd_pr__res_high_po_5p73 l=1.4
+Vtank vtank tank_load 0
+XRtank tank_load 0 0 sky130_fd_pr__res_high_po_5p73 l=1.4
 
 * receiving diodes of the pump and the buffer
 Vicp icp_ref dcp 0
@@ -73,10 +74,12 @@ op
 let x_icp = i(vicp)
 let x_icml = i(vicml)
 let x_supply = -i(vdd)
+let x_tank = i(vtank)
 let x_rf = -1/i(vrf)
 echo "icp_a = $&x_icp"
 echo "icml_a = $&x_icml"
 echo "supply_a = $&x_supply"
+echo "tank_load_a = $&x_tank"
 echo "filter_r_ohm = $&x_rf"
 let x_vth = @m.xdut.xmrep.msky130_fd_pr__nfet_01v8[vth]
 echo "replica_vth = $&x_vth"
@@ -148,7 +151,7 @@ def main():
     folder = ngspice.work_dir("build/dev/bias/run")
 
     log = ngspice.run(dc_deck(header, netlist, vdd), folder, "bias_dc")
-    names = [f"{name}_v" for name in LEVELS] + ["icp_a", "icml_a", "supply_a", "filter_r_ohm",
+    names = [f"{name}_v" for name in LEVELS] + ["icp_a", "icml_a", "supply_a", "tank_load_a", "filter_r_ohm",
                                                  "off_supply_a", "off_vmid_v", "off_vb_start_v",
                                                  "off_vb_run_v", "off_vtank_v", "replica_vth",
                                                  "vwin_lo_full", "vwin_hi_full", "vtank_start"]
@@ -200,7 +203,9 @@ def main():
     print(f"off_vb_run_v = {abs(dc['off_vb_run_v']):.4f}")
     print(f"off_vmid_v = {abs(dc['off_vmid_v']):.4f}")
     print(f"off_vtank_v = {abs(dc['off_vtank_v']):.4f}")
-    print(f"power_mw = {dc['supply_a'] * vdd * 1e3:.4f}")
+    # the tank load's current from vdd is the core's, so it is left out of the bias power
+    print(f"vtank_load_ma = {dc['tank_load_a'] * 1e3:.3f}")
+    print(f"power_mw = {(dc['supply_a'] - dc['tank_load_a']) * vdd * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ from komtra.openloop import OpenLoopError, Port  # noqa: E402
 from komtra.presets import PRESETS  # noqa: E402
 
 COIL = Path("models/coil.spice")
-COARSE = np.arange(3.8e9, 5.81e9, 0.2e9)
+COARSE = np.arange(3.6e9, 7.01e9, 0.25e9)
 SMALL = 0.01
 # Incident drive levels, V. Beyond these the junctions of the 1.8 V devices on the tank
 # conduct so hard that a run can stall.

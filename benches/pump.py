@@ -31,10 +31,10 @@ SWEEP = (-20e-12, 0.0, 20e-12)
 SEARCH_RUNS = 6
 # a feedback edge ahead of the first reference edge must still fall after time zero
 SEARCH_LIMIT = EDGE - 0.2e-9
-# The tail nodes swing between the dump node at vmid and vctrl, and share their charge with
-# vctrl. About 87 fF of them (tt_027C_1v80, schematic) gives the first guess of how far the
-# balance moves with vctrl, that capacitance over the pump current.
-SHARED_CAPACITANCE = 87e-15
+# At a fixed lag the net charge per cycle moves by about 90 fC per volt of vctrl at every
+# corner (schematic). Over the pump current that gives the first guess of how far the
+# balance moves with vctrl.
+CHARGE_PER_VOLT = 90e-15
 
 # pump enable, 1.5 ns ahead of the first reference edge
 ENABLE_LAG = 1e-9
@@ -411,7 +411,7 @@ def main():
         seen = [(points[key], lags[key]) for key in lags][-2:]
         centre = 0.0
         if len(seen) == 1:
-            centre = seen[0][1] + SHARED_CAPACITANCE / ((up + down) / 2) * (value - seen[0][0])
+            centre = seen[0][1] + CHARGE_PER_VOLT / ((up + down) / 2) * (value - seen[0][0])
         elif len(seen) == 2:
             (v0, l0), (v1, l1) = seen
             centre = l0 + (l1 - l0) * (value - v0) / (v1 - v0)

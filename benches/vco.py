@@ -165,18 +165,22 @@ wrdata {name}.dat {vectors}
     selected = wave["v(sel_start)"][wave["time"] >= 2e-9]
     modes = [mode for mode, present in (("run", np.any(selected < vdd / 2)), ("boost", np.any(selected >= vdd / 2)))
              if present]
-    return wave, stress_from_log(log, len(pairs), modes)
+    peaks = stress_from_log(log, len(pairs), modes)
+    with open(folder / "stress.txt", "a") as handle:
+        for mode, (value, index) in peaks.items():
+            handle.write(f"{name} {mode} {value:.4f} {' - '.join(str(node) for node in pairs[index])}\n")
+    return wave, {mode: value for mode, (value, _) in peaks.items()}
 
 
 def stress_from_log(log, count, modes):
-    """Largest stress measure of each mode that the run visited."""
+    """Largest stress measure of each mode that the run visited, and the index of its pair."""
     values = dict(re.findall(r"^st_(\w+?_\d+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE))
     peaks = {}
     for mode in modes:
         found = [float(values[f"{mode}_{k}"]) for k in range(count) if f"{mode}_{k}" in values]
         if len(found) != count:
             raise ngspice.SimulationError(f"read {len(found)} of {count} stress measures in {mode} mode")
-        peaks[mode] = max(found)
+        peaks[mode] = (max(found), int(np.argmax(found)))
     return peaks
 
 
@@ -275,6 +279,7 @@ def main():
     devices = vco.thin_oxide_devices(netlist.read_text(), "vco_core")
     pairs = pair_names(devices)
     stress = {"run": [], "boost": []}
+    (folder / "stress.txt").unlink(missing_ok=True)
 
     bias = replica_margin(folder, header, netlist, vdd)
 

@@ -30,7 +30,7 @@ PARAMETERS = (
     ["vdd", "model_step", "ref_frequency"]
     + [f"f_band{code}" for code in range(16)]
     + ["tune_1", "tune_2", "tune_3", "boost_tune_1", "boost_tune_2", "classc_shift", "classc_tau",
-       "varactor_pole_tau", "varactor_zero_tau", "vco_start_delay",
+       "classc_slow_tau", "classc_slow_share", "varactor_pole_tau", "varactor_zero_tau", "vco_start_delay",
        "amp_ok_rise", "amp_ok_fall", "amp_ok_in_run",
        "divider_delay", "count_clock_delay", "logic_clock_delay", "ref_delay", "ref_ok_timeout",
        "pfd_reset_delay", "pfd_late_delay",
@@ -63,6 +63,8 @@ def design_params():
         "boost_tune_2": 0.0,
         "classc_shift": 0.003,
         "classc_tau": 20e-9,
+        "classc_slow_tau": 200e-9,
+        "classc_slow_share": 0.0,
         "varactor_pole_tau": 4e-9,
         "varactor_zero_tau": 2.8e-9,
         "vco_start_delay": 10e-9,
@@ -355,8 +357,8 @@ def phase_step(params, folder, band, vctrl0, phase_error_s, close_at_s, stop_s, 
     reference starts a few cycles before the close, after the feedback, so the
     detector starts idle. A first run finds the feedback phase, and the second
     moves the reference so that its edge at the detector trails the first
-    feedback edge after the close by PHASE_ERROR_S. Only edges after the close
-    are returned.
+    feedback edge after the close by PHASE_ERROR_S. Edges are returned from that
+    reference edge on.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -391,8 +393,10 @@ def phase_step(params, folder, band, vctrl0, phase_error_s, close_at_s, stop_s, 
     events = read_events(folder / "events.txt")
     if "fb" not in events or "ref" not in events:
         raise ModelError("the model's step run has no feedback or no reference edges")
+    # The first compared edge is the one placed at the target. An earlier reference
+    # edge after the close would pair with a feedback edge from before the close.
     ref_edges = events["ref"][:, 0]
-    ref_edges = ref_edges[(ref_edges > close_at_s) & (ref_edges < stop_s - period / 2)]
+    ref_edges = ref_edges[(ref_edges > target - period / 2) & (ref_edges < stop_s - period / 2)]
     if len(ref_edges) < 2:
         raise ModelError("the model's step run has too few edges")
     offsets = loop.edge_offsets(ref_edges, events["fb"][:, 0])
@@ -407,7 +411,8 @@ BAND_START = 12e-9
 BAND_DWELL = 7e-9
 BAND_WINDOW = 3e-9
 STAIR_DWELL = 12e-9
-CLASSC_SETTLE = 60e-9
+CLASSC_FAST = 40e-9
+CLASSC_TAIL = 300e-9
 EDGE = 100e-12
 FIT_STEP = 1 / (50 * 5.5e9)
 COIL = ROOT / "models" / "coil.spice"
@@ -514,7 +519,13 @@ def measure_bands(header, netlist, folder, vdd):
 
 
 def tuning_plan(vdd):
-    """vctrl and sel_start staircases of the tuning run, and the time of the class-C step."""
+    """vctrl staircase of the tuning run, the time of the class-C step and the end.
+
+    The start bias sees vmid and both inner-window ends. After the step vctrl
+    rests at vmid while the fast part of the class-C settling passes, climbs a
+    staircase over the full window, and rests at vmid again while the slow part
+    goes on.
+    """
     vmid = vdd / 2
     inner = INNER * (vdd - 0.9)
     full = 0.5 * (vdd - 0.9)
@@ -527,11 +538,20 @@ def tuning_plan(vdd):
         time += STAIR_DWELL
     levels.append((time, vmid))
     step_at = time + STAIR_DWELL / 2
-    time = step_at + CLASSC_SETTLE
+    time = step_at + CLASSC_FAST
     for level in run:
         levels.append((time, level))
         time += STAIR_DWELL
-    return levels, step_at, time
+    levels.append((time, vmid))
+    return levels, step_at, time + CLASSC_TAIL
+
+
+def resting_at_vmid(time, levels, vmid, settle=8e-9):
+    """True where vctrl has rested at VMID for at least SETTLE."""
+    starts = np.array([start for start, _ in levels])
+    values = np.array([level for _, level in levels])
+    index = np.searchsorted(starts, time, side="right") - 1
+    return np.isclose(values[index], vmid) & (time - starts[index] >= settle)
 
 
 def measure_tuning(header, netlist, folder, vdd, band):
@@ -575,16 +595,21 @@ def varactor_response(time, levels, pole_tau, zero_tau, resolution=20e-12):
 
 POLE_TAUS = [0.0] + list(np.geomspace(0.3e-9, 30e-9, 16))
 ZERO_RATIOS = list(np.linspace(0.0, 0.9, 10))
-CLASSC_TAUS = list(np.geomspace(1e-9, 200e-9, 14))
+CLASSC_TAUS = list(np.geomspace(1e-9, 60e-9, 12))
+CLASSC_SLOW_TAUS = list(np.geomspace(20e-9, 2e-6, 14))
+CLASSC_SLOW_LIMIT = 2e-6
 TUNING_RESIDUAL_LIMIT = 0.005
 
 
 def fit_tuning(measured, vdd):
     """Boost and run tuning curves, varactor lag and class-C settling from the tuning run.
 
-    The log of the frequency is fitted, by linear least squares for each grid
-    point of the three time constants, as a quadratic in the lagged vctrl at the
-    start bias, and after the step as a cubic plus one settling exponential.
+    The log of the frequency is fitted by linear least squares at each grid
+    point of the time constants: a quadratic in the lagged vctrl at the start
+    bias, and after the step a cubic plus a fast and a slow settling exponential.
+    The two settling time constants are found first on the stretch where vctrl
+    rests at vmid after the step, the varactor lag then on the whole record, and
+    all four are refined together at the end.
     """
     vmid = vdd / 2
     time, frequency = measured["time"], measured["frequency"]
@@ -595,30 +620,53 @@ def fit_tuning(measured, vdd):
     use = boost | run
     if np.count_nonzero(boost) < 12 or np.count_nonzero(run) < 40:
         raise ModelError("the tuning run has too few points before or after the class-C step")
+    since = np.where(run, time - step_at, 0.0)
+    lagged = {}
 
-    def residual_of(pole, ratio, settle):
-        dv = varactor_response(time, measured["levels"], pole, ratio * pole) - vmid
+    def solve(pole, ratio, fast, slow):
+        if (pole, ratio) not in lagged:
+            lagged[(pole, ratio)] = varactor_response(time, measured["levels"], pole, ratio * pole) - vmid
+        dv = lagged[(pole, ratio)]
         columns = [boost, boost * dv, boost * dv ** 2,
                    run, run * dv, run * dv ** 2, run * dv ** 3,
-                   run * np.exp(-(time - step_at) / settle)]
+                   run * np.exp(-since / fast), run * np.exp(-since / slow)]
         matrix = np.column_stack(columns)[use]
         coefficients, *_ = np.linalg.lstsq(matrix, logf[use], rcond=None)
         residual = float(np.sqrt(np.mean((matrix @ coefficients - logf[use]) ** 2)))
-        return (residual, pole, ratio, settle, coefficients)
+        return (residual, (pole, ratio, fast, slow), coefficients)
 
-    # coarse grid, then two rounds of a finer grid around the best point
-    best = min((residual_of(pole, ratio, settle)
-                for pole in POLE_TAUS for ratio in (ZERO_RATIOS if pole > 0 else [0.0])
-                for settle in CLASSC_TAUS), key=lambda entry: entry[0])
-    for spread in (1.5, 1.15):
-        _, pole, ratio, settle, _ = best
-        poles = [pole * spread ** k for k in (-1, -0.5, 0, 0.5, 1)] if pole > 0 else [0.0]
-        ratios = [min(max(ratio + 0.05 * k * (spread - 1) / 0.5, 0.0), 0.95) for k in (-2, -1, 0, 1, 2)]
-        settles = [settle * spread ** k for k in (-1, -0.5, 0, 0.5, 1)]
-        best = min([best] + [residual_of(p, r, s) for p in poles for r in ratios for s in settles],
-                   key=lambda entry: entry[0])
+    # settling alone, where vctrl rests at vmid
+    resting = run & resting_at_vmid(time, measured["levels"], vmid)
 
-    residual, pole, ratio, settle, c = best
+    def settle_residual(fast, slow):
+        matrix = np.column_stack([np.ones(np.count_nonzero(resting)),
+                                  np.exp(-since[resting] / fast), np.exp(-since[resting] / slow)])
+        coefficients, *_ = np.linalg.lstsq(matrix, logf[resting], rcond=None)
+        return float(np.sum((matrix @ coefficients - logf[resting]) ** 2))
+
+    fast, slow = min(((fast, slow) for fast in CLASSC_TAUS for slow in CLASSC_SLOW_TAUS if slow >= 2 * fast),
+                     key=lambda pair: settle_residual(*pair))
+
+    # varactor lag on the whole record, then all four refined
+    best = min((solve(pole, ratio, fast, slow)
+                for pole in POLE_TAUS for ratio in (ZERO_RATIOS if pole > 0 else [0.0])),
+               key=lambda entry: entry[0])
+    # a local search that moves while it improves, on ever finer steps
+    for spread in (1.3, 1.1, 1.03):
+        for _ in range(30):
+            pole, ratio, fast, slow = best[1]
+            steps = (-1, 0, 1)
+            poles = [pole * spread ** k for k in steps] if pole > 0 else [0.0]
+            ratios = [min(max(ratio + k * (spread - 1), 0.0), 0.95) for k in steps]
+            fasts = [fast * spread ** k for k in steps]
+            slows = [min(slow * spread ** k, CLASSC_SLOW_LIMIT) for k in steps]
+            moved = min([solve(p, r, f, s) for p in poles for r in ratios for f in fasts for s in slows
+                         if s >= 2 * f], key=lambda entry: entry[0])
+            if moved[0] >= best[0]:
+                break
+            best = moved
+
+    residual, (pole, ratio, fast, slow), c = best
     if residual > TUNING_RESIDUAL_LIMIT:
         raise ModelError(f"the tuning model misses the oscillator by {100 * residual:.2f}% rms")
     full = 0.5 * (vdd - 0.9)
@@ -627,13 +675,16 @@ def fit_tuning(measured, vdd):
     tune = np.linalg.lstsq(np.column_stack([grid, grid ** 2, grid ** 3]), run_ratio, rcond=None)[0]
     boost_ratio = np.exp(c[1] * grid + c[2] * grid ** 2) - 1
     boost_tune = np.linalg.lstsq(np.column_stack([grid, grid ** 2]), boost_ratio, rcond=None)[0]
+    jump = c[7] + c[8]
     return {
         "tune": [float(value) for value in tune],
         "boost_tune": [float(value) for value in boost_tune],
         "f_boost_mid": float(math.exp(c[0])),
         "f_run_mid": float(math.exp(c[3])),
         "classc_shift": float(math.exp(c[3] - c[0]) - 1),
-        "classc_tau": float(settle),
+        "classc_tau": float(fast),
+        "classc_slow_tau": float(slow),
+        "classc_slow_share": float(c[8] / jump) if abs(jump) > 1e-5 else 0.0,
         "varactor_pole_tau": float(pole),
         "varactor_zero_tau": float(ratio * pole),
         "residual_pct": 100 * residual,
@@ -958,6 +1009,18 @@ def corner_frequency(tau):
     return 1 / (2 * math.pi * tau) if tau > 0 else 0.0
 
 
+def boost_lock(params, band, run_vctrl):
+    """vctrl at which BAND reaches the target frequency on the boost curve, nearest RUN_VCTRL."""
+    vmid = params["vdd"] / 2
+    full = 0.5 * (params["vdd"] - 0.9)
+    ratio = TARGET_HZ / params[f"f_band{band}"] - 1
+    roots = np.roots([params["boost_tune_2"], params["boost_tune_1"], -ratio])
+    inside = [vmid + root.real for root in roots if abs(root.imag) < 1e-12 and abs(root.real) <= full]
+    if not inside:
+        raise ModelError(f"band {band} does not reach the target on its boost curve inside the window")
+    return min(inside, key=lambda vctrl: abs(vctrl - run_vctrl))
+
+
 def boost_gain(params, band, vctrl):
     """Kvco (Hz/V) at the start bias from the boost curve."""
     dv = vctrl - params["vdd"] / 2
@@ -1006,16 +1069,26 @@ def figures(params, folder):
     out["bandwidth_mhz"] = worst_bandwidth([out[f"bandwidth_{name}_mhz"] * 1e6 for name in rows]) / 1e6
     out["phase_margin_deg"] = worst_margin([out[f"phase_margin_{name}_deg"] for name in rows])
 
-    boost = boost_gain(params, band, start["vctrl_lock"])
-    point = loop_point(params, band, start["vctrl_lock"], kvco=boost)
-    out["bandwidth_boost_lock_mhz"] = point["bandwidth_hz"] / 1e6
-    out["phase_margin_boost_lock_deg"] = point["phase_margin_deg"]
-    out["kvco_boost_lock_mhz_per_v"] = boost / 1e6
+    # boost mode in the same band, an extra figure that gates nothing
+    try:
+        boost_vctrl = boost_lock(params, band, start["vctrl_lock"])
+    except ModelError:
+        out["boost_lock_in_window"] = 0.0
+    else:
+        boost = boost_gain(params, band, boost_vctrl)
+        point = loop_point(params, band, boost_vctrl, kvco=boost)
+        out["boost_lock_in_window"] = 1.0
+        out["vctrl_boost_lock_v"] = boost_vctrl
+        out["bandwidth_boost_lock_mhz"] = point["bandwidth_hz"] / 1e6
+        out["phase_margin_boost_lock_deg"] = point["phase_margin_deg"]
+        out["kvco_boost_lock_mhz_per_v"] = boost / 1e6
 
     # fitted blocks, for the record
     out.update({
         "classc_shift_pct": 100 * params["classc_shift"],
         "classc_settle_ns": 1e9 * params["classc_tau"],
+        "classc_slow_settle_ns": 1e9 * params["classc_slow_tau"],
+        "classc_slow_share": params["classc_slow_share"],
         "varactor_pole_mhz": corner_frequency(params["varactor_pole_tau"]) / 1e6,
         "varactor_zero_mhz": corner_frequency(params["varactor_zero_tau"]) / 1e6,
         "icp_up_ua": 1e6 * params["icp_up"],
@@ -1033,6 +1106,21 @@ def figures(params, folder):
 
 
 # Fit of every block at one corner
+
+def tuning_band(corner, frequencies):
+    """Band whose tuning curve is measured: the loop's preset band for CORNER, or else the
+    band nearest the target at the start bias. Returns the band and where it came from."""
+    try:
+        from komtra.presets import PRESETS
+    except ImportError:
+        PRESETS = {}
+    if corner in PRESETS:
+        band = int(PRESETS[corner]["band"])
+        if not 0 <= band <= 15:
+            raise ModelError(f"preset band {band} of {corner} is outside 0 to 15")
+        return band, "preset"
+    return int(np.argmin(np.abs(np.asarray(frequencies) - TARGET_HZ))), "nearest"
+
 
 DESIGN_VALUES = ("model_step", "ref_frequency", "vco_start_delay", "amp_ok_fall", "divider_delay",
                  "count_clock_delay", "logic_clock_delay", "ref_delay", "ref_ok_timeout", "vmon_offset")
@@ -1056,7 +1144,7 @@ def fit(header, netlist, folder, corner, vdd):
     vdd = float(vdd)
 
     bands = measure_bands(header, netlist, folder, vdd)
-    band = int(np.argmin(np.abs(np.array(bands["bands"]) - TARGET_HZ)))
+    band, band_source = tuning_band(corner, bands["bands"])
     measured = measure_tuning(header, netlist, folder, vdd, band)
     tuning = fit_tuning(measured, vdd)
     detector = measure_detector(header, netlist, folder, vdd)
@@ -1074,6 +1162,8 @@ def fit(header, netlist, folder, corner, vdd):
         "boost_tune_2": tuning["boost_tune"][1],
         "classc_shift": tuning["classc_shift"],
         "classc_tau": tuning["classc_tau"],
+        "classc_slow_tau": tuning["classc_slow_tau"],
+        "classc_slow_share": tuning["classc_slow_share"],
         "varactor_pole_tau": tuning["varactor_pole_tau"],
         "varactor_zero_tau": tuning["varactor_zero_tau"],
         "amp_ok_rise": bands["amp_ok_rise"],
@@ -1096,6 +1186,7 @@ def fit(header, netlist, folder, corner, vdd):
     params.update({
         "corner": corner,
         "fit_band": band,
+        "fit_band_source": band_source,
         "tuning_residual_pct": tuning["residual_pct"],
         "boost_against_band_pct": 100 * (tuning["f_boost_mid"] / bands["bands"][band] - 1),
         "lpf_c2_placed": lpf["c2"],

@@ -15,12 +15,12 @@ module vco_model (
   real vdd, vmid;
   real band_frequency [0:15];
   real tune_1, tune_2, tune_3, boost_tune_1, boost_tune_2;
-  real classc_shift, classc_tau;
+  real classc_shift, classc_tau, classc_slow_tau, classc_slow_share;
   real varactor_pole_tau, varactor_zero_tau;
   real start_delay;
   real dead, stop_at, drift_rate, drift_start;
 
-  real lagged, varactor_gate, settled, last_time, enabled_at;
+  real lagged, varactor_gate, settled_fast, settled_slow, settled, last_time, enabled_at;
   logic enabled;
 
   initial begin
@@ -35,6 +35,8 @@ module vco_model (
     boost_tune_2 = required("boost_tune_2");
     classc_shift = required("classc_shift");
     classc_tau = required("classc_tau");
+    classc_slow_tau = required("classc_slow_tau");
+    classc_slow_share = required("classc_slow_share");
     varactor_pole_tau = required("varactor_pole_tau");
     varactor_zero_tau = required("varactor_zero_tau");
     start_delay = required("vco_start_delay");
@@ -49,6 +51,8 @@ module vco_model (
 
     lagged = knob("vctrl_start", 0.0);
     varactor_gate = lagged;
+    settled_fast = 0.0;
+    settled_slow = 0.0;
     settled = 0.0;
     last_time = 0.0;
     enabled = 1'b0;
@@ -57,7 +61,7 @@ module vco_model (
     frequency = 0.0;
   end
 
-  // varactor gates: vctrl through a pole-zero pair
+  // first-order follower, exact for a held target
   function automatic real follow(input real state, input real target, input real tau, input real step);
     if (tau <= 0.0) return target;
     return target + (state - target) * $exp(-step / tau);
@@ -69,6 +73,7 @@ module vco_model (
     step = now - last_time;
     last_time = now;
 
+    // varactor gates: vctrl through a pole-zero pair
     lagged = follow(lagged, vctrl, varactor_pole_tau, step);
     if (varactor_pole_tau > 0.0)
       varactor_gate = vctrl * varactor_zero_tau / varactor_pole_tau
@@ -76,9 +81,11 @@ module vco_model (
     else
       varactor_gate = vctrl;
 
-    // The swing settles to its class-C level with one time constant, and both the
-    // shift and the tuning curve follow it from their start-bias values.
-    settled = follow(settled, sel_start ? 0.0 : 1.0, classc_tau, step);
+    // The swing settles to its class-C level with a fast and a slow time constant,
+    // and both the shift and the tuning curve follow it from their start-bias values.
+    settled_fast = follow(settled_fast, sel_start ? 0.0 : 1.0, classc_tau, step);
+    settled_slow = follow(settled_slow, sel_start ? 0.0 : 1.0, classc_slow_tau, step);
+    settled = (1.0 - classc_slow_share) * settled_fast + classc_slow_share * settled_slow;
 
     // start-up and stop
     if (en && !enabled) enabled_at = now;

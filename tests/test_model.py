@@ -52,7 +52,7 @@ def test_sampling_delay_costs_its_phase_at_crossover():
     assert delayed == pytest.approx(margin - math.degrees(2 * math.pi * crossover * delay), abs=0.05)
 
 
-def test_varactor_lag_costs_phase_and_a_lead_would_be_refused():
+def test_varactor_lag_costs_phase():
     _, plain, _ = response(0.4e-3, 300e6, c2=2.4e-12)
     _, lagged, _ = response(0.4e-3, 300e6, c2=2.4e-12, pole_tau=20e-9, zero_tau=5e-9)
     assert plain - lagged > 5
@@ -208,18 +208,47 @@ def test_fit_refuses_a_missing_netlist(tmp_path):
 def test_tuning_fit_recovers_a_known_lag_and_curve():
     vdd = 1.8
     levels, step_at, stop = model.tuning_plan(vdd)
-    time = np.arange(4.5e-9, stop, 1e-9)
+    time = np.arange(8.5e-9, stop, 1e-9)
     dv = model.varactor_response(time, levels, 4e-9, 2e-9) - vdd / 2
-    shift = -0.004 * (1 - np.exp(-(time - step_at) / 10e-9))
+    since = np.maximum(time - step_at, 0.0)
+    settled = 1 - 0.6 * np.exp(-since / 10e-9) - 0.4 * np.exp(-since / 150e-9)
     run = time >= step_at
-    frequency = np.where(run, 4.8e9 * (1 + shift) * (1 + 0.07 * dv - 0.02 * dv ** 2),
+    frequency = np.where(run, 4.8e9 * (1 + 0.01 * settled) * (1 + 0.07 * dv - 0.02 * dv ** 2),
                          4.8e9 * (1 + 0.075 * dv))
     fitted = model.fit_tuning({"time": time, "frequency": frequency, "levels": levels, "step_at": step_at}, vdd)
     assert fitted["tune"][0] == pytest.approx(0.07, rel=0.03)
     assert fitted["boost_tune"][0] == pytest.approx(0.075, rel=0.03)
-    assert fitted["classc_shift"] == pytest.approx(-0.004, rel=0.05)
+    assert fitted["classc_shift"] == pytest.approx(0.01, rel=0.03)
+    assert fitted["classc_tau"] == pytest.approx(10e-9, rel=0.2)
+    assert fitted["classc_slow_tau"] == pytest.approx(150e-9, rel=0.2)
+    assert fitted["classc_slow_share"] == pytest.approx(0.4, abs=0.05)
     assert fitted["varactor_pole_tau"] == pytest.approx(4e-9, rel=0.35)
     assert fitted["residual_pct"] < 0.02
+
+
+def test_tuning_fit_refuses_a_record_it_cannot_describe():
+    vdd = 1.8
+    levels, step_at, stop = model.tuning_plan(vdd)
+    time = np.arange(8.5e-9, stop, 1e-9)
+    frequency = 4.8e9 * (1 + 0.02 * np.sign(np.sin(time / 3e-9)))
+    with pytest.raises(model.ModelError):
+        model.fit_tuning({"time": time, "frequency": frequency, "levels": levels, "step_at": step_at}, vdd)
+
+
+def test_boost_lock_solves_the_boost_curve():
+    params = model.design_params()
+    params["f_band6"] = 4.8e9 / (1 + 0.06 * -0.1 + 0.02 * 0.01)
+    params["boost_tune_1"], params["boost_tune_2"] = 0.06, 0.02
+    assert model.boost_lock(params, 6, 0.9) == pytest.approx(0.8, abs=1e-9)
+    params["f_band6"] = 4.0e9
+    with pytest.raises(model.ModelError):
+        model.boost_lock(params, 6, 0.9)
+
+
+def test_tuning_band_without_a_preset_is_the_nearest_in_either_order():
+    frequencies = [4.95e9, 4.83e9, 4.74e9, 4.66e9]
+    assert model.tuning_band("no_such_corner", frequencies) == (1, "nearest")
+    assert model.tuning_band("no_such_corner", frequencies[::-1]) == (2, "nearest")
 
 
 # the model itself, in Icarus
@@ -277,10 +306,17 @@ def test_model_step_follows_the_averaged_loop(tmp_path):
     assert np.max(np.abs(np.interp(edges, time, doubled) - offsets)) / 0.4e-9 > 0.2
 
 
-def test_tuning_fit_refuses_a_record_it_cannot_describe():
-    vdd = 1.8
-    levels, step_at, stop = model.tuning_plan(vdd)
-    time = np.arange(8.5e-9, stop, 1e-9)
-    frequency = 4.8e9 * (1 + 0.02 * np.sign(np.sin(time / 3e-9)))
-    with pytest.raises(model.ModelError):
-        model.fit_tuning({"time": time, "frequency": frequency, "levels": levels, "step_at": step_at}, vdd)
+def test_class_c_settling_moves_the_feedback_with_both_time_constants(tmp_path):
+    params = model.design_params()
+    params.update(classc_shift=0.01, classc_tau=10e-9, classc_slow_tau=200e-9, classc_slow_share=0.5,
+                  tune_1=0.0, boost_tune_1=0.0)
+    binary = model.compile_bench(tmp_path, model.BENCHES / "model_step_tb.sv")
+    model.run_binary(binary, tmp_path, params, {"vctrl_start": 0.9},
+                     {"band": 6, "ref_start": 30e-9, "start_step": 20e-9, "close_at": 1.0, "stop": 500e-9})
+    edges = model.read_events(tmp_path / "events.txt")["fb"][:, 0]
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    frequency = 32 / np.diff(edges)
+    start = params["f_band6"]
+    for at in (60e-9, 120e-9, 300e-9):
+        expected = 1 + 0.01 * (1 - 0.5 * math.exp(-(at - 20e-9) / 10e-9) - 0.5 * math.exp(-(at - 20e-9) / 200e-9))
+        assert np.interp(at, centres, frequency) / start == pytest.approx(expected, abs=2e-4)
