@@ -6,15 +6,15 @@
 .param k_high=0.82 k_low=0.78 i_ladder=40u
 
 * cross-coupled pair
-* Thin oxide, 150 um a side: with vtank at 0.6 V no terminal pair passes 1.8 V in run, and
-* this width keeps code 15 running at ss 125 C with the run bias 80 mV below threshold. A
-* g5v0d10v5 pair would need about 250 um and a 3 pF DC block for the same, which leaves no
-* tank capacitance for the top band.
+* Thin oxide, 150 um a side. With vtank at 0.6 V its terminals stay well inside 1.95 V in both
+* modes, and this width keeps every band running at ss 125 C with the run bias more than 40 mV
+* under threshold. A g5v0d10v5 pair would need about 250 um and a 3 pF DC block for the same,
+* which leaves no tank capacitance for the top band.
 XMP tank_p gp vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3 $ see above
 XMN tank_n gn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3 $ matches XMP
 
-* gate DC blocks, 1.1 pF, about seven times the gate capacitance at the run bias
-XCBP tank_n gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ gate coupling near 0.85
+* gate DC blocks, 1.1 pF
+XCBP tank_n gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ several times the gate, so most of the swing reaches it
 XCBN tank_p gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ matches XCBP
 
 * gate bias resistors, 5 kohm each, light on the tank and quick for the class-C step
@@ -49,7 +49,17 @@ XCSR s_run vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 XCEN enb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 XCSS s_start vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 
-* bias select transmission gates, a few kohm, small beside the gate resistors
+* The bank's off plates kick the bit inputs in the same way, and the logic drives them through
+* about 1 kohm, so each bit input carries the same MIM.
+XCB0 b0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+XCB1 b1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+XCB2 b2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+XCB3 b3 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+
+* bias select transmission gates
+* At the class-C step the gates and DC blocks hand about 0.5 pC from vb_start to vb_run, and
+* the reverse at every return to the start bias. The bias cell must absorb it, or the run bias
+* rises above threshold for as long as vb_run takes to recover.
 XTG_SN vb_start s_start vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm, static path
 XTG_SP vb_start s_startb vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for mobility
 XTG_RN vb_run s_run vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XTG_SN
@@ -80,9 +90,9 @@ XCDL var_low vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ matches XCDH
 * upper slice
 XVP1 vctrl var_p1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ upper half of the window, l=0.5 for a gentle C-V
 XVN1 vctrl var_n1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ matches XVP1
-* The coupling MIM is kept small beside the slice, so that less of the swing reaches its gate and
-* the gate stays within 1.95 V of vctrl at the window's low end in boost at the fast corner.
-XCVP1 tank_p var_p1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about twice the slice
+* The coupling MIM is kept small beside the slice, so that less of the swing reaches its gate at
+* the window's low end, where the gate-to-vctrl voltage is highest.
+XCVP1 tank_p var_p1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about twice the slice at full inversion
 XCVN1 tank_n var_n1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ matches XCVP1
 XRVP1 var_high var_p1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kohm, gate corner above 30 MHz
 XRVN1 var_high var_n1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches XRVP1
@@ -90,7 +100,7 @@ XRVN1 var_high var_n1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches XRVP
 * lower slice
 XVP2 vctrl var_p2 vctrl vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ lower half of the window
 XVN2 vctrl var_n2 vctrl vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ matches XVP2
-XCVP2 tank_p var_p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about three times the slice
+XCVP2 tank_p var_p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ several times the slice
 XCVN2 tank_n var_n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches XCVP2
 XRVP2 var_low var_p2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ as XRVP1
 XRVN2 var_low var_n2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches XRVP2
@@ -108,7 +118,7 @@ XBI0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XBI0P bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 XC0P tank_p x0_p sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74 $ bit 0, 1 LSB
 XC0N tank_n x0_n sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74 $ matches XC0P
-XS0 x0_p b0 x0_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ scales with its plates, Q near 40 on
+XS0 x0_p b0 x0_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ scales with its plates
 XD0P x0_p b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the switch
 XD0N x0_n b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the switch
 XH0PT bb0 x0_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
@@ -120,7 +130,7 @@ XBI1 bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XBI1P bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 XC1P tank_p x1_p sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 $ bit 1, 2 LSB
 XC1N tank_n x1_n sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 $ matches XC1P
-XS1 x1_p b1 x1_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ scales with its plates, Q near 40 on
+XS1 x1_p b1 x1_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ scales with its plates
 XD1P x1_p b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the switch
 XD1N x1_n b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the switch
 XH1PT bb1 x1_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
@@ -132,7 +142,7 @@ XBI2 bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XBI2P bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 XC2P tank_p x2_p sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 $ bit 2, 4 LSB
 XC2N tank_n x2_n sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39 $ matches XC2P
-XS2 x2_p b2 x2_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ scales with its plates, Q near 40 on
+XS2 x2_p b2 x2_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ scales with its plates
 XD2P x2_p b2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half the switch
 XD2N x2_n b2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half the switch
 XH2PT bb2 x2_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
@@ -144,7 +154,7 @@ XBI3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XBI3P bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 XC3P tank_p x3_p sky130_fd_pr__cap_mim_m3_1 w=10.44 l=10.44 $ bit 3, 8 LSB
 XC3N tank_n x3_n sky130_fd_pr__cap_mim_m3_1 w=10.44 l=10.44 $ matches XC3P
-XS3 x3_p b3 x3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ scales with its plates, Q near 40 on
+XS3 x3_p b3 x3_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ scales with its plates
 XD3P x3_p b3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ half the switch
 XD3N x3_n b3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ half the switch
 XH3PT bb3 x3_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on the tank
@@ -155,7 +165,7 @@ XH3NB x3_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
 * class-C compensation
 * In run mode the pair's gate capacitance falls and the frequency rises, so a bank-style cell
 * driven by s_run adds the difference back.
-XCCP tank_p xc_p sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ cancels the shift at tt in the locked band
+XCCP tank_p xc_p sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ centres the shift between the slow and fast corners
 XCCN tank_n xc_n sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ matches XCCP
 XSC xc_p s_run xc_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ scales with its plates like a bank bit
 XDCP xc_p s_run vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ full size, carries the second harmonic

@@ -21,11 +21,11 @@ RESET_BENCH = ROOT / "benches" / "reset_tb.sv"
 TARGET_HZ = model.TARGET_HZ
 
 # The logic's checks act on count windows of 1.7 us and on late, which flags
-# 0.5 ns, so the model runs here on a 300 ps step instead of the design set's
+# 0.5 ns, so the model runs here on a 350 ps step instead of the design set's
 # 10 ps. Edges are still placed by interpolation between steps. The model needs
 # its divider delay above the step, so a set with a shorter delay gets a
 # shorter step.
-MODEL_STEP = 300e-12
+MODEL_STEP = 350e-12
 
 # test banks: the step between bands, and the margin inside the inner window
 BAND_STEP = 1.015
@@ -48,7 +48,7 @@ def parameter_sets(step=MODEL_STEP):
     for params in model.spread_params():
         sets.append((f"spread_{params['vdd']:.2f}V", params))
     for name, params in sets:
-        params["model_step"] = min(step, 0.75 * params["divider_delay"])
+        params["model_step"] = min(step, 0.9 * params["divider_delay"])
         model.check_params(params)
     return sets
 

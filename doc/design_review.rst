@@ -148,3 +148,158 @@ behind them. Each was checked against the design as it stands.
        runs may stand in only at a corner whose own whole run is measured or
        projected above 30 minutes.
      - ``loop`` bench at every corner, CPU time in the README.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop on transistors was reviewed for the change it had made to the
+core (a pfet limiter across the tank and a run bias above threshold), and
+every bench was read for whether its figure comes from the run it claims. A
+further reading of the amended plan (tank supply, replica bias, stricter lock
+test) added rows 24 to 28, a rerun of the start of the typical loop added row
+29, and a trial of the core without the limiter added row 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The limiter's pfet drain-to-well junction, not its channel, held the
+       swing. It burned about 1.3 mW, 1.7 times the tank's own loss, dropped
+       the loaded Q from about 8 to 3, and on silicon it is the emitter of a
+       substrate PNP that ``.noise`` cannot see.
+     - The class-C technique is not delivered
+     - Limiter removed. The coil's centre tap is on the regulated ``vtank``,
+       which sets the voltage-limited swing.
+     - @ROW14@
+   * - 15
+     - The run bias was a fixed 0.53 of vdd while the pair's threshold moves
+       by about 0.2 V over temperature. At fast, hot and 1.71 V it sat 0.25 V
+       above threshold and the limiter burned the excess.
+     - No corner runs in class C
+     - ``vb_run`` from a diode-connected replica of the pair, offset below
+       its threshold by design.
+     - @ROW15@
+   * - 16
+     - Undecoupled varactor bias taps behind 22 kOhm gate resistors put
+       pole-zero pairs at 2.5 to 4.6 MHz, at the loop's crossover, costing 4
+       to 7 degrees of phase margin that a static Kvco hides.
+     - phase_margin missed or met by under 2 degrees
+     - Taps decoupled with MIM, gate resistors near 5 kOhm, doublet above
+       30 MHz. The model takes Kvco from a step of vctrl as well as from
+       static points.
+     - @ROW16@
+   * - 17
+     - Kvco follows the amplitude. At fast it fell from 318 MHz/V at vmid to
+       229 MHz/V at the inner window's edge, giving 3.5 to 3.7 MHz of
+       bandwidth there.
+     - loop_bandwidth missed
+     - Kvco designed at the regulated amplitude. The model's rows are the
+       worst of the lock point and both inner-window ends.
+     - @ROW17@
+   * - 18
+     - The upper varactor slice's gate followed the tank at 0.96 of vdd, so
+       its single-ended stress reached 1.99 V in run and 2.14 V in boost at
+       fast.
+     - thin_oxide_stress missed
+     - Lower tank common mode from ``vtank`` and restaggered slice taps.
+     - @ROW18@
+   * - 19
+     - The lock test took any 32 offsets within 25 ps of their mean, so a
+       45 ps ramp, a clock 200 ppm off and a doubled feedback read locked,
+       and the static phase error was the settling tail from a stale C1
+       preset.
+     - Both lock rows could pass with the loop broken
+     - One feedback edge per reference edge, a fitted drift under 10 ps
+       across the window and vctrl steady between the window's halves.
+       Presets from a ``vco`` bench loaded by the real buffer and detector.
+     - @ROW19@
+   * - 20
+     - The spur and balance point were taken at vdd/2 with Kvco from start
+       mode and ideal reference sources in place of the bias block.
+     - ref_spur did not describe the lock
+     - Kvco in run mode at the lock band, the ``bias`` cell feeding the pump,
+       the core's vctrl pin and ``vmon`` loading vctrl, the worst of the lock
+       point and both inner-window ends.
+     - @ROW20@
+   * - 21
+     - The start gain margin was read in band 8 alone, while code 15 has the
+       most bank loss at the lowest inductive reactance.
+     - start_gain_margin could pass with a band unable to start
+     - Small-signal extraction at codes 0 and 15 and at the lock band, the
+       minimum printed, with the bias from the ``bias`` cell.
+     - @ROW21@
+   * - 22
+     - ``vmon`` was judged against ideal levels while the bias taps were
+       ratios of vdd, about 16 mV off the design form at 1.71 and 1.89 V.
+     - window_threshold_error could pass while the chain missed it
+     - Taps that follow vdd - 0.9, and ``vmon`` driven from the ``bias`` cell
+       in the bench.
+     - @ROW22@
+   * - 23
+     - ``divider_top`` printed the end of its sweep, not a measured limit,
+       and a start state that failed to divide reached only stderr.
+     - The divider's margin was unknown
+     - The sweep runs until a point fails, and the failing start states are
+       counted as a figure.
+     - @ROW23@
+   * - 24
+     - A swing law that caps the amplitude below 1.34 V contradicted the
+       first core, which swung about 0.96 of its tap voltage. With the tap at
+       1.04 V the off bank switches would have seen 1.9 to 2.4 V.
+     - Amplitude, stress and Kvco targets missed
+     - ``vtank`` chosen from a sweep of an ideal tank supply (0.6 to 1.3 V) at
+       both biases and three corners before the regulator was designed.
+     - @ROW24@
+   * - 25
+     - A run-bias trim in STEP against ``amp_ok`` finds its limit only by
+       stopping the core, and a restart costs 10 to 12 us.
+     - cold_start missed, ``cal_fail`` in a normal start
+     - No trim. The offset below threshold is set by design and shown at the
+       crossings.
+     - @ROW25@
+   * - 26
+     - Band 15 at slow was estimated near 5.5 dB of start margin by hand,
+       below the 6 dB row.
+     - start_gain_margin missed at slow
+     - As row 21, with ``vb_start`` from the replica.
+     - @ROW26@
+   * - 27
+     - At fast a mode write while locked moves vctrl 0.149 V (0.71% shift at
+       229 MHz/V), past the full window's edge, so lock drops and SEARCH
+       restarts.
+     - Breaks the mode change while locked
+     - A run or boost write while locked re-enters STEP with ``lock`` held
+       while the checks pass, and corrects the band only if vctrl leaves the
+       window.
+     - @ROW27@
+   * - 28
+     - A lock test of 10 ppm and 5 ps of drift failed a healthy loop at
+       1.0 us, since the slow pole leaves 5.2 ps of drift across the window.
+     - Lock rows read 0 on a good loop, or CI's time fails
+     - Drift under 10 ps and vctrl within 5 mV between the window's halves.
+       The loop starts with 0.3 to 0.5 ns of error and the pump on as soon
+       as the class-C step has settled.
+     - @ROW28@
+   * - 29
+     - The loop deck did not preset the detector, which started in its other
+       steady state, and the pump's enable collapsed its bias lines, which
+       the 20 uA reference took about 100 ns to restore at two rates.
+     - A slow, asymmetric pump turn-on at every CLOSE and ``ref_ok`` return
+     - Bias lines kept alive while disabled with the tails steered to the
+       dump node. The loop deck starts with the detector idle.
+     - @ROW29@
+   * - 30
+     - Without the limiter, with ``vtank`` at 1.1 V and the run bias 50 mV
+       below threshold, the 150 um thick-oxide pair stopped at code 9 when
+       the bands were stepped in run mode, and at lower codes for lower
+       ``vtank``.
+     - Run below threshold not held in every band
+     - Pair, gate coupling, bank loss, ``vtank`` and the offset below
+       threshold chosen together, with every band started at the start bias.
+     - @ROW30@

@@ -411,8 +411,7 @@ BAND_START = 12e-9
 BAND_DWELL = 7e-9
 BAND_WINDOW = 3e-9
 STAIR_DWELL = 12e-9
-CLASSC_FAST = 40e-9
-CLASSC_TAIL = 300e-9
+CLASSC_SETTLE = 160e-9
 EDGE = 100e-12
 FIT_STEP = 1 / (50 * 5.5e9)
 COIL = ROOT / "models" / "coil.spice"
@@ -519,31 +518,28 @@ def measure_bands(header, netlist, folder, vdd):
 
 
 def tuning_plan(vdd):
-    """vctrl staircase of the tuning run, the time of the class-C step and the end.
+    """vctrl and sel_start schedules of the tuning run and its end.
 
-    The start bias sees vmid and both inner-window ends. After the step vctrl
-    rests at vmid while the fast part of the class-C settling passes, climbs a
-    staircase over the full window, and rests at vmid again while the slow part
-    goes on.
+    The start bias sees vmid and both inner-window ends. After the class-C step
+    vctrl rests at vmid while the settling passes, then climbs a staircase over
+    the full window.
     """
     vmid = vdd / 2
     inner = INNER * (vdd - 0.9)
     full = 0.5 * (vdd - 0.9)
-    boost = [vmid, vmid - inner, vmid + inner]
     run = [vmid - full, vmid - inner, vmid - inner / 2, vmid, vmid + inner / 2, vmid + inner, vmid + full]
-    levels = [(0.0, boost[0])]
+    levels = [(0.0, vmid)]
     time = BAND_START
-    for level in boost[1:]:
+    for level in (vmid - inner, vmid + inner):
         levels.append((time, level))
         time += STAIR_DWELL
     levels.append((time, vmid))
     step_at = time + STAIR_DWELL / 2
-    time = step_at + CLASSC_FAST
+    time = step_at + CLASSC_SETTLE
     for level in run:
         levels.append((time, level))
         time += STAIR_DWELL
-    levels.append((time, vmid))
-    return levels, step_at, time + CLASSC_TAIL
+    return levels, [(0.0, 1), (step_at, 0)], time
 
 
 def resting_at_vmid(time, levels, vmid, settle=8e-9):
@@ -555,11 +551,9 @@ def resting_at_vmid(time, levels, vmid, settle=8e-9):
 
 
 def measure_tuning(header, netlist, folder, vdd, band):
-    """Per-nanosecond frequency of BAND through a vctrl staircase at the start bias,
-    the class-C step and a staircase over the full window in run mode."""
-    levels, step_at, stop = tuning_plan(vdd)
-    deck = oscillator_deck(header, netlist, vdd, [(0.0, band)], [(0.0, 1), (step_at, 0)], levels, stop,
-                           "tuning.txt")
+    """Per-nanosecond frequency of BAND through the tuning run, and amp_ok in run mode."""
+    levels, select, stop = tuning_plan(vdd)
+    deck = oscillator_deck(header, netlist, vdd, [(0.0, band)], select, levels, stop, "tuning.txt")
     ngspice.run(deck, folder, "fit_tuning", expect=["tuning.txt"])
     wave = ngspice.read_wrdata(Path(folder) / "tuning.txt", ["v(tank_p)", "v(tank_n)", "v(amp_ok)"])
     centres, frequencies = cycle_frequency(wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"])
@@ -573,7 +567,28 @@ def measure_tuning(header, netlist, folder, vdd, band):
         values.append(np.count_nonzero(inside) / np.sum(1 / frequencies[inside]))
     amp_ok_run = float(np.interp(stop, wave["time"], wave["v(amp_ok)"])) > vdd / 2
     return {"time": np.array(times), "frequency": np.array(values), "levels": levels,
-            "step_at": step_at, "amp_ok_run": amp_ok_run}
+            "select": select, "amp_ok_run": amp_ok_run}
+
+
+def settling(time, select, fast, slow, share):
+    """Share of the way from the start-bias swing to the class-C swing at TIME.
+
+    Two first-order states follow sel_start (0 at the start bias, 1 at the
+    class-C bias) with time constants FAST and SLOW, mixed by SHARE, as in the
+    oscillator model.
+    """
+    result = []
+    for tau in (fast, slow):
+        state = np.zeros_like(time)
+        level, since = 0.0, 0.0
+        for (start, value), following in zip(select, select[1:] + [(np.inf, None)]):
+            target = 1.0 - value
+            inside = (time >= start) & (time < following[0])
+            state[inside] = target + (level - target) * np.exp(-(time[inside] - start) / tau)
+            if np.isfinite(following[0]):
+                level = target + (level - target) * math.exp(-(following[0] - start) / tau)
+        result.append(state)
+    return (1 - share) * result[0] + share * result[1]
 
 
 def varactor_response(time, levels, pole_tau, zero_tau, resolution=20e-12):
@@ -595,96 +610,104 @@ def varactor_response(time, levels, pole_tau, zero_tau, resolution=20e-12):
 
 POLE_TAUS = [0.0] + list(np.geomspace(0.3e-9, 30e-9, 16))
 ZERO_RATIOS = list(np.linspace(0.0, 0.9, 10))
-CLASSC_TAUS = list(np.geomspace(1e-9, 60e-9, 12))
-CLASSC_SLOW_TAUS = list(np.geomspace(20e-9, 2e-6, 14))
-CLASSC_SLOW_LIMIT = 2e-6
+CLASSC_TAUS = list(np.geomspace(2e-9, 60e-9, 10))
+CLASSC_SLOW_TAUS = list(np.geomspace(20e-9, 1e-6, 12))
+CLASSC_SLOW_LIMIT = 1e-6
+CLASSC_SHARES = list(np.linspace(0.0, 1.0, 6))
 TUNING_RESIDUAL_LIMIT = 0.005
 
 
 def fit_tuning(measured, vdd):
     """Boost and run tuning curves, varactor lag and class-C settling from the tuning run.
 
-    The log of the frequency is fitted by linear least squares at each grid
-    point of the time constants: a quadratic in the lagged vctrl at the start
-    bias, and after the step a cubic plus a fast and a slow settling exponential.
-    The two settling time constants are found first on the stretch where vctrl
-    rests at vmid after the step, the varactor lag then on the whole record, and
-    all four are refined together at the end.
+    The log of the frequency is fitted as c0 + shift s + (1 - s) B(dv) + s R(dv),
+    where s is the settling share of the oscillator model, B a quadratic and R a
+    cubic in the lagged vctrl dv. For each grid point of the time constants the
+    rest is linear least squares. The settling is found first where vctrl rests
+    at vmid, the varactor lag then on the whole record, and everything is
+    refined together at the end.
     """
     vmid = vdd / 2
     time, frequency = measured["time"], measured["frequency"]
-    step_at = measured["step_at"]
+    select, levels = measured["select"], measured["levels"]
     logf = np.log(frequency)
-    boost = time < step_at
-    run = time >= step_at + 1e-9
-    use = boost | run
-    if np.count_nonzero(boost) < 12 or np.count_nonzero(run) < 40:
-        raise ModelError("the tuning run has too few points before or after the class-C step")
-    since = np.where(run, time - step_at, 0.0)
-    lagged = {}
+    if len(time) < 100 or not np.all(np.isfinite(logf)):
+        raise ModelError("the tuning run has too few points or a bad frequency")
+    lagged, settled = {}, {}
 
-    def solve(pole, ratio, fast, slow):
+    def settle_of(fast, slow, share):
+        if (fast, slow, share) not in settled:
+            settled[(fast, slow, share)] = settling(time, select, fast, slow, share)
+        return settled[(fast, slow, share)]
+
+    def solve(pole, ratio, fast, slow, share):
         if (pole, ratio) not in lagged:
-            lagged[(pole, ratio)] = varactor_response(time, measured["levels"], pole, ratio * pole) - vmid
+            lagged[(pole, ratio)] = varactor_response(time, levels, pole, ratio * pole) - vmid
         dv = lagged[(pole, ratio)]
-        columns = [boost, boost * dv, boost * dv ** 2,
-                   run, run * dv, run * dv ** 2, run * dv ** 3,
-                   run * np.exp(-since / fast), run * np.exp(-since / slow)]
-        matrix = np.column_stack(columns)[use]
-        coefficients, *_ = np.linalg.lstsq(matrix, logf[use], rcond=None)
-        residual = float(np.sqrt(np.mean((matrix @ coefficients - logf[use]) ** 2)))
-        return (residual, (pole, ratio, fast, slow), coefficients)
+        s = settle_of(fast, slow, share)
+        columns = [np.ones_like(time), s, (1 - s) * dv, (1 - s) * dv ** 2, s * dv, s * dv ** 2, s * dv ** 3]
+        matrix = np.column_stack(columns)
+        coefficients, *_ = np.linalg.lstsq(matrix, logf, rcond=None)
+        residual = float(np.sqrt(np.mean((matrix @ coefficients - logf) ** 2)))
+        return (residual, (pole, ratio, fast, slow, share), coefficients)
 
     # settling alone, where vctrl rests at vmid
-    resting = run & resting_at_vmid(time, measured["levels"], vmid)
+    resting = resting_at_vmid(time, levels, vmid)
 
-    def settle_residual(fast, slow):
-        matrix = np.column_stack([np.ones(np.count_nonzero(resting)),
-                                  np.exp(-since[resting] / fast), np.exp(-since[resting] / slow)])
+    def settle_residual(fast, slow, share):
+        s = settle_of(fast, slow, share)[resting]
+        matrix = np.column_stack([np.ones_like(s), s])
         coefficients, *_ = np.linalg.lstsq(matrix, logf[resting], rcond=None)
         return float(np.sum((matrix @ coefficients - logf[resting]) ** 2))
 
-    fast, slow = min(((fast, slow) for fast in CLASSC_TAUS for slow in CLASSC_SLOW_TAUS if slow >= 2 * fast),
-                     key=lambda pair: settle_residual(*pair))
+    fast, slow, share = min(((fast, slow, share) for fast in CLASSC_TAUS for slow in CLASSC_SLOW_TAUS
+                             for share in CLASSC_SHARES if slow >= 2 * fast),
+                            key=lambda entry: settle_residual(*entry))
 
-    # varactor lag on the whole record, then all four refined
-    best = min((solve(pole, ratio, fast, slow)
+    # varactor lag on the whole record
+    best = min((solve(pole, ratio, fast, slow, share)
                 for pole in POLE_TAUS for ratio in (ZERO_RATIOS if pole > 0 else [0.0])),
                key=lambda entry: entry[0])
-    # a local search that moves while it improves, on ever finer steps
+
+    # A local search that moves while it improves, on ever finer steps, in turn
+    # over the lag and over the settling. The settling keeps its fast part at
+    # 2 ns or more and its share within 0 to 1, so that the two exponentials
+    # cannot trade a step for a slow tail.
     for spread in (1.3, 1.1, 1.03):
-        for _ in range(30):
-            pole, ratio, fast, slow = best[1]
+        for _ in range(20):
+            pole, ratio, fast, slow, share = best[1]
             steps = (-1, 0, 1)
-            poles = [pole * spread ** k for k in steps] if pole > 0 else [0.0]
-            ratios = [min(max(ratio + k * (spread - 1), 0.0), 0.95) for k in steps]
-            fasts = [fast * spread ** k for k in steps]
-            slows = [min(slow * spread ** k, CLASSC_SLOW_LIMIT) for k in steps]
-            moved = min([solve(p, r, f, s) for p in poles for r in ratios for f in fasts for s in slows
-                         if s >= 2 * f], key=lambda entry: entry[0])
+            candidates = [solve(p, r, fast, slow, share)
+                          for p in ([pole * spread ** k for k in steps] if pole > 0 else [0.0])
+                          for r in [min(max(ratio + k * (spread - 1), 0.0), 0.95) for k in steps]]
+            candidates += [solve(pole, ratio, f, s, w)
+                           for f in [max(fast * spread ** k, CLASSC_TAUS[0]) for k in steps]
+                           for s in [min(slow * spread ** k, CLASSC_SLOW_LIMIT) for k in steps]
+                           for w in [min(max(share + k * (spread - 1), 0.0), 1.0) for k in steps]
+                           if s >= 2 * f]
+            moved = min(candidates, key=lambda entry: entry[0])
             if moved[0] >= best[0]:
                 break
             best = moved
 
-    residual, (pole, ratio, fast, slow), c = best
+    residual, (pole, ratio, fast, slow, share), c = best
     if residual > TUNING_RESIDUAL_LIMIT:
         raise ModelError(f"the tuning model misses the oscillator by {100 * residual:.2f}% rms")
     full = 0.5 * (vdd - 0.9)
     grid = np.linspace(-full, full, 41)
     run_ratio = np.exp(c[4] * grid + c[5] * grid ** 2 + c[6] * grid ** 3) - 1
     tune = np.linalg.lstsq(np.column_stack([grid, grid ** 2, grid ** 3]), run_ratio, rcond=None)[0]
-    boost_ratio = np.exp(c[1] * grid + c[2] * grid ** 2) - 1
+    boost_ratio = np.exp(c[2] * grid + c[3] * grid ** 2) - 1
     boost_tune = np.linalg.lstsq(np.column_stack([grid, grid ** 2]), boost_ratio, rcond=None)[0]
-    jump = c[7] + c[8]
     return {
         "tune": [float(value) for value in tune],
         "boost_tune": [float(value) for value in boost_tune],
         "f_boost_mid": float(math.exp(c[0])),
-        "f_run_mid": float(math.exp(c[3])),
-        "classc_shift": float(math.exp(c[3] - c[0]) - 1),
+        "f_run_mid": float(math.exp(c[0] + c[1])),
+        "classc_shift": float(math.exp(c[1]) - 1),
         "classc_tau": float(fast),
         "classc_slow_tau": float(slow),
-        "classc_slow_share": float(c[8] / jump) if abs(jump) > 1e-5 else 0.0,
+        "classc_slow_share": float(share),
         "varactor_pole_tau": float(pole),
         "varactor_zero_tau": float(ratio * pole),
         "residual_pct": 100 * residual,
@@ -1151,8 +1174,12 @@ def fit(header, netlist, folder, corner, vdd):
     pump = measure_pump(header, netlist, folder, vdd)
     lpf = measure_filter(header, netlist, folder, vdd)
 
+    # The band sweep runs at other times after the start than the tuning run, so
+    # the bank's ratios come from the sweep and the level from the tuning run,
+    # which follows the closed-loop deck's timing.
+    scale = tuning["f_boost_mid"] / bands["bands"][band]
     params = design_params()
-    params.update({f"f_band{code}": frequency for code, frequency in enumerate(bands["bands"])})
+    params.update({f"f_band{code}": frequency * scale for code, frequency in enumerate(bands["bands"])})
     params.update({
         "vdd": vdd,
         "tune_1": tuning["tune"][0],
@@ -1188,7 +1215,7 @@ def fit(header, netlist, folder, corner, vdd):
         "fit_band": band,
         "fit_band_source": band_source,
         "tuning_residual_pct": tuning["residual_pct"],
-        "boost_against_band_pct": 100 * (tuning["f_boost_mid"] / bands["bands"][band] - 1),
+        "boost_against_band_pct": 100 * (scale - 1),
         "lpf_c2_placed": lpf["c2"],
         "vctrl_load": lpf["load"],
         "icp_up_dc": pump["up_dc"],

@@ -205,34 +205,46 @@ def test_fit_refuses_a_missing_netlist(tmp_path):
         model.fit(header, tmp_path / "cells.spice", tmp_path / "fit", "tt_027C_1v80", 1.8)
 
 
+def synthetic_tuning(vdd, shift=0.01, fast=10e-9, slow=150e-9, share=0.4, pole=4e-9, zero=2e-9):
+    levels, select, stop = model.tuning_plan(vdd)
+    time = np.arange(8.5e-9, stop, 1e-9)
+    dv = model.varactor_response(time, levels, pole, zero) - vdd / 2
+    s = model.settling(time, select, fast, slow, share)
+    frequency = 4.8e9 * (1 + shift * s) * (1 + (1 - s) * (0.075 * dv) + s * (0.07 * dv - 0.02 * dv ** 2))
+    return {"time": time, "frequency": frequency, "levels": levels, "select": select}
+
+
+def test_settling_follows_the_select_both_ways():
+    select = [(0.0, 1), (20e-9, 0), (220e-9, 1)]
+    time = np.array([10e-9, 30e-9, 219e-9, 230e-9])
+    s = model.settling(time, select, 10e-9, 100e-9, 0.5)
+    assert s[0] == 0.0
+    assert s[1] == pytest.approx(0.5 * (1 - math.exp(-1)) + 0.5 * (1 - math.exp(-0.1)))
+    top = 0.5 * (1 - math.exp(-19.9)) + 0.5 * (1 - math.exp(-1.99))
+    assert s[2] == pytest.approx(top, rel=1e-6)
+    back = 0.5 * (1 - math.exp(-20)) * math.exp(-1) + 0.5 * (1 - math.exp(-2)) * math.exp(-0.1)
+    assert s[3] == pytest.approx(back, rel=1e-3)
+
+
 def test_tuning_fit_recovers_a_known_lag_and_curve():
     vdd = 1.8
-    levels, step_at, stop = model.tuning_plan(vdd)
-    time = np.arange(8.5e-9, stop, 1e-9)
-    dv = model.varactor_response(time, levels, 4e-9, 2e-9) - vdd / 2
-    since = np.maximum(time - step_at, 0.0)
-    settled = 1 - 0.6 * np.exp(-since / 10e-9) - 0.4 * np.exp(-since / 150e-9)
-    run = time >= step_at
-    frequency = np.where(run, 4.8e9 * (1 + 0.01 * settled) * (1 + 0.07 * dv - 0.02 * dv ** 2),
-                         4.8e9 * (1 + 0.075 * dv))
-    fitted = model.fit_tuning({"time": time, "frequency": frequency, "levels": levels, "step_at": step_at}, vdd)
+    fitted = model.fit_tuning(synthetic_tuning(vdd), vdd)
     assert fitted["tune"][0] == pytest.approx(0.07, rel=0.03)
-    assert fitted["boost_tune"][0] == pytest.approx(0.075, rel=0.03)
-    assert fitted["classc_shift"] == pytest.approx(0.01, rel=0.03)
-    assert fitted["classc_tau"] == pytest.approx(10e-9, rel=0.2)
-    assert fitted["classc_slow_tau"] == pytest.approx(150e-9, rel=0.2)
-    assert fitted["classc_slow_share"] == pytest.approx(0.4, abs=0.05)
+    assert fitted["boost_tune"][0] == pytest.approx(0.075, rel=0.05)
+    assert fitted["classc_shift"] == pytest.approx(0.01, rel=0.05)
+    assert fitted["classc_tau"] == pytest.approx(10e-9, rel=0.25)
+    assert fitted["classc_slow_tau"] == pytest.approx(150e-9, rel=0.25)
+    assert fitted["classc_slow_share"] == pytest.approx(0.4, abs=0.08)
     assert fitted["varactor_pole_tau"] == pytest.approx(4e-9, rel=0.35)
     assert fitted["residual_pct"] < 0.02
 
 
 def test_tuning_fit_refuses_a_record_it_cannot_describe():
     vdd = 1.8
-    levels, step_at, stop = model.tuning_plan(vdd)
-    time = np.arange(8.5e-9, stop, 1e-9)
-    frequency = 4.8e9 * (1 + 0.02 * np.sign(np.sin(time / 3e-9)))
+    measured = synthetic_tuning(vdd)
+    measured["frequency"] = 4.8e9 * (1 + 0.02 * np.sign(np.sin(measured["time"] / 3e-9)))
     with pytest.raises(model.ModelError):
-        model.fit_tuning({"time": time, "frequency": frequency, "levels": levels, "step_at": step_at}, vdd)
+        model.fit_tuning(measured, vdd)
 
 
 def test_boost_lock_solves_the_boost_curve():
