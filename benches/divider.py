@@ -49,14 +49,9 @@ BUFFER_NODES = ["v(xbuf.gp)", "v(xbuf.gn)", "v(xbuf.tail)", "v(xbuf.op)", "v(xbu
 NFET = "msky130_fd_pr__nfet_01v8"
 LVT = "msky130_fd_pr__nfet_01v8_lvt"
 
-# icml_ref as the bias cell makes it: 50 uA at typical from a fixed voltage across a res_high_po
-# of the bias reference's width, so it follows the resistor corner and temperature as the bias
-# current does (42.6 uA at ss_125C_1v71 and 59.6 uA at ff_n40C_1v89 on the bias testbench).
+# the bias cell in run mode feeds icml_ref; its other outputs are unloaded here
 REFERENCE = """
-vir vir 0 0.5
-XRir vir irr 0 sky130_fd_pr__res_high_po w=1 l=29.6
-vis irr 0 0
-fir vdd icml_ref vis 1
+xbias en 0 0 vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
 """
 
 # The LO port's next stage is taken as an inverter (nfet 2 um, pfet 4 um) driving 20 fF,

@@ -282,6 +282,8 @@ def main():
     (folder / "stress.txt").unlink(missing_ok=True)
 
     bias = replica_margin(folder, header, netlist, vdd)
+    print(f"run_bias_margin_mv = {1e3 * (bias['vth'] - bias['vb_run']):.6g}")
+    print(f"vtank_v = {bias['vtank']:.6g}")
 
     # every band started at the start bias, then stepped to class-C, at both window ends
     bands, peak = run_bands(folder, header, netlist, vdd, low, high, pairs, tstep)
@@ -365,8 +367,6 @@ def main():
         ("amplitude_run_v", run_point["amplitude"]),
         ("amplitude_boost_v", start_point["amplitude"]),
         ("amplitude_run_min_v", min(bands[code][end]["amplitude"] for code in CODES for end in ("low", "high"))),
-        ("run_bias_margin_mv", 1e3 * (bias["vth"] - bias["vb_run"])),
-        ("vtank_v", bias["vtank"]),
         ("core_power_mw", run_point["power"] * 1e3),
         ("boost_power_mw", start_point["power"] * 1e3),
         ("locked_band", band),

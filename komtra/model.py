@@ -94,29 +94,35 @@ def design_params():
     return params
 
 
-def spread_params():
-    """Design sets moved as far as the corners move the blocks, slow first.
+# How far each fitted block moved from typical at the slow and the fast corner, in
+# the model bench on the schematic. Ratios scale the design value; the others replace it.
+CORNER_SPREAD = (
+    {"vdd": 1.71, "band_top": 1.0044, "band_bottom": 0.9917, "tune_1": 0.990, "boost_tune_1": 0.926,
+     "icp": 0.854, "lpf_r": 1.190, "lpf_c1": 1.116, "lpf_c2": 1.159,
+     "classc_shift": 0.0035, "pfd_reset_delay": 488.9e-12, "ref_ok_timeout": 0.63e-6},
+    {"vdd": 1.89, "band_top": 1.0125, "band_bottom": 1.0168, "tune_1": 0.962, "boost_tune_1": 0.846,
+     "icp": 1.183, "lpf_r": 0.840, "lpf_c1": 0.889, "lpf_c2": 0.910,
+     "classc_shift": 0.0099, "pfd_reset_delay": 290.1e-12, "ref_ok_timeout": 0.34e-6},
+)
 
-    The factors cover the schematic's corner figures: the bank moves by about
-    3% (tuning ends of the vco bench), Kvco by about 28% at the window's edge,
-    the class-C shift reaches 0.71%, and the pump and filter move by 10%.
-    """
+
+def spread_params():
+    """Design sets moved as far as the slow and the fast corner move the fitted blocks, slow first."""
     sets = []
-    for sign, vdd in ((-1, 1.71), (1, 1.89)):
+    for spread in CORNER_SPREAD:
         params = design_params()
-        params["vdd"] = vdd
+        params["vdd"] = spread["vdd"]
         for code in range(16):
-            params[f"f_band{code}"] *= 1 + sign * 0.03
-        params["tune_1"] *= 1 - 0.28 if sign < 0 else 1 + 0.2
-        params["tune_2"] = -sign * 0.03
-        params["boost_tune_1"] = params["tune_1"] * 0.92
-        params["classc_shift"] = 0.0071 * (-1 if sign < 0 else 1)
-        params["icp_up"] *= 1 + sign * 0.1
-        params["icp_dn"] *= 1 + sign * 0.08
-        params["lpf_r"] *= 1 - sign * 0.1
-        params["pfd_reset_delay"] = 491.5e-12 if sign < 0 else 292.5e-12
-        params["pfd_late_delay"] = params["pfd_reset_delay"] + 0.5e-9
-        params["ref_ok_timeout"] = 0.63e-6 if sign < 0 else 0.34e-6
+            share = code / 15
+            params[f"f_band{code}"] *= (1 - share) * spread["band_top"] + share * spread["band_bottom"]
+        for name in ("tune_1", "boost_tune_1", "lpf_r", "lpf_c1", "lpf_c2"):
+            params[name] *= spread[name]
+        params["icp_up"] *= spread["icp"]
+        params["icp_dn"] *= spread["icp"]
+        params["classc_shift"] = spread["classc_shift"]
+        params["pfd_reset_delay"] = spread["pfd_reset_delay"]
+        params["pfd_late_delay"] = spread["pfd_reset_delay"] + 0.5e-9
+        params["ref_ok_timeout"] = spread["ref_ok_timeout"]
         sets.append(params)
     return sets
 
@@ -610,10 +616,11 @@ def varactor_response(time, levels, pole_tau, zero_tau, resolution=20e-12):
 
 POLE_TAUS = [0.0] + list(np.geomspace(0.3e-9, 30e-9, 16))
 ZERO_RATIOS = list(np.linspace(0.0, 0.9, 10))
-CLASSC_TAUS = list(np.geomspace(2e-9, 60e-9, 10))
+CLASSC_TAUS = list(np.geomspace(0.5e-9, 30e-9, 10))
 CLASSC_SLOW_TAUS = list(np.geomspace(20e-9, 1e-6, 12))
 CLASSC_SLOW_LIMIT = 1e-6
-CLASSC_SHARES = list(np.linspace(0.0, 1.0, 6))
+CLASSC_SHARES = list(np.linspace(-8.0, 8.0, 17))
+CLASSC_SHARE_LIMIT = 12.0
 TUNING_RESIDUAL_LIMIT = 0.005
 
 
@@ -633,6 +640,10 @@ def fit_tuning(measured, vdd):
     logf = np.log(frequency)
     if len(time) < 100 or not np.all(np.isfinite(logf)):
         raise ModelError("the tuning run has too few points or a bad frequency")
+
+    # the first ring-up of the swing is left out
+    use = time >= BAND_START
+    time, logf = time[use], logf[use]
     lagged, settled = {}, {}
 
     def settle_of(fast, slow, share):
@@ -670,9 +681,9 @@ def fit_tuning(measured, vdd):
                key=lambda entry: entry[0])
 
     # A local search that moves while it improves, on ever finer steps, in turn
-    # over the lag and over the settling. The settling keeps its fast part at
-    # 2 ns or more and its share within 0 to 1, so that the two exponentials
-    # cannot trade a step for a slow tail.
+    # over the lag and over the settling. A share of the slow part above 1 is
+    # allowed: the swing's transient first pulls the frequency the other way,
+    # which the fast part then carries as a jump.
     for spread in (1.3, 1.1, 1.03):
         for _ in range(20):
             pole, ratio, fast, slow, share = best[1]
@@ -683,7 +694,8 @@ def fit_tuning(measured, vdd):
             candidates += [solve(pole, ratio, f, s, w)
                            for f in [max(fast * spread ** k, CLASSC_TAUS[0]) for k in steps]
                            for s in [min(slow * spread ** k, CLASSC_SLOW_LIMIT) for k in steps]
-                           for w in [min(max(share + k * (spread - 1), 0.0), 1.0) for k in steps]
+                           for w in [min(max(share + k * 3 * (spread - 1), -CLASSC_SHARE_LIMIT),
+                                         CLASSC_SHARE_LIMIT) for k in steps]
                            if s >= 2 * f]
             moved = min(candidates, key=lambda entry: entry[0])
             if moved[0] >= best[0]:

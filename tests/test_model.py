@@ -162,7 +162,8 @@ def test_parameters_must_be_complete():
 def test_spread_sets_reach_both_sides_of_the_design():
     design = model.design_params()
     slow, fast = model.spread_params()
-    assert slow["f_band0"] < design["f_band0"] < fast["f_band0"]
+    assert slow["f_band15"] < design["f_band15"] < fast["f_band15"]
+    assert slow["icp_up"] < design["icp_up"] < fast["icp_up"]
     for params in (slow, fast):
         model.check_params(params)
 
@@ -332,3 +333,13 @@ def test_class_c_settling_moves_the_feedback_with_both_time_constants(tmp_path):
     for at in (60e-9, 120e-9, 300e-9):
         expected = 1 + 0.01 * (1 - 0.5 * math.exp(-(at - 20e-9) / 10e-9) - 0.5 * math.exp(-(at - 20e-9) / 200e-9))
         assert np.interp(at, centres, frequency) / start == pytest.approx(expected, abs=2e-4)
+
+
+def test_tuning_fit_recovers_a_dip_after_the_step():
+    vdd = 1.8
+    measured = synthetic_tuning(vdd, shift=0.007, fast=1e-9, slow=12e-9, share=6.0)
+    fitted = model.fit_tuning(measured, vdd)
+    assert fitted["classc_shift"] == pytest.approx(0.007, rel=0.05)
+    assert fitted["classc_slow_tau"] == pytest.approx(12e-9, rel=0.2)
+    assert fitted["classc_slow_share"] == pytest.approx(6.0, rel=0.2)
+    assert fitted["tune"][0] == pytest.approx(0.07, rel=0.03)

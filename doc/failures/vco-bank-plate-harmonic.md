@@ -11,4 +11,6 @@ The pull-downs are now half the size of their switch, which brought the on plate
 about 40 mV of vss and the figure to 1.94 V. The compensation cell's pull-downs are the same
 size as its switch. The same harmonic kicked the decode node s_run 90 mV below vss through the
 off compensation cell, and the select edges kicked enb by 65 mV, so s_run, s_start and enb now
-carry a 0.1 pF MIM each.
+carry a 0.1 pF MIM each. In the `vco` bench, whose bit sources have 1 kohm, the off MSB's plates
+also pulled b3 about 60 mV below vss at ff_n40C_1v89 (run-mode figure 1.952 V), so the four bit
+inputs carry the same MIM, which brought the figure to 1.947 V.

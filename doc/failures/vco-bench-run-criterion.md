@@ -10,5 +10,8 @@ the pair's gates pushed vb_run from 0.656 to 0.739 V. The swing then followed vt
 down for over 50 ns, which the criterion could not tell from a core that is dying.
 
 The first band now starts for 20 ns before its step, so vtank has settled before the run window,
-and the later bands, which start from a running core, keep 6 ns. The slow recovery of vb_run and
-vtank themselves is a property of the bias cell and is printed by the bench as classc_settle_ns.
+and runs for 80 ns after it, so vb_run has mostly recovered. The later bands, which start from a
+running core for 6 ns, move the gates far less and keep a 24 ns run. With this the bench gave 16
+running bands at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The slow recovery of vb_run itself
+is a property of the bias cell, and the bench prints it as classc_settle_ns with the drift left at
+the end of the record.

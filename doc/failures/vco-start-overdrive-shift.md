@@ -13,3 +13,9 @@ a 14 um switch. That left 0.04% at code 7 and vmid at tt_027C_1v80 (scratch run,
 start bias and 150 ns after the step). The lower start bias still leaves a start gain of about
 10 dB at ss_125C_1v71 by the kit model's gm. The cell adds capacitance in run mode, so it took
 about 5% off the top of the bank, which the coil's smaller inductance gives back.
+
+With the bias cell in place of ideal sources the shift in the locked band was 0.84% at
+tt_027C_1v80, -0.13% at ss_125C_1v71 and 1.1% at ff_n40C_1v89 (`vco` bench, schematic), so the
+cell now has a 7.5 um MIM, which puts the middle of that spread near zero. The final core gives
+0.49%, 0.35% and 0.99% at the three corners. A fixed cell cannot follow a spread of about 0.65%,
+so the fast corner stays outside the 0.5% budget.

@@ -15,8 +15,8 @@ were tried:
 With no tail the swing is held by the pair's triode region, so each device must deliver its
 current pulse with only 0.1 to 0.2 V on its drain, from a gate that rises only the coupled
 swing above a bias below threshold. A describing function of the kit's DC characteristic agreed
-with the transients to about 10%. It gave a largest loop gain of 0.86 for the 150 um pair in
-code 15 at tt (0.53 at ss_125C_1v71). Widening the pair with the same DC blocks lowered the gate
+with the transients on which cases held and on the swing of code 0 (0.85 V). It gave a largest
+loop gain of 0.86 for the 150 um pair in code 15 at tt, and about 0.5 at ss_125C_1v71. Widening the pair with the same DC blocks lowered the gate
 coupling (about 0.55 at 450 um), so the gain hardly grew, and every 10 um finger added about
 17 fF a side, which moved code 0 from 4.89 to 3.89 GHz at 450 um. The describing function put
 the width needed at ss_125C_1v71 near 250 um with a gate coupling of 0.92 (a DC block of about

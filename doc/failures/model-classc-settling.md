@@ -1,0 +1,9 @@
+# Class-C settling fitted with one time constant
+
+The first fit took the oscillator's response to the class-C step as one exponential over the 60 ns after the step. Beside a closed-loop run at tt_027C_1v80 (scratch run `clean` of the loop, with the model fitted to the same cells) the model's phase step missed the transistors by 117% of the step. In that run the core's gate bias kept falling for hundreds of ns after the step (0.7245 V at 40 ns, 0.688 V at 100 ns, 0.652 V at 990 ns) and vctrl travelled from the 1.029 V preset to 0.61 V, so the oscillator went on speeding up long after the 60 ns that the fit had seen.
+
+The response also starts the wrong way. In the tuning run of the model bench at tt_027C_1v80 the frequency at vmid fell from 4.785 GHz before the step to 4.634 GHz 4 ns after it, and then rose to 4.813 GHz by 52 ns, with a creep of about 0.1 MHz/ns after that. A fit of two exponentials whose slow part could run on to 7 us took the dip and the creep as one slow rise and put the class-C shift at 7.2% (model bench run `sim-tt` of the model, schematic).
+
+The tuning run now rests at vmid for 160 ns after the step, and the settling is fitted as a fast and a slow first-order state mixed by a share. A share above 1 carries the dip as a jump of the fast part. On the same run this gives a shift of 0.71%, a slow time constant of 12 ns and a residual of 0.05% rms (offline refit of the tuning record, schematic).
+
+The model still does not follow the closed-loop deck. There the class-C step comes at 20 ns, while the oscillator is still settling from the operating point (vtank fell from 0.651 V at 10 ns to 0.607 V at 40 ns and 0.596 V at 200 ns), and the deck's frequency rose from 4.78 GHz to 4.83 GHz in the 28 ns after the pump was enabled. Against that deck the refitted model reached a largest gap of 415% of the step, because its frequency after the step settles faster and about 0.6% higher than the deck's. A tuning run that takes its step at 20 ns as the deck does was tried, and gave 240% against the same deck.
