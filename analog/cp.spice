@@ -1,4 +1,4 @@
-* Single-ended current-steering charge pump, 0.4 mA
+* Single-ended current-steering charge pump, 0.44 mA
 
 .subckt cp up upb dn dnb en ref_ok hold icp_ref vmid vctrl vdd vss
 
@@ -19,11 +19,11 @@ XMNP pb icp_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=0.58 as=1.
 XMPREF pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 mult=2 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ 0.18 V overdrive
 XCPB vdd pb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF against switching kicks
 
-* Tails. The pfet tail has 41 units to 40 in the nfet one because its diode
+* Tails. The pfet tail has 45 units to 44 in the nfet one because its diode
 * sits at a higher source-drain voltage than the tail does at mid-rail, which
 * costs it about 2.5% of current.
-XMTN tn icp_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=40 mult=40 ad=0.58 as=0.609 pd=4.29 ps=4.5045 $ 0.4 mA
-XMTP tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=41 mult=41 ad=1.1883 as=1.1883 pd=8.492 ps=8.492 $ 0.4 mA
+XMTN tn icp_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=44 mult=44 ad=0.58 as=0.609 pd=4.29 ps=4.5045 $ 0.44 mA, sets the loop bandwidth
+XMTP tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=45 mult=45 ad=1.1883 as=1.1883 pd=8.492 ps=8.492 $ 0.44 mA
 
 * Enable. A disabled pump sends both tail currents to the dump node, which keeps the tails
 * in saturation, and the series switches open both steering pairs.

@@ -95,14 +95,15 @@ def design_params():
 
 
 # How far each fitted block moved from typical at the slow and the fast corner, in
-# the model bench on the schematic. Ratios scale the design value; the others replace it.
+# the model bench on the frozen schematic. Ratios scale the design value; the others
+# replace it. ref_ok_timeout is the clocks bench's figure, which the model does not fit.
 CORNER_SPREAD = (
-    {"vdd": 1.71, "band_top": 1.0044, "band_bottom": 0.9917, "tune_1": 0.990, "boost_tune_1": 0.926,
-     "icp": 0.854, "lpf_r": 1.190, "lpf_c1": 1.116, "lpf_c2": 1.159,
-     "classc_shift": 0.0035, "pfd_reset_delay": 488.9e-12, "ref_ok_timeout": 0.63e-6},
-    {"vdd": 1.89, "band_top": 1.0125, "band_bottom": 1.0168, "tune_1": 0.962, "boost_tune_1": 0.846,
-     "icp": 1.183, "lpf_r": 0.840, "lpf_c1": 0.889, "lpf_c2": 0.910,
-     "classc_shift": 0.0099, "pfd_reset_delay": 290.1e-12, "ref_ok_timeout": 0.34e-6},
+    {"vdd": 1.71, "band_top": 1.0082, "band_bottom": 0.9954, "tune_1": 1.040, "boost_tune_1": 0.937,
+     "icp": 0.848, "lpf_r": 1.191, "lpf_c1": 1.116, "lpf_c2": 1.164,
+     "classc_shift": -0.0044, "pfd_reset_delay": 488.9e-12, "ref_ok_timeout": 0.63e-6},
+    {"vdd": 1.89, "band_top": 1.0124, "band_bottom": 1.0173, "tune_1": 0.924, "boost_tune_1": 0.869,
+     "icp": 1.191, "lpf_r": 0.840, "lpf_c1": 0.889, "lpf_c2": 0.911,
+     "classc_shift": 0.0163, "pfd_reset_delay": 290.1e-12, "ref_ok_timeout": 0.34e-6},
 )
 
 
@@ -540,7 +541,7 @@ def tuning_plan(vdd):
         levels.append((time, level))
         time += STAIR_DWELL
     levels.append((time, vmid))
-    step_at = time + STAIR_DWELL / 2
+    step_at = time + STAIR_DWELL
     time = step_at + CLASSC_SETTLE
     for level in run:
         levels.append((time, level))
@@ -619,7 +620,7 @@ ZERO_RATIOS = list(np.linspace(0.0, 0.9, 10))
 CLASSC_TAUS = list(np.geomspace(0.5e-9, 30e-9, 10))
 CLASSC_SLOW_TAUS = list(np.geomspace(20e-9, 1e-6, 12))
 CLASSC_SLOW_LIMIT = 1e-6
-CLASSC_SHARES = list(np.linspace(-8.0, 8.0, 17))
+CLASSC_SHARES = list(np.linspace(-8.0, 8.0, 65))
 CLASSC_SHARE_LIMIT = 12.0
 TUNING_RESIDUAL_LIMIT = 0.005
 
@@ -641,8 +642,10 @@ def fit_tuning(measured, vdd):
     if len(time) < 100 or not np.all(np.isfinite(logf)):
         raise ModelError("the tuning run has too few points or a bad frequency")
 
-    # the first ring-up of the swing is left out
-    use = time >= BAND_START
+    # Every bin that an edge of vctrl or of the bias select cuts in two is left out.
+    use = np.ones(len(time), dtype=bool)
+    for change in [start for start, _ in levels[1:]] + [start for start, _ in select[1:]]:
+        use &= np.abs(time - change) > 0.6e-9
     time, logf = time[use], logf[use]
     lagged, settled = {}, {}
 
