@@ -176,7 +176,7 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - The class-C technique is not delivered
      - Limiter removed. The coil's centre tap is on the regulated ``vtank``,
        which sets the voltage-limited swing.
-     - @ROW14@
+     - ``vco`` bench rows bands_running and run_bias_below_threshold at every corner, and the run amplitude it prints. The sweep of the tank supply is in ``doc/failures/vco-thick-pair-below-threshold.md``.
    * - 15
      - The run bias was a fixed 0.53 of vdd while the pair's threshold moves
        by about 0.2 V over temperature. At fast, hot and 1.71 V it sat 0.25 V
@@ -184,7 +184,7 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - No corner runs in class C
      - ``vb_run`` from a diode-connected replica of the pair, offset below
        its threshold by design.
-     - @ROW15@
+     - ``bias`` bench (run_bias_margin_mv) at every corner and both crossings. ``vco`` rows run_bias_below_threshold, bands_running and bands_running_fast_hot. The fast-hot crossing is still open (codes 8 to 15 stop with the bias 81 mV under threshold).
    * - 16
      - Undecoupled varactor bias taps behind 22 kOhm gate resistors put
        pole-zero pairs at 2.5 to 4.6 MHz, at the loop's crossover, costing 4
@@ -193,7 +193,7 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - Taps decoupled with MIM, gate resistors near 5 kOhm, doublet above
        30 MHz. The model takes Kvco from a step of vctrl as well as from
        static points.
-     - @ROW16@
+     - ``model`` rows phase_margin and loop_bandwidth, whose varactor lag is fitted from a vctrl staircase in run mode. The doublet sits at about 36 and 55 MHz in a small-signal check of the core at typical.
    * - 17
      - Kvco follows the amplitude. At fast it fell from 318 MHz/V at vmid to
        229 MHz/V at the inner window's edge, giving 3.5 to 3.7 MHz of
@@ -201,14 +201,14 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - loop_bandwidth missed
      - Kvco designed at the regulated amplitude. The model's rows are the
        worst of the lock point and both inner-window ends.
-     - @ROW17@
+     - ``model`` rows loop_bandwidth and phase_margin, the worst of the lock point and both inner-window ends at every corner. The pump runs at 0.44 mA to hold the fast corner's low end above 4 MHz.
    * - 18
      - The upper varactor slice's gate followed the tank at 0.96 of vdd, so
        its single-ended stress reached 1.99 V in run and 2.14 V in boost at
        fast.
      - thin_oxide_stress missed
      - Lower tank common mode from ``vtank`` and restaggered slice taps.
-     - @ROW18@
+     - ``vco`` stretch row thin_oxide_stress. Run mode stays within 1.95 V at every corner. Boost reaches 2.05 to 2.31 V while ``vtank`` settles after enable, and stays open.
    * - 19
      - The lock test took any 32 offsets within 25 ps of their mean, so a
        45 ps ramp, a clock 200 ppm off and a doubled feedback read locked,
@@ -218,7 +218,7 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - One feedback edge per reference edge, a fitted drift under 10 ps
        across the window and vctrl steady between the window's halves.
        Presets from a ``vco`` bench loaded by the real buffer and detector.
-     - @ROW19@
+     - Unit tests of the lock test in ``tests/test_loop.py`` (a 45 ps ramp, a clock 200 ppm off and a doubled feedback read unlocked, a settled tail reads locked). ``loop`` rows at every corner, from presets made by ``benches/make_presets.py`` out of a ``vco`` bench run.
    * - 20
      - The spur and balance point were taken at vdd/2 with Kvco from start
        mode and ideal reference sources in place of the bias block.
@@ -226,28 +226,28 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - Kvco in run mode at the lock band, the ``bias`` cell feeding the pump,
        the core's vctrl pin and ``vmon`` loading vctrl, the worst of the lock
        point and both inner-window ends.
-     - @ROW20@
+     - ``pump`` rows ref_spur, ref_spur_mismatch and static_phase_error_mismatch at every corner, the worst of three vctrl points.
    * - 21
      - The start gain margin was read in band 8 alone, while code 15 has the
        most bank loss at the lowest inductive reactance.
      - start_gain_margin could pass with a band unable to start
      - Small-signal extraction at codes 0 and 15 and at the lock band, the
        minimum printed, with the bias from the ``bias`` cell.
-     - @ROW21@
+     - ``openloop`` row start_gain_margin, the minimum of codes 0 and 15 and the lock band, with the bias from the ``bias`` cell.
    * - 22
      - ``vmon`` was judged against ideal levels while the bias taps were
        ratios of vdd, about 16 mV off the design form at 1.71 and 1.89 V.
      - window_threshold_error could pass while the chain missed it
      - Taps that follow vdd - 0.9, and ``vmon`` driven from the ``bias`` cell
        in the bench.
-     - @ROW22@
+     - ``monitors`` row window_threshold_error, with ``vmon`` driven from the ``bias`` cell's taps in both settings of ``wide``.
    * - 23
      - ``divider_top`` printed the end of its sweep, not a measured limit,
        and a start state that failed to divide reached only stderr.
      - The divider's margin was unknown
      - The sweep runs until a point fails, and the failing start states are
        counted as a figure.
-     - @ROW23@
+     - ``divider`` rows divider_top and divider_start_states.
    * - 24
      - A swing law that caps the amplitude below 1.34 V contradicted the
        first core, which swung about 0.96 of its tap voltage. With the tap at
@@ -255,20 +255,20 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - Amplitude, stress and Kvco targets missed
      - ``vtank`` chosen from a sweep of an ideal tank supply (0.6 to 1.3 V) at
        both biases and three corners before the regulator was designed.
-     - @ROW24@
+     - The sweep of an ideal tank supply at both biases and three corners (``doc/failures/vco-thick-pair-below-threshold.md`` and the README). ``vco`` bench amplitude and stress at every corner.
    * - 25
      - A run-bias trim in STEP against ``amp_ok`` finds its limit only by
        stopping the core, and a restart costs 10 to 12 us.
      - cold_start missed, ``cal_fail`` in a normal start
      - No trim. The offset below threshold is set by design and shown at the
        crossings.
-     - @ROW25@
+     - The logic has no trim. ``vco`` bench at both crossings. Logic bench cold starts.
    * - 26
      - Band 15 at slow was estimated near 5.5 dB of start margin by hand,
        below the 6 dB row.
      - start_gain_margin missed at slow
      - As row 21, with ``vb_start`` from the replica.
-     - @ROW26@
+     - ``openloop`` row start_gain_margin (10.6 dB at code 15 at the slow corner).
    * - 27
      - At fast a mode write while locked moves vctrl 0.149 V (0.71% shift at
        229 MHz/V), past the full window's edge, so lock drops and SEARCH
@@ -277,7 +277,7 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - A run or boost write while locked re-enters STEP with ``lock`` held
        while the checks pass, and corrects the band only if vctrl leaves the
        window.
-     - @ROW27@
+     - Logic bench cases for run and boost written while locked, the class-C shift from the inner window's edge, and a shift carried past the full window.
    * - 28
      - A lock test of 10 ppm and 5 ps of drift failed a healthy loop at
        1.0 us, since the slow pole leaves 5.2 ps of drift across the window.
@@ -285,7 +285,7 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - Drift under 10 ps and vctrl within 5 mV between the window's halves.
        The loop starts with 0.3 to 0.5 ns of error and the pump on as soon
        as the class-C step has settled.
-     - @ROW28@
+     - Unit tests of the lock test. ``loop`` at every corner, with the pump enabled once the class-C step has settled.
    * - 29
      - The loop deck did not preset the detector, which started in its other
        steady state, and the pump's enable collapsed its bias lines, which
@@ -293,7 +293,7 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - A slow, asymmetric pump turn-on at every CLOSE and ``ref_ok`` return
      - Bias lines kept alive while disabled with the tails steered to the
        dump node. The loop deck starts with the detector idle.
-     - @ROW29@
+     - ``pump`` row pump_enable_current. The ``loop`` run saves ``ref_ok``, ``up``, ``dn``, the pump's bias lines, the core's gate bias and ``vtank``, and starts with the detector idle.
    * - 30
      - Without the limiter, with ``vtank`` at 1.1 V and the run bias 50 mV
        below threshold, the 150 um thick-oxide pair stopped at code 9 when
@@ -302,4 +302,83 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - Run below threshold not held in every band
      - Pair, gate coupling, bank loss, ``vtank`` and the offset below
        threshold chosen together, with every band started at the start bias.
-     - @ROW30@
+     - ``vco`` rows bands_running at every corner and bands_running_fast_hot, the latter still open.
+
+Review of the tank-supply change
+--------------------------------
+
+The change that moved the coil's centre tap to ``vtank``, took the limiter out,
+took the gate biases from a replica of the pair and added the ``wide`` window
+select was reviewed before it was built on. The reviewer read only the
+specification and the amended plan, worked the cases by hand from the kit's
+model cards and ran single-device decks of the kit. The regulator's stability
+with the core's pulsed current, ``vtank``'s noise, the bank switches' off bias
+and the buffer and detector at the new common mode were not worked there,
+because the plan gave no circuit for them. They are covered by the benches named
+below, except ``vtank``'s noise, which is not simulated yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - A start bias 0.6 V above threshold was chosen with the drains at vdd.
+       With the drains at ``vtank`` the pair sits near the edge of saturation,
+       and the extra overdrive costs 0.8 to 2.1 dB of start gain at the slow
+       corner against 0.4 V, and draws 1.8 times the start current.
+     - start_gain_margin below the 8 dB target at slow
+     - The start bias is 0.13 to 0.18 V above the replica's threshold, chosen
+       with the core at the chosen tap.
+     - ``openloop`` row start_gain_margin at every corner (10.6 to 12.8 dB).
+   * - 32
+     - In LOCKED the comparators trip only at the full window, so the loop can
+       stay locked between the inner and full window edges, where no Kvco or
+       pump budget applies.
+     - Bandwidth and balance unbudgeted while ``lock`` is high
+     - No change to the rows, which follow the plan. The model bench also
+       prints the bandwidth and phase margin at both ends of the full window,
+       and the pump's balance there was measured. At the fast corner the full
+       window's low end reads just under 4 MHz, because Kvco falls there.
+     - ``model`` figures bandwidth_full_low_mhz and bandwidth_full_high_mhz (not
+       rows). Kvco flatness over the full window is not reached.
+   * - 33
+     - A varactor with its bulk on the substrate cannot be biased at its C-V
+       midpoint at 1.71 V and sees 2.2 V from gate to bulk.
+     - peak_thin_oxide_v on the varactors
+     - The upper slice sits in an isolated p-well on vctrl, and the slices'
+       gate taps were lowered for the 0.6 V tank.
+     - ``vco`` stretch row thin_oxide_stress. Run mode is within 1.95 V, boost
+       is not yet (row 18).
+   * - 34
+     - Kvco is designed at the run amplitude, and boost swings more, so the
+       loop in boost has a different bandwidth that no row evaluates.
+     - Bandwidth in boost not evaluated
+     - The model bench fits the start-bias tuning curve as well and prints the
+       bandwidth in boost at the lock point.
+     - ``model`` figure bandwidth_boost_lock_mhz (not a row).
+   * - 35
+     - The plan's ``bias`` ports had no window select, so LOCKED's full window
+       could not be built.
+     - Interface
+     - ``bias`` has a ``wide`` input and the top level a ``wide`` pin driven by
+       the logic.
+     - ``monitors`` bench in both settings. Logic bench case with a drift to
+       0.42 of the window's width in LOCKED, which must keep ``lock``.
+   * - 36
+     - A run or boost write while locked re-enters STEP, where the inner window
+       would apply again, so a lock held between the two windows fails at once
+       and the band moves.
+     - The LO steps one band on a user write
+     - STEP entered from LOCKED judges its windows on the full window and keeps
+       ``lock``, and the band moves only if vctrl leaves the full window.
+     - Logic bench cases for mode writes while locked, from the inner edge and
+       past the full window.
+
+The pair moved from nfet_g5v0d10v5 to nfet_01v8 while this change was built,
+which the plan allows when every terminal pair stays within 1.95 V. At the 0.6 V
+tap the thin pair does so in run mode at every corner.

@@ -3,9 +3,10 @@
 Komtra is a 4.8 GHz integer-N charge-pump PLL on SKY130, the local oscillator and
 sampling clock of a battery-powered transceiver. A 150 MHz reference is compared
 with the oscillator divided by 32 in five TSPC stages. The oscillator is a class-C
-cross-coupled NMOS LC core with no tail source: the pair starts with its gate bias
-above threshold and is stepped below threshold once the amplitude has built. It is
-tuned by a 4-bit switched MIM bank and an AC-coupled nfet_01v8 varactor.
+cross-coupled NMOS LC core with no tail source. Its coil's centre tap sits on a
+regulated tank supply (`vtank`, 0.6 V), which sets the swing. The pair starts with
+its gate bias above threshold and is stepped below threshold once the amplitude has
+built. It is tuned by a 4-bit switched MIM bank and AC-coupled nfet_01v8 varactors.
 
 ```
             +-----+  up  +----+        +-----+  tank  +---------+  lo (4.8 GHz)
@@ -14,68 +15,83 @@ tuned by a 4-bit switched MIM bank and an AC-coupled nfet_01v8 varactor.
           | +-----+----->+----+                 |     | coil    |             v
           |    ^ fb 150 MHz                     |     +---------+       five TSPC /2
           |    +------------------------------------------------------------(/32)
-          |                                       ^ band, bias     ^ amp_ok       |
-          +--> /2 --> clk 75 MHz --> logic -------+----------------+---- /4 <-----+
+          |                                       ^ band, bias,    ^ amp_ok       |
+          +--> /2 --> clk 75 MHz --> logic -------+ vtank ---------+---- /4 <-----+
                                      (sequencer, search counter, lock, registers)   37.5 MHz
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V ±5% |
+| `ref_in` | in | 150 MHz CMOS reference |
+| `lo` | out | 4.8 GHz CMOS LO and sampling clock |
+| `rst_n` | in | Asynchronous reset, released synchronously to the logic clock |
+| `sclk`, `csn`, `sdi` | in | Serial register port, `sclk` up to 10 MHz |
+| `sdo` | out | Serial read data |
+| `lock`, `cal_fail` | out | Status. `lock` is also cleared by `ref_ok` without the logic clock |
+
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), printed by
-`signoff run signoff/komtra.toml` in CI on commit 63a715a. Limits are the specification's.
-Rows that are not built yet stand in `signoff/pending`.
+@RESULTS@
 
-| Row | Bench | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+## Modes and start-up
+
+Reset leaves the IP off. The mode register selects off, run (class-C bias in lock)
+or boost (start bias held). A write of run or boost while the mode is off starts
+the sequence below on the 75 MHz logic clock. A write that leaves the mode
+unchanged does nothing, and a write of off returns to OFF from any state. The
+start bias is applied in every state before STEP, so a change between run and
+boost during calibration takes effect at STEP.
+
+| State | What happens | Leaves when | Logic cycles |
+|---|---|---|---|
+| OFF | `en`, `hold` and `cp_en` low | A write of run or boost | |
+| BIAS_UP | Bias and `vtank` enabled, start bias, vctrl held at vmid, pump off | After 64 cycles | 64 |
+| AMP_CHECK | As BIAS_UP, waiting for `amp_ok` | `amp_ok` high, or FAILED after 128 cycles | up to 128 |
+| SEARCH | Successive approximation of the four bank bits from code 8 at the start bias. Each trial settles 8 cycles and counts logic cycles over 64 periods of the /4 clock (128 at 4.8 GHz) | After the fourth trial, to CLOSE, or to FAILED when the end code misses by more than one band | 4 windows of about 147 |
+| CLOSE | Hold released, pump on, start bias, inner vctrl window | A passing window, to STEP. A window with a vctrl flag moves the band one code toward the centre and settles again. FAILED at the eighth failed window | 96, then about 140 a window |
+| STEP | Bias of the mode (class-C in run), inner window | A passing window, to LOCKED. A vctrl flag restores the start bias, moves the band one code and returns to the mode's bias. FAILED at the eighth failed window | 48, then about 140 a window |
+| LOCKED | `lock` high, full vctrl window | A failed window drops `lock`, to SEARCH. A change between run and boost, to STEP with `lock` held. `amp_ok` low for 8 cycles, to BIAS_UP (FAILED the second time). A lost reference, to SEARCH | |
+| FAILED | `cal_fail` high, start bias, vctrl held, pump off | A write of off | |
+
+A window passes when its count is within 127 to 129, no `late` sample is seen
+while it is open, and neither `vc_lo` nor `vc_hi` is set. A window also ends as a
+miss 256 logic cycles after its start, so a dead oscillator or divider cannot stall
+the sequence. In LOCKED the window monitor moves to the full vctrl window (`wide`
+high), so the class-C shift or a drift with temperature from the inner window's
+edge does not drop a healthy lock. A run or boost write while locked re-enters
+STEP on the full window with `lock` held, and the one-code correction runs only if
+vctrl leaves the full window, because a band step moves the LO by more than any
+lock survives. A fall of `ref_ok` clears `lock` at once, without the logic clock,
+and sets a flag that holds `lock` low and sends the sequencer to SEARCH when the
+clock returns. Only SEARCH clears it.
+
+In the logic bench (case `cold_run`, the model's design parameters) a write of
+run is followed by SEARCH at 0.93 us, CLOSE at 8.75 us, STEP at 11.87 us and
+`lock` at 14.36 us.
+
+### Serial port and registers
+
+A frame is 16 bits with `csn` low, most significant bit first. `sdi` is taken at
+each rise of `sclk`, and `sdo` moves two to three logic cycles after each rise, so
+the host samples it at the next rise. Bit 15 is 1 for a read, bits 14 to 8 are the
+address and bits 7 to 0 the data. A write takes effect at the 16th rise (run is
+frame 0x0001, boost 0x0002, off 0x0000).
+
+| Address | Name | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
-| tuning_low | `vco` | <= 4.68 GHz | 4.239 | 4.105 | 4.368 |
-| tuning_high | `vco` | >= 4.92 GHz | 5.349 | 5.238 | 5.428 |
-| band_overlap | `vco` | >= 20 % | 77.8 | 75.3 | 79.2 |
-| thin_oxide_stress (stretch) | `vco` | <= 1.95 V | 1.94 | 1.76 | 2.14 |
-| start_gain_margin | `openloop` | >= 6 dB | 9.9 | 7.5 | 11.2 |
-| amplitude_prediction (stretch) | `openloop` | <= 10 % | 37.4 | 25.5 | 42.5 |
-| ref_spur | `pump` | <= -42 dBc | -80.6 | -74.8 | -80.6 |
-| lock_typical, lock_every_corner | `loop` | >= 1 | 1 | 1 | 1 |
-| static_phase_error | `loop` | <= 300 ps | 82 | 128 | 65 |
-| power (typical) | `loop` | <= 36 mW | 13.4 | 8.7 | 21.3 |
-| late_on_lead, late_on_lag | `pfd` | >= 1 | 1 | 1 | 1 |
-| ref_ok_timeout | `clocks` | <= 1.0 us | 0.46 | 0.63 | 0.34 |
-| window_threshold_error | `monitors` | <= 20 mV | 4.0 | 4.6 | 3.4 |
-| divider_top | `divider` | >= 6.3 GHz | 6.6 | 6.6 | 6.6 |
-| ref_spur_mismatch (10 samples, worst) | `pump` | <= -42 dBc | -70.5 | | |
-| static_phase_error_mismatch (10 samples, worst) | `pump` | <= 300 ps | 19.4 | | |
+| 0x00 | MODE | 1:0 | 0 | read-write | 0 off, 1 run, 2 boost, 3 treated as off |
+| 0x01 | STATUS | 0 | 0 | read | `lock`, as on the pin |
+| 0x01 | STATUS | 1 | 0 | read | `cal_fail` |
+| 0x01 | STATUS | 2 | 1 | read | Lost-reference flag, set by reset or by `ref_ok` low, cleared only in SEARCH |
+| 0x01 | STATUS | 3 | 0 | read | `amp_ok` was lost once in STEP or LOCKED since the last start |
+| 0x01 | STATUS | 6:4 | 0 | read | State: 0 OFF, 1 BIAS_UP, 2 AMP_CHECK, 3 SEARCH, 4 CLOSE, 5 STEP, 6 LOCKED, 7 FAILED |
+| 0x02 | BAND | 3:0 | 8 | read | Bank code. A higher code adds capacitance and lowers the frequency |
+| 0x03 | COUNT | 7:0 | 0 | read | Logic cycles in the last count window, 255 for a window that timed out |
 
-The closed loop on transistors (`loop`) runs the whole deck of the corner for
-1.0 us from a preset band and vctrl with about 1 ns of phase error at the
-detector, in run mode, so the class-C step is in it. Its CPU time at typical was
-17 minutes of one core in that run (`loop_cpu_s` = 1001), plus about 2 minutes
-for the 60 ns probe run that finds the feedback phase. A CI run of commit
-71788c0, with the same loop figures and more work sharing the machine, took
-28 minutes (`loop_cpu_s` = 1683). That is close to the 20 minutes planned and
-under the 30 minutes a corner above which the specification lets two shorter
-runs stand in its place, so the whole transistor loop runs at every corner.
-The whole of CI on commit 63a715a took 27 minutes on 8 cores. In a 20 ns trial
-at typical, putting the detector's behavioural stand-in in place of its
-transistor flip-flops and delay lines cut the time by a third, because every
-block is evaluated at each 4 ps step of the oscillator.
-
-![Lock transient at typical](doc/plots/lock.png)
-
-The plot shows the offset of each feedback edge from its reference edge at the
-detector and the control voltage, from the `loop` run at typical named above.
-After the pump is enabled at 40 ns the error grows for about 70 ns before vctrl
-starts to move, then the loop pulls in by about 250 ns and the rest is the slow
-tail of the filter's zero. The cause of that first delay has not been traced yet
-(the detector's state after the operating point and the class-C step still
-settling are both candidates). The tuning curves of the 16 bands at the
-three corners, from the `vco` bench of the same run, are in
-`doc/plots/tuning.png`.
-
-Design targets that are not rows of the specification are printed by the block
-benches. These still miss their targets: the core's power in run mode (9.4 mW
-at typical against 4 mW planned), the Kvco spread over the inner window (14.8%
-at typical and 27.9% at the fast corner against 12%), the class-C frequency
-shift (0.67% at slow and 0.71% at fast against 0.5%) and the run amplitude at
-the fast corner (0.77 V against 0.7 V).
+Writes to read-only and unused addresses are ignored, and unused addresses read 0.
 
 ## Blocks
 
@@ -86,17 +102,31 @@ together and is included by the closed-loop deck. The coil is a pi model in
 
 | Block | Function |
 |---|---|
-| `vco_core` | Cross-coupled nfet_g5v0d10v5 pair with res_high_po gate bias and MIM DC blocks, start and class-C bias select, AC-coupled nfet_01v8 varactors biased from `vvar`, 4-bit MIM bank |
-| `bias` | Start and class-C gate bias, `vvar`, `vmid`, pump and buffer reference currents, amplitude and vctrl window thresholds |
+| `vco_core` | Cross-coupled thin-oxide pair with res_high_po gate bias and MIM DC blocks, start and class-C bias select, two AC-coupled varactor slices a side on MIM-decoupled taps, 4-bit MIM bank, run-mode compensation cell |
+| `bias` | `vtank` regulator (pfet pass device, 40 pF MIM), start and run gate bias from a replica of the pair, `vvar`, `vmid`, pump and buffer reference currents, amplitude threshold and the inner and full vctrl windows |
 | `refbuf` | Reference squaring buffer and the `ref_ok` missing-edge detector |
 | `pfd` | Tri-state detector with a reset delay and the `late` flag |
-| `cp` | Single-ended pump with `en`, `ref_ok` and `hold` |
+| `cp` | Single-ended pump with `en`, `ref_ok` and `hold`, bias lines kept alive while disabled |
 | `lpf` | Passive second-order filter |
 | `vmon` | vctrl window comparators |
 | `peakdet` | Tank peak detector and comparator |
 | `cml2cmos` | CML stage and CML-to-CMOS converter driving the divider and the LO port |
 | `tspc_div2_fast`, `tspc_div2` | TSPC divide-by-2 stages of the feedback divider |
 | `refdiv2`, `fbdiv4` | 75 MHz logic clock and 37.5 MHz band-counter clock |
+
+The logic is the SystemVerilog top `komtra_ctrl` in `rtl/`, one module a file. It
+synthesises in Yosys (`read_slang`, 949 generic cells and 163 flip-flops, no latch)
+and has not been through the OpenROAD flow yet.
+
+The real-number model is in `model/`, one SystemVerilog module a block under the
+top `komtra_analog`, run in Icarus. Edges and pump charge are placed exactly
+between the model's steps: the divider interpolates the oscillator's phase to find
+each crossing, and the filter is solved exactly for the pump current, which only
+changes at detector edges. `komtra/model.py` fits every parameter at a corner from
+short ngspice runs of the blocks (the bands at the start bias, a tuning run at the
+lock band with the class-C step and a vctrl staircase, the detector, the pump's
+charge per cycle and the filter's admittance) and takes the loop's bandwidth and
+phase margin from the fitted blocks with the detector's sampling delay.
 
 The open-loop extractor in `komtra/openloop.py` breaks the oscillator's loop with
 the virtual-ground transformation and applies the Randall-Hock corrected gain to
@@ -106,17 +136,53 @@ oscillators" (Szczepkowski and Farrell, section 2).
 
 ## The oscillator in run mode
 
-The pair starts at vb_start (0.72 vdd) with a large gain margin and is stepped
-to vb_run (0.53 vdd) once the amplitude has built. With no tail source nothing
-but the pair's own triode region would set the amplitude, which then grew to
-1.2 to 1.8 V a side and put 3 V across the thin-oxide varactors (`vco` bench on
-the schematic of the first core, without a limiter, described in
-`doc/failures/vco-amplitude-unlimited.md`). A diode-connected pfet_01v8 each way
-across the tank now limits the swing to 0.46 to 0.77 V (`amplitude_run_v` of the
-`vco` bench in the CI run named under Results, schematic). With the swing held there, a gate bias below threshold gives too
-little transconductance to keep the lowest band running at the slow corner, so
-the run bias is still about 0.1 V above the pair's threshold. Reaching a run
-bias below threshold is an open item in `signoff/pending`.
+With no tail source the pair switches into triode at the bottom of every cycle,
+so the swing follows the centre-tap voltage. A sweep of an ideal tank supply from
+0.6 to 1.3 V with the bands started at the start bias and stepped to 30 mV under
+threshold kept every band tried running, and only 0.6 V kept the run amplitude
+within 0.5 to 0.7 V at all three corners (`vco` bench trials, schematic, recorded
+in `doc/failures/vco-thick-pair-below-threshold.md` and the notes beside it). At
+that tap a thin-oxide pair stays within 1.95 V across every terminal pair, and the
+thick-oxide pair could not hold the top band below threshold at any width tried,
+so the pair is nfet_01v8 (30 fingers of 5 um a side). Nothing but the pair conducts
+across the tank.
+
+The run bias is a replica of the pair in weak inversion plus a fixed lift, so it
+tracks the pair's threshold over process and temperature. It sits 44 to 73 mV
+under the replica's own threshold at the three corners, 28 mV at slow and -40 °C
+and 81 mV at fast, 125 °C and 1.71 V (`bias` bench, schematic). Every band keeps
+running after the class-C step at the three corners and at the slow-cold
+crossing. At the fast-hot crossing codes 8 to 15 stop, because 81 mV under
+threshold is past what the core holds there (about 65 mV). This is the open item
+`classc-run-bias` in `signoff/pending`, with its three attempts in
+`doc/failures/vco-fast-hot-run-bias.md`.
+
+## Crossings
+
+Each block's shortest bench was run once at the two crossings that the
+specification's ranges allow, outside CI: the slow corner at -40 °C
+(`--corner ss_125C_1v71 --at temp=-40`) and the fast corner at 125 °C and 1.71 V
+(`--corner ff_n40C_1v89 --at temp=125 --at vdd=1.71`). All figures are from the
+schematic.
+
+| Bench | Slow, -40 °C | Fast, 125 °C, 1.71 V |
+|---|---|---|
+| `vco` | 16 bands running, run amplitude 0.656 V, Kvco spread 15.1%, boost stress 2.13 V | 8 of 16 bands running (codes 8 to 15 stop) |
+| `bias` | vb_run 28.0 mV under threshold, window taps within 7.4 mV | vb_run 81.3 mV under threshold, window taps within 9.3 mV |
+| `regulator` | vtank 0.600 V, phase margin 84.3° | vtank 0.586 V, phase margin 66.4°, 34.5 mV peak at the class-C step |
+| `pfd` | `late` right on lead, lag and aligned edges, reset pulse 485 ps | `late` right on all three, reset pulse 370 ps |
+| `pump` (cells before the last core change) | static phase error 90.8 ps, spur -61.4 dBc | 82.7 ps, -64.9 dBc |
+| `divider` | divides to 6.63 GHz, no failing start state | 8.63 GHz, none |
+| `monitors` | window error 13.6 mV, amp_ok trips at 0.222 V | 13.3 mV, 0.259 V |
+| `clocks` | `ref_ok` falls 0.683 us after the last edge | 0.345 us |
+
+The `vco` bench at the fast-hot crossing is the one block that stops working
+there, so that crossing is a row of the project's own (`bands_running_fast_hot`),
+held open in `signoff/pending`.
+
+## CPU time
+
+@CPU@
 
 ## Debugging the loop
 
@@ -130,19 +196,23 @@ SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=build/dev/loop \
     python3 benches/loop.py --behavioural pfd,cp
 ```
 
-With every block behavioural the loop locks in about 15 s, which is how it was
-first closed.
-
 ## Checking
 
-The project needs `ngspice` (45), Python 3 with NumPy, pytest and matplotlib, and
-the sign-off command `signoff`, which is installed on the design machines and is
-not part of this repository. Only a `signoff run` whose last line reads
-SIGNOFF PASS is signed off. Until every row of the specification is built and met,
-the run ends in SIGNOFF OPEN, and `signoff/pending` lists what is still open with
-its reason.
+The project needs `ngspice` (45), Icarus Verilog 13 (`iverilog` and `vvp`),
+Python 3 with NumPy, pytest and matplotlib, and the sign-off command `signoff`,
+which is installed on the design machines and is not part of this repository.
+Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Until every
+row of the specification is built and met, the run ends in SIGNOFF OPEN, and
+`signoff/pending` lists what is still open with its reason.
 
-The test command is
+The typical closed loop on transistors and its lock plot (about 30 minutes of one
+core) come from
+
+```
+make lock
+```
+
+and the tests and the sign-off from
 
 ```
 make check
@@ -153,6 +223,5 @@ which runs the unit tests and `signoff run signoff/komtra.toml`. CI calls it fro
 
 | Target | What it does |
 |---|---|
-| `make lock` | Typical closed loop on transistors, and the lock transient plot `doc/plots/lock.png` |
 | `make tuning` | Tuning curves at typical, `doc/plots/tuning.png` |
 | `make sweep-corners` | Closed loop at the slow and fast corners, outside CI |
