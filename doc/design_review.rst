@@ -5,8 +5,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part
 in it and who were asked to break it with worked cases. Later cases from a
 second reading of the plan are added below the first round. Each row gives the
 failing case, its severity, what the design does about it, and the test or run
-that covers it today. "Not covered yet" means that no test in the project
-exercises the case so far.
+that covers it today.
 
 First round
 -----------
@@ -27,15 +26,16 @@ First round
      - Misses the loop bandwidth at every corner
      - Bandwidth is the -3 dB point of the closed-loop phase transfer with the
        sampling delay. Icp 0.4 mA, R 5.3 kOhm, C1 45 pF, C2 2.4 pF with
-       Kvco 300 MHz/V.
-     - Not covered yet (the model bench is not built)
+       Kvco 300 MHz/V. The pump now runs at 0.44 mA, because the measured Kvco
+       at the inner window's low end is below 300 MHz/V at the fast corner.
+     - ``model`` rows loop_bandwidth and phase_margin at every corner.
    * - 2
      - Kvco varying by +/-30% over the window moves the bandwidth by 1.76
        times, more than the 4 to 6 MHz range allows.
      - Misses bandwidth and phase margin
      - Kvco held within +/-12% over the inner window, Icp*R within +/-5%.
      - ``vco`` bench prints the Kvco spread over the inner window at every
-       corner. The model rows are not built yet.
+       corner. ``model`` rows loop_bandwidth and phase_margin.
    * - 3
      - At 1.71 V a 200 MHz/V Kvco gives only 3.4% of fine range, and the
        class-C shift then pushes vctrl outside the pump's window.
@@ -43,31 +43,34 @@ First round
      - Fine range of at least 5% at 1.71 V, and ``vmon`` flags vctrl outside
        the inner window so that the band can be moved.
      - ``vco`` rows tuning_low, tuning_high and band_overlap. ``monitors``
-       bench for the window thresholds. The band correction itself needs the
-       logic, not built yet.
+       bench for the window thresholds. Logic bench cases for the band
+       correction in CLOSE and in STEP.
    * - 4
      - Lock was judged from a loose count alone, so it rose with the pump
        dead and could never drop.
      - False lock, no recovery
      - Lock needs the count within +/-1 of 128, no ``late`` sample over 64
        reference cycles, and vctrl inside the window.
-     - ``pfd`` bench shows ``late`` for lead and lag. The logic bench with a
-       dead pump is not built yet.
+     - ``pfd`` bench shows ``late`` for lead and lag. Logic bench cases with
+       the pump disabled, plain and with a band 0.1% fast, which must never
+       raise ``lock``. ``model`` row cold_start.
    * - 5
      - A dead oscillator, divider or reference froze the sequencer with
        ``lock`` high.
      - Blocks lock, false status
      - Every window also times out in the 75 MHz domain. ``ref_ok`` turns
        the pump off and clears ``lock`` without the logic clock.
-     - ``clocks`` bench times ``ref_ok`` at every corner. The logic cases are
-       not built yet.
+     - ``clocks`` bench times ``ref_ok`` at every corner. Logic bench cases
+       for a dead oscillator, a stopped /4 clock, a bank that cannot reach the
+       target (``cal_fail``) and the reference lost and returned.
    * - 6
      - Rewriting run while locked restarted the sequence, and boost followed
        by run could step the pair below threshold before it had started.
      - Blocks lock in normal use
      - The sequence starts only on a write from off, and the start bias is
        forced in every state before STEP.
-     - Not covered yet (logic)
+     - Logic bench cases for each order of mode writes, rewrites and writes
+       during calibration.
    * - 7
      - With the varactor gate on the tank the gate-to-channel voltage reached
        2.14 V at the fast corner and the C-V midpoint sat near the top of the
@@ -87,8 +90,9 @@ First round
      - False lock in the search
      - Buffer and divider divide correctly up to 1.1 times the VCO's highest
        frequency at each corner.
-     - ``divider`` bench at every corner, row divider_top (6.3 GHz). The
-       logic case is not built yet.
+     - ``divider`` bench at every corner, row divider_top (6.3 GHz). Logic
+       bench case with the divider dropping edges at the top band, which ends
+       in ``cal_fail`` with no false lock.
 
 Second reading
 --------------
@@ -115,8 +119,9 @@ behind them. Each was checked against the design as it stands.
      - The inner window is used only to choose the band in CLOSE and STEP. In
        LOCKED, ``vwin_lo`` and ``vwin_hi`` move to the full vctrl window.
        Mode changes and drift are to be tested from the inner window's edge.
-     - Not covered yet (logic, and a wide setting of the window levels).
-       Listed as open.
+     - ``bias`` has the ``wide`` select, and the ``monitors`` bench checks both
+       windows. Logic bench cases for the class-C shift and a drift from the
+       inner window's edge.
    * - 11
      - ``late`` sampled only at a delayed reference edge cannot see feedback
        that leads, because the reference edge resets both outputs before
@@ -127,7 +132,9 @@ behind them. Each was checked against the design as it stands.
        and ORs the two samples into ``late``. The logic must require the
        flag clear over the whole count window.
      - ``pfd`` bench rows late_on_lead, late_on_lag and late_clear_aligned
-       at every corner. The logic part is not built yet.
+       at every corner. The logic requires the flag clear over the whole
+       count window, and its fault (``logic_late_window``) keeps only the last
+       sample, which the logic bench catches.
    * - 12
      - After a lost reference the feedback keeps the detector's ``dn`` high
        until ``ref_ok`` falls, so the pump pulls vctrl to ground. When the
@@ -137,8 +144,9 @@ behind them. Each was checked against the design as it stands.
      - ``ref_ok`` low sets a flag asynchronously that holds ``lock`` low and
        sends the sequencer to SEARCH when the logic clock returns. Only
        SEARCH clears it.
-     - ``clocks`` bench times ``ref_ok`` (row ref_ok_timeout). The logic
-       case is not built yet and is listed as open.
+     - ``clocks`` bench times ``ref_ok`` (row ref_ok_timeout). Logic bench
+       cases for the reference lost while locked and during SEARCH, with
+       ``lock`` low until the loop has locked again.
    * - 13
      - The plan replaced the transistor lock run by two substitute runs at
        20 minutes, judged at typical alone. The specification allows the
@@ -277,7 +285,7 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - A run or boost write while locked re-enters STEP with ``lock`` held
        while the checks pass, and corrects the band only if vctrl leaves the
        window.
-     - Logic bench cases for run and boost written while locked, the class-C shift from the inner window's edge, and a shift carried past the full window.
+     - Logic bench cases for run and boost written while locked, the class-C shift from the inner window's edge, and a shift carried past the full window. With the parameter set spread to the fast corner, the case from the inner edge misses (the band moves once), because the class-C shift there is 0.99% against the 0.5% budget. It stays in the bench as a listed miss.
    * - 28
      - A lock test of 10 ppm and 5 ps of drift failed a healthy loop at
        1.0 us, since the slow pole leaves 5.2 ps of drift across the window.

@@ -34,7 +34,77 @@ built. It is tuned by a 4-bit switched MIM bank and AC-coupled nfet_01v8 varacto
 
 ## Results
 
-@RESULTS@
+Every figure below is from the schematic (no layout exists yet) and was printed by
+`signoff run signoff/komtra.toml` in a CI run on a clean clone of commit 7feb859.
+Limits are the specification's. Rows that are open stand in `signoff/pending` with
+their reason.
+
+| Row | Bench | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|---|
+| tuning_low | `vco` | <= 4.68 GHz | 4.259 | 4.176 | 4.356 |
+| tuning_high | `vco` | >= 4.92 GHz | 5.380 | 5.346 | 5.459 |
+| band_overlap | `vco` | >= 20 % | 76.0 | 71.0 | 79.3 |
+| thin_oxide_stress (stretch, run and boost) | `vco` | <= 1.95 V | 2.05 | 1.82 | 2.31 |
+| start_gain_margin | `openloop` | >= 6 dB | 12.8 | 10.6 | 10.8 |
+| amplitude_prediction (stretch) | `openloop` | <= 10 % | 24.7 | no figure | 14.6 |
+| loop_bandwidth | `model` | 4 to 6 MHz | 5.67 | 5.71 | 4.15 |
+| phase_margin | `model` | >= 55 deg | 59.0 | 56.7 | 58.5 |
+| cold_start | `model` | <= 20 us | 12.5 | 12.0 | 12.3 |
+| ref_spur | `pump` | <= -42 dBc | -69.3 | -67.5 | -72.8 |
+| lock_typical, lock_every_corner | `loop` | >= 1 | 1 | 1 | 1 |
+| static_phase_error | `loop` | <= 300 ps | 48.8 | 80.0 | 23.5 |
+| power (typical) | `loop` | <= 36 mW | 11.7 | | |
+| model_agreement (open) | `loop` | <= 20 % | 36.6 | 34.6 | 42.3 |
+| logic_bench (open, one listed miss) | `logic` | 0 failures | 1 | | |
+| logic_reset | `logic` | 0 unknowns | 0 | | |
+| ref_spur_mismatch (10 samples, worst) | `pump` | <= -42 dBc | -65.7 | | |
+| static_phase_error_mismatch (10 samples, worst) | `pump` | <= 300 ps | 87.2 | | |
+
+Rows of the project's own, from the design review and the block budgets:
+
+| Row | Bench | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|---|
+| run_bias_below_threshold | `vco` | >= 20 mV | 51.7 | 44.5 | 73.0 |
+| bands_running | `vco` | 16 | 16 | 16 | 16 |
+| bands_running_fast_hot (open, at 125 °C and 1.71 V) | `vco` | 16 | | | 8 |
+| late_on_lead, late_on_lag, late_clear_aligned | `pfd` | 1, 1, 0 | right | right | right |
+| pump_enable_current | `pump` | <= 5 % | 1.33 | 1.07 | 1.41 |
+| ref_ok_timeout | `clocks` | <= 1.0 us | 0.46 | 0.63 | 0.34 |
+| window_threshold_error | `monitors` | <= 20 mV | 5.7 | 10.7 | 7.4 |
+| amp_ok held in run and start, clear when stopped and quiet | `monitors` | 1 | 1 | 1 | 1 |
+| divider_top | `divider` | >= 6.3 GHz | 8.31 | 6.69 | 10.25 |
+| divider_start_states | `divider` | 0 failing | 0 | 0 | 0 |
+
+Of the planted faults, the same run caught `pump_tail_count` (a pump tail typed 15 units for 45, row static_phase_error_mismatch) and `lpf_c1_length` (C1 drawn 15 um long for 150 um, row phase_margin). The logic's fault `logic_late_window` could not be judged, because logic_bench already carries its listed miss, and it stands in `signoff/pending`.
+
+The jitter row and the five rows of the logic's OpenROAD flow are not built yet.
+The logic bench's one miss is the case `class_c_from_edge` with the parameter set
+spread to the fast corner: a run write while locked at the inner window's low edge
+carries vctrl past the full window there, so the band moves and `lock` drops once.
+It follows from the class-C shift at the fast corner (0.99% on the `vco` bench
+against a 0.5% budget), and it stays in the bench as a listed miss.
+
+The closed loop on transistors (`loop`) runs the whole deck of the corner for
+1.0 us from the preset band and vctrl with 0.4 ns of phase error, in run mode. The
+class-C step comes at 20 ns and the pump is enabled once the step has settled (20 ns
+plus the `vco` bench's settle time of 65 to 83 ns), with the detector idle. Over the
+last 32 reference cycles the offsets drift by 0.3 to 4.8 ps and spread by 0.2 to
+2.5 ps, well inside the lock test's 10 ps and 25 ps.
+
+![Lock transient at typical](doc/plots/lock.png)
+
+The plot shows the offset of each feedback edge from its reference edge at the
+detector and the control voltage, from a `loop` run at typical on the same cells
+(build/dev/lead, schematic, 48.8 ps as in CI). The shaded band is the lock test's
+window. The tuning curves of the 16 bands at the three corners are in
+`doc/plots/tuning.png` (from the `vco` runs of the same CI run).
+
+Design targets that are not rows still missed on the `vco` bench: the class-C
+shift at the fast corner (0.99% against 0.5%), the Kvco spread at the slow corner
+at -40 °C (15.1% against 12%), the run amplitude in the lowest band at the slow
+corner (0.495 V against 0.5 V) and the boost stress while `vtank` settles after
+enable (row thin_oxide_stress). The core draws 1.9 to 2.3 mW from `vtank` in run
+mode, against 4 mW planned.
 
 ## Modes and start-up
 
@@ -182,7 +252,22 @@ held open in `signoff/pending`.
 
 ## CPU time
 
-@CPU@
+The closed loop on transistors took 1369, 1255 and 1437 s of one core for its
+1.0 us deck at tt, ss and ff, plus 253, 227 and 296 s for the probe run before it,
+with the model's fits (305 to 344 s) running beside the deck in their own process
+(`loop_cpu_s`, `probe_cpu_s` and `model_cpu_s` of the CI run named under Results).
+The longest whole run, at ff, is 29 minutes, under the 30 minutes a corner above
+which the specification lets two shorter runs stand in its place, so the whole
+transistor loop runs at every corner and no substitute run is used.
+
+The whole CI run of commit 7feb859 took 62 minutes of wall time on 8 cores and
+about 265 core-minutes of CPU (the children of `signoff run`, read from the process's
+accounting). That is above the 200 core-minutes we aim at, and on a 2-core machine
+it would not fit in 120 minutes. The largest items are the three loops (about 95
+core-minutes with probes and fits), the `vco` bench (about 43, with the fast-hot
+crossing), the `openloop` bench (about 37) and the pump's ten mismatch samples,
+which its planted fault runs again (about 60 together). These are the benches to
+shorten next.
 
 ## Debugging the loop
 

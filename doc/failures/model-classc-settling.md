@@ -7,3 +7,17 @@ The response also starts the wrong way. In the tuning run of the model bench at 
 The tuning run now rests at vmid for 160 ns after the step, and the settling is fitted as a fast and a slow first-order state mixed by a share. A share above 1 carries the dip as a jump of the fast part. On the same run this gives a shift of 0.71%, a slow time constant of 12 ns and a residual of 0.05% rms (offline refit of the tuning record, schematic).
 
 The model still does not follow the closed-loop deck. There the class-C step comes at 20 ns, while the oscillator is still settling from the operating point (vtank fell from 0.651 V at 10 ns to 0.607 V at 40 ns and 0.596 V at 200 ns), and the deck's frequency rose from 4.78 GHz to 4.83 GHz in the 28 ns after the pump was enabled. Against that deck the refitted model reached a largest gap of 415% of the step, because its frequency after the step settles faster and about 0.6% higher than the deck's. A tuning run that takes its step at 20 ns as the deck does was tried, and gave 240% against the same deck.
+
+With the loop deck enabling the pump only after the class-C step has settled (20 ns plus the
+`vco` bench's settle time, 65 to 83 ns) and the model fitted beside the deck on the frozen
+cells, the gap came down to 39% of the step at tt_027C_1v80 and 45% at ff_n40C_1v89 (loop runs
+`final-loop` of the 0.4 mA pump, schematic). At ss_125C_1v71 the fit beside the deck stopped on
+its own residual check (0.52% rms), so that corner gave no figure. The limit is 20%, and the
+row stays open.
+
+| Attempt | Model against deck | Largest gap |
+|---|---|---|
+| 1 | one class-C time constant, deck stepping at 20 ns and closing at 40 ns | 117% |
+| 2 | fast and slow class-C states, same deck | 415% |
+| 3 | tuning run stepping at 20 ns like the deck | 240% |
+| 4 | deck closing after the class-C settle time, frozen cells | 39% tt, 45% ff, no figure at ss; with the pump at 0.44 mA in CI on commit 7feb859, 36.6% tt, 34.6% ss, 42.3% ff |
