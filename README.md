@@ -95,7 +95,7 @@ last 32 reference cycles the offsets drift by 0.3 to 4.8 ps and spread by 0.2 to
 
 The plot shows the offset of each feedback edge from its reference edge at the
 detector and the control voltage, from a `loop` run at typical on the same cells
-(build/dev/lead, schematic, 48.8 ps as in CI). The shaded band is the lock test's
+(the run `make lock` makes, schematic, 48.8 ps as in CI). The shaded band is the lock test's
 window. The tuning curves of the 16 bands at the three corners are in
 `doc/plots/tuning.png` (from the `vco` runs of the same CI run).
 

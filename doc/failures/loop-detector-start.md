@@ -15,10 +15,10 @@ The first reference edge set up, and for two cycles the detector held up for
 6.1 ns and dn only for the reset pulse. It left that state at 15.8 ns only because
 the feedback phase was still moving by about 100 ps a cycle during start-up, which
 let a reference edge fall inside a reset pulse. By the pump enable at 40 ns it read
-the lead correctly (dn 0.73 ns, up 0.36 ns), but that was the start-up's doing, not
+the feedback's phase lead correctly (dn 0.73 ns, up 0.36 ns), but that was the start-up's doing, not
 the deck's.
 
 The `loop` bench now starts the reference three cycles before the pump enable and
 checks in the probe run that the feedback clock is already running by then. The
 first edge after the idle state is then a feedback edge, and the detector starts
-in the state that reads the lead as a lead.
+in the state that reads a feedback lead as such.
