@@ -22,8 +22,8 @@ XRBP vbias gp vss sky130_fd_pr__res_high_po w=0.35 l=4.06 $ see above
 XRBN vbias gn vss sky130_fd_pr__res_high_po w=0.35 l=4.06 $ matches XRBP
 
 * bias select decode
-* The decode outputs drive the select gates and the compensation cell, whose off plates swing
-* with the tank. Gates are sized so that this kick stays within a few tens of mV.
+* The decode outputs drive the select gates and the compensation's channels, which the tank
+* kicks at its second harmonic. Gates are sized so that this kick stays within a few tens of mV.
 XI_ENB enb en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, holds enb against the select edges
 XI_ENBP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XI_ENB
 XI_SELB selb sel_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate loads only
@@ -34,18 +34,19 @@ XN_ST1 s_start selb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436
 XN_ST2 s_start enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XN_ST1
 XP_ST1 st_mid selb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pair at twice the width
 XP_ST2 s_start enb st_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XP_ST1
-XN_RU1 s_run sel_start vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds s_run against the compensation cell
+XN_RU1 s_run sel_start vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the select gates and the s_runb inverter
 XN_RU2 s_run enb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches XN_RU1
 XP_RU1 ru_mid sel_start vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stacked pair at twice the width
 XP_RU2 s_run enb ru_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XP_RU1
 XI_STB s_startb s_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate loads only
 XI_STBP s_startb s_start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-XI_RUB s_runb s_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate and divider loads only
-XI_RUBP s_runb s_run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XI_RUB s_runb s_run vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds s_runb against the compensation's channels
+XI_RUBP s_runb s_run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XI_RUB
 
-* The off compensation cell kicks s_run with the tank's second harmonic, and the select edges
-* kick enb and s_start. A small MIM on each holds them within a few tens of mV of the rail.
+* The compensation's channels kick s_runb with the tank's second harmonic, and the select edges
+* kick enb, s_start and s_run. A small MIM on each holds them within a few tens of mV of the rail.
 XCSR s_run vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+XCSRB s_runb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, takes the compensation channels' kick
 XCEN enb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 XCSS s_start vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 
@@ -60,10 +61,10 @@ XCB3 b3 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 * At the class-C step the gates and DC blocks hand about 0.5 pC from vb_start to vb_run, and
 * the reverse at every return to the start bias. The bias cell must absorb it, or the run bias
 * rises above threshold for as long as vb_run takes to recover.
-XTG_SN vb_start s_start vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm, static path
-XTG_SP vb_start s_startb vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for mobility
-XTG_RN vb_run s_run vbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XTG_SN
-XTG_RP vb_run s_runb vbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XTG_SP
+XTG_SN vb_start s_start vbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ ten times minimum, so vbias follows the step within the gates' own 6 ns
+XTG_SP vb_start s_startb vbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ twice the nfet for mobility
+XTG_RN vb_run s_run vbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matches XTG_SN
+XTG_RP vb_run s_runb vbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches XTG_SP
 
 * en = 0 pulls the gate bias to vss
 XM_OFF vbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, small
@@ -163,17 +164,21 @@ XH3NT bb3 x3_n vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, light on t
 XH3NB x3_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
 
 * class-C compensation
-* In run mode the pair's gate capacitance falls and the frequency rises, so a bank-style cell
-* driven by s_run adds the difference back.
-XCCP tank_p xc_p sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ centres the shift between the slow and fast corners
-XCCN tank_n xc_n sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ matches XCCP
-XSC xc_p s_run xc_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ scales with its plates like a bank bit
-XDCP xc_p s_run vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ full size, carries the second harmonic
-XDCN xc_n s_run vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matches XDCP
-XHCPT s_runb xc_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers
-XHCPB xc_p vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers
-XHCNT s_runb xc_n vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers
-XHCNB xc_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ as the bank's dividers
+* In run mode the pair's gate capacitance falls and the frequency rises by about 5.5%. A thin-oxide
+* MOS capacitor on each side, behind a MIM, is inverted in run mode (channel on s_runb, low) and
+* held out of inversion in start mode (channel at vdd), so it adds the difference back. Its oxide
+* follows the pair's over corners where a switched MIM moves by 11%.
+XCCP tank_p gc_p sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ about three times the MOS, so its corner hardly shows
+XCCN tank_n gc_n sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ matches XCCP
+XMCP s_runb gc_p s_runb vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.4 $ sets the run-mode step, l=0.5 as the varactors, lvt to invert fully at -40 C
+XMCN s_runb gc_n s_runb vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.4 $ matches XMCP
+XRCP vg_comp gc_p vss sky130_fd_pr__res_high_po w=0.35 l=9.44 $ 10 kohm, settles within the class-C step
+XRCN vg_comp gc_n vss sky130_fd_pr__res_high_po w=0.35 l=9.44 $ matches XRCP
+
+* Gate level 0.56 vdd, inverted over the run swing and within 1.95 V of vss at the start swing
+XRG1 vdd vg_comp vss sky130_fd_pr__res_high_po w=0.35 l=10.52 $ 11 kohm
+XRG2 vg_comp vss vss sky130_fd_pr__res_high_po w=0.35 l=13.75 $ 14 kohm, 72 uA, so the level recovers within the step
+XCG vg_comp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds the gate level at the step
 
 * estimated wire loads
 * tank buses, 150 um of metal 5 a side

@@ -14,17 +14,31 @@ from komtra.openloop import OpenLoopError, Port  # noqa: E402
 from komtra.presets import PRESETS  # noqa: E402
 
 COIL = Path("models/coil.spice")
-COARSE = np.arange(3.6e9, 7.01e9, 0.25e9)
 SMALL = 0.01
+
+# Coarse grid of each code. Its points are those of COARSE within SPAN of the zero phase
+# that the bank predicts for the code from the typical schematic's ends (codes 0 and 15
+# at the start bias). A zero phase outside that span fails the bench rather than being missed.
+COARSE = np.arange(3.6e9, 7.01e9, 0.25e9)
+ZERO_PHASE_ENDS = (5.85e9, 4.67e9)
+SPAN = 0.15
+
 # Incident drive levels, V. Beyond these the junctions of the 1.8 V devices on the tank
 # conduct so hard that a run can stall.
 RUN_LEVELS = [0.1, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0]
-SETTINGS = dict(points=100, settle_periods=30, measure_periods=10)
+
+# Small-signal runs settle within a few periods (loaded Q of 2 to 4). Under large drive
+# vtank sags and recovers over about 400 periods, so |G| is still moving after 30. The run
+# levels keep the 30 periods that amplitude_error_pct has been read at, with 50 steps a period.
+SMALL_SETTINGS = dict(points=100, settle_periods=6, measure_periods=6)
+RUN_SETTINGS = dict(points=50, settle_periods=30, measure_periods=10)
 
 # closed-loop transient in run mode, ns
 STEP_AT = 20
-RUN_SETTLE = 200
+RUN_SETTLE = 130
 STOPPED = 0.01          # V, single-ended amplitude below which the core counts as stopped
+DRIFT_SPAN = 20         # ns
+DRIFT_LIMIT = 0.005     # largest relative change of the run amplitude over DRIFT_SPAN
 
 PORT1 = Port("loop_in", "tank_n")
 PORT2 = Port("tank_p", "tank_n")
@@ -97,7 +111,24 @@ def closed_loop(folder, includes, code):
     last = time >= time[-1] - 2e-9
     if np.ptp(half[last]) / 2 < STOPPED:
         return None
-    return openloop.steady_amplitude(time, half)
+    steady = openloop.steady_amplitude(time, half)
+    drift = openloop.amplitude_drift(time, half, DRIFT_SPAN * 1e-9)
+    if abs(drift) > DRIFT_LIMIT:
+        raise OpenLoopError(f"the amplitude still moved by {drift:.2%} over the last {DRIFT_SPAN} ns, "
+                            f"more than {DRIFT_LIMIT:.1%}")
+    return steady
+
+
+def coarse_grid(code):
+    """Points of COARSE within SPAN of the zero phase predicted for CODE.
+
+    The bank's capacitance is linear in the code, so 1/f^2 is interpolated between the ends.
+    """
+    if code not in range(16):
+        raise OpenLoopError(f"band code {code} is not one of 0 to 15")
+    first, last = ZERO_PHASE_ENDS
+    expected = (first ** -2 + code / 15 * (last ** -2 - first ** -2)) ** -0.5
+    return COARSE[np.abs(COARSE / expected - 1) <= SPAN]
 
 
 def lock_band():
@@ -122,8 +153,8 @@ def main():
     margins = {}
     for code in sorted({0, 15, band}):
         bench = opened + testbench("vco_core_open", code, "{vdd}")
-        small = openloop.small_signal(bench, PORT1, PORT2, COARSE, folder / f"small{code}",
-                                      incident=SMALL, includes=includes, **SETTINGS)
+        small = openloop.small_signal(bench, PORT1, PORT2, coarse_grid(code), folder / f"small{code}",
+                                      incident=SMALL, includes=includes, **SMALL_SETTINGS)
         margins[code] = small.gain_db
         print(f"gain_margin_code{code}_db = {small.gain_db:.3f}")
         print(f"zero_phase_code{code}_ghz = {small.frequency / 1e9:.4f}")
@@ -152,7 +183,7 @@ def main():
     run_bench = opened + testbench("vco_core_open", band, "0")
     try:
         run = openloop.compression(run_bench, PORT1, PORT2, frequency, folder / "run",
-                                   RUN_LEVELS, bisections=3, includes=includes, **SETTINGS)
+                                   RUN_LEVELS, bisections=3, includes=includes, **RUN_SETTINGS)
     except openloop.NoCompression as error:
         peak = max(error.levels, key=lambda row: row[2])
         print(f"run_peak_gain_db = {20 * np.log10(peak[2]):.3f}")

@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -22,30 +23,47 @@ EDGE = 2e-9
 # falling clock edges half a period later never sit on a window's end.
 WINDOW_LEAD = PERIOD / 4
 LOOP_STEP = 10e-12
-VCO_STEP = 1 / TARGET_HZ / 50
+# The trapezoidal rule slows the tank by (2 pi f h)^2 / 12, so the gain run corrects every
+# frequency for its step. Corrected, 30 steps a cycle gave the frequencies of 50 steps within
+# 0.01% and Kvco within 0.3% at tt.
+VCO_STEP = 1 / TARGET_HZ / 30
 
 # Balance search, one run of three lags per try. The lags stay within 20 ps of each other,
-# because the pump's current at 150 MHz is interpolated between them as well.
-WARM_CYCLES = 1
-SWEEP = (-20e-12, 0.0, 20e-12)
+# because the pump's current at 150 MHz is interpolated between them as well. A run needs no
+# warm-up cycle, because the detector starts idle and the pump's bias lines at DC. Without
+# one the charges at typical moved by at most 0.16 fC and the balance by 0.15 ps.
+# A run pauses after its second cycle and takes the third only when the first two leave zero
+# unbracketed. The first guesses at the low and high points lay above their balance at tt
+# and ff, so the second cycle looks below the first.
+SWEEP = (0.0, -20e-12, 20e-12)
 SEARCH_RUNS = 6
 # a feedback edge ahead of the first reference edge must still fall after time zero
 SEARCH_LIMIT = EDGE - 0.2e-9
+# A working pump balanced between 28 ps ahead and 5 ps behind at the lock point, over the
+# three corners and ten mismatch samples at typical, so its search starts 10 ps ahead.
+LOCK_BALANCE = -10e-12
 # At a fixed lag the net charge per cycle moves by about 90 fC per volt of vctrl at every
-# corner (schematic). Over the pump current that gives the first guess of how far the
-# balance moves with vctrl.
+# corner (schematic). Over the slope of the charge against lag at the lock point that
+# gives the first guess of how far the balance moves with vctrl.
 CHARGE_PER_VOLT = 90e-15
 
-# pump enable, 1.5 ns ahead of the first reference edge
+# Pump enable, 1.5 ns ahead of the first reference edge. Its runs may take steps of up to
+# 20 ps, because the enable error compares two runs with the same pulses. Against 10 ps the
+# charges moved by up to 0.8 fC of 410 fC and the errors by less than 0.02 points at tt and ff.
 ENABLE_LAG = 1e-9
 ENABLE_LEAD = 1.5e-9
+ENABLE_STEP = 20e-12
 
-# oscillator gain, run mode after the class-C step
+# Oscillator gain, run mode after the class-C step. Each level still settles 7 ns after its
+# step, and levels of 9 ns measured over their last 2 ns, at 30 corrected steps a cycle, kept
+# Kvco within 1% of 12 ns levels measured over 5 ns at 50 steps at tt, ss and ff. The first
+# level waits 60 ns for the class-C step, because 45 ns moved Kvco at the lock point by 2.2%
+# at ss.
 SELECT_AT = 12e-9
 CLASSC_SETTLE = 60e-9
 KVCO_STEP = 0.05
-DWELL = 12e-9
-MEASURE = 5e-9
+DWELL = 9e-9
+MEASURE = 2e-9
 # The drift between the two lower levels of a point may be as large as the step itself,
 # because only its curvature over two dwells enters the gain, a few percent at most.
 DRIFT_LIMIT = 1.0
@@ -75,8 +93,12 @@ def lock_point(corner):
     return band, vctrl
 
 
+def corners(points):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    return f"pwl({corners(points)})"
 
 
 def steps(levels, vdd, edge=100e-12):
@@ -84,7 +106,7 @@ def steps(levels, vdd, edge=100e-12):
     points = [(0.0, vdd * levels[0][1])]
     for at, high in levels[1:]:
         points += [(at, points[-1][1]), (at + edge, vdd * high)]
-    return pwl(points)
+    return points
 
 
 def feedback_source(vdd, lags, cycles):
@@ -98,29 +120,30 @@ def feedback_source(vdd, lags, cycles):
         fall = EDGE + k * PERIOD + lag
         rise = fall + PERIOD / 2
         points += [(fall, vdd), (fall + 50e-12, 0.0), (rise, 0.0), (rise + 50e-12, vdd)]
-    return pwl(points)
+    return points
 
 
 def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True,
-         lags=None, cycles=0, hold="held", pump_on=None, core_on=False, start_ic=None, kick=False,
-         vectors=("i(vhold)", "v(vctrl)"), analysis=None):
+         lags=None, cycles=0, pump_on=None, core_on=False, start_ic=None, nodeset=None, kick=False,
+         vectors=("i(vhold)", "v(vctrl)"), analysis=None, control=True, klu=True):
     """The bench netlist. Without LOOP it stops after the oscillator and its bias.
 
     Every kit device of the oscillator deck comes first and in the same order in the
     loop deck, so that a mismatch sample draws the same devices in every run. Only the
     sources and the initial state change between runs.
 
-    VCTRL is a level or a list of (time, level) for the holding source, and HOLD is held
-    (through 1 ohm) or tee (held at DC only, for an ac run).
+    VCTRL is a level or a list of (time, level) for the source that holds vctrl through 1 ohm.
     LAGS gives the feedback lag of each cycle (none for still clocks), PUMP_ON a list of
     (time, high) for the pump's enable, START_IC the (up, dn) detector state at the
-    operating point, and ANALYSIS control lines in place of the transient.
+    transient's operating point, NODESET the state at any other operating point (START_IC
+    unless given), and ANALYSIS control lines in place of the transient. Without CONTROL
+    the deck holds the circuit only, for a session that sends its own commands. KLU gives
+    the default solver's transients in less time, but not its ac results, so an ac run
+    goes without it.
     """
-    if hold not in ("held", "tee"):
-        raise BenchError(f"unknown hold mode {hold}")
     bits = [(code >> index) & 1 for index in range(4)]
-    hold_source = pwl(vctrl) if isinstance(vctrl, list) else f"dc {vctrl}"
-    select = steps([(0.0, 0), (SELECT_AT, 1)] if core_on else [(0.0, 1)], vdd)
+    hold_source = pwl(vctrl) if isinstance(vctrl, list) else f"dc {vctrl} ac 1"
+    select = pwl(steps([(0.0, 0), (SELECT_AT, 1)] if core_on else [(0.0, 1)], vdd))
     kick_source = "pwl(0 0 0.2n 0 0.3n 20u 0.4n 0)" if kick else "dc 0"
     lines = [
         "* detector, pump and filter testbench",
@@ -151,10 +174,9 @@ def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True
         "XMsp sel_start sel_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XMsn sel_start sel_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "",
-        "* vctrl held through 1 ohm, or at DC only through a choke",
+        "* vctrl held through 1 ohm",
         f"Vhold hold_src 0 {hold_source}",
-        *(["Rhold hold_src hold_choke 1", "Lhold hold_choke vctrl 1", "Iprobe vss vctrl dc 0 ac 1"]
-          if hold == "tee" else ["Rhold hold_src vctrl 1"]),
+        "Rhold hold_src vctrl 1",
         "",
     ]
     if loop:
@@ -162,8 +184,9 @@ def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True
             ref = fb = f"dc {vdd}"
         else:
             ref = f"pulse({vdd} 0 {EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})"
-            fb = feedback_source(vdd, lags, cycles)
+            fb = pwl(feedback_source(vdd, lags, cycles))
         up, dn = start_ic or (0, 0)
+        set_up, set_dn = nodeset or (up, dn)
         lines += [
             "* window monitor on vctrl, flip-flop inputs on its flags",
             "Xmon vctrl vwin_lo vwin_hi bias_en vc_lo vc_hi vdd vss vmon",
@@ -171,7 +194,7 @@ def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True
             "Chi vc_hi vss 5f",
             "",
             "* pump enable from the logic, reference present",
-            f"Vpen pensrc 0 {steps(pump_on or [(0.0, 1)], vdd)}",
+            f"Vpen pensrc 0 {pwl(steps(pump_on or [(0.0, 1)], vdd))}",
             "Rpen pensrc pen_in 50",
             "XMpp cp_en_b pen_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
             "XMpn cp_en_b pen_in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
@@ -198,20 +221,26 @@ def deck(header, netlist, coil, vdd, name, stop, step, code, vctrl, *, loop=True
             "* Start the detector in a known state. A flip-flop left set by the operating point can",
             "* make it read a lag L as a lead of one period less L, with long dn pulses.",
             f".ic v(xpfd.qu)={vdd * up} v(xpfd.qd)={vdd * dn}",
-            f".nodeset v(xpfd.qu)={vdd * up} v(xpfd.qd)={vdd * dn}",
+            f".nodeset v(xpfd.qu)={vdd * set_up} v(xpfd.qd)={vdd * set_dn}",
             "",
         ]
-    run = analysis or [
-        f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
-        f"wrdata {name}.txt {' '.join(vectors)}",
-    ]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", *run, ".endc", ".end", ""]
+    if klu:
+        lines += [".options klu", ""]
+    if control:
+        run = analysis or [
+            f"save {' '.join(vectors)}",
+            f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+            f"wrdata {name}.txt {' '.join(vectors)}",
+        ]
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", *run, ".endc"]
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
 class Bench:
     def __init__(self, header, netlist, vdd, folder, code):
         self.header, self.netlist, self.vdd, self.folder, self.code = header, netlist, vdd, folder, code
+        self.session = None
         self.coil = ROOT / "models" / "coil.spice"
         if not self.coil.is_file():
             raise BenchError("models/coil.spice is missing")
@@ -221,39 +250,101 @@ class Bench:
                 raise BenchError(f"{cell} is not among the bench's cells")
 
     def run(self, name, stop, step, vctrl, vectors, **options):
-        raw = options.pop("raw", False)
         text = deck(self.header, self.netlist, self.coil, self.vdd, name, stop, step, self.code,
                     vctrl, vectors=vectors, **options)
-        if raw:
-            return ngspice.run(text, self.folder, name)
         ngspice.run(text, self.folder, name, expect=[f"{name}.txt"])
         return ngspice.read_wrdata(self.folder / f"{name}.txt", list(vectors))
 
+    def open_session(self, vctrl):
+        """Session on the loop deck for the enable and balance runs, detector idle at the start."""
+        text = deck(self.header, self.netlist, self.coil, self.vdd, "loop", 0, LOOP_STEP, self.code,
+                    vctrl, lags=[0.0], cycles=1, control=False)
+        self.session = ngspice.Session(text, self.folder, "loop")
+        self.session.send("loop_vectors", ["save i(vhold)"])
+        return self.session
+
+    def loop_run(self, name, stop, vctrl, lags, pump_on=((0.0, 1),), step=LOOP_STEP, pause=None):
+        """Pump current into vctrl held at VCTRL, one feedback lag of LAGS a cycle, in the open
+        session. With PAUSE the transient halts there, and resume() takes it on to STOP."""
+        commands = [
+            f"alter @vfb[pwl] = [ {corners(feedback_source(self.vdd, lags, len(lags)))} ]",
+            f"alter @vpen[pwl] = [ {corners(steps(list(pump_on), self.vdd))} ]",
+            f"alter vhold dc={vctrl:.6g}",
+            "delete all",
+        ]
+        if pause is not None:
+            commands.append(f"stop when time > {pause:.6e}")
+        commands += [f"tran {step:.4g} {stop:.6e} 0 {step:.4g}", f"wrdata {name}.txt i(vhold)"]
+        self.session.send(name, commands, expect=[f"{name}.txt"])
+        return ngspice.read_wrdata(self.folder / f"{name}.txt", ["i(vhold)"])
+
+    def resume(self, name):
+        """The rest of the paused transient NAME."""
+        self.session.send(f"{name}_rest", ["delete all", "resume", f"wrdata {name}.txt i(vhold)"],
+                          expect=[f"{name}.txt"])
+        return ngspice.read_wrdata(self.folder / f"{name}.txt", ["i(vhold)"])
+
     # pump currents
 
-    def currents(self, vctrl):
-        """Up and dn currents at VCTRL, the detector held in each state from the operating point.
+    def currents(self, vctrl, points):
+        """Up and dn currents at VCTRL, the detector held in each state from the operating point,
+        and the impedance at vctrl at the reference frequency at each of POINTS.
 
         Each state starts at DC, because a tail whose branch has just switched after a long
         pulse kicks its bias line through its gate-drain capacitance for some 15 ns.
+
+        The impedance comes from the up run's deck ahead of its transient, with the detector
+        idle at the operating point, the filter and every load on vctrl and the pump enabled.
+        The holding source drives vctrl through its 1 ohm, so an impedance Z to ground sets
+        v(vctrl) to Z / (Z + 1 ohm) for a unit source. These runs keep the default solver,
+        because KLU moves the ac results and takes longer over their operating points.
         """
-        values = []
+        impedance = []
+        for name, value in points.items():
+            impedance += [
+                f"alter vhold dc={value:.6g}",
+                f"ac lin 1 {REFERENCE_HZ:g} {REFERENCE_HZ:g}",
+                "let zr = real(v(vctrl) / (1 - v(vctrl)))",
+                "let zi = imag(v(vctrl) / (1 - v(vctrl)))",
+                f"echo impedance_ohm {name} $&zr $&zi",
+            ]
+        values, log = [], ""
         for label, state in (("up", (1, 0)), ("dn", (0, 1))):
-            wave = self.run(f"current_{label}_{vctrl:.3f}", 2e-9, 0.1e-9, vctrl, ("i(vhold)",), start_ic=state)
+            name = f"current_{label}_{vctrl:.3f}"
+            analysis = [
+                "save i(vhold) v(vctrl)",
+                *(impedance if label == "up" else []),
+                f"alter vhold dc={vctrl:.6g}",
+                "tran 1e-10 2e-9 0 1e-10",
+                f"wrdata {name}.txt i(vhold)",
+            ]
+            text = deck(self.header, self.netlist, self.coil, self.vdd, name, 0, 0, self.code, vctrl,
+                        start_ic=state, nodeset=(0, 0) if label == "up" else None, analysis=analysis,
+                        klu=False)
+            log += ngspice.run(text, self.folder, name, expect=[f"{name}.txt"])
+            wave = ngspice.read_wrdata(self.folder / f"{name}.txt", ["i(vhold)"])
             # current into vctrl from the pump leaves through the holding source
             values.append(abs(float(wave["i(vhold)"][-1])))
-        return values
+
+        impedances = {}
+        for name in points:
+            match = re.findall(rf"^impedance_ohm {name}\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
+            if len(match) != 1:
+                raise BenchError(f"could not read the impedance at the {name} point")
+            impedances[name] = complex(float(match[0][0]), float(match[0][1]))
+        return values, impedances
 
     # balance point and pump current at the reference frequency
 
-    def charges(self, name, vctrl, lags, warm):
-        """Net pump charge and current phasor in each cycle of LAGS, after warm-up cycles at WARM."""
-        cycles = WARM_CYCLES + len(lags)
-        stop = EDGE + (cycles - 1) * PERIOD + PERIOD - WINDOW_LEAD + 0.1e-9
-        sequence = [warm] * WARM_CYCLES + list(lags)
-        wave = self.run(name, stop, LOOP_STEP, vctrl, ("i(vhold)",), lags=sequence, cycles=cycles)
+    @staticmethod
+    def cycles_end(count):
+        return EDGE + count * PERIOD - WINDOW_LEAD + 0.1e-9
+
+    @staticmethod
+    def charges(wave, count):
+        """Net pump charge and current phasor in each of the first COUNT cycles of WAVE."""
         charges, phasors = [], []
-        for k in range(WARM_CYCLES, cycles):
+        for k in range(count):
             start = EDGE + k * PERIOD - WINDOW_LEAD
             # current into vctrl from the pump leaves through the holding source
             charges.append(pump.net_charge(wave["time"], wave["i(vhold)"], start, start + PERIOD))
@@ -262,11 +353,19 @@ class Bench:
 
     def balance(self, label, vctrl, centre):
         """Feedback lag at which the pump's net charge per cycle is zero, searched from
-        CENTRE, and the pump's current at the reference frequency there."""
+        CENTRE, the pump's current at the reference frequency there and the slope of the
+        charge against lag in the last run."""
         offsets, charges, phasors = [], [], []
         for run in range(SEARCH_RUNS):
+            name = f"balance_{label}{run}"
             lags = [centre + step for step in SWEEP]
-            found, currents = self.charges(f"balance_{label}{run}", vctrl, lags, centre)
+            wave = self.loop_run(name, self.cycles_end(len(lags)), vctrl, lags, pause=self.cycles_end(2))
+            found, currents = self.charges(wave, 2)
+            try:
+                pump.zero_crossing(offsets + lags[:2], charges + found)
+                lags = lags[:2]
+            except pump.MeasurementError:
+                found, currents = self.charges(self.resume(name), len(lags))
             for lag, charge in zip(lags, found):
                 print(f"# {label} {vctrl:.3f} V  lag {lag * 1e12:8.2f} ps  net charge {charge * 1e15:8.3f} fC")
             offsets += lags
@@ -276,37 +375,15 @@ class Bench:
                 lag = pump.zero_crossing(offsets, charges)
             except pump.MeasurementError:
                 # the slope of the last run only, since the charge is not linear far from balance
-                centre = pump.next_offset(lags, found, SWEEP[-1], SEARCH_LIMIT)
+                centre = pump.next_offset(lags, found, max(SWEEP), SEARCH_LIMIT)
                 continue
             order = np.argsort(offsets)
             sorted_offsets = np.asarray(offsets)[order]
             sorted_phasors = np.asarray(phasors)[order]
             current = (np.interp(lag, sorted_offsets, sorted_phasors.real)
                        + 1j * np.interp(lag, sorted_offsets, sorted_phasors.imag))
-            return lag, complex(current)
+            return lag, complex(current), float(np.polyfit(lags, found, 1)[0])
         raise BenchError(f"no zero of the net charge at {vctrl:.3f} V after {SEARCH_RUNS} runs")
-
-    def impedances(self, points):
-        """Impedance at vctrl at the reference frequency at each point, with the filter and
-        every load on it, the pump enabled and idle."""
-        analysis = []
-        for name, value in points.items():
-            analysis += [
-                f"alter vhold dc={value:.6g}",
-                f"ac lin 1 {REFERENCE_HZ:g} {REFERENCE_HZ:g}",
-                "let zr = real(v(vctrl))",
-                "let zi = imag(v(vctrl))",
-                f"echo impedance_ohm {name} $&zr $&zi",
-            ]
-        log = self.run("impedance", 0, LOOP_STEP, list(points.values())[0], (), hold="tee",
-                       analysis=analysis, raw=True)
-        values = {}
-        for name in points:
-            match = re.findall(rf"^impedance_ohm {name}\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
-            if len(match) != 1:
-                raise BenchError(f"could not read the impedance at the {name} point")
-            values[name] = complex(float(match[0][0]), float(match[0][1]))
-        return values
 
     # enable
 
@@ -315,21 +392,23 @@ class Bench:
         pump that was enabled from the start.
 
         The pump is enabled 1.5 ns ahead of the first reference edge, so its first pulse
-        starts within 5 ns of the enable.
+        starts within 5 ns of the enable. The charges of the pump that was on from the start
+        come back as well, by lag.
         """
         stop = EDGE + PERIOD - WINDOW_LEAD + 0.1e-9
         start = EDGE - WINDOW_LEAD
-        errors = {}
+        errors, references = {}, {}
         for label, lag in (("up", ENABLE_LAG), ("dn", -ENABLE_LAG)):
             charges = []
             for case, enable in (("on", [(0.0, 1)]), ("enabled", [(0.0, 0), (EDGE - ENABLE_LEAD, 1)])):
-                wave = self.run(f"enable_{label}_{case}", stop, LOOP_STEP, vctrl, ("i(vhold)",),
-                                lags=[lag], cycles=1, pump_on=enable)
+                wave = self.loop_run(f"enable_{label}_{case}", stop, vctrl, [lag], pump_on=enable,
+                                     step=ENABLE_STEP)
                 charges.append(pump.net_charge(wave["time"], wave["i(vhold)"], start, start + PERIOD))
             errors[label] = pump.relative_error_pct(charges[1], charges[0])
+            references[lag] = charges[0]
             print(f"# enable {label}: first cycle {charges[1] * 1e15:.1f} fC, "
                   f"{charges[0] * 1e15:.1f} fC with the pump on from the start")
-        return errors
+        return errors, references
 
     # oscillator gain
 
@@ -362,8 +441,14 @@ class Bench:
             swing = np.ptp(difference[window]) / 2
             if swing < 0.1:
                 raise BenchError(f"run-mode swing of {swing:.3f} V at vctrl {level:.3f} V, the core has stopped")
-            frequencies.append(ngspice.frequency(time, difference, 0.0, start=end - MEASURE, stop=end))
-            print(f"# vctrl {level:.3f} V  {frequencies[-1] / 1e9:.5f} GHz  differential swing {swing:.3f} V")
+            spacing = np.mean(np.diff(time[window]))
+            if spacing < 0.99 * VCO_STEP:
+                raise BenchError(f"the solver's steps averaged {spacing * 1e12:.3f} ps at vctrl {level:.3f} V, "
+                                 f"so the correction for {VCO_STEP * 1e12:.3f} ps steps does not hold")
+            simulated = ngspice.frequency(time, difference, 0.0, start=end - MEASURE, stop=end)
+            frequencies.append(pump.trapezoidal_frequency(simulated, VCO_STEP))
+            print(f"# vctrl {level:.3f} V  {frequencies[-1] / 1e9:.5f} GHz ({simulated / 1e9:.5f} as simulated)  "
+                  f"differential swing {swing:.3f} V")
 
         gains, loads = {}, {}
         for k, name in enumerate(points):
@@ -384,6 +469,11 @@ class Bench:
         return gains, loads
 
 
+def cpu_of_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     header, netlist = ngspice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -396,34 +486,45 @@ def main():
     bench = Bench(header, netlist, vdd, folder, code)
     print(f"# band {code}, points " + ", ".join(f"{k} {v:.3f} V" for k, v in points.items()))
 
-    up, down = bench.currents(vdd / 2)
+    clock = cpu_of_children()
+    (up, down), impedances = bench.currents(vdd / 2, points)
     print(f"icp_up_ua = {up * 1e6:.2f}")
     print(f"icp_dn_ua = {down * 1e6:.2f}")
+    cpu = {"currents and impedance": cpu_of_children() - clock}
 
-    errors = bench.enable(points["lock"])
-    print(f"enable_up_error_pct = {errors['up']:.2f}")
-    print(f"enable_dn_error_pct = {errors['dn']:.2f}")
-    print(f"enable_current_error_pct = {pump.highest(errors)[1]:.2f}")
+    clock = cpu_of_children()
+    with bench.open_session(points["lock"]):
+        errors, references = bench.enable(points["lock"])
+        print(f"enable_up_error_pct = {errors['up']:.2f}")
+        print(f"enable_dn_error_pct = {errors['dn']:.2f}")
+        print(f"enable_current_error_pct = {pump.highest(errors)[1]:.2f}")
 
-    lags, currents = {}, {}
-    for name, value in points.items():
-        # the balance moves about linearly with vctrl, so the points already seen give a start
-        seen = [(points[key], lags[key]) for key in lags][-2:]
-        centre = 0.0
-        if len(seen) == 1:
-            centre = seen[0][1] + CHARGE_PER_VOLT / ((up + down) / 2) * (value - seen[0][0])
-        elif len(seen) == 2:
-            (v0, l0), (v1, l1) = seen
-            centre = l0 + (l1 - l0) * (value - v0) / (v1 - v0)
-        centre = float(np.clip(centre, -SEARCH_LIMIT, SEARCH_LIMIT))
-        lags[name], currents[name] = bench.balance(name, value, centre)
-        print(f"# {name} {value:.3f} V: balance with fb {lags[name] * 1e12:.2f} ps behind ref")
-    worst, lag = pump.highest({name: abs(value) for name, value in lags.items()})
-    print(f"# worst balance at the {worst} point")
-    print(f"static_phase_error_ps = {lag * 1e12:.2f}")
+        # The pump that was on from the start gave the charge 1 ns either side of zero lag at
+        # the lock point, which tells whether its balance lies far out, as with a broken tail.
+        # The balance then moves about linearly with vctrl. CHARGE_PER_VOLT fits the side
+        # above the lock point and the side below bends away from it, so the low point comes
+        # last, on the line through the other two.
+        centre = pump.balance_guess(-ENABLE_LAG, references[-ENABLE_LAG], ENABLE_LAG, references[ENABLE_LAG],
+                                    up, down, LOCK_BALANCE, SEARCH_LIMIT)
+        lags, currents = {}, {}
+        for name in ("lock", "high", "low"):
+            value = points[name]
+            if name == "high":
+                centre = lags["lock"] + CHARGE_PER_VOLT / slope * (value - points["lock"])
+            elif name == "low":
+                v0, v1, l0, l1 = points["lock"], points["high"], lags["lock"], lags["high"]
+                centre = l0 + (l1 - l0) * (value - v0) / (v1 - v0)
+            centre = float(np.clip(centre, -SEARCH_LIMIT, SEARCH_LIMIT))
+            lags[name], currents[name], slope = bench.balance(name, value, centre)
+            print(f"# {name} {value:.3f} V: balance with fb {lags[name] * 1e12:.2f} ps behind ref")
+        worst, lag = pump.highest({name: abs(value) for name, value in lags.items()})
+        print(f"# worst balance at the {worst} point")
+        print(f"static_phase_error_ps = {lag * 1e12:.2f}")
+    cpu["loop"] = cpu_of_children() - clock
 
+    clock = cpu_of_children()
     gains, loads = bench.gain(points)
-    impedances = bench.impedances(points)
+    cpu["gain"] = cpu_of_children() - clock
     spurs = {}
     for name, value in points.items():
         ripple = abs(currents[name] * impedances[name])
@@ -439,6 +540,8 @@ def main():
     print(f"# worst spur at the {worst} point")
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"kvco_mhz_per_v = {gains['lock'] / 1e6:.1f}")
+    print("# ngspice CPU time: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items()))
+    print(f"pump_cpu_s = {sum(cpu.values()):.1f}")
 
 
 if __name__ == "__main__":

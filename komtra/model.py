@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from komtra import loop, ngspice
+from komtra.spread import CORNER_SPREAD
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -94,23 +95,15 @@ def design_params():
     return params
 
 
-# How far each fitted block moved from typical at the slow and the fast corner, in
-# the model bench on the frozen schematic. Ratios scale the design value; the others
-# replace it. ref_ok_timeout is the clocks bench's figure, which the model does not fit.
-CORNER_SPREAD = (
-    {"vdd": 1.71, "band_top": 1.0082, "band_bottom": 0.9954, "tune_1": 1.040, "boost_tune_1": 0.937,
-     "icp": 0.848, "lpf_r": 1.191, "lpf_c1": 1.116, "lpf_c2": 1.164,
-     "classc_shift": -0.0044, "pfd_reset_delay": 488.9e-12, "ref_ok_timeout": 0.63e-6},
-    {"vdd": 1.89, "band_top": 1.0124, "band_bottom": 1.0173, "tune_1": 0.924, "boost_tune_1": 0.869,
-     "icp": 1.191, "lpf_r": 0.840, "lpf_c1": 0.889, "lpf_c2": 0.911,
-     "classc_shift": 0.0163, "pfd_reset_delay": 290.1e-12, "ref_ok_timeout": 0.34e-6},
-)
+# ref_ok time-out of the clocks bench at the slow and the fast corner, which the model
+# does not fit
+REF_OK_TIMEOUT = (0.63e-6, 0.34e-6)
 
 
 def spread_params():
     """Design sets moved as far as the slow and the fast corner move the fitted blocks, slow first."""
     sets = []
-    for spread in CORNER_SPREAD:
+    for spread, timeout in zip(CORNER_SPREAD, REF_OK_TIMEOUT):
         params = design_params()
         params["vdd"] = spread["vdd"]
         for code in range(16):
@@ -123,7 +116,7 @@ def spread_params():
         params["classc_shift"] = spread["classc_shift"]
         params["pfd_reset_delay"] = spread["pfd_reset_delay"]
         params["pfd_late_delay"] = spread["pfd_reset_delay"] + 0.5e-9
-        params["ref_ok_timeout"] = spread["ref_ok_timeout"]
+        params["ref_ok_timeout"] = timeout
         sets.append(params)
     return sets
 

@@ -29,6 +29,16 @@ def work_dir(default="build/dev/scratch"):
     return path
 
 
+# ngspice reads .spiceinit from the working folder, so every run pins one thread there
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+FATAL = re.compile(r"^.*(?:Error|error:|singular matrix|Timestep too small|could not find|"
+                   r"unknown subckt|Fatal).*$", re.MULTILINE)
+
+
+def fatal_lines(log):
+    return [line for line in FATAL.findall(log) if "warning" not in line.lower()]
+
+
 def run(deck, folder, name, expect=()):
     """Write DECK to FOLDER/NAME.spice and run it; EXPECT lists files it must write."""
     folder = Path(folder)
@@ -39,17 +49,14 @@ def run(deck, folder, name, expect=()):
     for item in expect:
         (folder / item).unlink(missing_ok=True)
 
-    # ngspice reads .spiceinit from the working folder, so pin one thread there
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name],
                             cwd=folder, stdin=subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}\n{tail(log)}")
-    fatal = re.findall(r"^.*(?:Error|error:|singular matrix|Timestep too small|"
-                       r"could not find|unknown subckt|Fatal).*$", log, re.MULTILINE)
-    fatal = [line for line in fatal if "warning" not in line.lower()]
+    fatal = fatal_lines(log)
     if fatal:
         raise SimulationError(f"ngspice reported an error in {deck_path}:\n" + "\n".join(fatal[:10]))
     for item in expect:
@@ -237,3 +244,72 @@ def flag_edges(time, value, swing, start, stop):
                 mid += [(float(t), edge) for t in found]
         counts.append(count)
     return sorted(mid), max(counts)
+
+
+class Session:
+    """One ngspice process in pipe mode on one deck, fed one group of commands at a time.
+
+    The kit's models are read and the mismatch drawn once for all runs of the session, which
+    saves about 2 s of CPU time a run. Each run alters the sources it needs and starts its
+    transient from a fresh operating point.
+    """
+
+    def __init__(self, text, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.spice").write_text(text)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.spice"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.groups = 0
+        self.send(name, ["set wr_singlescale", "set wr_vecnames"])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+        elif self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+    def send(self, name, commands, expect=()):
+        """Run COMMANDS, keep what ngspice printed as NAME.log and check it and the files in EXPECT."""
+        for item in expect:
+            (self.folder / item).unlink(missing_ok=True)
+        self.groups += 1
+        marker = f"@@ group {self.groups} done"
+        lines = []
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+            for line in self.process.stdout:
+                if line.strip() == marker:
+                    break
+                lines.append(line)
+            else:
+                raise SimulationError(f"ngspice stopped during {name} in {self.folder}\n"
+                                              + tail("".join(lines)))
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice stopped before {name} in {self.folder}")
+        log = "".join(lines)
+        (self.folder / f"{name}.log").write_text(log)
+        fatal = fatal_lines(log)
+        if fatal:
+            raise SimulationError(f"ngspice reported an error in {name}:\n" + "\n".join(fatal[:10]))
+        for item in expect:
+            if not (self.folder / item).is_file():
+                raise SimulationError(f"{name} did not write {item}\n{tail(log)}")
+        return log
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.stdout.read()
+        if self.process.wait() != 0:
+            raise SimulationError(f"ngspice exited {self.process.returncode} in {self.folder}")

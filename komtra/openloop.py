@@ -436,8 +436,15 @@ def small_signal(netlist, port1, port2, frequencies, folder, incident=2e-3, fine
                             "port 1 must be the loop's input and port 2 its output")
     crossings = zero_phase(coarse.frequency, coarse.gain)
     if crossings.size == 0:
+        phase = np.angle(coarse.gain)
+        if np.all(phase > 0):
+            where = "it stays above zero, so the zero-phase point lies above the searched span"
+        elif np.all(phase <= 0):
+            where = "it stays at or below zero, so the zero-phase point lies below the searched span"
+        else:
+            where = "it never falls from above zero to zero or below between neighbouring points"
         raise OpenLoopError("arg G does not fall through zero in the coarse sweep "
-                            f"({coarse.frequency[0]:.4g} to {coarse.frequency[-1]:.4g} Hz)")
+                            f"({coarse.frequency[0]:.4g} to {coarse.frequency[-1]:.4g} Hz): {where}")
     magnitude = np.abs(coarse.gain)
     centre = max(crossings, key=lambda f: np.interp(f, coarse.frequency, magnitude))
     sweeps = [coarse]
@@ -561,3 +568,31 @@ def steady_amplitude(time, value, periods=10, tolerance=0.01):
         raise OpenLoopError(f"amplitude still moving: {early:.4g} V then {late:.4g} V over "
                             f"{periods} periods each")
     return late, periods / (edges[-1] - edges[-periods - 1])
+
+
+def amplitude_drift(time, value, span, periods=10):
+    """Relative change of the fundamental amplitude over the last SPAN seconds.
+
+    The last PERIODS cycles are compared with the PERIODS cycles that end SPAN earlier.
+    A positive result means the amplitude is still growing.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 3:
+        raise OpenLoopError("amplitude_drift needs two equal one-dimensional records")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise OpenLoopError("amplitude_drift record holds a non-finite sample")
+    if span <= 0:
+        raise OpenLoopError("amplitude_drift needs a positive span")
+    tail = time >= time[-1] - (time[-1] - time[0]) / 4
+    edges = ngspice.crossings(time, value, float(np.mean(value[tail])), "rise")
+    if len(edges) < periods + 1:
+        raise OpenLoopError(f"only {len(edges)} rising crossings, need {periods + 1}")
+    earlier = np.nonzero(edges <= edges[-1] - span)[0]
+    if earlier.size == 0 or earlier[-1] < periods:
+        raise OpenLoopError(f"the record does not hold {periods} periods ending {span:.3g} s "
+                            "before its last period")
+    end = earlier[-1]
+    late = window_fundamental(time, value, edges[-periods - 1], edges[-1], periods)
+    early = window_fundamental(time, value, edges[end - periods], edges[end], periods)
+    return float((late - early) / late)

@@ -97,6 +97,36 @@ def next_offset(offsets, charges, step, limit):
     return float(np.clip(guess, -limit, limit))
 
 
+def balance_guess(early, early_charge, late, late_charge, current_up, current_dn, typical, limit):
+    """Start of the search for zero net charge, from the charge of one cycle at each of two
+    offsets well apart, EARLY below zero and LATE above it.
+
+    When the two charges differ in sign the balance lies between them, and the guess is
+    TYPICAL, the offset near which a working pump balances. When both are negative the
+    balance lies past LATE, where every second of extra lag lengthens the up pulse alone, so
+    the charge rises with CURRENT_UP. When both are positive it lies below EARLY and the
+    charge falls with CURRENT_DN in the same way. The guess stays within +-LIMIT.
+    """
+    for name, number in (("early", early), ("early charge", early_charge), ("late", late),
+                         ("late charge", late_charge), ("up current", current_up),
+                         ("dn current", current_dn), ("typical offset", typical), ("limit", limit)):
+        if not math.isfinite(number):
+            raise MeasurementError(f"the {name} is not finite ({number})")
+    if not early < 0 < late:
+        raise MeasurementError("the two offsets must lie either side of zero")
+    if current_up <= 0 or current_dn <= 0 or limit <= 0:
+        raise MeasurementError("the pump currents and the limit must be positive")
+    if late_charge <= early_charge:
+        raise MeasurementError("the net charge does not rise with the offset")
+
+    guess = typical
+    if early_charge > 0:
+        guess = early - early_charge / current_dn
+    elif late_charge < 0:
+        guess = late - late_charge / current_up
+    return float(np.clip(guess, -limit, limit))
+
+
 def phasor(time, value, frequency, start):
     """Complex amplitude (peak) of VALUE at FREQUENCY over the one period from START."""
     time = _clean("time", time)
@@ -124,6 +154,21 @@ def spur_dbc(kvco_hz_per_v, amplitude_v, reference_hz):
         if not math.isfinite(number) or number <= 0:
             raise MeasurementError(f"{name} must be positive and finite, got {number}")
     return 20 * math.log10(kvco_hz_per_v * amplitude_v / (2 * reference_hz))
+
+
+def trapezoidal_frequency(measured, step):
+    """Frequency of a tank that the trapezoidal rule shows at MEASURED with a fixed STEP.
+
+    The rule turns an oscillation at f into one that advances 2 atan(pi f h) a step, so the
+    tank runs slow by about (2 pi f h)^2 / 12, and this undoes it.
+    """
+    for name, number in (("frequency", measured), ("step", step)):
+        if not math.isfinite(number) or number <= 0:
+            raise MeasurementError(f"the {name} must be positive and finite, got {number}")
+    angle = math.pi * measured * step
+    if angle >= math.pi / 4:
+        raise MeasurementError(f"{1 / (measured * step):.1f} steps a cycle are too few to correct")
+    return math.tan(angle) / (math.pi * step)
 
 
 def gain(frequency_low, frequency_high, vctrl_low, vctrl_high):

@@ -83,6 +83,13 @@ def test_tank_gain_frequency_and_q(tank, tmp_path):
             or abs(20 * np.log10(np.abs(gain[2])) - 20 * np.log10(GM * RP)) > 0.05
 
 
+@pytest.mark.parametrize("low, high, side", [(0.7e9, 0.9e9, "above"), (1.1e9, 1.3e9, "below")])
+def test_zero_phase_outside_the_span_fails(tank, tmp_path, low, high, side):
+    with pytest.raises(OpenLoopError, match=f"lies {side} the searched span"):
+        openloop.small_signal(tank, INPUT, OUTPUT, np.linspace(low, high, 3), tmp_path,
+                              points=50, settle_periods=20, measure_periods=4)
+
+
 def test_reversed_ports_are_refused(tank, tmp_path):
     with pytest.raises(OpenLoopError, match="port 1 must be the loop's input"):
         openloop.small_signal(tank, OUTPUT, INPUT, np.arange(0.7e9, 1.31e9, 0.05e9), tmp_path)
@@ -185,3 +192,28 @@ def test_steady_amplitude_refuses_a_growing_oscillation():
         openloop.steady_amplitude(time, values)
     with pytest.raises(OpenLoopError, match="crossings"):
         openloop.steady_amplitude(time[:2000], values[:2000], periods=10)
+
+
+def test_amplitude_drift_of_known_ramps():
+    # envelopes moving by 20 mV over the 20 ns span, read at the last window's centre
+    time = np.linspace(0, 60e-9, 60001)
+    carrier = np.sin(2 * np.pi * 4.8e9 * time)
+    centre = 60e-9 - 5 / 4.8e9
+    growing = openloop.amplitude_drift(time, (0.5 + 1e6 * time) * carrier, 20e-9)
+    assert growing == pytest.approx(0.02 / (0.5 + 1e6 * centre), rel=0.03)
+    falling = openloop.amplitude_drift(time, (1.1 - 1e6 * time) * carrier, 20e-9)
+    assert falling == pytest.approx(-0.02 / (1.1 - 1e6 * centre), rel=0.03)
+    assert abs(openloop.amplitude_drift(time, 0.5 * carrier, 20e-9)) < 1e-4
+
+
+def test_amplitude_drift_refuses_a_short_or_broken_record():
+    time = np.linspace(0, 60e-9, 60001)
+    values = 0.5 * np.sin(2 * np.pi * 4.8e9 * time)
+    with pytest.raises(OpenLoopError, match="does not hold"):
+        openloop.amplitude_drift(time[:10000], values[:10000], 20e-9)
+    broken = values.copy()
+    broken[500] = np.nan
+    with pytest.raises(OpenLoopError, match="non-finite"):
+        openloop.amplitude_drift(time, broken, 20e-9)
+    with pytest.raises(OpenLoopError, match="equal"):
+        openloop.amplitude_drift(time, values[:-1], 20e-9)

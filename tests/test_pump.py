@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from komtra import pump
+from komtra import ngspice, pump
 
 FREF = 150e6
 
@@ -78,6 +78,39 @@ def test_next_offset_refuses_a_falling_charge():
         pump.next_offset([0.0, 40e-12], [4e-15, 2e-15], 40e-12, 1e-9)
 
 
+# first guess of the balance from two long-pulse cycles
+
+def test_balance_guess_is_the_typical_offset_between_the_two_cycles():
+    assert pump.balance_guess(-1e-9, -400e-15, 1e-9, 420e-15, 0.4e-3, 0.4e-3, -10e-12, 1.8e-9) == -10e-12
+    assert pump.balance_guess(-1e-9, -420e-15, 1e-9, 0.0, 0.4e-3, 0.4e-3, 5e-12, 1.8e-9) == 5e-12
+
+
+def test_balance_guess_beyond_either_cycle_follows_that_side_current():
+    # feedback far behind: the up pulse alone grows, so half the up current gives twice the distance
+    assert pump.balance_guess(-1e-9, -600e-15, 1e-9, -60e-15, 0.15e-3, 0.4e-3, -10e-12, 3e-9) == pytest.approx(1.4e-9)
+    assert pump.balance_guess(-1e-9, -600e-15, 1e-9, -60e-15, 0.3e-3, 0.4e-3, -10e-12, 3e-9) == pytest.approx(1.2e-9)
+    # feedback far ahead: the dn pulse alone grows
+    assert pump.balance_guess(-1e-9, 80e-15, 1e-9, 700e-15, 0.4e-3, 0.2e-3, -10e-12, 3e-9) == pytest.approx(-1.4e-9)
+    # never past the limit
+    far = pump.balance_guess(-1e-9, -600e-15, 1e-9, -300e-15, 0.15e-3, 0.4e-3, -10e-12, 1.8e-9)
+    assert far == pytest.approx(1.8e-9)
+
+
+def test_balance_guess_rejects_bad_input():
+    with pytest.raises(pump.MeasurementError):
+        pump.balance_guess(1e-9, -400e-15, -1e-9, 420e-15, 0.4e-3, 0.4e-3, 0.0, 1.8e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.balance_guess(0.5e-9, -400e-15, 1e-9, 420e-15, 0.4e-3, 0.4e-3, 0.0, 1.8e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.balance_guess(-1e-9, 420e-15, 1e-9, -400e-15, 0.4e-3, 0.4e-3, 0.0, 1.8e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.balance_guess(-1e-9, -400e-15, 1e-9, 420e-15, 0.0, 0.4e-3, 0.0, 1.8e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.balance_guess(-1e-9, -400e-15, 1e-9, 420e-15, 0.4e-3, 0.4e-3, float("inf"), 1.8e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.balance_guess(-1e-9, float("nan"), 1e-9, 420e-15, 0.4e-3, 0.4e-3, 0.0, 1.8e-9)
+
+
 # pump current at the reference frequency
 
 def test_phasor_of_a_known_sine_and_its_phase():
@@ -130,6 +163,35 @@ def test_spur_from_gain_and_ripple():
     for bad in (0.0, -1e-3, float("nan")):
         with pytest.raises(pump.MeasurementError):
             pump.spur_dbc(300e6, bad, FREF)
+
+
+def trapezoidal_tank(frequency, step, count):
+    """Zero-crossing frequency of an ideal LC tank integrated by the trapezoidal rule."""
+    omega = 2 * math.pi * frequency
+    system = np.array([[0.0, 1.0], [-omega ** 2, 0.0]])
+    update = np.linalg.solve(np.eye(2) - step * system / 2, np.eye(2) + step * system / 2)
+    state, samples = np.array([1.0, 0.0]), []
+    for _ in range(count):
+        samples.append(state[0])
+        state = update @ state
+    time = np.arange(count) * step
+    rises = ngspice.crossings(time, np.array(samples), 0.0, "rise")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+@pytest.mark.parametrize("per_cycle", [50, 30, 20])
+def test_trapezoidal_frequency_recovers_the_tank(per_cycle):
+    step = 1 / 4.8e9 / per_cycle
+    simulated = trapezoidal_tank(4.8e9, step, 60 * per_cycle)
+    assert simulated < 4.8e9 * (1 - 0.3 * (2 * math.pi / per_cycle) ** 2 / 12)
+    assert pump.trapezoidal_frequency(simulated, step) == pytest.approx(4.8e9, rel=1e-5)
+    assert pump.trapezoidal_frequency(simulated, 2 * step) > 1.002 * pump.trapezoidal_frequency(simulated, step)
+
+
+def test_trapezoidal_frequency_rejects_bad_input():
+    for frequency, step in ((float("nan"), 7e-12), (4.8e9, 0.0), (-4.8e9, 7e-12), (4.8e9, 1 / 4.8e9 / 3)):
+        with pytest.raises(pump.MeasurementError):
+            pump.trapezoidal_frequency(frequency, step)
 
 
 def test_gain_needs_rising_frequency_and_ordered_voltages():

@@ -217,6 +217,17 @@ thick-oxide pair could not hold the top band below threshold at any width tried,
 so the pair is nfet_01v8 (30 fingers of 5 um a side). Nothing but the pair conducts
 across the tank.
 
+Below threshold the pair's gate capacitance falls, and on its own the class-C step
+would raise the frequency by about 5.5% at every corner. A thin-oxide lvt MOS
+capacitor on each tank node, behind a MIM about three times its size, puts the
+difference back. Its channel sits on `s_runb`, low in run mode, where its gate at
+0.56 vdd keeps it inverted over the whole swing, and at vdd in start mode, where
+it never inverts. Because its step follows the oxide as the pair's does, the shift
+that remains is 0.06%, 0.19% and 0.05% at tt, ss and ff and 0.33% at slow and
+-40 °C (`vco` bench, schematic, see under Results), inside the 0.5% budget. A
+switched MIM in its place left 0.35 to 0.99%, because the kit moves the MIM by 11%
+between its corners (`doc/failures/vco-classc-compensation-mim.md`).
+
 The run bias is a replica of the pair in weak inversion plus a fixed lift, so it
 tracks the pair's threshold over process and temperature. It sits 44 to 73 mV
 under the replica's own threshold at the three corners, 28 mV at slow and -40 °C

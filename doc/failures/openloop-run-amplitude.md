@@ -6,7 +6,8 @@ falls back through 0 dB ("Using large signal S-parameters to design low power
 class-B and class-C CMOS cross-coupled voltage controlled oscillators",
 Szczepkowski and Farrell, section 4A). It compares that with a transient of the
 same core at the lock band, started at the start bias and stepped to the run bias
-at 20 ns, measured once the amplitude has settled 200 ns later. Both use the
+at 20 ns, measured once the amplitude has settled (200 ns later in these runs, 130 ns since).
+The new note `openloop-run-level-settling.md` traces part of the cause to `vtank`. Both use the
 `bias` cell, vctrl at vmid and the thin-oxide core frozen for the loop runs
 (schematic, `signoff sim signoff/komtra.toml openloop --corner CORNER`).
 
