@@ -441,13 +441,13 @@ class Bench:
             swing = np.ptp(difference[window]) / 2
             if swing < 0.1:
                 raise BenchError(f"run-mode swing of {swing:.3f} V at vctrl {level:.3f} V, the core has stopped")
-            spacing = np.mean(np.diff(time[window]))
-            if spacing < 0.99 * VCO_STEP:
-                raise BenchError(f"the solver's steps averaged {spacing * 1e12:.3f} ps at vctrl {level:.3f} V, "
-                                 f"so the correction for {VCO_STEP * 1e12:.3f} ps steps does not hold")
+            try:
+                step = pump.effective_step(time[window], VCO_STEP)
+            except pump.MeasurementError as error:
+                raise BenchError(f"at vctrl {level:.3f} V: {error}") from None
             simulated = ngspice.frequency(time, difference, 0.0, start=end - MEASURE, stop=end)
-            frequencies.append(pump.trapezoidal_frequency(simulated, VCO_STEP))
-            print(f"# vctrl {level:.3f} V  {frequencies[-1] / 1e9:.5f} GHz ({simulated / 1e9:.5f} as simulated)  "
+            frequencies.append(pump.trapezoidal_frequency(simulated, step))
+            print(f"# vctrl {level:.3f} V  {frequencies[-1] / 1e9:.5f} GHz ({simulated / 1e9:.5f} as simulated, rms step {step * 1e12:.3f} ps)  "
                   f"differential swing {swing:.3f} V")
 
         gains, loads = {}, {}

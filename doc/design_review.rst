@@ -83,7 +83,9 @@ First round
      - The closed-loop deck left no CPU margin in CI.
      - Misses the CI time aim
      - 1.0 us deck, block fits beside it, faults and layout budgeted.
-     - CPU time of the ``loop`` bench at typical, in the README.
+     - CPU time of the ``loop`` bench at every corner and CI's total, in the README.
+       The deck now runs 0.8 us, which the lock test passes at all three corners
+       (drift 6.0 ps at ss, the largest).
    * - 9
      - A first divider stage that drops edges at the top band makes that band
        read slow, and the search walks further up.
@@ -285,7 +287,7 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - A run or boost write while locked re-enters STEP with ``lock`` held
        while the checks pass, and corrects the band only if vctrl leaves the
        window.
-     - Logic bench cases for run and boost written while locked, the class-C shift from the inner window's edge, and a shift carried past the full window. With the parameter set spread to the fast corner, the case from the inner edge misses (the band moves once), because the class-C shift there is 0.99% against the 0.5% budget. It stays in the bench as a listed miss.
+     - Logic bench cases for run and boost written while locked, the class-C shift from the inner window's edge, and a shift carried past the full window. With the parameter set spread to the fast corner, the case from the inner edge missed once (the band moved), while the class-C shift there was 0.99% against the 0.5% budget. Since the class-C step goes into a MOS capacitor (shift 0.05 to 0.19% at the three corners) the case passes at every parameter set, and the bench has no listed miss.
    * - 28
      - A lock test of 10 ppm and 5 ps of drift failed a healthy loop at
        1.0 us, since the slow pole leaves 5.2 ps of drift across the window.

@@ -171,6 +171,24 @@ def trapezoidal_frequency(measured, step):
     return math.tan(angle) / (math.pi * step)
 
 
+def effective_step(time, largest, spread=0.1):
+    """Step to correct a trapezoidal record with: the rms of the solver's steps in TIME.
+
+    Each step of length h slows the tank by (2 pi f h)^2 / 12, so steps that vary add up as
+    their mean square. The solver never goes beyond LARGEST; steps that spread by more than
+    SPREAD (standard deviation over the mean) leave the first-order correction in doubt.
+    """
+    steps = np.diff(_clean("time", time, least=3))
+    if np.any(steps <= 0):
+        raise MeasurementError("the time points do not rise")
+    if steps.max() > largest * (1 + 1e-6):
+        raise MeasurementError(f"a step of {steps.max() * 1e12:.3f} ps exceeds the {largest * 1e12:.3f} ps limit")
+    if steps.std() > spread * steps.mean():
+        raise MeasurementError(f"the solver's steps spread by {100 * steps.std() / steps.mean():.1f}% of their "
+                               f"mean, more than the {100 * spread:.0f}% the correction allows")
+    return float(np.sqrt(np.mean(steps ** 2)))
+
+
 def gain(frequency_low, frequency_high, vctrl_low, vctrl_high):
     """Oscillator gain in Hz/V from two settled runs; it must rise with vctrl."""
     for number in (frequency_low, frequency_high, vctrl_low, vctrl_high):

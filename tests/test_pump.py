@@ -188,6 +188,42 @@ def test_trapezoidal_frequency_recovers_the_tank(per_cycle):
     assert pump.trapezoidal_frequency(simulated, 2 * step) > 1.002 * pump.trapezoidal_frequency(simulated, step)
 
 
+def trapezoidal_tank_steps(frequency, steps):
+    """Zero-crossing frequency of an ideal LC tank integrated by the trapezoidal rule with STEPS."""
+    omega = 2 * math.pi * frequency
+    system = np.array([[0.0, 1.0], [-omega ** 2, 0.0]])
+    state, samples, time = np.array([1.0, 0.0]), [1.0], [0.0]
+    for step in steps:
+        update = np.linalg.solve(np.eye(2) - step * system / 2, np.eye(2) + step * system / 2)
+        state = update @ state
+        samples.append(state[0])
+        time.append(time[-1] + step)
+    time = np.array(time)
+    rises = ngspice.crossings(time, np.array(samples), 0.0, "rise")
+    return (len(rises) - 1) / (rises[-1] - rises[0]), time
+
+
+def test_effective_step_corrects_a_record_of_uneven_steps():
+    largest = 1 / 4.8e9 / 30
+    steps = np.tile([largest, 0.9 * largest, largest, 0.95 * largest], 600)
+    simulated, time = trapezoidal_tank_steps(4.8e9, steps)
+    step = pump.effective_step(time, largest)
+    assert 0.9 * largest < step < largest
+    assert pump.trapezoidal_frequency(simulated, step) == pytest.approx(4.8e9, rel=2e-5)
+    # the largest step alone would over-correct by more than that
+    assert pump.trapezoidal_frequency(simulated, largest) > 4.8e9 * (1 + 5e-5)
+
+
+def test_effective_step_rejects_steps_it_cannot_correct():
+    largest = 7e-12
+    with pytest.raises(pump.MeasurementError):
+        pump.effective_step(np.arange(100) * 1.01 * largest, largest)
+    with pytest.raises(pump.MeasurementError):
+        pump.effective_step(np.cumsum(np.tile([largest, 0.5 * largest], 50)), largest)
+    with pytest.raises(pump.MeasurementError):
+        pump.effective_step(np.array([0.0, 1e-12, 1e-12, 2e-12]), largest)
+
+
 def test_trapezoidal_frequency_rejects_bad_input():
     for frequency, step in ((float("nan"), 7e-12), (4.8e9, 0.0), (-4.8e9, 7e-12), (4.8e9, 1 / 4.8e9 / 3)):
         with pytest.raises(pump.MeasurementError):

@@ -233,7 +233,7 @@ tracks the pair's threshold over process and temperature. It sits 44 to 73 mV
 under the replica's own threshold at the three corners, 28 mV at slow and -40 °C
 and 81 mV at fast, 125 °C and 1.71 V (`bias` bench, schematic). Every band keeps
 running after the class-C step at the three corners and at the slow-cold
-crossing. At the fast-hot crossing codes 8 to 15 stop, because 81 mV under
+crossing. At the fast-hot crossing codes 9 to 15 stop, because 81 mV under
 threshold is past what the core holds there (about 65 mV). This is the open item
 `classc-run-bias` in `signoff/pending`, with its three attempts in
 `doc/failures/vco-fast-hot-run-bias.md`.
@@ -244,15 +244,17 @@ Each block's shortest bench was run once at the two crossings that the
 specification's ranges allow, outside CI: the slow corner at -40 °C
 (`--corner ss_125C_1v71 --at temp=-40`) and the fast corner at 125 °C and 1.71 V
 (`--corner ff_n40C_1v89 --at temp=125 --at vdd=1.71`). All figures are from the
-schematic.
+schematic. The `vco`, `regulator` and `pump` rows were run again on the present
+oscillator core (MOS compensation and wider bias-select gates); the other benches
+hold no part of the core.
 
 | Bench | Slow, -40 °C | Fast, 125 °C, 1.71 V |
 |---|---|---|
-| `vco` | 16 bands running, run amplitude 0.656 V, Kvco spread 15.1%, boost stress 2.13 V | 8 of 16 bands running (codes 8 to 15 stop) |
+| `vco` | 16 bands running, run amplitude 0.667 V (0.623 V in the smallest band), class-C shift 0.33%, Kvco spread 17.9%, run stress 1.87 V, boost stress 2.23 V | 9 of 16 bands running (codes 9 to 15 stop) |
 | `bias` | vb_run 28.0 mV under threshold, window taps within 7.4 mV | vb_run 81.3 mV under threshold, window taps within 9.3 mV |
-| `regulator` | vtank 0.600 V, phase margin 84.3° | vtank 0.586 V, phase margin 66.4°, 34.5 mV peak at the class-C step |
+| `regulator` | vtank 0.600 V, phase margin 84.1° | vtank 0.586 V, phase margin 67.1°, 39.6 mV peak at the class-C step |
 | `pfd` | `late` right on lead, lag and aligned edges, reset pulse 485 ps | `late` right on all three, reset pulse 370 ps |
-| `pump` (cells before the last core change) | static phase error 90.8 ps, spur -61.4 dBc | 82.7 ps, -64.9 dBc |
+| `pump` | static phase error 106.2 ps, spur -58.7 dBc; over 10 mismatch samples at worst 136.6 ps and -56.3 dBc | 79.5 ps, -63.5 dBc; at worst 102.7 ps and -60.6 dBc |
 | `divider` | divides to 6.63 GHz, no failing start state | 8.63 GHz, none |
 | `monitors` | window error 13.6 mV, amp_ok trips at 0.222 V | 13.3 mV, 0.259 V |
 | `clocks` | `ref_ok` falls 0.683 us after the last edge | 0.345 us |
