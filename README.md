@@ -35,30 +35,30 @@ built. It is tuned by a 4-bit switched MIM bank and AC-coupled nfet_01v8 varacto
 ## Results
 
 Every figure below is from the schematic (no layout exists yet) and was printed by
-`signoff run signoff/komtra.toml` in a CI run on a clean clone of commit 7feb859.
+`signoff run signoff/komtra.toml` in a CI run on a clean clone of commit 6683477.
 Limits are the specification's. Rows that are open stand in `signoff/pending` with
 their reason.
 
 | Row | Bench | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| tuning_low | `vco` | <= 4.68 GHz | 4.259 | 4.176 | 4.356 |
-| tuning_high | `vco` | >= 4.92 GHz | 5.380 | 5.346 | 5.459 |
-| band_overlap | `vco` | >= 20 % | 76.0 | 71.0 | 79.3 |
-| thin_oxide_stress (stretch, run and boost) | `vco` | <= 1.95 V | 2.05 | 1.82 | 2.31 |
-| start_gain_margin | `openloop` | >= 6 dB | 12.8 | 10.6 | 10.8 |
-| amplitude_prediction (stretch) | `openloop` | <= 10 % | 24.7 | no figure | 14.6 |
-| loop_bandwidth | `model` | 4 to 6 MHz | 5.67 | 5.71 | 4.15 |
-| phase_margin | `model` | >= 55 deg | 59.0 | 56.7 | 58.5 |
-| cold_start | `model` | <= 20 us | 12.5 | 12.0 | 12.3 |
-| ref_spur | `pump` | <= -42 dBc | -69.3 | -67.5 | -72.8 |
+| tuning_low | `vco` | <= 4.68 GHz | 4.196 | 4.140 | 4.270 |
+| tuning_high | `vco` | >= 4.92 GHz | 5.244 | 5.253 | 5.286 |
+| band_overlap | `vco` | >= 20 % | 76.0 | 70.2 | 79.1 |
+| thin_oxide_stress (stretch, run and boost) | `vco` | <= 1.95 V | 2.10 | 1.80 | 2.46 |
+| start_gain_margin | `openloop` | >= 6 dB | 12.7 | 10.4 | 10.7 |
+| amplitude_prediction (stretch) | `openloop` | <= 10 % | 22.7 | 23.9 | 14.9 |
+| loop_bandwidth | `model` | 4 to 6 MHz | 4.35 | 5.72 | 4.06 |
+| phase_margin | `model` | >= 55 deg | 59.0 | 55.9 | 58.4 |
+| cold_start | `model` | <= 20 us | 12.5 | 12.8 | 12.3 |
+| ref_spur | `pump` | <= -42 dBc | -69.7 | -67.7 | -73.4 |
 | lock_typical, lock_every_corner | `loop` | >= 1 | 1 | 1 | 1 |
-| static_phase_error | `loop` | <= 300 ps | 48.8 | 80.0 | 23.5 |
+| static_phase_error | `loop` | <= 300 ps | 30.2 | 86.7 | 19.0 |
 | power (typical) | `loop` | <= 36 mW | 11.7 | | |
-| model_agreement (open) | `loop` | <= 20 % | 36.6 | 34.6 | 42.3 |
-| logic_bench (open, one listed miss) | `logic` | 0 failures | 1 | | |
+| model_agreement (open) | `loop` | <= 20 % | 33.5 | 29.7 | 42.5 |
+| logic_bench | `logic` | 0 failures | 0 | | |
 | logic_reset | `logic` | 0 unknowns | 0 | | |
-| ref_spur_mismatch (10 samples, worst) | `pump` | <= -42 dBc | -65.7 | | |
-| static_phase_error_mismatch (10 samples, worst) | `pump` | <= 300 ps | 87.2 | | |
+| ref_spur_mismatch (10 samples, worst) | `pump` | <= -42 dBc | -66.7 | | |
+| static_phase_error_mismatch (10 samples, worst) | `pump` | <= 300 ps | 93.2 | | |
 
 Rows of the project's own, from the design review and the block budgets:
 
@@ -66,45 +66,55 @@ Rows of the project's own, from the design review and the block budgets:
 |---|---|---|---|---|---|
 | run_bias_below_threshold | `vco` | >= 20 mV | 51.7 | 44.5 | 73.0 |
 | bands_running | `vco` | 16 | 16 | 16 | 16 |
-| bands_running_fast_hot (open, at 125 °C and 1.71 V) | `vco` | 16 | | | 8 |
+| bands_running_fast_hot (open, at 125 °C and 1.71 V) | `vco` | 16 | | | 9 (no figure read, see below) |
 | late_on_lead, late_on_lag, late_clear_aligned | `pfd` | 1, 1, 0 | right | right | right |
-| pump_enable_current | `pump` | <= 5 % | 1.33 | 1.07 | 1.41 |
+| pump_enable_current | `pump` | <= 5 % | 1.35 | 1.07 | 1.42 |
 | ref_ok_timeout | `clocks` | <= 1.0 us | 0.46 | 0.63 | 0.34 |
 | window_threshold_error | `monitors` | <= 20 mV | 5.7 | 10.7 | 7.4 |
 | amp_ok held in run and start, clear when stopped and quiet | `monitors` | 1 | 1 | 1 | 1 |
 | divider_top | `divider` | >= 6.3 GHz | 8.31 | 6.69 | 10.25 |
 | divider_start_states | `divider` | 0 failing | 0 | 0 | 0 |
 
-Of the planted faults, the same run caught `pump_tail_count` (a pump tail typed 15 units for 45, row static_phase_error_mismatch) and `lpf_c1_length` (C1 drawn 15 um long for 150 um, row phase_margin). The logic's fault `logic_late_window` could not be judged, because logic_bench already carries its listed miss, and it stands in `signoff/pending`.
+The same run caught all three planted faults: `pump_tail_count` (a pump tail typed 15
+units for 45; static_phase_error_mismatch read 1653 to 1798 ps), `logic_late_window`
+(the `late` flag stored at each cycle of the count window instead of held over
+it; logic_bench read 2 failures) and `lpf_c1_length` (C1 drawn 15 um long for 150 um; phase_margin read 9.5
+to 15.1 deg).
 
-The jitter row and the five rows of the logic's OpenROAD flow are not built yet.
-The logic bench's one miss is the case `class_c_from_edge` with the parameter set
-spread to the fast corner: a run write while locked at the inner window's low edge
-carries vctrl past the full window there, so the band moves and `lock` drops once.
-It follows from the class-C shift at the fast corner (0.99% on the `vco` bench
-against a 0.5% budget), and it stays in the bench as a listed miss.
+At the fast-hot crossing the `vco` bench printed `bands_running = 9` and then stopped,
+since the tuning cannot be measured with bands stopped, so signoff read no figure for
+the row. The jitter row and the five rows of the logic's OpenROAD flow are not built
+yet. The logic bench has no listed miss in this run: the case `class_c_from_edge`,
+which missed at the fast parameter set while the class-C shift there was 0.99%, now
+passes with the shift at 0.05 to 0.19%.
 
 The closed loop on transistors (`loop`) runs the whole deck of the corner for
-1.0 us from the preset band and vctrl with 0.4 ns of phase error, in run mode. The
+0.8 us from the preset band and vctrl with 0.4 ns of phase error, in run mode. The
 class-C step comes at 20 ns and the pump is enabled once the step has settled (20 ns
-plus the `vco` bench's settle time of 65 to 83 ns), with the detector idle. Over the
-last 32 reference cycles the offsets drift by 0.3 to 4.8 ps and spread by 0.2 to
-2.5 ps, well inside the lock test's 10 ps and 25 ps.
+plus the `vco` bench's settle time of 48 to 80 ns), with the detector idle. Over the
+last 32 reference cycles the offsets spread by 1.3, 3.0 and 0.6 ps and drift by 2.8,
+6.0 and -0.4 ps at tt, ss and ff, inside the lock test's 25 ps and 10 ps. At ss the
+offsets still creep by about 1.5 ps every 40 ns at the end of the run, as the gate
+bias and `vtank` settle (0.605 V to 0.595 V and 0.616 V to 0.604 V between the
+close and the window).
 
 ![Lock transient at typical](doc/plots/lock.png)
 
 The plot shows the offset of each feedback edge from its reference edge at the
-detector and the control voltage, from a `loop` run at typical on the same cells
-(the run `make lock` makes, schematic, 48.8 ps as in CI). The shaded band is the lock test's
-window. The tuning curves of the 16 bands at the three corners are in
-`doc/plots/tuning.png` (from the `vco` runs of the same CI run).
+detector and the control voltage, from the `loop` run at typical of the CI run above
+(schematic, 30.2 ps). The shaded band is the lock test's window. The tuning curves of
+the 16 bands at the three corners are in `doc/plots/tuning.png` (from the `vco` runs
+of the same CI run).
 
-Design targets that are not rows still missed on the `vco` bench: the class-C
-shift at the fast corner (0.99% against 0.5%), the Kvco spread at the slow corner
-at -40 °C (15.1% against 12%), the run amplitude in the lowest band at the slow
-corner (0.495 V against 0.5 V) and the boost stress while `vtank` settles after
-enable (row thin_oxide_stress). The core draws 1.9 to 2.3 mW from `vtank` in run
-mode, against 4 mW planned.
+Design targets that are not rows, as the `vco` bench of the same run printed them:
+the class-C shift is 0.06%, 0.19% and 0.05% at tt, ss and ff (0.33% at slow and
+-40 °C), inside the 0.5% budget. The Kvco spread over the inner window is 12.06%,
+7.8% and 10.2% (17.9% at slow and -40 °C) against the 12% target, which tt and the
+slow-cold crossing miss. The run amplitude is 0.51 to 0.65 V in every band at the
+three corners, inside 0.5 to 0.7 V. The boost stress while `vtank` settles after
+enable (2.10 V at tt, 2.46 V at ff) is the stretch row thin_oxide_stress; in run mode
+the stress is 1.89, 1.80 and 1.95 V. The core draws 2.1, 1.8 and 2.3 mW from `vtank`
+in run mode, against 4 mW planned.
 
 ## Modes and start-up
 
@@ -172,7 +182,7 @@ together and is included by the closed-loop deck. The coil is a pi model in
 
 | Block | Function |
 |---|---|
-| `vco_core` | Cross-coupled thin-oxide pair with res_high_po gate bias and MIM DC blocks, start and class-C bias select, two AC-coupled varactor slices a side on MIM-decoupled taps, 4-bit MIM bank, run-mode compensation cell |
+| `vco_core` | Cross-coupled thin-oxide pair with res_high_po gate bias and MIM DC blocks, start and class-C bias select, two AC-coupled varactor slices a side on MIM-decoupled taps, 4-bit MIM bank, lvt MOS capacitor behind a MIM on each tank node that puts back the pair's capacitance in run mode |
 | `bias` | `vtank` regulator (pfet pass device, 40 pF MIM), start and run gate bias from a replica of the pair, `vvar`, `vmid`, pump and buffer reference currents, amplitude threshold and the inner and full vctrl windows |
 | `refbuf` | Reference squaring buffer and the `ref_ok` missing-edge detector |
 | `pfd` | Tri-state detector with a reset delay and the `late` flag |
@@ -265,22 +275,25 @@ held open in `signoff/pending`.
 
 ## CPU time
 
-The closed loop on transistors took 1369, 1255 and 1437 s of one core for its
-1.0 us deck at tt, ss and ff, plus 253, 227 and 296 s for the probe run before it,
-with the model's fits (305 to 344 s) running beside the deck in their own process
-(`loop_cpu_s`, `probe_cpu_s` and `model_cpu_s` of the CI run named under Results).
-The longest whole run, at ff, is 29 minutes, under the 30 minutes a corner above
-which the specification lets two shorter runs stand in its place, so the whole
-transistor loop runs at every corner and no substitute run is used.
+The closed loop on transistors took 1059, 1028 and 1160 s of one core for its
+0.8 us deck at tt, ss and ff, plus 196, 149 and 214 s for the probe run before it,
+with the model's fits (267 to 287 s) running beside the deck in their own process
+(`loop_cpu_s`, `probe_cpu_s` and `model_cpu_s` of the CI run named under Results),
+about 77 core-minutes for the three. The longest whole run, at ff, is 23 minutes,
+under the 30 minutes a corner above which the specification lets two shorter runs
+stand in its place, so the whole transistor loop runs at every corner and no
+substitute run is used.
 
-The whole CI run of commit 7feb859 took 62 minutes of wall time on 8 cores and
-about 265 core-minutes of CPU (the children of `signoff run`, read from the process's
-accounting). That is above the 200 core-minutes we aim at, and on a 2-core machine
-it would not fit in 120 minutes. The largest items are the three loops (about 95
-core-minutes with probes and fits), the `vco` bench (about 43, with the fast-hot
-crossing), the `openloop` bench (about 37) and the pump's ten mismatch samples,
-which its planted fault runs again (about 60 together). These are the benches to
-shorten next.
+The whole CI run of commit 6683477 (`.ci/run` on a clean clone with an empty `HOME`,
+timed by the shell's `time`) took 42.9 minutes of wall time on 8 cores and 197.6
+core-minutes of CPU (196.2 user, 1.4 system), within the 200 core-minutes we aim at.
+On 2 cores that is about 100 minutes if both stay busy, inside the 120 minutes CI
+may have; it was not run on a 2-core machine. Against the run of commit 7feb859 (265
+core-minutes) the pump bench's gain and balance runs, the `openloop` bench and the
+loop deck (1.0 us to 0.8 us) were shortened. Before the loop's cut, a 1.0 us run at
+typical on the same cells (scratch run, schematic) was read again up to 0.8 us: it
+passed the lock test there with 2.8 ps of drift against 2.2 ps over its own last
+window, and 0.8 us runs at ss and ff then locked (the same figures as in CI).
 
 ## Debugging the loop
 
@@ -303,8 +316,8 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Until eve
 row of the specification is built and met, the run ends in SIGNOFF OPEN, and
 `signoff/pending` lists what is still open with its reason.
 
-The typical closed loop on transistors and its lock plot (about 30 minutes of one
-core) come from
+The typical closed loop on transistors and its lock plot (about 26 core-minutes and
+21 minutes of wall time, as its CI run took) come from
 
 ```
 make lock
