@@ -194,7 +194,7 @@ test) added rows 24 to 28, a rerun of the start of the typical loop added row
      - No corner runs in class C
      - ``vb_run`` from a diode-connected replica of the pair, offset below
        its threshold by design.
-     - ``bias`` bench (run_bias_margin_mv) at every corner and both crossings. ``vco`` rows run_bias_below_threshold, bands_running and bands_running_fast_hot. The fast-hot crossing is still open (codes 8 to 15 stop with the bias 81 mV under threshold).
+     - ``bias`` bench (run_bias_margin_mv) at every corner and both crossings. ``vco`` rows run_bias_below_threshold, bands_running and bands_running_fast_hot. The fast-hot crossing is still open (codes 9 to 15 stop with the bias 81 mV under threshold).
    * - 16
      - Undecoupled varactor bias taps behind 22 kOhm gate resistors put
        pole-zero pairs at 2.5 to 4.6 MHz, at the loop's crossover, costing 4

@@ -27,3 +27,8 @@ Attempts at holding every band below threshold, in order:
 | 1 | g5v0d10v5 pair, 150 to 450 um, 0.75 pF blocks, ideal 0.9 V tank supply | tt, 40 mV under threshold | code 15 stopped at every width (see vco-thick-pair-below-threshold) |
 | 2 | thin pair, 24 fingers, coil 2.7 nH, ideal biases | ss_125C_1v71, code 15 | held at 30 and 45 mV under threshold, stopped at 60 mV |
 | 3 | thin pair, 30 fingers, coil 2.29 nH, `bias` cell | fast-hot crossing, 81 mV under threshold | 8 of 16 bands held, all 16 at the other corners and the slow-cold crossing |
+
+The later change of the run-mode compensation (an lvt MOS capacitor in place of the switched
+MIM, with wider bias-select gates) was not an attempt at this crossing, but it moved it by one
+band: the `vco` bench at the fast-hot crossing on the present core held 9 of 16 bands (codes 9
+to 15 stop; scratch run `x-vco-fh`, schematic), and the row stays open with that figure.
