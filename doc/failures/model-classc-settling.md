@@ -21,7 +21,7 @@ row stays open.
 | 2 | fast and slow class-C states, same deck | 415% |
 | 3 | tuning run stepping at 20 ns like the deck | 240% |
 | 4 | deck closing after the class-C settle time, frozen cells | 39% tt, 45% ff, no figure at ss; with the pump at 0.44 mA in CI on commit 7feb859, 36.6% tt, 34.6% ss, 42.3% ff |
-| 5 | bias-select gates five times wider and the class-C step into a MOS capacitor (see the notes on the bias select and the compensation), so the oscillator settles in 48 to 80 ns after the step instead of creeping on | 29.7% to 42.5% over the three corners, worst at ff (loop run `l1222`, schematic) |
+| 5 | bias-select gates five times wider and the class-C step into a MOS capacitor (see the notes on the bias select and the compensation), so the oscillator settles in 48 to 80 ns after the step instead of creeping on | 29.7% to 42.5% over the three corners, worst at ff (loop run `l1222`, schematic); with the 0.8 us deck in CI on commit 6683477, 33.5% tt, 29.7% ss, 42.5% ff |
 
 Attempt 5 took out the slowest part of the creep: the old 2 and 4 um transmission gates of the
 bias select charged `vbias` for 40 ns and more after the step, which the fit could not follow.
