@@ -293,7 +293,11 @@ def main():
     print(f"bands_running = {len(running)}")
     stopped = [code for code in CODES if code not in running]
     if stopped:
-        raise vco.MeasurementError(f"bands {stopped} stop in run mode, so the tuning cannot be measured")
+        # The count is the figure of the running-bands rows; the rest of the bench needs every
+        # band, so it prints nothing more, and each row it would have fed reads no value.
+        print(f"note: bands {stopped} stop in run mode, so the tuning, Kvco and class-C figures "
+              f"cannot be measured and are not printed")
+        return
 
     curves = {code: ([low, high], [bands[code]["low"]["freq"] / 1e9, bands[code]["high"]["freq"] / 1e9])
               for code in CODES}

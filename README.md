@@ -66,7 +66,7 @@ Rows of the project's own, from the design review and the block budgets:
 |---|---|---|---|---|---|
 | run_bias_below_threshold | `vco` | >= 20 mV | 51.7 | 44.5 | 73.0 |
 | bands_running | `vco` | 16 | 16 | 16 | 16 |
-| bands_running_fast_hot (open, at 125 °C and 1.71 V) | `vco` | 16 | | | 9 (no figure read, see below) |
+| bands_running_fast_hot (open, at 125 °C and 1.71 V) | `vco` | 16 | | | 9 |
 | late_on_lead, late_on_lag, late_clear_aligned | `pfd` | 1, 1, 0 | right | right | right |
 | pump_enable_current | `pump` | <= 5 % | 1.35 | 1.07 | 1.42 |
 | ref_ok_timeout | `clocks` | <= 1.0 us | 0.46 | 0.63 | 0.34 |
@@ -81,9 +81,8 @@ units for 45; static_phase_error_mismatch read 1653 to 1798 ps), `logic_late_win
 it; logic_bench read 2 failures) and `lpf_c1_length` (C1 drawn 15 um long for 150 um; phase_margin read 9.5
 to 15.1 deg).
 
-At the fast-hot crossing the `vco` bench printed `bands_running = 9` and then stopped,
-since the tuning cannot be measured with bands stopped, so signoff read no figure for
-the row. The jitter row and the five rows of the logic's OpenROAD flow are not built
+At the fast-hot crossing the `vco` bench prints `bands_running = 9` and nothing
+after it, since the tuning cannot be measured with bands stopped. The jitter row and the five rows of the logic's OpenROAD flow are not built
 yet. The logic bench has no listed miss in this run: the case `class_c_from_edge`,
 which missed at the fast parameter set while the class-C shift there was 0.99%, now
 passes with the shift at 0.05 to 0.19%.
