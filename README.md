@@ -35,7 +35,9 @@ built. It is tuned by a 4-bit switched MIM bank and AC-coupled nfet_01v8 varacto
 ## Results
 
 Every figure below is from the schematic (no layout exists yet) and was printed by
-`signoff run signoff/komtra.toml` in a CI run on a clean clone of commit 6683477.
+`signoff run signoff/komtra.toml` in a CI run on a clean clone of commit a9dd252
+(the run of 6683477 before it printed the same figures, but no figure for
+bands_running_fast_hot).
 Limits are the specification's. Rows that are open stand in `signoff/pending` with
 their reason.
 
@@ -274,20 +276,35 @@ held open in `signoff/pending`.
 
 ## CPU time
 
-The closed loop on transistors took 1059, 1028 and 1160 s of one core for its
-0.8 us deck at tt, ss and ff, plus 196, 149 and 214 s for the probe run before it,
-with the model's fits (267 to 287 s) running beside the deck in their own process
-(`loop_cpu_s`, `probe_cpu_s` and `model_cpu_s` of the CI run named under Results),
-about 77 core-minutes for the three. The longest whole run, at ff, is 23 minutes,
+The closed loop on transistors took 1074, 1119 and 1114 s of one core for its
+0.8 us deck at tt, ss and ff, plus 258, 180 and 300 s for the probe run before it,
+with the model's fits (324 to 361 s) running beside the deck in their own process
+(`loop_cpu_s`, `probe_cpu_s` and `model_cpu_s` of the CI run of a9dd252), about 85
+core-minutes for the three. In the CI run of 6683477 the same runs took 1059, 1028
+and 1160 s, 196, 149 and 214 s, and 267 to 287 s, about 77 core-minutes. The longest
+whole run, at ff, is 24 minutes,
 under the 30 minutes a corner above which the specification lets two shorter runs
 stand in its place, so the whole transistor loop runs at every corner and no
 substitute run is used.
 
-The whole CI run of commit 6683477 (`.ci/run` on a clean clone with an empty `HOME`,
-timed by the shell's `time`) took 42.9 minutes of wall time on 8 cores and 197.6
-core-minutes of CPU (196.2 user, 1.4 system), within the 200 core-minutes we aim at.
-On 2 cores that is about 100 minutes if both stay busy, inside the 120 minutes CI
-may have; it was not run on a 2-core machine. Against the run of commit 7feb859 (265
+Two whole CI runs (`.ci/run` on a clean clone with an empty `HOME`, timed by the
+shell's `time`, 8 cores) ran the same simulations and printed the same figures.
+Their CPU time was not the same:
+
+| Commit | Wall time | CPU time (user + system) |
+|---|---|---|
+| 6683477 | 42.9 min | 197.6 core-minutes |
+| a9dd252 | 46.6 min | 224.6 core-minutes |
+
+The same ngspice runs took 10 to 30% more CPU in the second run (the probe runs
+196 to 258 s at tt, the fits 281 to 338 s), so the spread comes from how the
+runs shared the machine's cores, not from the work. The aim is about 200
+core-minutes: the first run met it and the second was 12% over. On 2 cores either
+run is 100 to 112 minutes if both cores stay busy, inside the 120 minutes CI may
+have, but this has not been run on a 2-core machine, so the margin is small. The
+model fits are the next place to cut: each fit runs a 292 ns tuning transient of the
+core (about 4.6 of the fit's 5.6 minutes at tt, read from the times of its files), and the CI run fits each corner three
+times (the `model` bench, the `loop` bench and the model fault). Against the run of commit 7feb859 (265
 core-minutes) the pump bench's gain and balance runs, the `openloop` bench and the
 loop deck (1.0 us to 0.8 us) were shortened. Before the loop's cut, a 1.0 us run at
 typical on the same cells (scratch run, schematic) was read again up to 0.8 us: it
