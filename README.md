@@ -84,8 +84,8 @@ it; logic_bench read 2 failures) and `lpf_c1_length` (C1 drawn 15 um long for 15
 to 15.1 deg).
 
 At the fast-hot crossing the `vco` bench prints `bands_running = 9` and nothing
-after it, since the tuning cannot be measured with bands stopped. The jitter row and the five rows of the logic's OpenROAD flow are not built
-yet. The logic bench has no listed miss in this run: the case `class_c_from_edge`,
+after it, since the tuning cannot be measured with bands stopped. The jitter row
+and the five rows of the logic's OpenROAD flow are not built yet. The logic bench has no listed miss in this run: the case `class_c_from_edge`,
 which missed at the fast parameter set while the class-C shift there was 0.99%, now
 passes with the shift at 0.05 to 0.19%.
 
@@ -109,12 +109,12 @@ of the same CI run).
 
 Design targets that are not rows, as the `vco` bench of the same run printed them:
 the class-C shift is 0.06%, 0.19% and 0.05% at tt, ss and ff (0.33% at slow and
--40 °C), inside the 0.5% budget. The Kvco spread over the inner window is 12.06%,
-7.8% and 10.2% (17.9% at slow and -40 °C) against the 12% target, which tt and the
+-40 °C in the crossing run outside CI), inside the 0.5% budget. The Kvco spread over the inner window is 12.06%,
+7.8% and 10.2% (17.9% at slow and -40 °C, same crossing run) against the 12% target, which tt and the
 slow-cold crossing miss. The run amplitude is 0.51 to 0.65 V in every band at the
 three corners, inside 0.5 to 0.7 V. The boost stress while `vtank` settles after
 enable (2.10 V at tt, 2.46 V at ff) is the stretch row thin_oxide_stress; in run mode
-the stress is 1.89, 1.80 and 1.95 V. The core draws 2.1, 1.8 and 2.3 mW from `vtank`
+the stress is 1.889, 1.804 and 1.945 V. The core draws 2.1, 1.8 and 2.3 mW from `vtank`
 in run mode, against 4 mW planned.
 
 ## Modes and start-up
