@@ -175,8 +175,9 @@ XMCN s_runb gc_n s_runb vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=7.25 
 XRCP vg_comp gc_p vss sky130_fd_pr__res_high_po w=0.35 l=9.44 $ 10 kohm, settles within the class-C step
 XRCN vg_comp gc_n vss sky130_fd_pr__res_high_po w=0.35 l=9.44 $ matches XRCP
 
-* Gate level 0.56 vdd, inverted over the run swing and within 1.95 V of vss at the start swing
-XRG1 vdd vg_comp vss sky130_fd_pr__res_high_po w=0.35 l=10.52 $ 11 kohm
+* Gate level 0.56 vdd, inverted over the run swing and within 1.95 V of vss in run mode.
+* At the larger start swing the gate still reaches 2.0 to 2.46 V above vss (open item boost-stress).
+XRG1 vdd vg_comp vss sky130_fd_pr__res_high_po w=0.35 l=10.52 $ 11 kohm, with XRG2 sets the 0.56 vdd level
 XRG2 vg_comp vss vss sky130_fd_pr__res_high_po w=0.35 l=13.75 $ 14 kohm, 72 uA, so the level recovers within the step
 XCG vg_comp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds the gate level at the step
 

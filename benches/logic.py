@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from komtra import model  # noqa: E402
+from komtra import model, ngspice  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "benches" / "logic_tb.sv"
@@ -285,7 +284,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     if not RTL:
         raise BenchError("no RTL in rtl/")
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = ngspice.children_cpu_s()
 
     unknowns = reset_test(folder)
 
@@ -316,8 +315,7 @@ def main():
                 if not ok:
                     print(f"    {name}: {text}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (usage.ru_utime - start.ru_utime) + (usage.ru_stime - start.ru_stime)
+    cpu = ngspice.children_cpu_s() - start
     failures = sum(1 for _, missed in results if missed)
     print(f"reset_unknowns = {unknowns}")
     print(f"cases = {len(results)}")

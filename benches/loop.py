@@ -6,7 +6,6 @@ import concurrent.futures
 import math
 import multiprocessing
 import os
-import resource
 import sys
 import traceback
 from pathlib import Path
@@ -148,11 +147,6 @@ def check_detector(text):
     for node in DETECTOR_STATES:
         if node not in nodes:
             raise SystemExit(f"loop bench: pfd has no node {node} to start idle")
-
-
-def cpu_of_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def rising(wave, name, vdd):
@@ -332,19 +326,19 @@ def main():
     period = loop.REFERENCE_PERIOD
     probe_ref_start = close_at - REFERENCE_LEAD * period
     probe_stop = close_at + (PROBE_CYCLES + 1.5) * period
-    clock = cpu_of_children()
+    clock = ngspice.children_cpu_s()
     deck = build_deck(header, cells, coil, vdd, entry, lpf_nodes, probe_ref_start, None, probe_stop,
                       "probe.txt", [], kick, detector)
     ngspice.run(deck, folder, "loop_probe", expect=["probe.txt"])
-    print(f"probe_cpu_s = {cpu_of_children() - clock:.1f}")
+    print(f"probe_cpu_s = {ngspice.children_cpu_s() - clock:.1f}")
     ref_start = probe_phase(folder, "loop_probe", vdd, close_at, probe_ref_start)
 
     # loop run
-    clock = cpu_of_children()
+    clock = ngspice.children_cpu_s()
     deck = build_deck(header, cells, coil, vdd, entry, lpf_nodes, ref_start, close_at, args.stop,
                       "loop.txt", probes, kick, detector)
     ngspice.run(deck, folder, "loop", expect=["loop.txt"] + (["probes.txt"] if probes else []))
-    cpu = cpu_of_children() - clock
+    cpu = ngspice.children_cpu_s() - clock
 
     wave = ngspice.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)", "v(tank_p)", "v(tank_n)"])
     time = wave["time"]
@@ -390,7 +384,7 @@ def main():
         return
     finally:
         pool.shutdown()
-    print(f"model_cpu_s = {cpu_of_children() - clock - cpu:.1f}")
+    print(f"model_cpu_s = {ngspice.children_cpu_s() - clock - cpu:.1f}")
     print(f"step_error_pct = {agreement:.3f}")
 
 

@@ -3,7 +3,6 @@
 
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -447,8 +446,8 @@ class Bench:
                 raise BenchError(f"at vctrl {level:.3f} V: {error}") from None
             simulated = ngspice.frequency(time, difference, 0.0, start=end - MEASURE, stop=end)
             frequencies.append(pump.trapezoidal_frequency(simulated, step))
-            print(f"# vctrl {level:.3f} V  {frequencies[-1] / 1e9:.5f} GHz ({simulated / 1e9:.5f} as simulated, rms step {step * 1e12:.3f} ps)  "
-                  f"differential swing {swing:.3f} V")
+            print(f"# vctrl {level:.3f} V  {frequencies[-1] / 1e9:.5f} GHz ({simulated / 1e9:.5f} as simulated, "
+                  f"rms step {step * 1e12:.3f} ps)  differential swing {swing:.3f} V")
 
         gains, loads = {}, {}
         for k, name in enumerate(points):
@@ -469,11 +468,6 @@ class Bench:
         return gains, loads
 
 
-def cpu_of_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     header, netlist = ngspice.signoff_files()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -486,13 +480,13 @@ def main():
     bench = Bench(header, netlist, vdd, folder, code)
     print(f"# band {code}, points " + ", ".join(f"{k} {v:.3f} V" for k, v in points.items()))
 
-    clock = cpu_of_children()
+    clock = ngspice.children_cpu_s()
     (up, down), impedances = bench.currents(vdd / 2, points)
     print(f"icp_up_ua = {up * 1e6:.2f}")
     print(f"icp_dn_ua = {down * 1e6:.2f}")
-    cpu = {"currents and impedance": cpu_of_children() - clock}
+    cpu = {"currents and impedance": ngspice.children_cpu_s() - clock}
 
-    clock = cpu_of_children()
+    clock = ngspice.children_cpu_s()
     with bench.open_session(points["lock"]):
         errors, references = bench.enable(points["lock"])
         print(f"enable_up_error_pct = {errors['up']:.2f}")
@@ -520,11 +514,11 @@ def main():
         worst, lag = pump.highest({name: abs(value) for name, value in lags.items()})
         print(f"# worst balance at the {worst} point")
         print(f"static_phase_error_ps = {lag * 1e12:.2f}")
-    cpu["loop"] = cpu_of_children() - clock
+    cpu["loop"] = ngspice.children_cpu_s() - clock
 
-    clock = cpu_of_children()
+    clock = ngspice.children_cpu_s()
     gains, loads = bench.gain(points)
-    cpu["gain"] = cpu_of_children() - clock
+    cpu["gain"] = ngspice.children_cpu_s() - clock
     spurs = {}
     for name, value in points.items():
         ripple = abs(currents[name] * impedances[name])

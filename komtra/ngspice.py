@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -37,6 +38,12 @@ FATAL = re.compile(r"^.*(?:Error|error:|singular matrix|Timestep too small|could
 
 def fatal_lines(log):
     return [line for line in FATAL.findall(log) if "warning" not in line.lower()]
+
+
+def children_cpu_s():
+    """CPU seconds of the finished child processes so far, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(deck, folder, name, expect=()):

@@ -549,19 +549,28 @@ def window_fundamental(time, value, start, stop, cycles):
     return 2 * abs(area) / (stop - start)
 
 
+def cycle_edges(time, value, least):
+    """Rising crossings of VALUE through its mean over the record's last quarter, at least LEAST."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 3:
+        raise OpenLoopError("an oscillation record needs two equal one-dimensional vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise OpenLoopError("an oscillation record holds a non-finite sample")
+    tail = time >= time[-1] - (time[-1] - time[0]) / 4
+    edges = ngspice.crossings(time, value, float(np.mean(value[tail])), "rise")
+    if len(edges) < least:
+        raise OpenLoopError(f"only {len(edges)} rising crossings, need {least}")
+    return time, value, edges
+
+
 def steady_amplitude(time, value, periods=10, tolerance=0.01):
     """Fundamental amplitude and frequency over the last PERIODS cycles of an oscillation.
 
     Raises OpenLoopError when the PERIODS cycles before give an amplitude more than
     TOLERANCE away, since the oscillation has then not settled.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    tail = time >= time[-1] - (time[-1] - time[0]) / 4
-    level = float(np.mean(value[tail]))
-    edges = ngspice.crossings(time, value, level, "rise")
-    if len(edges) < 2 * periods + 1:
-        raise OpenLoopError(f"only {len(edges)} rising crossings, need {2 * periods + 1}")
+    time, value, edges = cycle_edges(time, value, 2 * periods + 1)
     late = window_fundamental(time, value, edges[-periods - 1], edges[-1], periods)
     early = window_fundamental(time, value, edges[-2 * periods - 1], edges[-periods - 1], periods)
     if abs(late - early) > tolerance * late:
@@ -576,18 +585,9 @@ def amplitude_drift(time, value, span, periods=10):
     The last PERIODS cycles are compared with the PERIODS cycles that end SPAN earlier.
     A positive result means the amplitude is still growing.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 3:
-        raise OpenLoopError("amplitude_drift needs two equal one-dimensional records")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise OpenLoopError("amplitude_drift record holds a non-finite sample")
     if span <= 0:
         raise OpenLoopError("amplitude_drift needs a positive span")
-    tail = time >= time[-1] - (time[-1] - time[0]) / 4
-    edges = ngspice.crossings(time, value, float(np.mean(value[tail])), "rise")
-    if len(edges) < periods + 1:
-        raise OpenLoopError(f"only {len(edges)} rising crossings, need {periods + 1}")
+    time, value, edges = cycle_edges(time, value, periods + 1)
     earlier = np.nonzero(edges <= edges[-1] - span)[0]
     if earlier.size == 0 or earlier[-1] < periods:
         raise OpenLoopError(f"the record does not hold {periods} periods ending {span:.3g} s "

@@ -111,10 +111,13 @@ Design targets that are not rows, as the `vco` bench of the same run printed the
 the class-C shift is 0.06%, 0.19% and 0.05% at tt, ss and ff (0.33% at slow and
 -40 °C in the crossing run outside CI), inside the 0.5% budget. The Kvco spread over the inner window is 12.06%,
 7.8% and 10.2% (17.9% at slow and -40 °C, same crossing run) against the 12% target, which tt and the
-slow-cold crossing miss. The run amplitude is 0.51 to 0.65 V in every band at the
-three corners, inside 0.5 to 0.7 V. The boost stress while `vtank` settles after
-enable (2.10 V at tt, 2.46 V at ff) is the stretch row thin_oxide_stress; in run mode
-the stress is 1.889, 1.804 and 1.945 V. The core draws 2.1, 1.8 and 2.3 mW from `vtank`
+slow-cold crossing miss (open item `kvco-spread`). The run amplitude is 0.51 to 0.65 V in every band at the
+three corners, inside 0.5 to 0.7 V. In run mode the largest voltage on a 1.8 V
+device is 1.889, 1.804 and 1.945 V. In boost mode the gate of the compensation
+capacitor reaches 2.01 V at tt and 2.36 V at ff above vss with the core settled, and
+2.10 V and 2.46 V during the start-up overshoot (stretch row thin_oxide_stress), over
+the 1.95 V rule. This is the open item `boost-stress` in `signoff/pending`
+(`doc/failures/vco-compensation-gate-stress.md`). The core draws 2.1, 1.8 and 2.3 mW from `vtank`
 in run mode, against 4 mW planned.
 
 ## Modes and start-up
@@ -237,7 +240,9 @@ it never inverts. Because its step follows the oxide as the pair's does, the shi
 that remains is 0.06%, 0.19% and 0.05% at tt, ss and ff and 0.33% at slow and
 -40 °C (`vco` bench, schematic, see under Results), inside the 0.5% budget. A
 switched MIM in its place left 0.35 to 0.99%, because the kit moves the MIM by 11%
-between its corners (`doc/failures/vco-classc-compensation-mim.md`).
+between its corners (`doc/failures/vco-classc-compensation-mim.md`). In start mode its
+gate swings to 2.0 to 2.46 V above vss at tt and ff, over the 1.95 V rule (open
+item `boost-stress`).
 
 The run bias is a replica of the pair in weak inversion plus a fixed lift, so it
 tracks the pair's threshold over process and temperature. It sits 44 to 73 mV
