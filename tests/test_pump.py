@@ -165,29 +165,6 @@ def test_spur_from_gain_and_ripple():
             pump.spur_dbc(300e6, bad, FREF)
 
 
-def trapezoidal_tank(frequency, step, count):
-    """Zero-crossing frequency of an ideal LC tank integrated by the trapezoidal rule."""
-    omega = 2 * math.pi * frequency
-    system = np.array([[0.0, 1.0], [-omega ** 2, 0.0]])
-    update = np.linalg.solve(np.eye(2) - step * system / 2, np.eye(2) + step * system / 2)
-    state, samples = np.array([1.0, 0.0]), []
-    for _ in range(count):
-        samples.append(state[0])
-        state = update @ state
-    time = np.arange(count) * step
-    rises = ngspice.crossings(time, np.array(samples), 0.0, "rise")
-    return (len(rises) - 1) / (rises[-1] - rises[0])
-
-
-@pytest.mark.parametrize("per_cycle", [50, 30, 20])
-def test_trapezoidal_frequency_recovers_the_tank(per_cycle):
-    step = 1 / 4.8e9 / per_cycle
-    simulated = trapezoidal_tank(4.8e9, step, 60 * per_cycle)
-    assert simulated < 4.8e9 * (1 - 0.3 * (2 * math.pi / per_cycle) ** 2 / 12)
-    assert pump.trapezoidal_frequency(simulated, step) == pytest.approx(4.8e9, rel=1e-5)
-    assert pump.trapezoidal_frequency(simulated, 2 * step) > 1.002 * pump.trapezoidal_frequency(simulated, step)
-
-
 def trapezoidal_tank_steps(frequency, steps):
     """Zero-crossing frequency of an ideal LC tank integrated by the trapezoidal rule with STEPS."""
     omega = 2 * math.pi * frequency
@@ -201,6 +178,20 @@ def trapezoidal_tank_steps(frequency, steps):
     time = np.array(time)
     rises = ngspice.crossings(time, np.array(samples), 0.0, "rise")
     return (len(rises) - 1) / (rises[-1] - rises[0]), time
+
+
+def trapezoidal_tank(frequency, step, count):
+    """Zero-crossing frequency of an ideal LC tank integrated by the trapezoidal rule."""
+    return trapezoidal_tank_steps(frequency, [step] * (count - 1))[0]
+
+
+@pytest.mark.parametrize("per_cycle", [50, 30, 20])
+def test_trapezoidal_frequency_recovers_the_tank(per_cycle):
+    step = 1 / 4.8e9 / per_cycle
+    simulated = trapezoidal_tank(4.8e9, step, 60 * per_cycle)
+    assert simulated < 4.8e9 * (1 - 0.3 * (2 * math.pi / per_cycle) ** 2 / 12)
+    assert pump.trapezoidal_frequency(simulated, step) == pytest.approx(4.8e9, rel=1e-5)
+    assert pump.trapezoidal_frequency(simulated, 2 * step) > 1.002 * pump.trapezoidal_frequency(simulated, step)
 
 
 def test_effective_step_corrects_a_record_of_uneven_steps():
