@@ -35,9 +35,9 @@ built. It is tuned by a 4-bit switched MIM bank and AC-coupled nfet_01v8 varacto
 ## Results
 
 Every figure below is from the schematic (no layout exists yet) and was printed by
-`signoff run signoff/komtra.toml` in a CI run on a clean clone of commit a9dd252
-(the run of 6683477 before it printed the same figures, but no figure for
-bands_running_fast_hot).
+`signoff run signoff/komtra.toml` in a CI run on a clean clone of commit f3ef4d0
+(the runs of a9dd252 and 6683477 before it printed the same figures, but 6683477 no
+figure for bands_running_fast_hot).
 Limits are the specification's. Rows that are open stand in `signoff/pending` with
 their reason.
 
@@ -281,18 +281,18 @@ held open in `signoff/pending`.
 
 ## CPU time
 
-The closed loop on transistors took 1074, 1119 and 1114 s of one core for its
-0.8 us deck at tt, ss and ff, plus 258, 180 and 300 s for the probe run before it,
-with the model's fits (324 to 361 s) running beside the deck in their own process
-(`loop_cpu_s`, `probe_cpu_s` and `model_cpu_s` of the CI run of a9dd252), about 85
-core-minutes for the three. In the CI run of 6683477 the same runs took 1059, 1028
-and 1160 s, 196, 149 and 214 s, and 267 to 287 s, about 77 core-minutes. The longest
-whole run, at ff, is 24 minutes,
+The closed loop on transistors took 968, 907 and 1022 s of one core for its
+0.8 us deck at tt, ss and ff, plus 180, 129 and 198 s for the probe run before it,
+with the model's fits (259 to 295 s) running beside the deck in their own process
+(`loop_cpu_s`, `probe_cpu_s` and `model_cpu_s` of the CI run of f3ef4d0), about 70
+core-minutes for the three. In the CI run of a9dd252 the same runs took 1074, 1119
+and 1114 s, 258, 180 and 300 s, and 324 to 361 s, about 85 core-minutes. The longest
+whole run, at ff in the run of a9dd252, is 24 minutes,
 under the 30 minutes a corner above which the specification lets two shorter runs
 stand in its place, so the whole transistor loop runs at every corner and no
 substitute run is used.
 
-Two whole CI runs (`.ci/run` on a clean clone with an empty `HOME`, timed by the
+Three whole CI runs (`.ci/run` on a clean clone with an empty `HOME`, timed by the
 shell's `time`, 8 cores) ran the same simulations and printed the same figures.
 Their CPU time was not the same:
 
@@ -300,15 +300,16 @@ Their CPU time was not the same:
 |---|---|---|
 | 6683477 | 42.9 min | 197.6 core-minutes |
 | a9dd252 | 46.6 min | 224.6 core-minutes |
+| f3ef4d0 | 40.4 min | 191.0 core-minutes |
 
-The same ngspice runs took 10 to 30% more CPU in the second run (the probe runs
-196 to 258 s at tt, the fits 281 to 338 s), so the spread comes from how the
-runs shared the machine's cores, not from the work. The aim is about 200
-core-minutes: the first run met it and the second was 12% over. On 2 cores either
-run is 100 to 112 minutes if both cores stay busy, inside the 120 minutes CI may
+The same ngspice runs took 10 to 45% more CPU in the second run than in the third
+(the probe runs 180 to 258 s at tt, the fits 271 to 338 s), so the spread comes
+from how the runs shared the machine's cores, not from the work. The aim is about
+200 core-minutes. The first and third runs met it and the second was 12% over. On 2
+cores the three are 96 to 112 minutes if both cores stay busy, inside the 120 minutes CI may
 have, but this has not been run on a 2-core machine, so the margin is small. The
 model fits are the next place to cut: each fit runs a 292 ns tuning transient of the
-core (about 4.6 of the fit's 5.6 minutes at tt, read from the times of its files), and the CI run fits each corner three
+core (about 4.6 of the fit's 5.6 minutes at tt in the run of a9dd252, read from the times of its files), and the CI run fits each corner three
 times (the `model` bench, the `loop` bench and the model fault). Against the run of commit 7feb859 (265
 core-minutes) the pump bench's gain and balance runs, the `openloop` bench and the
 loop deck (1.0 us to 0.8 us) were shortened. Before the loop's cut, a 1.0 us run at
