@@ -146,10 +146,22 @@ def instance_nodes(line):
     return positional[:-1]
 
 
-def broken_loop(text, cell="vco_core", name="vco_core_open", port="loop_in"):
-    """A copy of CELL with the loop cut at tank_p's side of XCBN, as .subckt NAME.
+def element_nodes(line):
+    """Node names of an element line: an X instance's nodes, or the two ends of a capacitor."""
+    fields = line.split()
+    kind = fields[0][0].lower()
+    if kind == "x":
+        return [node.lower() for node in instance_nodes(line)]
+    if kind == "c":
+        return [node.lower() for node in fields[1:3]]
+    return []
 
-    The copy gains one last port, PORT, which is the loop's input (XCBN's tank side).
+
+def broken_loop(text, cell="vco_core", name="vco_core_open", port="loop_in"):
+    """A copy of CELL with the loop cut at tank_p's side of the DC block to gn, as .subckt NAME.
+
+    The pair and the DC blocks are found by their nets, because an extracted netlist renames
+    and splits devices. The copy gains one last port, PORT, which is the loop's input.
     """
     lines = subcircuit(text, cell)
     header = lines[0].split()
@@ -158,45 +170,37 @@ def broken_loop(text, cell="vco_core", name="vco_core_open", port="loop_in"):
         if node not in [item.lower() for item in ports]:
             raise OpenLoopError(f".subckt {cell} has no port {node}")
 
-    found = {}
-    for index, line in enumerate(lines[1:-1], start=1):
-        key = line.split()[0].upper()
-        if key in ("XCBP", "XCBN", "XMP", "XMN"):
-            if key in found:
-                raise OpenLoopError(f"{cell}: {key} appears more than once")
-            found[key] = index
-    missing = [key for key in ("XCBP", "XCBN", "XMP", "XMN") if key not in found]
-    if missing:
-        raise OpenLoopError(f"{cell}: no instance {', '.join(missing)}")
+    body = list(enumerate(lines[1:-1], start=1))
+    blocks = {}
+    for tank, gate in (("tank_n", "gp"), ("tank_p", "gn")):
+        joined = [index for index, line in body
+                  if len(element_nodes(line)) == 2 and sorted(element_nodes(line)) == sorted([tank, gate])]
+        if not any(lines[index].split()[0][0].lower() == "x" for index in joined):
+            raise OpenLoopError(f"{cell}: no DC block joins {tank} and {gate}")
+        blocks[tank] = joined
 
-    def nodes(key):
-        return [node.lower() for node in instance_nodes(lines[found[key]])]
-
-    expect = {"XCBP": ("tank_n", "gp"), "XCBN": ("tank_p", "gn")}
-    for key, (tank, gate) in expect.items():
-        if sorted(nodes(key)[:2]) != sorted([tank, gate]):
-            raise OpenLoopError(f"{cell}: {key} must join {tank} and {gate}, "
-                                f"found {' '.join(nodes(key))}")
-    for key, drain, gate in (("XMP", "tank_p", "gp"), ("XMN", "tank_n", "gn")):
-        terminals = nodes(key)
-        if len(terminals) < 4 or terminals[0] != drain or terminals[1] != gate:
-            raise OpenLoopError(f"{cell}: {key} must have drain {drain} and gate {gate}, "
-                                f"found {' '.join(terminals)}")
+    for drain, gate in (("tank_p", "gp"), ("tank_n", "gn")):
+        pair = [line for _, line in body if line.split()[0][0].lower() == "x"
+                and len(element_nodes(line)) == 4 and element_nodes(line)[1] == gate
+                and drain in (element_nodes(line)[0], element_nodes(line)[2])]
+        if not pair:
+            raise OpenLoopError(f"{cell}: no pair device with gate {gate} on {drain}")
 
     # As in section 2B of Szczepkowski and Farrell, one drain (tank_n) becomes the
     # virtual ground and both ports are referred to it. XMP's gate then sits at AC ground
     # through XCBP and XMP works common-gate, while XMN, with its drain on the ground,
     # follows its gate into the joined source node. The pair becomes one cascade
     # XCBN -> XMN -> sources -> XMP -> tank_p, and we cut it where it closes, between
-    # XMP's drain and XCBN, so the whole tank stays on port 2.
-    fields = lines[found["XCBN"]].split()
-    node_count = len(instance_nodes(lines[found["XCBN"]]))
-    for position in range(1, 1 + node_count):
-        if fields[position].lower() == "tank_p":
-            fields[position] = port
-            break
+    # XMP's drain and XCBN, so the whole tank stays on port 2. Wiring capacitance
+    # between tank_p and gn is part of the same path and is cut with it.
     lines = list(lines)
-    lines[found["XCBN"]] = " ".join(fields)
+    for index in blocks["tank_p"]:
+        fields = lines[index].split()
+        for position in (1, 2):
+            if fields[position].lower() == "tank_p":
+                fields[position] = port
+                break
+        lines[index] = " ".join(fields)
     lines[0] = " ".join([".subckt", name] + header[2:2 + len(ports)] + [port] + header[2 + len(ports):])
     lines[-1] = f".ends {name}"
     return "\n".join(lines) + "\n"

@@ -146,9 +146,23 @@ def test_broken_loop_rewires_only_xcbn():
     assert changed == [("XCBN tank_p gn toy_block", "XCBN loop_in gn toy_block")]
 
 
+def test_broken_loop_finds_an_extracted_core_by_nets():
+    # devices renamed and split as an extraction writes them, with wiring capacitance
+    text = (CASES / "cross_coupled.spice").read_text()
+    text = text.replace("XMP tank_p gp vss vss toy_fet", "X7 vss gp tank_p vss toy_fet\nX8 tank_p gp vss vss toy_fet")
+    text = text.replace("XCBN tank_p gn toy_block", "X3 gn tank_p toy_block\nX4 tank_p gn toy_block\nC9 tank_p gn 0.2f")
+    text = text.replace("CTP tank_p vss 1.85p", "CTP tank_p vss 1.85p\nC10 gn vss 0.3f")
+    opened = openloop.broken_loop(text).splitlines()
+    original = openloop.subcircuit(text, "vco_core")
+    changed = [(old, new) for old, new in zip(original[1:-1], opened[1:-1]) if old != new]
+    assert changed == [("X3 gn tank_p toy_block", "X3 gn loop_in toy_block"),
+                       ("X4 tank_p gn toy_block", "X4 loop_in gn toy_block"),
+                       ("C9 tank_p gn 0.2f", "C9 loop_in gn 0.2f")]
+
+
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("XCBP tank_n gp toy_block\n", ""), "no instance XCBP"),
-    (lambda text: text.replace("XMN tank_n gn", "XMN tank_p gn"), "XMN must have drain tank_n"),
+    (lambda text: text.replace("XCBP tank_n gp toy_block\n", ""), "no DC block joins tank_n and gp"),
+    (lambda text: text.replace("XMN tank_n gn", "XMN tank_p gn"), "no pair device with gate gn on tank_n"),
     (lambda text: text.replace(".subckt vco_core ", ".subckt vco_other "), "no .subckt vco_core"),
     (lambda text: text[:text.index("RBN gn")], "truncated"),
 ])
