@@ -392,3 +392,199 @@ below, except ``vtank``'s noise, which is not simulated yet.
 The pair moved from nfet_g5v0d10v5 to nfet_01v8 while this change was built,
 which the plan allows when every terminal pair stays within 1.95 V. At the 0.6 V
 tap the thin pair does so in run mode at every corner.
+
+Layout of the oscillator core
+-----------------------------
+
+Before the layout script was written, a reviewer with no part in the layout
+read the specification, the architecture plan, the core's floorplan
+(``doc/blocks/vco_core_floorplan.md``), the core's netlist
+(``analog/vco_core.spice``) as its device list, the notes on this machine's
+tools and signoff's description of the checks on a drawn block. Layer
+capacitances, sheet and contact resistances and rules are the kit's Magic
+extraction and DRC figures. Current limits are the kit's technology LEF figures
+for a 90 °C junction, which we halve for 125 °C. Drain currents and the effect
+of series resistance come from short transients of the schematic core with its
+bias cell, coil and the ``vco`` bench's loads (code 15, vctrl 0.9 V, start bias
+then run bias), run once outside CI at the three corners. Magic's extraction of a
+10 um MIM covered by metal 4 was tried on its own. All frequencies and
+amplitudes are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Extraction is capacitance only and the kit's transistor model has no
+       gate resistance, so no check sees resistance in the tank. Fingers of
+       5 um contacted at one end give 18 Ohm of gate a device (48.2 Ohm/sq).
+       A metal 5 bus 5 um wide and 150 um long is 0.87 Ohm end to end and
+       about 0.45 Ohm for the tank current that it carries down to the
+       varactors, bank and compensation. At ss, 125 °C and 1.71 V in code 15
+       the run amplitude is 0.493 V bare, 0.461 V with 18 Ohm in each gate
+       and 0.439 V with 0.5 Ohm in each tank lead. With both the core stops
+       after the class-C step.
+     - Stops the core in run mode at slow, unseen by sign-off
+     - Gate poly contacted at both ends (4.5 Ohm a device). Tank buses at
+       least 10 um of metal 5 and the column kept short, for at most 0.2 Ohm
+       a side, with full via arrays at every drain and MIM. Every drain and
+       source strip carries contacts along its whole length.
+     - Not covered by a check. One ``vco`` run of the extracted core at the
+       slow corner with the hand-computed resistances added, outside CI, and
+       its figures listed.
+   * - 38
+     - The top band has 5.244 GHz at typical and needs 4.92 GHz. With the
+       coil's 1.145 nH a half, that allows 914 fF a node against 804 fF, so
+       the layout has 109 fF a node beyond the schematic. The schematic's
+       12 fF is 150 um of a 1 um line, which row 37 rules out. Our estimate
+       of the drawn core is 50 to 65 fF: a 10 um bus 21 fF, drain and
+       source stacks 15 to 25 fF, the crossing 6 fF, and 5 to 10 fF from the
+       metal 4 over each tank MIM's top plate, which Magic extracts as
+       metal 4 to metal 3 across the MIM (8.8 fF on a 10 um MIM, 4.4%). Drain
+       diffusion wider than the schematic's 0.29 um adds about 10 fF. The
+       routes to the coil, buffer and detector at the level above come out of
+       the same margin.
+     - tuning_high missed if the budget is spent twice over
+     - Hold the cell to 60 fF a tank node. Drain strips stay at 0.29 um, and
+       extra width for current goes into metal above them.
+     - ``signoff run signoff/vco_core.toml``, pex figure
+       ``vco_core.wiring_fF`` and the ``vco`` bench's tuning_high on the
+       extracted core at every corner.
+   * - 39
+     - The floorplan runs each tank bus over its own column of MIMs, but
+       ``XCBP`` (top plate on ``tank_n``) sits in the ``tank_p`` column. A
+       5 um bus over its 23 um top plate is 115 um² of metal 5 over metal 4
+       at 68 aF/um², 7.9 fF from node to node, which loads each node as
+       16 fF. A metal 4 supply strap under a whole bus adds 51 fF a node. The
+       crossing of two 5 um lines adds about 3 fF across, 6 fF a node.
+     - Spends a third to a half of row 38's margin
+     - No tank bus passes over a MIM or strap of the other node or of a
+       supply. The DC blocks sit beside the pair, outside the bus columns, and
+       each cross lead crosses the other bus once at right angles, 3 um wide
+       at the crossing.
+     - ``vco`` tuning_high on the extracted core. The ``tank_p`` to
+       ``tank_n`` capacitance read from ``build/extracted/vco_core.spice``.
+   * - 40
+     - The floorplan mirrors every device about the vertical axis, but an
+       ABBA row maps ``XMP`` onto ``XMP`` under that mirror. The ``tank_p``
+       drains then lie at both ends of the row, across the axis, and its
+       collector is about twice as long as ``tank_n``'s and crosses it. The
+       two nodes differ by several fF and by the resistance of their drain
+       paths.
+     - Unequal tank nodes, more common-mode to differential conversion
+     - ``XMP`` left and ``XMN`` right of the axis as mirror images, sharing
+       the source strip on the axis. A gradient over 20 um does not matter in
+       an LC pair. If a common centroid is kept, use two rows (AB over BA),
+       which the mirror maps node onto node.
+     - Not covered by a check. Total capacitance on ``tank_p`` and
+       ``tank_n`` compared in the extracted netlist, within 1 fF.
+   * - 41
+     - Boost holds the start bias for as long as the part runs, so the start
+       current sets electromigration. Each device carries 3.0 mA average
+       (3.4 mA with row 37's gate resistance), 6.8 mA rms and 17 mA peaks at
+       start, against 2.2 mA average in run. The shared source carries
+       6.0 mA. At half the LEF figures, metal 1 takes 1.4 mA/um and a via 1
+       cut 0.15 mA, so a 2 um metal 1 ring at 6 mA runs at twice its limit.
+     - Wear-out of the pair's wiring in boost
+     - Each drain collector at least 3 um of metal 1 or wider metal above,
+       with at least 17 mcon, 21 via 1 and 13 via 2 and via 3 cuts a device.
+       The source goes straight up to a metal 4 strap, never into the
+       metal 1 ring. Metal 5 needs only 1.5 um for the 16 mA rms of the tank.
+     - Not covered by a check (sign-off has no electromigration check). Read
+       from the layout against these counts.
+   * - 42
+     - The gate biases are made against the bias cell's ground, and the
+       pair's 6 mA source current returns through the core's ``vss``. A
+       shared path of 200 um of 2 um metal 1 is 12.5 Ohm, so the pair's
+       source sits 75 mV high. That takes 75 mV off the 0.13 to 0.18 V start
+       overdrive and moves the run bias from 44 to 73 mV under threshold to
+       119 to 148 mV, far past the 65 mV that the core holds at the fast-hot
+       crossing. A single ``vss`` net hides this from extraction.
+     - Start margin lost, bands stop in run mode
+     - The pair's source reaches the ``vss`` pin nearest to it on a metal 4
+       strap at least 10 um wide (under 1 Ohm, 6 mV). The ring, the taps and
+       the bias network join it at the pin. One ground is kept. P-tap rings
+       go around the pair and every nfet group, an n-tap ring goes around the
+       pfet well, and no diffusion is further than about 14 um from a tap, as
+       in the kit's standard-cell rows. The drains dip only to -34 mV at
+       start, so there is no injection today.
+     - Not covered by a check. Read from the layout. ``run_bias_below_threshold``
+       reads the replica in the bias cell, not the pair.
+   * - 43
+     - The upper slice's p-well on ``vctrl`` needs a deep n-well at least
+       3 um wide, an n-well ring overlapping its edge by 0.4 um outside and
+       1.03 um inside, 4.5 um to any other n-well and 6.3 um to another deep
+       n-well, and no p+ diffusion across its edge. Without a p+ tap inside
+       the ring, Magic extracts the slice's body as a floating net. A
+       ``vctrl`` tap placed outside the ring lands in the substrate and
+       shorts ``vctrl`` to ``vss``. The well-to-deep-well junction
+       (120 aF/um²) couples ``vdd`` into ``vctrl``. A 500 um² well is 60 fF,
+       2.5% of C2, so 10 mV of ripple at 150 MHz gives a spur near -72 dBc.
+     - lvs failure or a shorted vctrl. The coupling is small if the well stays small
+     - One deep n-well holding only ``XVP1`` and ``XVN1``, mirrored, with a
+       p+ tap ring inside on ``vctrl`` and the n-well ring on ``vdd``. Gate
+       resistors, coupling MIMs and the lower slice stay outside it.
+     - ``signoff run signoff/vco_core.toml`` drc (Magic's full rules) and
+       lvs.
+   * - 44
+     - The kit's netgen setup does not swap a MIM's pins, and signoff takes
+       the top plate first. The netlist puts the top plate on the tank for
+       every tank-side MIM and on the signal for the eleven MIMs to ``vss``
+       (``XCSR``, ``XCSRB``, ``XCEN``, ``XCSS``, ``XCB0`` to ``XCB3``,
+       ``XCDH``, ``XCDL``, ``XCG``). A layout that turns one of them over to
+       put ``vss`` on top fails. ``XCDH`` and ``XCDL`` are 60 um square,
+       twice the 30 um that the kit's own MIM generator allows.
+     - lvs failure, and a MIM outside the kit's range
+     - Plates drawn as the netlist orders them. ``XCDH`` and ``XCDL`` become
+       four 30 um MIMs each, in the netlist and the layout alike (7.2 pF, with
+       about 45 fF more from the longer perimeter).
+     - ``signoff run signoff/vco_core.toml`` lvs.
+   * - 45
+     - The ladder resistors ``XRL1`` to ``XRL4`` are res_high_po at w = 1 um,
+       which is not one of the kit's widths (0.35, 0.69, 1.41, 2.85 and
+       5.73 um). The 100 um bank dividers and the 80 um ``XRL4`` cannot be
+       drawn straight in the cell, and a bend that no kit generator drew
+       extracts up to 2 w longer. The third pin of every res_high_po is
+       ``vss``, so a resistor in the n-well or the deep n-well gets the wrong
+       body. An lvtn shape that misses a finger of ``XMCP`` or ``XMCN``, or
+       reaches a bank switch or a varactor, changes the device type. A dummy
+       gate beside a tank drain is an extra device.
+     - lvs failure or a wrong bias ladder
+     - Ladder moved to w = 1.41 um with lengths recomputed for the same
+       ohms. Long resistors drawn as straight pieces in series joined on
+       li1. Every resistor over plain substrate. lvtn over the
+       compensation devices alone. Each finger row ends on a ``vss`` source
+       strip, so any dummy is tied wholly to ``vss``.
+     - ``signoff run signoff/vco_core.toml`` lvs and drc.
+   * - 46
+     - MIMs on different bottom plates need 1.48 um between their capm edges
+       (bottom plates, 0.14 um outside the capm, 1.2 um apart), not the
+       0.84 um of capm.2a. Any other metal 3 must keep 1.34 um from a capm in
+       Magic's rules (0.5 um in KLayout's), and no via 2 may sit under a
+       capm. So the inner-node contacts go on the metal 3 margin outside the
+       capm, and the ``vctrl`` and ``vvar`` lines on metal 3 cannot pass
+       between MIMs in the columns. Density is checked only with
+       ``density = true``, which this cell does not set.
+     - drc failure in Magic where KLayout passes
+     - MIM pitch in the script from 1.48 um, metal 3 lines routed round the
+       MIM columns, metal 3 margin of 0.14 um at least. Density is left to the
+       level above, and the configuration says so.
+     - ``signoff run signoff/vco_core.toml`` drc, in both decks.
+   * - 47
+     - ``b0`` to ``b3``, ``vctrl`` and ``vvar`` enter on the left edge, so
+       they cross only the ``tank_p`` half. Each metal 2 line under a 5 um
+       bus adds about 0.2 fF to ``tank_p`` alone, and a bit line under a bank
+       bottom plate about 1.2 fF to that plate alone. A bit edge of 1.8 V
+       moves the tank by under 0.5 mV, so the kick does not matter. The
+       imbalance adds to row 40.
+     - Small imbalance of the tank nodes
+     - Control and bit lines enter on the bottom edge at the axis and branch
+       to both halves as mirror images, never under a tank bus or a MIM. Each
+       port is one label on its metal in the top cell.
+     - Not covered by a check. Read from the layout. Labels in
+       ``signoff run signoff/vco_core.toml`` lvs.

@@ -9,7 +9,7 @@ The cell is mirrored about a vertical axis. Every device on the `tank_p` side ha
 | Band (top to bottom) | Left of the axis | On the axis | Right of the axis |
 |---|---|---|---|
 | Tank ports | `tank_p` on met5 | | `tank_n` on met5 |
-| Pair | DC block `XCBP`, gate resistor `XRBP` | `XMP` and `XMN`, interdigitated as ABBA groups, one shared source on `vss` | DC block `XCBN`, gate resistor `XRBN` |
+| Pair | DC block `XCBP`, gate resistor `XRBP` | `XMP` left and `XMN` right as mirror images, sources on a `vss` strap on the axis | DC block `XCBN`, gate resistor `XRBN` |
 | Varactors | `XCVP1`, `XCVP2`, gate resistors | upper slice `XVP1/XVN1` in one deep n-well, lower slice `XVP2/XVN2` | `XCVN1`, `XCVN2`, gate resistors |
 | Bank | bit 0 to 3 top plates (`XCiP`), pull-downs `XDiP`, divider `XHiPT/XHiPB` | switches `XSi`, bit inverters `XBIi` | `XCiN`, `XDiN`, `XHiNT/XHiNB` |
 | Compensation | `XCCP`, `XMCP`, `XRCP` | | `XCCN`, `XMCN`, `XRCN` |
@@ -25,14 +25,16 @@ Every nfet except the upper varactor slice sits in the substrate on `vss`, with 
 
 ## Ports
 
+The control lines enter at the bottom on the axis and branch as mirror images, so they load both tank nodes alike.
+
 Every port is a label on metal in the top cell.
 
 | Port | Layer | Edge |
 |---|---|---|
 | `tank_p`, `tank_n` | met5 | top |
-| `vctrl`, `vvar` | met3 | left |
+| `vctrl`, `vvar` | met3 | bottom, on the axis |
 | `vb_start`, `vb_run`, `sel_start`, `en` | met2 | bottom |
-| `b0`, `b1`, `b2`, `b3` | met2 | left |
+| `b0`, `b1`, `b2`, `b3` | met2 | bottom, on the axis |
 | `vdd`, `vss` | met1 rings, met4 straps | every edge |
 
 ## Extraction
