@@ -84,8 +84,9 @@ it; logic_bench read 2 failures) and `lpf_c1_length` (C1 drawn 15 um long for 15
 to 15.1 deg).
 
 At the fast-hot crossing the `vco` bench prints `bands_running = 9` and nothing
-after it, since the tuning cannot be measured with bands stopped. The jitter row
-and the five rows of the logic's OpenROAD flow are not built yet. The logic bench has no listed miss in this run: the case `class_c_from_edge`,
+after it, since the tuning cannot be measured with bands stopped. The jitter row is
+open (see the noise budget below), and the five rows of the logic's OpenROAD flow are
+not built yet. The logic bench has no listed miss in this run: the case `class_c_from_edge`,
 which missed at the fast parameter set while the class-C shift there was 0.99%, now
 passes with the shift at 0.05 to 0.19%.
 
@@ -119,6 +120,43 @@ capacitor reaches 2.01 V at tt and 2.36 V at ff above vss with the core settled,
 the 1.95 V rule. This is the open item `boost-stress` in `signoff/pending`
 (`doc/failures/vco-compensation-gate-stress.md`). The core draws 2.1, 1.8 and 2.3 mW from `vtank`
 in run mode, against 4 mW planned.
+
+## Noise budget
+
+The `noise` bench estimates the phase noise and jitter at typical from simulated
+sensitivities and device noise. ngspice has no periodic noise analysis, so every
+figure in this section is an estimate of that kind, never a measured random jitter.
+The bench reads the oscillator's impulse sensitivity function from 24 small charge
+kicks in one transient of the core at its run bias, takes each source's noise from
+`.noise` at its bias points, and shapes each source with the loop's transfer
+functions from the model fitted at that corner.
+
+In the CI run of commit 7a160d1 (schematic) the integrated jitter from 10 kHz to
+40 MHz is 2.88 ps rms against the specification's 1.5 ps, so the row `jitter` is
+open in `signoff/pending`. The reference is taken as noiseless.
+
+| Source | 1 MHz (dBc/Hz) | 10 MHz (dBc/Hz) |
+|---|---|---|
+| `vtank` (bias cell's reference through the centre tap) | -88.1 | -108.8 |
+| pump | -103.2 | -113.0 |
+| bias lines (`vb_run`, gate resistors) | -111.8 | -125.8 |
+| pair | -119.8 | -132.8 |
+| divider | -122.1 | -134.4 |
+| filter | -124.6 | -135.2 |
+| varactor network | -125.5 | -139.4 |
+| coil | -132.8 | -141.3 |
+| detector | -132.7 | -145.0 |
+| reference buffer | -138.0 | -150.4 |
+| bank switches | -144.1 | -152.6 |
+| total | -87.9 | -107.3 |
+
+The noise of the bias cell's reference dominates. It reaches `vtank` with only a
+2 pF capacitor on the reference node to filter it, and `vtank` moves the frequency by
+584 MHz/V settled. The ISF has an rms of 0.42 and a dc value of -0.016.
+
+![Phase noise by source](doc/plots/phase_noise.png)
+
+The plot is drawn by `benches/plot_noise.py` from the `noise` run of the same CI run.
 
 ## Modes and start-up
 
@@ -301,8 +339,10 @@ Their CPU time was not the same:
 | 6683477 | 42.9 min | 197.6 core-minutes |
 | a9dd252 | 46.6 min | 224.6 core-minutes |
 | f3ef4d0 | 40.4 min | 191.0 core-minutes |
+| 7a160d1 | 66.8 min | 221.7 core-minutes |
 
-The same ngspice runs took 10 to 45% more CPU in the second run than in the third
+The run of 7a160d1 added the `noise` bench (569 s at tt) and shared the machine with
+other simulations, so its wall time is not comparable. The same ngspice runs took 10 to 45% more CPU in the second run than in the third
 (the probe runs 180 to 258 s at tt, the fits 271 to 338 s), so the spread comes
 from how the runs shared the machine's cores, not from the work. The aim is about
 200 core-minutes. The first and third runs met it and the second was 12% over. On 2
