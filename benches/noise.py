@@ -75,6 +75,18 @@ def bit_sources(vdd, band, resistor):
     return lines
 
 
+# buffer with the first divider stage, the peak detector and the pump's reference load
+TANK_LOADS = (
+    "Xbuf tank_p tank_n icml_ref en lo vdd 0 cml2cmos",
+    "Xdiv lo q vdd 0 tspc_div2_fast",
+    "cw_q q 0 5f",
+    "cw_port lo 0 6f",
+    "Xpeak tank_p tank_n vref_amp en amp_ok vdd 0 peakdet",
+    "cw_amp amp_ok 0 2f",
+    "XMicp icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+)
+
+
 def read_prints(log, names):
     """Values that ngspice printed as 'name = value', one for each of NAMES."""
     values = {}
@@ -122,14 +134,8 @@ def isf_deck(header, netlist, vdd, band, gates, kicks, charges):
         "Xcoil tank_p tank_n ct 0 coil",
         "Xdut tank_p tank_n vctrl vb_start vb_core vvar sel_start en b0 b1 b2 b3 vdd 0 vco_core",
         "",
-        "* tank loads: buffer with the first divider stage, and the peak detector",
-        "Xbuf tank_p tank_n icml_ref en lo vdd 0 cml2cmos",
-        "Xdiv lo q vdd 0 tspc_div2_fast",
-        "cw_q q 0 5f",
-        "cw_port lo 0 6f",
-        "Xpeak tank_p tank_n vref_amp en amp_ok vdd 0 peakdet",
-        "cw_amp amp_ok 0 2f",
-        "XMicp icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+        "* tank loads",
+        *TANK_LOADS,
         "",
         "* vctrl at mid-window from a stiff bench source with C2 at the node",
         f"Vvc vc_src 0 {vdd / 2}",
@@ -335,13 +341,7 @@ def vco_deck(header, netlist, vdd, band, sink, frequency, gates, varactor_gates,
         f"Isink vtank 0 dc {sink:.6e}",
         "Xcoil tank_p tank_n vtank 0 coil",
         "Xdut tank_p tank_n vctrl vb_start vb_run vvar sel_start en b0 b1 b2 b3 vdd 0 vco_core",
-        "Xbuf tank_p tank_n icml_ref en lo vdd 0 cml2cmos",
-        "Xdiv lo q vdd 0 tspc_div2_fast",
-        "cw_q q 0 5f",
-        "cw_port lo 0 6f",
-        "Xpeak tank_p tank_n vref_amp en amp_ok vdd 0 peakdet",
-        "cw_amp amp_ok 0 2f",
-        "XMicp icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+        *TANK_LOADS,
         "* ideal controls, so that no bench resistor adds noise",
         f"Vvc vctrl 0 {vdd / 2}",
         f"Ven en 0 {vdd}",
