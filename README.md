@@ -340,9 +340,11 @@ Their CPU time was not the same:
 | a9dd252 | 46.6 min | 224.6 core-minutes |
 | f3ef4d0 | 40.4 min | 191.0 core-minutes |
 | 7a160d1 | 66.8 min | 221.7 core-minutes |
+| afa0e18 | 43.5 min | 214.5 core-minutes |
 
-The run of 7a160d1 added the `noise` bench (569 s at tt) and shared the machine with
-other simulations, so its wall time is not comparable. The same ngspice runs took 10 to 45% more CPU in the second run than in the third
+The runs of 7a160d1 and afa0e18 include the `noise` bench (569 s at tt). The run of
+7a160d1 shared the machine with other simulations, so its wall time is not comparable.
+The run of afa0e18 had the machine to itself and is 7% over the 200 core-minute aim. The same ngspice runs took 10 to 45% more CPU in the second run than in the third
 (the probe runs 180 to 258 s at tt, the fits 271 to 338 s), so the spread comes
 from how the runs shared the machine's cores, not from the work. The aim is about
 200 core-minutes. The first and third runs met it and the second was 12% over. On 2
