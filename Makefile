@@ -1,18 +1,25 @@
 # Komtra PLL: checks, sign-off and plots
 PYTHON ?= python3
+# the layout scripts need KLayout's Python module
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/komtra.toml
 TYPICAL := tt_027C_1v80
 
-.PHONY: check test signoff lock tuning sweep-corners clean
+.PHONY: check test gds signoff lock tuning sweep-corners clean
 
-check: test signoff
+check: test gds signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+gds:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/vco_core.py build/gds/vco_core.gds
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/vco_core.toml
 
 # Typical closed loop on transistors and its lock transient. signoff sim exits 1 while any
 # row of the loop bench is still pending, so plot_lock.py judges the run instead: it fails

@@ -85,8 +85,15 @@ XRL4 var_low vss vss sky130_fd_pr__res_high_po w=1 l={(k_low*1.35/i_ladder-380)/
 * Both gates of a slice pull on their tap at every vctrl step. Without these MIMs the ladder's
 * resistance adds to the gate resistors and brings the gates' corner down to a few MHz, inside
 * the loop's crossover.
-XCDH var_high vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.5 pF, tap corner below the gates' own
-XCDL var_low vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ matches XCDH
+* Each tap's 7.5 pF is four 30 um MIMs, the largest that the kit's generator draws.
+XCDH1 var_high vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ tap corner below the gates' own
+XCDH2 var_high vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCDH1
+XCDH3 var_high vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCDH1
+XCDH4 var_high vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCDH1
+XCDL1 var_low vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matches XCDH1
+XCDL2 var_low vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCDL1
+XCDL3 var_low vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCDL1
+XCDL4 var_low vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCDL1
 
 * upper slice
 XVP1 vctrl var_p1 vctrl vctrl sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ upper half of the window, l=0.5 for a gentle C-V
@@ -180,18 +187,5 @@ XRCN vg_comp gc_n vss sky130_fd_pr__res_high_po w=0.35 l=9.44 $ matches XRCP
 XRG1 vdd vg_comp vss sky130_fd_pr__res_high_po w=0.35 l=10.52 $ 11 kohm, with XRG2 sets the 0.56 vdd level
 XRG2 vg_comp vss vss sky130_fd_pr__res_high_po w=0.35 l=13.75 $ 14 kohm, 72 uA, so the level recovers within the step
 XCG vg_comp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds the gate level at the step
-
-* estimated wire loads
-* tank buses, 150 um of metal 5 a side
-cw_tp tank_p vss 12f
-cw_tn tank_n vss 12f
-* pair gates, 50 um each
-cw_gp gp vss 4f
-cw_gn gn vss 4f
-* varactor gates, 20 um each
-cw_vp1 var_p1 vss 2f
-cw_vn1 var_n1 vss 2f
-cw_vp2 var_p2 vss 2f
-cw_vn2 var_n2 vss 2f
 
 .ends vco_core

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Oscillator core with its coil, bias, buffer and detector: tuning, Kvco, class-C step, power and stress."""
 
+import argparse
 import csv
 import os
 import re
@@ -201,12 +202,12 @@ def measure(wave, t0, t1):
     return dict(freq=freq, amplitude=swing, power=vco.supply_power(part["v(vtank)"], part["i(Vct)"]))
 
 
-def band_plan(vdd, low, high):
-    """Each band set and started at the start bias, stepped to the run bias at the low window end,
-    then moved to the high end."""
+def band_plan(vdd, low, high, plan_codes=CODES):
+    """Each band of PLAN_CODES set and started at the start bias, stepped to the run bias at the
+    low window end, then moved to the high end."""
     codes, select, vctrl, kicks, windows = [], [], [], [], []
     time = 0.0
-    for code in CODES:
+    for code in plan_codes:
         select.append((time, vdd))
         vctrl.append((time, low))
         codes.append((time + 1.0, code))
@@ -214,9 +215,9 @@ def band_plan(vdd, low, high):
         # The first band also waits out vtank's settling after the swing builds from rest, and
         # the first class-C step moves the gates by the whole start-to-run step, so its run is
         # longer too. Later bands start from a running core for only a few ns.
-        time += FIRST_START if code == CODES[0] else BAND_START
+        time += FIRST_START if code == plan_codes[0] else BAND_START
         select.append((time, 0.0))
-        time += FIRST_RUN if code == CODES[0] else BAND_RUN
+        time += FIRST_RUN if code == plan_codes[0] else BAND_RUN
         windows.append((code, "low", time))
         vctrl.append((time, high))
         time += BAND_HIGH
@@ -224,10 +225,10 @@ def band_plan(vdd, low, high):
     return dict(codes=codes, select=select, vctrl=vctrl, kicks=kicks, stop=time, windows=windows)
 
 
-def run_bands(folder, header, netlist, vdd, low, high, pairs, tstep):
-    plan = band_plan(vdd, low, high)
+def run_bands(folder, header, netlist, vdd, low, high, pairs, tstep, plan_codes=CODES):
+    plan = band_plan(vdd, low, high, plan_codes)
     wave, stress = run_transient(folder, "bands", header, netlist, vdd, plan, pairs, tstep)
-    bands = {code: {} for code in CODES}
+    bands = {code: {} for code in plan_codes}
     for code, end, stop in plan["windows"]:
         late = measure(wave, stop - WINDOW, stop)
         early = measure(wave, stop - 10.0 - WINDOW, stop - 10.0)
@@ -263,9 +264,54 @@ print {vth} v(vb_run) v(vb_start) v(vtank)
     return values
 
 
+def bench_netlist(folder, netlist, blocks):
+    """The cells' netlist, with BLOCKS added from their schematics in analog/.
+
+    The drawn core's own configuration lists the core alone, and the bias, buffer, first divider
+    and detector around it are its bench's surroundings, judged in the configuration of the whole
+    loop. Each must be missing from the netlist signoff gives, so that no block is read twice.
+    """
+    if not blocks:
+        return netlist
+    text = netlist.read_text()
+    if not re.search(r"^\.subckt\s+vco_core\s", text, re.MULTILINE | re.IGNORECASE):
+        raise ngspice.SimulationError(f"{netlist} holds no vco_core")
+    parts = [text]
+    for block in blocks:
+        if re.search(rf"^\.subckt\s+{block}\s", text, re.MULTILINE | re.IGNORECASE):
+            raise ngspice.SimulationError(f"{block} is in {netlist} and is asked for from its schematic too")
+        path = ROOT / "analog" / f"{block}.spice"
+        if not path.is_file():
+            raise ngspice.SimulationError(f"no schematic {path}")
+        parts.append(path.read_text())
+    combined = folder / "bench_cells.spice"
+    combined.write_text("\n".join(parts))
+    return combined
+
+
+def top_band(folder, header, netlist, vdd, low, high, pairs, tstep):
+    """Top of the tuning range: code 0, which holds no bank capacitor, at both window ends in run mode."""
+    bands, _ = run_bands(folder, header, netlist, vdd, low, high, pairs, tstep, plan_codes=[0])
+    running = all(bands[0][end]["running"] for end in ("low", "high"))
+    print(f"top_band_running = {int(running)}")
+    if not running:
+        print("note: code 0 stops in run mode, so fmax_ghz is not printed")
+        return
+    print(f"fmax_ghz = {max(bands[0][end]['freq'] for end in ('low', 'high')) / 1e9:.6g}")
+
+
 def main():
-    header, netlist = ngspice.signoff_files()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top-band", action="store_true",
+                        help="measure only the top of the tuning range (code 0 in run mode)")
+    parser.add_argument("--schematic-blocks", default="",
+                        help="blocks around the core to read from analog/, with commas between them")
+    options = parser.parse_args()
+
+    header, signoff_netlist = ngspice.signoff_files()
     folder = ngspice.work_dir("build/dev/vco/bench")
+    blocks = [block for block in options.schematic_blocks.split(",") if block]
+    netlist = bench_netlist(folder, signoff_netlist, blocks)
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
@@ -276,10 +322,14 @@ def main():
     grid = [vmid + spacing * j for j in range(-4, 5)]
     tstep = 1 / (50 * 5.45e9)
 
-    devices = vco.thin_oxide_devices(netlist.read_text(), "vco_core")
+    devices = vco.thin_oxide_devices(signoff_netlist.read_text(), "vco_core")
     pairs = pair_names(devices)
     stress = {"run": [], "boost": []}
     (folder / "stress.txt").unlink(missing_ok=True)
+
+    if options.top_band:
+        top_band(folder, header, netlist, vdd, low, high, pairs, tstep)
+        return
 
     bias = replica_margin(folder, header, netlist, vdd)
     print(f"run_bias_margin_mv = {1e3 * (bias['vth'] - bias['vb_run']):.6g}")
