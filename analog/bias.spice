@@ -2,9 +2,10 @@
 
 .subckt bias en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd vss
 
-* Levels. The tank supply levels and the replica lifts are the reference current times a w=1
-* res_high_po resistor, so they hold over supply, temperature and resistor process.
-.param vtank_run=0.6 vtank_start=0.6
+* Levels. The replica lifts and the flat part of the tank supply are the reference current times
+* a w=1 res_high_po resistor, so they hold over supply, temperature and resistor process. The
+* tank supply adds a mirror of the PTAT core across the same resistor.
+.param vtank_flat=0.40
 .param run_lift=0.092 start_lift=0.30
 .param k_var=0.75 k_amp=0.40 k_mid=0.50
 .param r_osc=108k r_cmp=400k
@@ -15,6 +16,9 @@
 
 * res_high_po w=1: 325 ohm/um of body plus 379 ohm of heads and end length
 .param rpu1=325 rhead1=379
+
+* run-mode filters of the replica gates and the tank reference
+.param r_replica=4meg r_tank=2meg
 
 * enable and select inverters
 XMinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives switch gates only
@@ -71,42 +75,90 @@ XThfp vwin_hi wideb hi_full vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XThin vwin_hi wideb hi_in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XThip vwin_hi wide hi_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Pair replica, 80 fingers of the pair's own 5 um unit at 0.2 uA/um, in weak inversion. There
+* Pair replica, 160 fingers of the pair's own 5 um unit at 0.2 uA/um, in weak inversion. There
 * its gate sits 120 to 180 mV under the kit's threshold, and the spread over corners is the
-* smallest of any fixed current density (56 mV, against 116 mV at 4 uA/um). Two 40 uA branches
-* lift the gate voltage by fixed drops, which puts vb_run 28 to 81 mV under the threshold (the
-* weak corners closest) and vb_start 125 to 183 mV over it. The currents are four units each so
-* that the taps recover from a bias change through about 2.7 and 7.9 kohm.
-XMrr1 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 40 uA
-XMrr2 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrr3 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrr4 vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRrr vb_run vrep vss sky130_fd_pr__res_high_po w=1 l={(run_lift/(4*iref)-rhead1)/rpu1} $ 2.3 kohm
-XMss1 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 40 uA
-XMss2 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMss3 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMss4 vb_start pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* smallest of any fixed current density (56 mV, against 116 mV at 4 uA/um). Two branches lift
+* the gate voltage by fixed drops, which puts vb_run 28 to 81 mV under the threshold (the weak
+* corners closest) and vb_start 125 to 183 mV over it. The run branch is twelve units, so that
+* vb_run recovers from the class-C step through about 1 kohm, and the start branch four (7.9 kohm).
+XMrr1 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve units, 120 uA
+XMrr2 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr3 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr4 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr5 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr6 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr7 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr8 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr9 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr10 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr11 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr12 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRrr1 vb_run vrep vss sky130_fd_pr__res_high_po w=1 l={(run_lift/(4*iref)-rhead1)/rpu1} $ three 2.3 kohm in parallel, so that the heads stay a small share of the lift
+XRrr2 vb_run vrep vss sky130_fd_pr__res_high_po w=1 l={(run_lift/(4*iref)-rhead1)/rpu1}
+XRrr3 vb_run vrep vss sky130_fd_pr__res_high_po w=1 l={(run_lift/(4*iref)-rhead1)/rpu1}
+XMss1 vb_start pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 40 uA
+XMss2 vb_start pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMss3 vb_start pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMss4 vb_start pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRrs vb_start vrep vss sky130_fd_pr__res_high_po w=1 l={(start_lift/(4*iref)-rhead1)/rpu1} $ 7.5 kohm
-XMrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 $ eighty fingers of the pair's unit
+XMrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98 $ 160 fingers of the pair's unit
 XMrsoff vb_start enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off state
 XMrroff vb_run enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off state
 
-* tank supply references, one 10 uA unit each, drains near nr
-XMts vt_start_drain pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-XRtsd vt_start_drain vt_start vss sky130_fd_pr__res_high_po w=1 l={(40k-rhead1)/rpu1} $ 40 kohm
-XRts vt_start vss vss sky130_fd_pr__res_high_po w=1 l={(vtank_start/iref-rhead1)/rpu1} $ 60 kohm
+* Replica gate filter. In run mode the replica mirrors see pg through 4 Mohm, which with their
+* own gates and 0.2 pF puts the corner near 40 kHz. In start mode the pair shorts the resistor,
+* so that both taps follow pg at enable and are settled at the class-C step. The MIM is small
+* and the resistor large because the reference amplifier slews the whole capacitance from vdd
+* at enable with its 4 uA tail, at about 0.25 us per pF.
+XRpr1 pg pg1 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu} $ sixteen segments, 4 Mohm in all
+XRpr2 pg1 pg2 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr3 pg2 pg3 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr4 pg3 pg4 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr5 pg4 pg5 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr6 pg5 pg6 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr7 pg6 pg7 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr8 pg7 pg8 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr9 pg8 pg9 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr10 pg9 pg10 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr11 pg10 pg11 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr12 pg11 pg12 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr13 pg12 pg13 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr14 pg13 pg14 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr15 pg14 pg15 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XRpr16 pg15 pg_replica vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
+XCpr pg_replica vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF to vdd, so the gates follow a supply step
+* Both bypass pairs are minimum lvt devices. lvt keeps them conducting at ss -40 C and 1.71 V,
+* and their charge at the class-C step moves vb_run and vtank by less than 0.2 mV.
+XTprn pg sel_start pg_replica vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, bypass in start mode
+XTprp pg selb pg_replica vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum length of the lvt pfet
+
+* Tank supply reference: one 10 uA unit and a PTAT share from the core into one resistor, so
+* that vtank rises by about 0.6 mV/K. A stiff 0.6 V tap let code 15 die in run mode at 125 C,
+* and 0.675 V there holds it, while 0.6 V at 27 C keeps the run swing and stress in budget.
 XMtr vt_run_drain pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
 XRtrd vt_run_drain vt_run vss sky130_fd_pr__res_high_po w=1 l={(40k-rhead1)/rpu1} $ 40 kohm
-XRtr vt_run vss vss sky130_fd_pr__res_high_po w=1 l={(vtank_run/iref-rhead1)/rpu1} $ 60 kohm
-* The filter's lag about cancels the 30% overshoot of the reference current at enable. It is
-* sized for 60 kohm, so a new level needs the start-up overshoot checked again.
-XCtref vt_ref vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
-* The select gates are lvt, because at ss -40 C and 1.71 V a standard gate pair passing a level
-* near 1 V is nearly off on both sides and the reference crept for over a microsecond.
-XTtsn vt_ref sel_start vt_start vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load only
-XTtsp vt_ref selb vt_start vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTtrn vt_ref selb vt_run vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTtrp vt_ref sel_start vt_run vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRtr vt_run vss vss sky130_fd_pr__res_high_po w=1 l={(vtank_flat/iref-rhead1)/rpu1} $ 40 kohm
+* The PTAT share is taken from pn and turned round by a 3:4 pfet mirror. Seven more units on pp
+* itself slowed the core's settling at ss 125 C past 1.8 us.
+XMpt pt_d pn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of XMpn, five core units
+XMptd pt_d pt_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units
+XMptm vt_run pt_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, about 5 uA at 27 C
+
+* Tank reference filter. In run mode vt_ref follows the tap through 2 Mohm and 3 pF, a corner
+* near 27 kHz. In start mode the pair bypasses the resistor, and the 3 pF behind the tap's
+* 40 kohm keeps the 120 ns lag that about cancels the 30% overshoot of the reference current
+* at enable. A new tap resistance needs the start-up overshoot checked again.
+XRtf1 vt_run vt_run1 vss sky130_fd_pr__res_high_po_0p35 l={(r_tank/8-rhead)/rpu} $ eight segments, 2 Mohm in all
+XRtf2 vt_run1 vt_run2 vss sky130_fd_pr__res_high_po_0p35 l={(r_tank/8-rhead)/rpu}
+XRtf3 vt_run2 vt_run3 vss sky130_fd_pr__res_high_po_0p35 l={(r_tank/8-rhead)/rpu}
+XRtf4 vt_run3 vt_run4 vss sky130_fd_pr__res_high_po_0p35 l={(r_tank/8-rhead)/rpu}
+XRtf5 vt_run4 vt_run5 vss sky130_fd_pr__res_high_po_0p35 l={(r_tank/8-rhead)/rpu}
+XRtf6 vt_run5 vt_run6 vss sky130_fd_pr__res_high_po_0p35 l={(r_tank/8-rhead)/rpu}
+XRtf7 vt_run6 vt_run7 vss sky130_fd_pr__res_high_po_0p35 l={(r_tank/8-rhead)/rpu}
+XRtf8 vt_run7 vt_ref vss sky130_fd_pr__res_high_po_0p35 l={(r_tank/8-rhead)/rpu}
+XCtref vt_ref vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF
+XTtbn vt_ref sel_start vt_run vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, bypass in start mode
+XTtbp vt_ref selb vt_run vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum length of the lvt pfet
 
 * tank regulator amplifier, 20 uA
 * Both inputs go through matched lvt pfet followers, which lift the 0.6 V level by about 0.6 V

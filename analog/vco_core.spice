@@ -106,8 +106,8 @@ XRVP1 var_high var_p1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kohm, gate
 XRVN1 var_high var_n1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches XRVP1
 
 * lower slice
-XVP2 vctrl var_p2 vctrl vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ lower half of the window
-XVN2 vctrl var_n2 vctrl vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ matches XVP2
+XVP2 vctrl var_p2 vctrl vss sky130_fd_pr__nfet_01v8 w=45 l=0.5 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ lower half of the window, sized on the extracted core for a flat Kvco
+XVN2 vctrl var_n2 vctrl vss sky130_fd_pr__nfet_01v8 w=45 l=0.5 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ matches XVP2
 XCVP2 tank_p var_p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ several times the slice
 XCVN2 tank_n var_n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches XCVP2
 XRVP2 var_low var_p2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ as XRVP1
@@ -175,10 +175,10 @@ XH3NB x3_n vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches the top half
 * MOS capacitor on each side, behind a MIM, is inverted in run mode (channel on s_runb, low) and
 * held out of inversion in start mode (channel at vdd), so it adds the difference back. Its oxide
 * follows the pair's over corners where a switched MIM moves by 11%.
-XCCP tank_p gc_p sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ about three times the MOS, so its corner hardly shows
+XCCP tank_p gc_p sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ about twice the MOS, so its corner hardly shows
 XCCN tank_n gc_n sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ matches XCCP
-XMCP s_runb gc_p s_runb vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.4 $ sets the run-mode step, l=0.5 as the varactors, lvt to invert fully at -40 C
-XMCN s_runb gc_n s_runb vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.4 $ matches XMCP
+XMCP s_runb gc_p s_runb vss sky130_fd_pr__nfet_01v8_lvt w=67 l=0.5 nf=8 ad=9.715 as=12.144 pd=69.32 ps=86.65 $ sets the run-mode step on the extracted core, l=0.5 as the varactors, lvt to invert fully at -40 C
+XMCN s_runb gc_n s_runb vss sky130_fd_pr__nfet_01v8_lvt w=67 l=0.5 nf=8 ad=9.715 as=12.144 pd=69.32 ps=86.65 $ matches XMCP
 XRCP vg_comp gc_p vss sky130_fd_pr__res_high_po w=0.35 l=9.44 $ 10 kohm, settles within the class-C step
 XRCN vg_comp gc_n vss sky130_fd_pr__res_high_po w=0.35 l=9.44 $ matches XRCP
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bias network bench: levels, replica margins, window taps, reference currents, Icp*R, settling, power."""
+"""Bias network bench: levels, replica margins, window taps, reference currents, Icp*R, settling, noise, power."""
 
 import os
 import re
@@ -9,18 +9,21 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from komtra import ngspice  # noqa: E402
+from komtra import ngspice, noise  # noqa: E402
 
 LEVELS = ["vb_start", "vb_run", "vvar", "vtank", "vmid", "vref_amp", "vwin_lo", "vwin_hi"]
 TAPS = [name for name in LEVELS if name != "vmid"]
+FILTER_NODES = ["pg", "pg_replica", "vt_run", "vt_ref"]
 EN_RISE = 0.2e-6
-STOP = 2.2e-6
+STEP = 1.8e-6
+STOP = 2.4e-6
+NOISE_AT = 1e6
 
 
-def loads():
+def loads(select="0"):
     return f"""
-* mode pins, run bias and inner window
-Vsel selin 0 0
+* mode pins, inner window
+Vsel selin 0 {select}
 Rsel selin sel_start 1k
 Vwide widein 0 0
 Rwide widein wide 1k
@@ -113,20 +116,50 @@ echo "off_vtank_v = $&x_offtank"
 
 
 def tran_deck(header, netlist, vdd):
-    return f"""* vmid settling into the hold switch and C1
+    """Enable at the start bias, as the sequencer does, and the class-C step at STEP."""
+    return f"""* enable at the start bias, vmid settling into the hold switch and C1, class-C step
 .include {header}
 .include {netlist}
 Vdd vdd 0 {vdd}
 Ven enin 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 100e-12} {vdd})
 Ren enin en 1k
 Xdut en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
-{loads()}
+{loads(f"pwl(0 {vdd} {STEP} {vdd} {STEP + 100e-12} 0)")}
 .ic v(vhold)=0
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2n {STOP} uic
-wrdata settle.txt v(vhold) v(en) i(vicp) i(vicml) {' '.join(f'v({name})' for name in TAPS)}
+wrdata settle.txt v(vhold) v(en) v(sel_start) i(vicp) i(vicml) {' '.join(f'v({name})' for name in TAPS)} {' '.join(f'v(xdut.{name})' for name in FILTER_NODES)}
+.endc
+.end
+"""
+
+
+def noise_deck(header, netlist, vdd):
+    """Output noise of vb_run and vtank in run mode. KLU breaks .noise, so the default solver stays."""
+    return f"""* bias noise in run mode
+.include {header}
+.include {netlist}
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xdut en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
+{loads()}
+
+* input of the noise analysis only
+Vin in 0 dc 0 ac 1
+Rin in 0 1 noisy=0
+.control
+set wr_singlescale
+set wr_vecnames
+op
+noise v(vb_run) Vin dec 10 1e4 1e8 1
+setplot previous
+wrdata noise_vb_run.txt all
+destroy all
+noise v(vtank) Vin dec 10 1e4 1e8 1
+setplot previous
+wrdata noise_vtank.txt all
 .endc
 .end
 """
@@ -159,18 +192,39 @@ def main():
 
     ngspice.run(tran_deck(header, netlist, vdd), folder, "bias_tran", expect=["settle.txt"])
     wave = ngspice.read_wrdata(folder / "settle.txt",
-                               ["v(vhold)", "v(en)", "i(vicp)", "i(vicml)"] + [f"v({name})" for name in TAPS])
+                               ["v(vhold)", "v(en)", "v(sel_start)", "i(vicp)", "i(vicml)"]
+                               + [f"v({name})" for name in TAPS])
     en_time = ngspice.crossings(wave["time"], wave["v(en)"], vdd / 2, "rise")
     if len(en_time) != 1:
         raise ngspice.SimulationError(f"expected one en edge, saw {len(en_time)}")
+    step_time = ngspice.crossings(wave["time"], wave["v(sel_start)"], vdd / 2, "fall")
+    if len(step_time) != 1:
+        raise ngspice.SimulationError(f"expected one class-C step, saw {len(step_time)}")
     at_edge = np.interp(en_time[0], wave["time"], wave["v(vhold)"])
     if at_edge > 0.05 * dc["vmid_v"]:
         raise ngspice.SimulationError(f"C1 already at {at_edge:.3f} V when en rises")
-    settle = ngspice.settle_time(wave["time"], wave["v(vhold)"], en_time[0])
 
-    # every other output, the slowest one
+    # enable settling, read on the start-bias part of the record
+    start = wave["time"] < STEP
+    settle = ngspice.settle_time(wave["time"][start], wave["v(vhold)"][start], en_time[0])
     others = [f"v({name})" for name in TAPS] + ["i(vicp)", "i(vicml)"]
-    slowest = max(ngspice.settle_time(wave["time"], wave[name], en_time[0]) for name in others)
+    slowest = max(ngspice.settle_time(wave["time"][start], wave[name][start], en_time[0]) for name in others)
+
+    # what the filters' bypass leaves on the run taps after the class-C step
+    before = (wave["time"] > STEP - 50e-9) & start
+    after = ~start
+    if np.count_nonzero(before) < 5 or np.count_nonzero(after) < 5:
+        raise ngspice.SimulationError("too few samples around the class-C step")
+    shifts = {name: float(np.max(np.abs(wave[f"v({name})"][after] - np.mean(wave[f"v({name})"][before]))))
+              for name in ("vb_run", "vtank")}
+
+    log = ngspice.run(noise_deck(header, netlist, vdd), folder, "bias_noise",
+                      expect=["noise_vb_run.txt", "noise_vtank.txt"])
+    noise.check_noise_log(log, "bias_noise")
+    densities = {}
+    for name in ("vb_run", "vtank"):
+        frequency, columns = noise.read_noise(folder / f"noise_{name}.txt")
+        densities[name] = float(np.interp(NOISE_AT, frequency, columns["onoise_spectrum"]))
 
     for name in LEVELS:
         print(f"{name}_v = {dc[name + '_v']:.4f}")
@@ -198,6 +252,10 @@ def main():
     print(f"icp_r_v = {dc['icp_a'] * dc['filter_r_ohm']:.5f}")
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"outputs_settle_us = {slowest * 1e6:.4f}")
+    print(f"step_vb_run_mv = {shifts['vb_run'] * 1e3:.3f}")
+    print(f"step_vtank_mv = {shifts['vtank'] * 1e3:.3f}")
+    print(f"vb_run_noise_nv = {densities['vb_run'] * 1e9:.3f}")
+    print(f"vtank_noise_nv = {densities['vtank'] * 1e9:.3f}")
     print(f"off_current_ua = {abs(dc['off_supply_a']) * 1e6:.4f}")
     print(f"off_vb_start_v = {abs(dc['off_vb_start_v']):.4f}")
     print(f"off_vb_run_v = {abs(dc['off_vb_run_v']):.4f}")

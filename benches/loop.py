@@ -320,7 +320,7 @@ def main():
     pool = fitting = None
     if model is not None:
         pool = concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork"))
-        fitting = pool.submit(model.fit, header, netlist, folder / "model", corner, vdd)
+        fitting = pool.submit(model.fit, header, netlist, folder / "model", corner, vdd, every_band=False)
 
     # probe run, pump disabled: feedback period and phase at the close
     period = loop.REFERENCE_PERIOD

@@ -30,6 +30,9 @@ def read_rows(values_csv):
         raise PresetError(f"{values_csv} holds no rows with a corner and a netlist")
     kinds = {}
     for row in rows:
+        # rows run at a crossing ("ff_n40C_1v89 temp=125 vdd=1.71") hold no loop corner
+        if " " in row["where"]:
+            continue
         kinds.setdefault(row["where"], set()).add(row["netlist"])
     return {corner: ", ".join(sorted(kind)) for corner, kind in kinds.items()}
 
@@ -49,6 +52,9 @@ def read_figures(log):
 def presets(run, lpf_text):
     spec = run / "spec"
     corners = read_rows(spec / "values.csv")
+    # signoff calls a run "schematic" while any of its cells is one, so the core's own view is
+    # read from whether the run extracted its layout
+    core = "extracted layout" if (run / "cells" / "vco_core" / "flat.spice").is_file() else "schematic"
     nodes = loop.subckt_nodes(lpf_text, "lpf")
     table = {}
     for corner, kind in corners.items():
@@ -65,6 +71,7 @@ def presets(run, lpf_text):
             if name in figures:
                 entry[name] = figures[name]
         entry["netlist"] = kind
+        entry["core"] = core
         loop.preset({corner: entry}, corner, nodes)
         table[corner] = entry
     return table

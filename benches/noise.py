@@ -635,7 +635,7 @@ def main():
 
     # the model's fit runs in its own process beside the ISF transient
     pool = concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork"))
-    fitting = pool.submit(model.fit, header, netlist, folder / "model", corner, vdd)
+    fitting = pool.submit(model.fit, header, netlist, folder / "model", corner, vdd, every_band=False)
     try:
         if corner in PRESETS:
             band = int(PRESETS[corner]["band"])

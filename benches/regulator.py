@@ -14,10 +14,10 @@ import numpy as np  # noqa: E402
 from komtra import ngspice, openloop  # noqa: E402
 from komtra.presets import PRESETS  # noqa: E402
 
-# transient timing, ns
+# transient timing, ns (the start phase covers vtank's settling at ss_125C_1v71, about 1.1 us)
 EN_RISE = 20.0
-STEP = 1300.0
-STOP = 1800.0
+STEP = 1600.0
+STOP = 2100.0
 EDGE = 0.1
 KICKS = 8
 KICK_PERIOD = 100.0
@@ -29,6 +29,7 @@ AVERAGE = 1.0
 
 TSTEP = 1 / (40 * 5.45e9)
 MIN_AMPLITUDE = 0.1
+VB_RUN_BAND = 1e-3
 
 
 def lock_band():
@@ -135,6 +136,8 @@ XMsink vtank nset 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 
 op
 let x_vtank = v(vtank)
 echo "ac_vtank_v = $&x_vtank"
+let x_vb_run = v(vb_run)
+echo "ac_vb_run_v = $&x_vb_run"
 ac dec 40 10k 4g
 let loop = -v(vtank)/v(loop_in)
 let loop_db = db(loop)
@@ -242,14 +245,26 @@ def main():
     for mode, figures, select in (("start", start, True), ("run", run, False)):
         load = max(figures["load"], 1e-4)
         log = ngspice.run(ac_deck(header, netlist, opened, vdd, load, select), folder, f"regulator_ac_{mode}")
-        ac = parse(log, ["ugf", "margin_deg", "dc_gain", "gain_3g"])
+        ac = parse(log, ["ugf", "margin_deg", "dc_gain", "gain_3g", "ac_vb_run_v"])
         if ac["gain_3g"] > -6:
             raise ngspice.SimulationError(f"{mode}: loop gain still {ac['gain_3g']:.1f} dB at 3 GHz")
         print(f"vtank_ugf_{mode}_mhz = {ac['ugf'] / 1e6:.2f}")
         print(f"vtank_phase_margin_{mode}_deg = {ac['margin_deg']:.2f}")
         print(f"vtank_dc_gain_{mode}_db = {ac['dc_gain']:.2f}")
         margins.append(ac["margin_deg"])
+        if not select:
+            run_level = ac["ac_vb_run_v"]
     print(f"vtank_phase_margin_deg = {min(margins):.2f}")
+
+    # vb_run back within VB_RUN_BAND of its run-mode operating point after the class-C step
+    time, vb_run = smoothed(wave["time"], wave["v(vb_run)"], AVERAGE * 1e-9)
+    after = time > step_edges[0]
+    outside = np.nonzero(after & (np.abs(vb_run - run_level) > VB_RUN_BAND))[0]
+    if len(outside) and outside[-1] >= len(time) - 1 - int(FINAL * 1e-9 / TSTEP):
+        raise ngspice.SimulationError(f"vb_run is not within {VB_RUN_BAND * 1e3:g} mV of its level "
+                                      f"({run_level:.4f} V) over the last {FINAL:g} ns")
+    vb_run_settle = time[outside[-1]] - step_edges[0] if len(outside) else 0.0
+    print(f"vb_run_step_settle_ns = {vb_run_settle * 1e9:.1f}")
 
     # A core that stopped leaves the ripple and settling figures meaningless.
     for mode, figures in (("start", start), ("run", run)):

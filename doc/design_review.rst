@@ -588,3 +588,49 @@ amplitudes are from the schematic.
        port is one label on its metal in the top cell.
      - Not covered by a check. Read from the layout. Labels in
        ``signoff run signoff/vco_core.toml`` lvs.
+
+The core was then drawn from this review. The table gives what the drawing and its
+runs show for each row. Figures come from ``signoff run signoff/vco_core.toml``
+(extracted layout, capacitance only) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - #
+     - On the drawn core
+   * - 37
+     - Followed in part. The pair's gate poly is contacted at both ends and the tank
+       buses are 10 um of metal 5, about 0.35 Ohm from the pin to the far end by the
+       drawing's dimensions, over the 0.2 Ohm a side asked. The ``vco`` run with the
+       hand-computed resistances added has not been made.
+   * - 38
+     - Missed. Each tank node carries 196.7 fF of extracted wiring against the 60 fF
+       asked, mostly the fringe of the MIMs' top plates and the metal 4 over them.
+       The coil went from 2.29 to 1.96 nH (``doc/failures/vco-extracted-top-band.md``),
+       and tuning_high reads 5.164, 5.157 and 5.202 GHz at tt, ss and ff.
+   * - 39
+     - Followed. No tank bus runs over a MIM of the other node, and the extracted
+       ``tank_p`` to ``tank_n`` capacitance is 0.67 fF.
+   * - 40
+     - Followed. ``XMP`` and ``XMN`` are mirror images on the axis, and the tank nodes
+       carry 196.71 and 196.75 fF.
+   * - 41
+     - Not checked. Sign-off has no electromigration check, and the cut counts of the
+       drawing have not been counted against these figures.
+   * - 42
+     - Followed. The pair's sources go up a metal 4 strap to the ``vss`` pin at the top
+       of the cell, and one ground is kept.
+   * - 43
+     - Followed. drc (both decks) and lvs pass.
+   * - 44
+     - Followed. ``XCDH`` and ``XCDL`` are four 30 um MIMs each, and lvs passes.
+   * - 45
+     - Followed in part. The ladder stays at w = 1 um, drawn as straight pieces in two
+       rows, and lvs passes (resistor bodies are not compared). Moving it to a width of
+       the kit's generator is open.
+   * - 46
+     - Followed. drc passes in both decks.
+   * - 47
+     - Followed. The control lines enter at the foot near the axis, and every port is
+       labelled in the top cell (lvs).

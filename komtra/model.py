@@ -1157,7 +1157,7 @@ DESIGN_VALUES = ("model_step", "ref_frequency", "vco_start_delay", "amp_ok_fall"
                  "count_clock_delay", "logic_clock_delay", "ref_delay", "ref_ok_timeout", "vmon_offset")
 
 
-def fit(header, netlist, folder, corner, vdd):
+def fit(header, netlist, folder, corner, vdd, every_band=True):
     """Measure the blocks at one corner in ngspice and return the model's parameters.
 
     Measured: every band at vmid and the start bias, the lock band's tuning curve
@@ -1166,6 +1166,11 @@ def fit(header, netlist, folder, corner, vdd):
     charge gain at vmid with its dc slopes and compliance, the hold path, and R,
     C1 and C2 with the other blocks' load on vctrl. The names in DESIGN_VALUES
     keep their design values, since no row depends on them.
+
+    With EVERY_BAND false the band sweep is left out, for runs that stay in the
+    preset band (the loop's phase step and the noise budget). The other bands and
+    amp_ok's rise then keep their design values, scaled to the preset band, and
+    are listed in the record as such.
     """
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder)
     for path in (header, netlist):
@@ -1174,8 +1179,13 @@ def fit(header, netlist, folder, corner, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(vdd)
 
-    bands = measure_bands(header, netlist, folder, vdd)
-    band, band_source = tuning_band(corner, bands["bands"])
+    if every_band:
+        bands = measure_bands(header, netlist, folder, vdd)
+        band, band_source = tuning_band(corner, bands["bands"])
+    else:
+        band, band_source = tuning_band(corner, None)
+        if band_source != "preset":
+            raise ModelError(f"a fit without the band sweep needs a preset band, and {corner} has none")
     measured = measure_tuning(header, netlist, folder, vdd, band)
     tuning = fit_tuning(measured, vdd)
     detector = measure_detector(header, netlist, folder, vdd)
@@ -1185,9 +1195,14 @@ def fit(header, netlist, folder, corner, vdd):
     # The band sweep runs at other times after the start than the tuning run, so
     # the bank's ratios come from the sweep and the level from the tuning run,
     # which follows the closed-loop deck's timing.
-    scale = tuning["f_boost_mid"] / bands["bands"][band]
     params = design_params()
-    params.update({f"f_band{code}": frequency * scale for code, frequency in enumerate(bands["bands"])})
+    if every_band:
+        scale = tuning["f_boost_mid"] / bands["bands"][band]
+        band_frequencies = bands["bands"]
+    else:
+        band_frequencies = [params[f"f_band{code}"] for code in range(16)]
+        scale = tuning["f_boost_mid"] / band_frequencies[band]
+    params.update({f"f_band{code}": frequency * scale for code, frequency in enumerate(band_frequencies)})
     params.update({
         "vdd": vdd,
         "tune_1": tuning["tune"][0],
@@ -1201,7 +1216,7 @@ def fit(header, netlist, folder, corner, vdd):
         "classc_slow_share": tuning["classc_slow_share"],
         "varactor_pole_tau": tuning["varactor_pole_tau"],
         "varactor_zero_tau": tuning["varactor_zero_tau"],
-        "amp_ok_rise": bands["amp_ok_rise"],
+        "amp_ok_rise": bands["amp_ok_rise"] if every_band else params["amp_ok_rise"],
         "amp_ok_in_run": float(measured["amp_ok_run"]),
         "pfd_reset_delay": detector["reset"],
         "pfd_late_delay": detector["late_delay"],
@@ -1223,14 +1238,17 @@ def fit(header, netlist, folder, corner, vdd):
         "fit_band": band,
         "fit_band_source": band_source,
         "tuning_residual_pct": tuning["residual_pct"],
-        "boost_against_band_pct": 100 * (scale - 1),
         "lpf_c2_placed": lpf["c2"],
         "vctrl_load": lpf["load"],
         "icp_up_dc": pump["up_dc"],
         "icp_dn_dc": pump["dn_dc"],
         "charge_aligned": detector["charge_aligned"],
-        "amp_ok_bands": [int(flag) for flag in bands["amp_ok"]],
-        "design_values": list(DESIGN_VALUES),
+        "design_values": list(DESIGN_VALUES) + ([] if every_band else
+                                                [f"f_band{code}" for code in range(16) if code != band]
+                                                + ["amp_ok_rise"]),
     })
+    if every_band:
+        params["boost_against_band_pct"] = 100 * (scale - 1)
+        params["amp_ok_bands"] = [int(flag) for flag in bands["amp_ok"]]
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     return params

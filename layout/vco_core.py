@@ -433,16 +433,19 @@ def varactor_upper(d):
     return pads, pwell, outer
 
 
+VAR2_NF = 9           # fingers of 5 um in each lower-slice device
+
+
 def varactor_lower(d):
     """XVP2 and XVN2 on the substrate, channels joined on a met1 comb, p-tap ring on vss."""
     pads = []
     for side in (d, d.mirrored()):
-        m = mos(side, -0.6 - (7 * 0.79 + SD), VAR2_Y, "n", 5.0, 0.5, 7, gate_side="bottom")
+        m = mos(side, -0.6 - (VAR2_NF * 0.79 + SD), VAR2_Y, "n", 5.0, 0.5, VAR2_NF, gate_side="bottom")
         for strip in m["strips"]:
             side.box("met1", strip[0], strip[1], strip[2], VAR2_Y + 5.6)
         side.box("met1", m["strips"][0][0], VAR2_Y + 5.3, 0.2, VAR2_Y + 5.6)
         pads.append(m["gates"][0])
-    x_out = 0.6 + 7 * 0.79 + SD + 0.4 + 0.41
+    x_out = 0.6 + VAR2_NF * 0.79 + SD + 0.4 + 0.41
     box = ring(d, -x_out, VAR2_Y - 0.6 - 0.81, x_out, VAR2_Y + 6.3, "p")
     return pads, box
 
@@ -545,22 +548,25 @@ def bank_band(d, top):
 
 # run-mode compensation
 
+COMP_FINGER = 8.375
+
+
 def comp_band(d, top):
     """MOS capacitors on the axis behind their MIMs, channels on s_runb, p-tap ring on vss.
     Returns the MIM (left frame), the ring and the comb's height."""
     cap = column_mim(d, 17.5, top)
     column_mim(d.mirrored(), 17.5, top)
     ring_top = top - 1.2
-    y1 = ring_top - 0.81 - 0.6 - 6.25
+    y1 = ring_top - 0.81 - 0.6 - COMP_FINGER
     x0 = -0.6 - (8 * 0.79 + SD)
     for side in (d, d.mirrored()):
-        m = mos(side, x0, y1, "n", 6.25, 0.5, 8, lvt=True, gate_side="bottom")
+        m = mos(side, x0, y1, "n", COMP_FINGER, 0.5, 8, lvt=True, gate_side="bottom")
         for strip in m["strips"]:
-            side.box("met1", strip[0], strip[1], strip[2], y1 + 6.95)
-        side.box("met1", m["strips"][0][0], y1 + 6.45, 0.2, y1 + 6.95)
+            side.box("met1", strip[0], strip[1], strip[2], y1 + COMP_FINGER + 0.7)
+        side.box("met1", m["strips"][0][0], y1 + COMP_FINGER + 0.2, 0.2, y1 + COMP_FINGER + 0.7)
         gate_to_plate(side, m["gates"][0], cap)
     box = ring(d, x0 - 0.81, y1 - 0.6 - 0.81, -x0 + 0.81, ring_top, "p")
-    return cap, box, y1 + 6.7
+    return cap, box, y1 + COMP_FINGER + 0.45
 
 
 # resistor columns

@@ -17,5 +17,7 @@ the extracted core read 10.35 dB at worst before the change (ff, code 15), and a
 the same Q lowers the tank's parallel resistance by about 5%, about 0.45 dB.
 
 With the 2.06 nH coil, `signoff run signoff/vco_core.toml` (code 0 in run mode on the extracted
-core, the bias, buffer, first divider and detector as schematics) reads 5.109 GHz at
-tt_027C_1v80, 5.117 GHz at ss_125C_1v71 and 5.134 GHz at ff_n40C_1v89.
+core, the bias, buffer, first divider and detector as schematics) read 5.109 GHz at
+tt_027C_1v80, 5.117 GHz at ss_125C_1v71 and 5.134 GHz at ff_n40C_1v89. The slow corner at
+-40 C reached only 4.938 GHz (run `vco-ext2-sscold`), and the larger lower varactor slice of
+`loop-bandwidth-extracted-kvco.md` costs about 0.7% more, so the coil is now 1.96 nH.

@@ -32,3 +32,15 @@ The later change of the run-mode compensation (an lvt MOS capacitor in place of 
 MIM, with wider bias-select gates) was not an attempt at this crossing, but it moved it by one
 band: the `vco` bench at the fast-hot crossing on the present core held 9 of 16 bands (codes 9
 to 15 stop; scratch run `x-vco-fh`, schematic), and the row stays open with that figure.
+
+On the drawn core (extracted netlist, 1.96 nH coil) with the stiff 0.6 V tap the same crossing
+held 7 of 16 bands (run `vco-ext4`). The tank supply then got its PTAT share
+(`vco-run-hold-hot-tank.md`), which is attempt 4:
+
+| Attempt | Core | Worst case | Result |
+|---|---|---|---|
+| 4 | drawn core, vtank rising with temperature to 0.665 V at this crossing | fast-hot crossing, 81 mV under threshold | 12 of 16 bands held (run `vco-ext5`, extracted core), all 16 at the three corners and the slow-cold crossing |
+
+A scratch hold of code 15 for 300 ns at this crossing with the tap at 0.675 V still stopped
+(`vco-run-hold-hot-tank.md`), so the level alone cannot bring the last bands back while the
+replica puts the run bias 81 mV under the threshold.
