@@ -38,6 +38,11 @@ SWEEP = (0.0, -20e-12, 20e-12)
 SEARCH_RUNS = 6
 # a feedback edge ahead of the first reference edge must still fall after time zero
 SEARCH_LIMIT = EDGE - 0.2e-9
+# A feedback edge behind the reference has no such bound: its up pulse and the reset after
+# it must only end inside the cycle's window, which closes 5 ns after the reference edge.
+# A pump whose up tail is a third of its dn tail balanced 1.6 to 2.1 ns behind over the
+# window at ss (scratch run of the pump fault on the extracted core).
+LATE_LIMIT = PERIOD / 2
 # A working pump balanced between 28 ps ahead and 5 ps behind at the lock point, over the
 # three corners and ten mismatch samples at typical, so its search starts 10 ps ahead.
 LOCK_BALANCE = -10e-12
@@ -374,7 +379,7 @@ class Bench:
                 lag = pump.zero_crossing(offsets, charges)
             except pump.MeasurementError:
                 # the slope of the last run only, since the charge is not linear far from balance
-                centre = pump.next_offset(lags, found, max(SWEEP), SEARCH_LIMIT)
+                centre = pump.next_offset(lags, found, max(SWEEP), SEARCH_LIMIT, LATE_LIMIT)
                 continue
             order = np.argsort(offsets)
             sorted_offsets = np.asarray(offsets)[order]
@@ -499,7 +504,7 @@ def main():
         # above the lock point and the side below bends away from it, so the low point comes
         # last, on the line through the other two.
         centre = pump.balance_guess(-ENABLE_LAG, references[-ENABLE_LAG], ENABLE_LAG, references[ENABLE_LAG],
-                                    up, down, LOCK_BALANCE, SEARCH_LIMIT)
+                                    up, down, LOCK_BALANCE, SEARCH_LIMIT, LATE_LIMIT)
         lags, currents = {}, {}
         for name in ("lock", "high", "low"):
             value = points[name]
@@ -508,7 +513,7 @@ def main():
             elif name == "low":
                 v0, v1, l0, l1 = points["lock"], points["high"], lags["lock"], lags["high"]
                 centre = l0 + (l1 - l0) * (value - v0) / (v1 - v0)
-            centre = float(np.clip(centre, -SEARCH_LIMIT, SEARCH_LIMIT))
+            centre = float(np.clip(centre, -SEARCH_LIMIT, LATE_LIMIT))
             lags[name], currents[name], slope = bench.balance(name, value, centre)
             print(f"# {name} {value:.3f} V: balance with fb {lags[name] * 1e12:.2f} ps behind ref")
         worst, lag = pump.highest({name: abs(value) for name, value in lags.items()})

@@ -1150,6 +1150,8 @@ def tuning_band(corner, frequencies):
         if not 0 <= band <= 15:
             raise ModelError(f"preset band {band} of {corner} is outside 0 to 15")
         return band, "preset"
+    if frequencies is None:
+        raise ModelError(f"a fit without the band sweep needs a preset band, and {corner} has none")
     return int(np.argmin(np.abs(np.asarray(frequencies) - TARGET_HZ))), "nearest"
 
 
@@ -1184,8 +1186,6 @@ def fit(header, netlist, folder, corner, vdd, every_band=True):
         band, band_source = tuning_band(corner, bands["bands"])
     else:
         band, band_source = tuning_band(corner, None)
-        if band_source != "preset":
-            raise ModelError(f"a fit without the band sweep needs a preset band, and {corner} has none")
     measured = measure_tuning(header, netlist, folder, vdd, band)
     tuning = fit_tuning(measured, vdd)
     detector = measure_detector(header, netlist, folder, vdd)

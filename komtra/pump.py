@@ -65,23 +65,25 @@ def zero_crossing(offsets, charges):
     return float(x0 - q0 * (x1 - x0) / (q1 - q0))
 
 
-def next_offset(offsets, charges, step, limit):
+def next_offset(offsets, charges, step, limit, late_limit=None):
     """Next offset to try in the search for zero charge.
 
     With one point the search steps by STEP against the sign of its charge.
     With more it interpolates across a sign change, or else extrapolates along
-    the fitted slope from the point nearest zero. Offsets stay within +-LIMIT.
+    the fitted slope from the point nearest zero. Offsets stay within -LIMIT and
+    LATE_LIMIT, which is LIMIT unless given.
     """
     offsets = _clean("offsets", offsets, least=1)
     charges = _clean("charges", charges, least=1)
     if offsets.size != charges.size:
         raise MeasurementError("offsets and charges differ in length")
-    if step <= 0 or limit <= 0:
-        raise MeasurementError("step and limit must be positive")
+    late_limit = limit if late_limit is None else late_limit
+    if step <= 0 or limit <= 0 or late_limit <= 0:
+        raise MeasurementError("step and limits must be positive")
 
     if offsets.size >= 2:
         try:
-            return float(np.clip(zero_crossing(offsets, charges), -limit, limit))
+            return float(np.clip(zero_crossing(offsets, charges), -limit, late_limit))
         except MeasurementError:
             pass
 
@@ -94,10 +96,11 @@ def next_offset(offsets, charges, step, limit):
         guess = offsets[nearest] - charges[nearest] / slope
     else:
         guess = offsets[nearest] + (-step if charges[nearest] > 0 else step)
-    return float(np.clip(guess, -limit, limit))
+    return float(np.clip(guess, -limit, late_limit))
 
 
-def balance_guess(early, early_charge, late, late_charge, current_up, current_dn, typical, limit):
+def balance_guess(early, early_charge, late, late_charge, current_up, current_dn, typical, limit,
+                  late_limit=None):
     """Start of the search for zero net charge, from the charge of one cycle at each of two
     offsets well apart, EARLY below zero and LATE above it.
 
@@ -105,8 +108,10 @@ def balance_guess(early, early_charge, late, late_charge, current_up, current_dn
     TYPICAL, the offset near which a working pump balances. When both are negative the
     balance lies past LATE, where every second of extra lag lengthens the up pulse alone, so
     the charge rises with CURRENT_UP. When both are positive it lies below EARLY and the
-    charge falls with CURRENT_DN in the same way. The guess stays within +-LIMIT.
+    charge falls with CURRENT_DN in the same way. The guess stays within -LIMIT and
+    LATE_LIMIT, which is LIMIT unless given.
     """
+    late_limit = limit if late_limit is None else late_limit
     for name, number in (("early", early), ("early charge", early_charge), ("late", late),
                          ("late charge", late_charge), ("up current", current_up),
                          ("dn current", current_dn), ("typical offset", typical), ("limit", limit)):
@@ -114,8 +119,8 @@ def balance_guess(early, early_charge, late, late_charge, current_up, current_dn
             raise MeasurementError(f"the {name} is not finite ({number})")
     if not early < 0 < late:
         raise MeasurementError("the two offsets must lie either side of zero")
-    if current_up <= 0 or current_dn <= 0 or limit <= 0:
-        raise MeasurementError("the pump currents and the limit must be positive")
+    if current_up <= 0 or current_dn <= 0 or limit <= 0 or late_limit <= 0:
+        raise MeasurementError("the pump currents and the limits must be positive")
     if late_charge <= early_charge:
         raise MeasurementError("the net charge does not rise with the offset")
 
@@ -124,7 +129,7 @@ def balance_guess(early, early_charge, late, late_charge, current_up, current_dn
         guess = early - early_charge / current_dn
     elif late_charge < 0:
         guess = late - late_charge / current_up
-    return float(np.clip(guess, -limit, limit))
+    return float(np.clip(guess, -limit, late_limit))
 
 
 def phasor(time, value, frequency, start):

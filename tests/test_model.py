@@ -206,6 +206,15 @@ def test_fit_refuses_a_missing_netlist(tmp_path):
         model.fit(header, tmp_path / "cells.spice", tmp_path / "fit", "tt_027C_1v80", 1.8)
 
 
+def test_fit_without_the_band_sweep_needs_a_preset_band(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    with pytest.raises(model.ModelError, match="preset band"):
+        model.fit(header, cells, tmp_path / "fit", "nokit_corner", 1.8, every_band=False)
+
+
 def synthetic_tuning(vdd, shift=0.01, fast=5e-9, slow=40e-9, share=0.4, pole=4e-9, zero=2e-9):
     levels, select, stop = model.tuning_plan(vdd)
     time = np.arange(8.5e-9, stop, 1e-9)

@@ -73,6 +73,16 @@ def test_next_offset_moves_against_the_charge():
     assert pump.next_offset([0.0, 40e-12], [400e-15, 416e-15], 40e-12, 1e-9) == pytest.approx(-1e-9)
 
 
+def test_next_offset_keeps_its_own_late_limit():
+    # far behind: clipped at the late limit, not at the early one
+    assert pump.next_offset([0.0, 40e-12], [-162e-15, -154e-15], 40e-12, 0.5e-9, 3e-9) == pytest.approx(810e-12)
+    assert pump.next_offset([0.0, 40e-12], [-162e-15, -154e-15], 40e-12, 3e-9, 0.5e-9) == pytest.approx(0.5e-9)
+    # far ahead: the early limit still holds
+    assert pump.next_offset([0.0, 40e-12], [400e-15, 416e-15], 40e-12, 1e-9, 3e-9) == pytest.approx(-1e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.next_offset([0.0], [2e-15], 40e-12, 1e-9, 0.0)
+
+
 def test_next_offset_refuses_a_falling_charge():
     with pytest.raises(pump.MeasurementError):
         pump.next_offset([0.0, 40e-12], [4e-15, 2e-15], 40e-12, 1e-9)
@@ -94,6 +104,11 @@ def test_balance_guess_beyond_either_cycle_follows_that_side_current():
     # never past the limit
     far = pump.balance_guess(-1e-9, -600e-15, 1e-9, -300e-15, 0.15e-3, 0.4e-3, -10e-12, 1.8e-9)
     assert far == pytest.approx(1.8e-9)
+    # a late limit of its own lets the guess go further behind than ahead
+    far = pump.balance_guess(-1e-9, -600e-15, 1e-9, -300e-15, 0.15e-3, 0.4e-3, -10e-12, 1.8e-9, 3.3e-9)
+    assert far == pytest.approx(3e-9)
+    early = pump.balance_guess(-1e-9, 900e-15, 1e-9, 1500e-15, 0.4e-3, 0.2e-3, -10e-12, 1.8e-9, 3.3e-9)
+    assert early == pytest.approx(-1.8e-9)
 
 
 def test_balance_guess_rejects_bad_input():

@@ -44,3 +44,6 @@ held 7 of 16 bands (run `vco-ext4`). The tank supply then got its PTAT share
 A scratch hold of code 15 for 300 ns at this crossing with the tap at 0.675 V still stopped
 (`vco-run-hold-hot-tank.md`), so the level alone cannot bring the last bands back while the
 replica puts the run bias 81 mV under the threshold.
+
+With the compensation at 67 um (run `vco-ext6`, extracted core) the crossing again held 12 of 16
+bands, codes 12 to 15 stopping, with vtank at 0.665 V and the run bias 81 mV under threshold.
