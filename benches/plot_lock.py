@@ -56,7 +56,7 @@ def main():
         axis.axvspan(window, wave["time"][-1] * 1e9, color="grey", alpha=0.15, linewidth=0)
     corner = folder.name
     state = "locked" if figures["locked"] == 1 else "not locked"
-    title = f"Closed loop on transistors, schematic, {corner}: {state}"
+    title = f"Closed loop on transistors, extracted core, {corner}: {state}"
     if "static_phase_error_ps" in figures:
         title += f", {figures['static_phase_error_ps']:.1f} ps"
     top.set_title(title, fontsize=10)

@@ -59,7 +59,7 @@ def main():
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2, loc="lower left")
     corner = folder.name
-    axis.set_title(f"Estimate from ISF and .noise, schematic, {corner}, {name}\n"
+    axis.set_title(f"Estimate from ISF and .noise, extracted core, {corner}, {name}\n"
                    f"integrated jitter 10 kHz to 40 MHz {figures['jitter_ps']:.2f} ps (estimate)", fontsize=9)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -40,7 +40,7 @@ def main():
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("frequency (GHz), codes 0 (top) to 15", fontsize=8)
-    figure.text(0.995, 0.01, "vco bench on the schematic, run mode, bands at both window ends and the locked band on nine points; "
+    figure.text(0.995, 0.01, "vco bench on the extracted core, run mode, bands at both window ends and the locked band on nine points; "
                 "drawn by benches/plot_tuning.py",
                 ha="right", fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))

@@ -13,17 +13,19 @@ coil. At the slow corner and -40 C the shift is larger than at any corner of CI:
 own step grows when cold while the compensation's does not. A fixed size that centres the three
 corners cannot also bring that crossing under 0.5%.
 
-With the PTAT tank supply the signed shift (run minus start) was, by width of `XMCP`/`XMCN`:
+With the PTAT tank supply the shift was, by width of `XMCP`/`XMCN` (the `vco` bench prints
+its size, not its sign):
 
 | width | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss, -40 C | run |
 |---|---|---|---|---|---|
-| 59 um | +0.28% | +0.34% | +0.58% | +1.04% | `vco-ext5`, `vco-ext5-sscold` |
-| 63 um | +0.04% | +0.56% | +0.41% | not run | `vco-ext7` |
-| 67 um | -0.15% | -0.76% | +0.13% | +0.52% | `vco-ext6`, `vco-ext6-sscold` |
+| 59 um | 0.28% | 0.34% | 0.58% | 1.04% | `vco-ext5`, `vco-ext5-sscold` |
+| 63 um | 0.04% | 0.56% | 0.41% | not run | `vco-ext7` |
+| 67 um | 0.15% | 0.76% | 0.13% | 0.52% | `vco-ext6`, `vco-ext6-sscold` |
 
-The slow corner does not follow the width monotonically (+0.34%, +0.56%, -0.76%): at 125 C
-the shift is the small difference of two 5% steps, and the lock band's vctrl moves with each
-re-centring. The core keeps 67 um, which holds tt and ff inside 0.5% and brings the cold
-crossing from 1.04% to 0.52%, and the logic copes with the shift that the model fits from it
-(-0.65% at ss, +0.74% at ff, run `model-ext6`): the `logic` bench passes all 33 cases (run
-`logic-r3`). The shift at ss_125C_1v71 stays over the 0.5% budget, in the pending list.
+At tt the size falls from 0.28% to 0.04% and rises to 0.15%, which suggests that the shift
+changes sign between 63 and 67 um there, while at the slow corner at 125 C it grows with the
+width. No width tried holds all four under 0.5%. The core keeps 67 um, which holds tt and ff inside 0.5% and
+brings the cold crossing from 1.04% to 0.52%. The logic copes with the shift that the model
+fits from it (run `model-ext6`): the `logic` bench passes all 33 cases (run `logic-r3`, and the
+CI run of commit 10cb018). The shift at ss_125C_1v71 and at the cold crossing stays over the
+0.5% budget, in the pending list.
