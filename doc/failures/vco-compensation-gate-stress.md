@@ -17,3 +17,13 @@ tt and 2.31 V at ff (CI run of commit 7feb859), so the change raised it by 0.15 
 Not fixed yet. A gate level switched with the mode (lower in start mode, where the capacitor
 only has to stay out of inversion) is the first thing to try, with the gate-to-channel
 voltage checked at the same time, because the channel sits at vdd in start mode.
+
+On the drawn core with the compensation at 67 um (CI run of commit 10cb018, extracted core) the
+boost figure is 2.07 V at tt_027C_1v80 and 2.30 V at ff_n40C_1v89, and in run mode an edge of
+the bias select's inverter reaches 1.985 V at ff. No attempt has been simulated yet. Two fixes
+were weighed without a run: a gate level switched with the mode, which with the channel at vdd
+in start mode moves the stress from gate-to-body to gate-to-channel unless the channel level
+moves too, and a fixed MIM from each gate to vss, which divides the gate's swing in start mode
+but also, by an estimate from the capacitor sizes, about halves the run-mode step that the
+MOS capacitor puts back, and adds tank capacitance. Either one changes the class-C shift and the centring of the bands, so it needs
+the layout, the presets and the spread redone with it.
