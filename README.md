@@ -122,7 +122,9 @@ over the bands at the three corners, inside 0.5 to 0.7 V. In run mode the larges
 voltage on a 1.8 V device is 1.905, 1.824 and 1.985 V; the last is an edge of the
 bias select's inverter at ff, over the 1.95 V rule. In boost mode the gate of the
 compensation capacitor reaches 2.07 V at tt and 2.30 V at ff above vss (stretch row
-thin_oxide_stress). Both are the open item `boost-stress` in `signoff/pending`
+thin_oxide_stress). That is the restart transient, as `vtank` rises by 0.1 to 0.2 V
+when the idle pair starts to oscillate; once settled the gate peaks at 1.74 and 1.78 V
+(scratch runs of the same run's boost deck). Both are the open item `boost-stress` in `signoff/pending`
 (`doc/failures/vco-compensation-gate-stress.md`). The core draws 2.30, 2.36 and
 2.23 mW from `vtank` in run mode, against 4 mW planned. The `model` bench's loop bandwidth at ff
 (4.21 MHz) and the phase margin at tt and ff (59.7 and 58.4 deg) are inside the

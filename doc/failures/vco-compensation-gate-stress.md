@@ -20,10 +20,25 @@ voltage checked at the same time, because the channel sits at vdd in start mode.
 
 On the drawn core with the compensation at 67 um (CI run of commit 10cb018, extracted core) the
 boost figure is 2.07 V at tt_027C_1v80 and 2.30 V at ff_n40C_1v89, and in run mode an edge of
-the bias select's inverter reaches 1.985 V at ff. No attempt has been simulated yet. Two fixes
-were weighed without a run: a gate level switched with the mode, which with the channel at vdd
-in start mode moves the stress from gate-to-body to gate-to-channel unless the channel level
-moves too, and a fixed MIM from each gate to vss, which divides the gate's swing in start mode
-but also, by an estimate from the capacitor sizes, about halves the run-mode step that the
-MOS capacitor puts back, and adds tank capacitance. Either one changes the class-C shift and the centring of the bands, so it needs
-the layout, the presets and the spread redone with it.
+the bias select's inverter reaches 1.985 V at ff.
+
+Attempt 1 found where the boost figure comes from. The `boost` deck of that CI run's `vco`
+bench at ff was run again outside the bench with the gate `gc_n`, `vtank` and the centre-tap
+current saved (scratch runs, extracted core). The deck starts the core from its operating
+point, bias and `vtank` already up, as a restart does. The idle pair at the start bias draws
+15.0 mA from `vtank`; once it oscillates it draws 6.2 mA, and the regulator, with a loop about
+18 MHz wide, keeps sourcing the difference into its 40 pF for a few ns. `vtank` rises from
+0.571 V to 0.776 V at 2 to 3 ns, the tank peaks at 2.01 V and `gc_n` at 2.30 V, and they come
+back as `vtank` recovers: after 20 ns `gc_n` peaks at 1.78 V, inside the rule. At tt the idle
+pair draws 8.9 mA against 6.4 mA running, `vtank` rises from 0.608 V to 0.704 V and `gc_n`
+peaks at 1.99 V at 3.5 ns and at 1.74 V after 20 ns. So the settled boost mode is inside
+1.95 V and the figure is the restart transient.
+
+An ideal capacitor added on `vtank` showed how far more decoupling goes: 40 pF more brought the
+peak at ff to 2.21 V (`vtank` to 0.744 V) and 80 pF more to 2.16 V (0.727 V), because the step
+is the regulator's slow answer to the load change, not the charge alone. A fix has to cut the
+idle current at the start bias or let `vtank` shed the load change at once (a shunt that
+conducts only above the regulated level), or make every restart a cold start through the
+regulator's enable ramp, which the `regulator` bench shows with 5 mV of overshoot at ff.
+Either of the first two moves the start margin or the tank supply's noise and stability; the
+third changes the start-up sequence and needs its review first.
