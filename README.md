@@ -412,15 +412,17 @@ Whole CI runs (`.ci/run` on a clean clone with an empty `HOME`, timed by the she
 | 7a160d1 | schematic | 66.8 min | 221.7 core-minutes |
 | afa0e18 | schematic | 43.5 min | 214.5 core-minutes |
 | 10cb018 | extracted | 55.5 min | 271.9 core-minutes |
+| 6318a24 | extracted | 53.6 min | 258.5 core-minutes |
 
 The run of 7a160d1 shared the machine with other simulations, so its wall time is not
 comparable; the others had it to themselves (10cb018 for all but its first minutes,
 beside one ngspice run). The same ngspice runs have taken 10 to 45% more CPU from one
 run to the next, with how the runs shared the machine's cores.
 
-The run of 10cb018 is 36% over the aim of about 200 core-minutes, and on a 2-core
-machine it would need at least 136 minutes with both cores busy, over the 120 minutes
-CI may have. It has not been run on a 2-core machine. The extracted core (460 wiring
+The run of 6318a24 printed the same figures as that of 10cb018 (its commits after
+10cb018 change only documents, plots and the pending list). The two runs are 29 and 36%
+over the aim of about 200 core-minutes, and on a 2-core machine they would need at
+least 129 to 136 minutes with both cores busy, over the 120 minutes CI may have. It has not been run on a 2-core machine. The extracted core (460 wiring
 capacitors) slows every deck that holds it, and this run added the `noise` bench
 (959 s) and the drawn core's own sign-off. The largest shares are the loop (81
 core-minutes), the `vco` bench at three corners and the fast-hot crossing, the model
