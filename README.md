@@ -422,9 +422,9 @@ run to the next, with how the runs shared the machine's cores.
 The run of 6318a24 printed the same figures as that of 10cb018 (its commits after
 10cb018 change only documents, plots and the pending list). The two runs are 29 and 36%
 over the aim of about 200 core-minutes, and on a 2-core machine they would need at
-least 129 to 136 minutes with both cores busy, over the 120 minutes CI may have. It has not been run on a 2-core machine. The extracted core (460 wiring
-capacitors) slows every deck that holds it, and this run added the `noise` bench
-(959 s) and the drawn core's own sign-off. The largest shares are the loop (81
+least 129 to 136 minutes with both cores busy, over the 120 minutes CI may have. Neither has been run on a 2-core machine. The
+extracted core (460 wiring capacitors) slows every deck that holds it, and these runs
+added the `noise` bench (959 and 925 s) and the drawn core's own sign-off. The largest shares are the loop (81
 core-minutes), the `vco` bench at three corners and the fast-hot crossing, the model
 fits (the `model` bench, the loop bench, the noise bench and the filter fault each fit
 the blocks again) and the pump's ten mismatch samples. This is the open item `ci-cpu`
