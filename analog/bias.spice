@@ -81,7 +81,7 @@ XThip vwin_hi wide hi_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * the gate voltage by fixed drops, which puts vb_run 28 to 81 mV under the threshold (the weak
 * corners closest) and vb_start 125 to 183 mV over it. The run branch is twelve units, so that
 * vb_run recovers from the class-C step through about 1 kohm, and the start branch four (7.9 kohm).
-XMrr1 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve units, 120 uA
+XMrr1 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve units, 120 uA, one instance a unit so that each draws its own mismatch
 XMrr2 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrr3 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrr4 vb_run pg_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -128,7 +128,8 @@ XRpr15 pg14 pg15 vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
 XRpr16 pg15 pg_replica vss sky130_fd_pr__res_high_po_0p35 l={(r_replica/16-rhead)/rpu}
 XCpr pg_replica vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF to vdd, so the gates follow a supply step
 * Both bypass pairs are minimum lvt devices. lvt keeps them conducting at ss -40 C and 1.71 V,
-* and their charge at the class-C step moves vb_run and vtank by less than 0.2 mV.
+* and their charge at the class-C step moves vb_run and vtank by less than 0.2 mV (step_vb_run_mv
+* and step_vtank_mv of the bias bench, runs x-bias-sscold and x-bias-ffhot).
 XTprn pg sel_start pg_replica vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, bypass in start mode
 XTprp pg selb pg_replica vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum length of the lvt pfet
 
@@ -139,7 +140,7 @@ XMtr vt_run_drain pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16
 XRtrd vt_run_drain vt_run vss sky130_fd_pr__res_high_po w=1 l={(40k-rhead1)/rpu1} $ 40 kohm
 XRtr vt_run vss vss sky130_fd_pr__res_high_po w=1 l={(vtank_flat/iref-rhead1)/rpu1} $ 40 kohm
 * The PTAT share is taken from pn and turned round by a 3:4 pfet mirror. Seven more units on pp
-* itself slowed the core's settling at ss 125 C past 1.8 us.
+* itself slowed the core's settling at ss 125 C past 1.8 us (doc/failures/vco-run-hold-hot-tank.md).
 XMpt pt_d pn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of XMpn, five core units
 XMptd pt_d pt_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units
 XMptm vt_run pt_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, about 5 uA at 27 C

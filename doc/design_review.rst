@@ -608,7 +608,8 @@ runs show for each row. Figures come from ``signoff run signoff/vco_core.toml``
      - Missed. Each tank node carries 196.7 fF of extracted wiring against the 60 fF
        asked, mostly the fringe of the MIMs' top plates and the metal 4 over them.
        The coil went from 2.29 to 1.96 nH (``doc/failures/vco-extracted-top-band.md``),
-       and tuning_high reads 5.164, 5.157 and 5.202 GHz at tt, ss and ff.
+       and tuning_high reads 5.122, 5.113 and 5.161 GHz at tt, ss and ff (CI run of
+       commit 10cb018).
    * - 39
      - Followed. No tank bus runs over a MIM of the other node, and the extracted
        ``tank_p`` to ``tank_n`` capacitance is 0.67 fF.

@@ -250,8 +250,8 @@ def mim(d, x, y, w, l, window=None):
 
 # cross-coupled pair
 
-PAIR_NF = 30
-PAIR_WF = 5.0
+PAIR_NF = 30              # XMP and XMN of the netlist: 30 fingers of 5 um a side
+PAIR_WF = 5.0             # the unit that the bias cell's replica copies
 DRAIN_ROW = (0.3, 3.35)    # met4 collector of each half's drains, diffusion from y = 0
 SOURCE_Y = 3.8             # met4 source strap, from here up to the vss pin
 LEAD_NEAR = -1.1           # gate lead from this side's DC block
@@ -391,7 +391,7 @@ def pair_band(d, top):
 
     Each DC block sits under its own side's bus with its top plate on that side's node (XCBN
     left, XCBP right), so that no bus runs over the other node. Its bottom plate reaches the far
-    half's gates through the lead crossing under the pair instead."""
+    half's gates through a lead that crosses under the pair."""
     box = pair(d, top)
     for side in (d, d.mirrored()):
         cap = column_mim(side, 23, 9.0)
@@ -486,7 +486,7 @@ BANK = [  # switch fingers, pull-down fingers, pull-down finger width, MIM side
     (4, 2, 5.0, 7.39),
     (8, 4, 5.0, 10.44),
 ]
-BANK_WF = 5.0
+BANK_WF = 5.0            # switch finger width, as XS0 to XS3 of the netlist
 BANK_GAP = 1.0           # switch to pull-down
 B_LINE_X = -8.5          # b0 feed, the others further out
 # Rows above each bit's diffusion: x_p low and x_n high, so that the two plates' rows stay
@@ -548,7 +548,7 @@ def bank_band(d, top):
 
 # run-mode compensation
 
-COMP_FINGER = 8.375
+COMP_FINGER = 8.375       # XMCP and XMCN: w = 67 um over 8 fingers, as in the netlist
 
 
 def comp_band(d, top):
@@ -571,7 +571,7 @@ def comp_band(d, top):
 
 # resistor columns
 
-XH_LENGTH = 100.0
+XH_LENGTH = 100.0         # the bank dividers XHi, 100 kohm at w = 0.35 as in the netlist
 
 
 def divider_block(d, caps, top):
@@ -854,7 +854,7 @@ def decode(d, y_top, extend):
 
 OUTER_X = 62.0        # inner edge of the outer MIM columns
 XCD_SIDE = 30.0       # XCDH and XCDL as four 30 um MIMs each, the kit generator's largest
-LADDER_W = 1.0
+LADDER_W = 1.0            # XRL1 to XRL4 at w = 1, as in the netlist
 K_HIGH, K_LOW, I_LADDER = 0.82, 0.78, 40e-6
 LADDER = {  # res_high_po w=1: 325 ohm/um of body and 380 ohm of heads, as in the netlist
     "XRL1": ((1 - K_HIGH) * 0.45 / I_LADDER - 380) / 325,

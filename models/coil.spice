@@ -5,7 +5,8 @@
 * The coil was 2.29 nH against the schematic core with estimated wire loads. The extracted core
 * carries more fixed capacitance on each tank node and topped out at 4.84 GHz with it, and with
 * 2.06 nH the slow corner at -40 C still reached only 4.94 GHz, so the coil is 1.96 nH to put
-* 4.8 GHz near the middle of the range at every corner and crossing. Series R of 2.73 ohm a half
+* 4.8 GHz near the middle of the range at every corner and crossing (runs in
+* doc/failures/vco-extracted-top-band.md). Series R of 2.73 ohm a half
 * and 20 fF with 498 ohm to vss at each end give Q near 10.
 
 .subckt coil tank_p tank_n ct vss

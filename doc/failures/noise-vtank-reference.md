@@ -33,6 +33,8 @@ The figures below are at tt_027C_1v80. Each "before" comes from the same bench w
 | vtank_settle_ns after en | 576 | 697 | `regulator`, extracted core |
 | power_mw of the bias cell | 0.71 | 0.84 | `bias` |
 
+After this attempt the tank supply got its PTAT share (`vco-run-hold-hot-tank.md`), which moved the tap behind the filter from 60 to 40 kohm, so the tank reference's MIM went from 2 to 3 pF to keep the lag that cancels the reference current's overshoot at enable. The `regulator` bench then read an enable overshoot of vtank of 0.07 mV at tt_027C_1v80 and 5.13 mV at ff_n40C_1v89 (runs `reg-r3-tt_027C_1v80` and `reg-r3-ff_n40C_1v89`, extracted core), and the filter's corner is about 27 kHz.
+
 The runs are in `build/dev/g_noise_tt`, `build/dev/g_bias_*` and `build/dev/g_reg_*` (after) and in `build/baseline` (before). The `bias` bench holds each figure at the other corners and crossings too, with vb_run_noise_nv from 8.2 to 10.9 and vtank_noise_nv from 34 to 50, against 39 to 57 and 149 to 220 before.
 
 ## What is left

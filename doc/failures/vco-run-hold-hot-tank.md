@@ -14,8 +14,11 @@ At ff_n40C_1v89 at 125 C and 1.71 V, 0.675 V was not enough, because the run bia
 under the threshold there (`vco-fast-hot-run-bias.md`).
 
 The tank supply now rises with temperature. The regulator's reference resistor carries the
-10 uA unit and a mirror of the PTAT core, so vtank reads about 0.61 V at 27 C and 0.67 V at
-125 C (the `bias` bench, schematic). A first version mirrored the PTAT core's own gate with seven
+10 uA unit and a mirror of the PTAT core, so vtank reads 0.609 V at tt_027C_1v80 and 0.671 V at
+ss_125C_1v71 (the `bias` bench, schematic, runs `bias-r4-tt_027C_1v80` and `bias-r4-ss_125C_1v71`). A first version mirrored the PTAT core's own gate with seven
 more units, which slowed the core's settling at ss_125C_1v71 until the `bias` bench found vtank
 still moving 1.6 us after enable. The share is now taken from the core's nfet diode `pn` and
-turned round by a pfet mirror, and the outputs settle within 0.81 us at that corner.
+turned round by a pfet mirror. With the tank reference's filter at 2 pF the outputs settled
+within 0.81 us at that corner (a `bias` run of that version, which is no longer among the runs in `build/dev`); with the 3 pF it has now
+they settle within 1.08 us (run `bias-r4-ss_125C_1v71`), under the 1.6 us that the `regulator`
+bench gives the start phase.
