@@ -413,16 +413,21 @@ Whole CI runs (`.ci/run` on a clean clone with an empty `HOME`, timed by the she
 | afa0e18 | schematic | 43.5 min | 214.5 core-minutes |
 | 10cb018 | extracted | 55.5 min | 271.9 core-minutes |
 | 6318a24 | extracted | 53.6 min | 258.5 core-minutes |
+| 9a590ca | extracted | 63.6 min | 320.2 core-minutes |
 
 The run of 7a160d1 shared the machine with other simulations, so its wall time is not
 comparable; the others had it to themselves (10cb018 for all but its first minutes,
 beside one ngspice run). The same ngspice runs have taken 10 to 45% more CPU from one
 run to the next, with how the runs shared the machine's cores.
 
-The run of 6318a24 printed the same figures as that of 10cb018 (its commits after
-10cb018 change only documents, plots and the pending list). The two runs are 29 and 36%
-over the aim of about 200 core-minutes, and on a 2-core machine they would need at
-least 129 to 136 minutes with both cores busy, over the 120 minutes CI may have. Neither has been run on a 2-core machine. The
+The runs of 6318a24 and 9a590ca printed the same figures as that of 10cb018 (the
+commits after 10cb018 change only documents, comments, plots and the pending list). The
+run of 9a590ca (with the machine's `HOME`) took the same ngspice runs 20 to 30% longer
+(the loop 1363 to 1452 s a corner, the noise bench 1136 s), and its whole loop runs took
+28.7 to 29.6 minutes a corner, just under the 30 minutes above which substitute runs
+may stand in. The three runs are 29 to 60% over the aim of about 200 core-minutes, and
+on a 2-core machine they would need at least 129 to 160 minutes with both cores busy,
+over the 120 minutes CI may have. Neither has been run on a 2-core machine. The
 extracted core (460 wiring capacitors) slows every deck that holds it, and these runs
 added the `noise` bench (959 and 925 s) and the drawn core's own sign-off. The largest shares are the loop (81
 core-minutes), the `vco` bench at three corners and the fast-hot crossing, the model
