@@ -24,16 +24,16 @@ signoff:
 # Typical closed loop on transistors and its lock transient. signoff sim exits 1 while any
 # row of the loop bench is still pending, so plot_lock.py judges the run instead: it fails
 # when the run printed no lock figure or did not lock.
-lock:
+lock: gds
 	-$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
 	$(PYTHON) benches/plot_lock.py build/signoff/komtra.sim.loop/spec/loop/$(TYPICAL) doc/plots/lock.png
 
-tuning:
+tuning: gds
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(TYPICAL)
 	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png build/signoff/komtra.sim.vco/spec/vco/$(TYPICAL)/tuning.csv
 
 # the closed loop at the other corners, outside CI; each run's lock figure is in its command.log
-sweep-corners:
+sweep-corners: gds
 	for corner in ss_125C_1v71 ff_n40C_1v89; do \
 	    $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --out build/sweep/$$corner; done
 

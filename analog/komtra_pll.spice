@@ -18,7 +18,7 @@ xdiv2 d2 d4 vdd vss tspc_div2_fast
 xdiv3 d4 d8 vdd vss tspc_div2
 xdiv4 d8 d16 vdd vss tspc_div2
 xdiv5 d16 fb vdd vss tspc_div2
-cwfb fb vss 10f  $ 100 um to the detector and the counter divider
+cwfb fb vss 10f
 
 * reference side
 xref ref_in ref ref_ok vdd vss refbuf

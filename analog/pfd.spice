@@ -29,9 +29,8 @@ XMN a en b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} p
 XMP a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends pfd_tg
 
-* Rising-edge flip-flop with asynchronous reset. The master resets through
-* its nand so that it stores a 0 while rst is held with clk high; with d tied
-* high a plain master would set q again as soon as rst falls.
+* rising-edge flip-flop with asynchronous reset
+* The master resets through its nand too, or with d tied high q would set again as rst falls.
 .subckt pfd_dff d clk rst rstb q vdd vss
 Xclkb clk clkb vdd vss pfd_inv
 * master, open while clk is low
@@ -41,25 +40,24 @@ Xm2 b c vdd vss pfd_inv
 Xt2 c a clk clkb vdd vss pfd_tg
 * slave, open while clk is high
 Xt3 b s clk clkb vdd vss pfd_tg
-Xs1 s rst q vdd vss pfd_nor2 wn=0.84 wp=3.36 $ twice minimum, q also drives the reset nand and outputs
+Xs1 s rst q vdd vss pfd_nor2 wn=0.84 wp=3.36
 Xs2 q f vdd vss pfd_inv
 Xt4 f s clkb clk vdd vss pfd_tg
 .ends pfd_dff
 
 * delay stage, long channels for a slow and even edge
 .subckt pfd_delay a y vdd vss
-Xi1 a m vdd vss pfd_inv wn=0.42 wp=0.84 l=0.3 $ about 75 ps an inverter at tt
-Xi2 m y vdd vss pfd_inv wn=0.42 wp=0.84 l=0.3 $ about 75 ps an inverter at tt
+Xi1 a m vdd vss pfd_inv wn=0.42 wp=0.84 l=0.3
+Xi2 m y vdd vss pfd_inv wn=0.42 wp=0.84 l=0.3
 .ends pfd_delay
 
-* Complementary outputs of one channel. The positive output goes through a
-* pass gate so that both polarities see two stages from n1 and switch together.
+* complementary outputs of one channel, two stages from n1 on each side
 .subckt pfd_outs q pos neg vdd vss
-Xa q n1 vdd vss pfd_inv wn=0.84 wp=1.68 $ fanout of three
-Xb n1 n2 vdd vss pfd_inv wn=0.84 wp=1.68 $ fanout of two
-Xc n2 neg vdd vss pfd_inv wn=1.5 wp=3 $ one pump switch gate and its wire, about 25 fF
+Xa q n1 vdd vss pfd_inv wn=0.84 wp=1.68
+Xb n1 n2 vdd vss pfd_inv wn=0.84 wp=1.68
+Xc n2 neg vdd vss pfd_inv wn=1.5 wp=3
 Xt n1 n3 vdd vss vdd vss pfd_tg wn=0.5 wp=1 $ narrow, so pos and neg cross within a few ps
-Xd n3 pos vdd vss pfd_inv wn=1.5 wp=3 $ one pump switch gate and its wire, about 25 fF
+Xd n3 pos vdd vss pfd_inv wn=1.5 wp=3
 .ends pfd_outs
 
 .subckt pfd ref fb up upb dn dnb late vdd vss
@@ -71,18 +69,14 @@ Xfd vdd fb rst rstb qd vdd vss pfd_dff
 * reset path with its delay
 Xrn qu qd rn vdd vss pfd_nand2
 Xr1 rn r1 vdd vss pfd_delay
-Xr2 r1 rst vdd vss pfd_inv wn=0.84 wp=1.68 $ four gates and the wire
-Xr3 rst rstb vdd vss pfd_inv wn=0.84 wp=1.68 $ four gates and the wire
+Xr2 r1 rst vdd vss pfd_inv wn=0.84 wp=1.68
+Xr3 rst rstb vdd vss pfd_inv wn=0.84 wp=1.68
 
 * outputs to the pump
 Xou qu up upb vdd vss pfd_outs
 Xod qd dn dnb vdd vss pfd_outs
 
-* Late flag. Each sample clock trails its own input edge by seven delay
-* stages, about the reset pulse plus 0.5 ns, so only a pulse that outlasts the
-* reset pulse by that margin is still high when sampled. The fb sampler is
-* needed because a leading fb is reset by the next ref edge before ref's own
-* sample is taken.
+* late flag, sampled seven delay stages after each input edge
 Xlr1 ref lr1 vdd vss pfd_delay
 Xlr2 lr1 lr2 vdd vss pfd_delay
 Xlr3 lr2 lr3 vdd vss pfd_delay
@@ -103,13 +97,13 @@ Xsd qd lf7 vss vdd sd vdd vss pfd_dff
 Xln su sd ln vdd vss pfd_nor2
 Xlo ln late vdd vss pfd_inv
 
-* wire loads
-cwqu qu vss 2f $ 20 um
-cwqd qd vss 2f $ 20 um
-cwrst rst vss 3f $ 30 um to both flip-flops
-cwrstb rstb vss 3f $ 30 um to both flip-flops
-cwup up vss 5f $ 50 um to the pump
-cwupb upb vss 5f $ 50 um to the pump
-cwdn dn vss 5f $ 50 um to the pump
-cwdnb dnb vss 5f $ 50 um to the pump
+* estimated wire loads
+cwqu qu vss 2f
+cwqd qd vss 2f
+cwrst rst vss 3f
+cwrstb rstb vss 3f
+cwup up vss 5f
+cwupb upb vss 5f
+cwdn dn vss 5f
+cwdnb dnb vss 5f
 .ends pfd

@@ -1,10 +1,10 @@
-// Komtra control logic: sequencer, band counter, lock detection and registers
+// Komtra control logic
 //
-// Everything runs on the 75 MHz logic clock except the period gate, which is
-// clocked by the /4 feedback clock and times the band count. Flags from the
-// analog side are synchronized here. A fall of ref_ok clears lock at once and
-// sets a flag that holds lock low until the sequencer has searched again,
-// because the logic clock stops with the reference.
+// The sequencer, band counter, lock detection and registers run on the 75 MHz
+// logic clock, and only the period gate runs on the /4 feedback clock. Flags from
+// the analog side are synchronized here. A fall of ref_ok clears lock at once and
+// holds it low until the sequencer has searched again, because the logic clock
+// stops with the reference.
 
 module komtra_ctrl (
   input  logic       clk,

@@ -1,9 +1,4 @@
-// Gate of exactly PERIODS cycles of the count clock, opened once per request
-//
-// While run is high the gate opens on a count-clock edge, stays open for
-// PERIODS periods and then stays shut until run has been seen low. The logic
-// domain times the open gate with its own clock, so the gate is the only part
-// of the band counter that runs on the divided oscillator.
+// Gate of PERIODS cycles of the count clock, opened once for each request
 
 module komtra_period_gate #(
   parameter int PERIODS = 64

@@ -7,9 +7,9 @@ module komtra_ref_flag (
   input  logic clear,
   output logic flag
 );
-  // The set is taken from the gate of rst_n and ref_ok. A glitch there can
-  // only set the flag, which costs one search and never a false lock. Its
-  // release is asynchronous to clk, so the flag is synchronized before use.
+  // A glitch on set_n can only set the flag, which costs one search and never a
+  // false lock. Its release is asynchronous to clk, so the flag is synchronized
+  // before use.
   wire set_n = rst_n & ref_ok;
 
   always_ff @(posedge clk or negedge set_n) begin

@@ -1,13 +1,10 @@
 // Start-up sequencer, band search and lock detection
 //
 // A write of run or boost from off brings the bias up, waits for amp_ok and
-// finds the bank code by a four-bit successive approximation at the start
-// bias, with a count window for each trial. CLOSE releases the hold and turns
-// the pump on, STEP applies the mode's bias, and each of them repeats count
-// windows until one passes the lock checks, moving the band one code when vctrl
-// leaves the inner window. LOCKED keeps checking with the full window and falls
-// back to SEARCH on a failed window, to STEP on a change between run and boost,
-// and to BIAS_UP on a loss of amp_ok.
+// finds the bank code by a four-bit successive approximation at the start bias.
+// CLOSE turns the pump on and STEP applies the mode's bias, and each repeats
+// count windows until one passes, moving the band one code when vctrl leaves the
+// inner window. LOCKED goes on checking windows on the full vctrl window.
 
 module komtra_sequencer #(
   parameter int BIAS_CYCLES = 64,

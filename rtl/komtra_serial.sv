@@ -1,12 +1,9 @@
 // Serial register port, sampled by the logic clock
 //
-// A frame is 16 bits, most significant first, framed by csn low: a command
-// byte (bit 7 high for a read, bits 6:0 the address) and a data byte. sdi is
-// taken at each sclk rise. A write is issued at the sixteenth rise. A read
-// loads its data at the eighth rise, so bit 7 is on sdo before the ninth, and
-// moves sdo on to the next bit two to three logic cycles after each later rise.
-// sclk, csn and sdi pass through synchronizers of equal depth, so the sdi
-// sample keeps its place against the sclk rise.
+// A frame is 16 bits with csn low, a command byte (bit 7 high for a read, bits
+// 6:0 the address) and a data byte, and sdi is taken at each sclk rise. A write
+// is issued at the sixteenth rise. A read loads its data at the eighth rise and
+// moves sdo on two to three logic cycles after each later rise.
 
 module komtra_serial (
   input  logic       clk,
@@ -27,6 +24,7 @@ module komtra_serial (
   logic [7:0] shift_out;
   logic reading, loading;
 
+  // equal depths keep the sdi sample in its place against the sclk rise
   komtra_sync sclk_synchronizer (.clk, .rst_n, .d(sclk), .q(sclk_sync));
   komtra_sync #(.RESET_VALUE(1'b1)) csn_synchronizer (.clk, .rst_n, .d(csn), .q(csn_sync));
   komtra_sync sdi_synchronizer (.clk, .rst_n, .d(sdi), .q(sdi_sync));

@@ -1,10 +1,9 @@
-// Count window: logic-clock cycles over one gate of the count clock
+// Count window, logic-clock cycles over one gate of the count clock
 //
 // A start raises run to the period gate and counts the logic cycles for which
-// the synchronized gate is high (128 at 4.8 GHz, never above 255). The window ends as a miss
-// when no complete gate has come back within LIMIT cycles of the start, so a
-// dead oscillator or divider cannot stall the sequencer. After every window
-// run stays low for GAP cycles, long enough for the gate to see it.
+// the synchronized gate is high (128 at 4.8 GHz). A window with no complete gate
+// within LIMIT cycles of its start ends as a miss, and after every window run
+// stays low for GAP cycles so that the gate sees it.
 
 module komtra_window #(
   parameter int LIMIT = 256,
