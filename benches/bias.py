@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Bias network bench: levels, replica margins, window taps, reference currents, Icp*R, settling, noise, power."""
+"""Figures of the bias bench from what benches/bias.spice wrote."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,184 +12,41 @@ from komtra import ngspice, noise  # noqa: E402
 
 LEVELS = ["vb_start", "vb_run", "vvar", "vtank", "vmid", "vref_amp", "vwin_lo", "vwin_hi"]
 TAPS = [name for name in LEVELS if name != "vmid"]
-FILTER_NODES = ["pg", "pg_replica", "vt_run", "vt_ref"]
-EN_RISE = 0.2e-6
 STEP = 1.8e-6
-STOP = 2.4e-6
 NOISE_AT = 1e6
 
 
-def loads(select="0"):
-    return f"""
-* mode pins, inner window
-Vsel selin 0 {select}
-Rsel selin sel_start 1k
-Vwide widein 0 0
-Rwide widein wide 1k
-
-* tank supply load, about 4 mA at 0.6 V
-Vtank vtank tank_load 0
-XRtank tank_load 0 0 sky130_fd_pr__res_high_po_5p73 l=1.4
-
-* receiving diodes of the pump and the buffer
-Vicp icp_ref dcp 0
-XMdcp dcp dcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vicml icml_ref dcml 0
-XMdcml dcml dcml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* hold switch into C1
-XRsw vmid vhold 0 sky130_fd_pr__res_high_po_1p41 l={{(1000-278)/230.3}}
-XC1 vhold 0 sky130_fd_pr__cap_mim_m3_1 w=150 l=150
-
-* gate-bias resistors of the oscillator core
-XRgs vb_start gs 0 sky130_fd_pr__res_high_po_0p35 l=50
-XCgs gs 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRgr vb_run gr 0 sky130_fd_pr__res_high_po_0p35 l=50
-XCgr gr 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRgv vvar gv 0 sky130_fd_pr__res_high_po_0p35 l=50
-XCgv gv 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
-* comparator gates
-XMga 0 vref_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgl 0 vwin_lo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgh 0 vwin_hi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* filter-type resistor for Icp*R, read with 1 V across it
-Vrf rf 0 1
-XRf rf 0 0 sky130_fd_pr__res_high_po w=1 l=15.1
-"""
-
-
-def dc_deck(header, netlist, vdd):
-    echoes = "\n".join(f"let x_{name} = v({name})\necho \"{name}_v = $&x_{name}\"" for name in LEVELS)
-    return f"""* bias levels and currents
-.include {header}
-.include {netlist}
-Vdd vdd 0 {vdd}
-Ven enin 0 {vdd}
-Ren enin en 1k
-Xdut en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
-{loads()}
-.control
-op
-{echoes}
-let x_icp = i(vicp)
-let x_icml = i(vicml)
-let x_supply = -i(vdd)
-let x_tank = i(vtank)
-let x_rf = -1/i(vrf)
-echo "icp_a = $&x_icp"
-echo "icml_a = $&x_icml"
-echo "supply_a = $&x_supply"
-echo "tank_load_a = $&x_tank"
-echo "filter_r_ohm = $&x_rf"
-let x_vth = @m.xdut.xmrep.msky130_fd_pr__nfet_01v8[vth]
-echo "replica_vth = $&x_vth"
-alter vwide dc={vdd}
-op
-let x_lofull = v(vwin_lo)
-let x_hifull = v(vwin_hi)
-echo "vwin_lo_full = $&x_lofull"
-echo "vwin_hi_full = $&x_hifull"
-alter vwide dc=0
-alter vsel dc={vdd}
-op
-let x_tstart = v(vtank)
-echo "vtank_start = $&x_tstart"
-alter vsel dc=0
-alter ven dc=0
-op
-let x_off = -i(vdd)
-let x_offmid = v(vmid)
-let x_offstart = v(vb_start)
-let x_offrun = v(vb_run)
-let x_offtank = v(vtank)
-echo "off_supply_a = $&x_off"
-echo "off_vmid_v = $&x_offmid"
-echo "off_vb_start_v = $&x_offstart"
-echo "off_vb_run_v = $&x_offrun"
-echo "off_vtank_v = $&x_offtank"
-.endc
-.end
-"""
-
-
-def tran_deck(header, netlist, vdd):
-    """Enable at the start bias, as the sequencer does, and the class-C step at STEP."""
-    return f"""* enable at the start bias, vmid settling into the hold switch and C1, class-C step
-.include {header}
-.include {netlist}
-Vdd vdd 0 {vdd}
-Ven enin 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 100e-12} {vdd})
-Ren enin en 1k
-Xdut en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
-{loads(f"pwl(0 {vdd} {STEP} {vdd} {STEP + 100e-12} 0)")}
-.ic v(vhold)=0
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2n {STOP} uic
-wrdata settle.txt v(vhold) v(en) v(sel_start) i(vicp) i(vicml) {' '.join(f'v({name})' for name in TAPS)} {' '.join(f'v(xdut.{name})' for name in FILTER_NODES)}
-.endc
-.end
-"""
-
-
-def noise_deck(header, netlist, vdd):
-    """Output noise of vb_run and vtank in run mode. KLU breaks .noise, so the default solver stays."""
-    return f"""* bias noise in run mode
-.include {header}
-.include {netlist}
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Xdut en sel_start wide vb_start vb_run vvar vtank icp_ref icml_ref vmid vref_amp vwin_lo vwin_hi vdd 0 bias
-{loads()}
-
-* input of the noise analysis only
-Vin in 0 dc 0 ac 1
-Rin in 0 1 noisy=0
-.control
-set wr_singlescale
-set wr_vecnames
-op
-noise v(vb_run) Vin dec 10 1e4 1e8 1
-setplot previous
-wrdata noise_vb_run.txt all
-destroy all
-noise v(vtank) Vin dec 10 1e4 1e8 1
-setplot previous
-wrdata noise_vtank.txt all
-.endc
-.end
-"""
-
-
-def parse(log, names):
+def read_levels(path, names):
+    """Values that the deck wrote as name and value, one a line."""
+    if not path.is_file():
+        raise ngspice.SimulationError(f"missing {path}")
     values = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise ngspice.SimulationError(f"no single value for {name} in the log")
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise ngspice.SimulationError(f"{path.name}: cannot read '{line}'")
+        if words[0] in values:
+            raise ngspice.SimulationError(f"{path.name} holds {words[0]} twice")
         try:
-            values[name] = float(found[0])
+            values[words[0]] = float(words[1])
         except ValueError:
-            raise ngspice.SimulationError(f"{name} is not a number: {found[0]}") from None
+            raise ngspice.SimulationError(f"{words[0]} is not a number: {words[1]}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ngspice.SimulationError(f"{path.name} has no {', '.join(missing)}")
     return values
 
 
 def main():
-    header, netlist = ngspice.signoff_files()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    folder = ngspice.work_dir("build/dev/bias/run")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
 
-    log = ngspice.run(dc_deck(header, netlist, vdd), folder, "bias_dc")
     names = [f"{name}_v" for name in LEVELS] + ["icp_a", "icml_a", "supply_a", "tank_load_a", "filter_r_ohm",
                                                  "off_supply_a", "off_vmid_v", "off_vb_start_v",
                                                  "off_vb_run_v", "off_vtank_v", "replica_vth",
                                                  "vwin_lo_full", "vwin_hi_full", "vtank_start"]
-    dc = parse(log, names)
+    dc = read_levels(folder / "bias_dc.txt", names)
 
-    ngspice.run(tran_deck(header, netlist, vdd), folder, "bias_tran", expect=["settle.txt"])
     wave = ngspice.read_wrdata(folder / "settle.txt",
                                ["v(vhold)", "v(en)", "v(sel_start)", "i(vicp)", "i(vicml)"]
                                + [f"v({name})" for name in TAPS])
@@ -218,9 +74,10 @@ def main():
     shifts = {name: float(np.max(np.abs(wave[f"v({name})"][after] - np.mean(wave[f"v({name})"][before]))))
               for name in ("vb_run", "vtank")}
 
-    log = ngspice.run(noise_deck(header, netlist, vdd), folder, "bias_noise",
-                      expect=["noise_vb_run.txt", "noise_vtank.txt"])
-    noise.check_noise_log(log, "bias_noise")
+    log = folder / "run.log"
+    if not log.is_file():
+        raise ngspice.SimulationError(f"missing {log}")
+    noise.check_noise_log(log.read_text(errors="replace"), "bias noise")
     densities = {}
     for name in ("vb_run", "vtank"):
         frequency, columns = noise.read_noise(folder / f"noise_{name}.txt")

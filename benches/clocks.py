@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reference buffer, missing-edge detector and the two slow clock dividers."""
+"""Figures of the clocks bench from the waveforms that benches/clocks.spice wrote."""
 
 import os
 import sys
@@ -11,108 +11,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from komtra import ngspice  # noqa: E402
 
 PERIOD = 1 / 150e6
-REF_EDGE = 0.625e-9     # 0 to 100 %, so 0.5 ns from 10 to 90 %
-FB_EDGE = 0.125e-9      # 100 ps from 10 to 90 %
-STEPS_PER_CYCLE = 50
-
-# reference schedule: runs, stops low, returns, stops high, returns
-RUN_CYCLES = 150
-GAP = 1.5e-6
-SECOND_RUN_CYCLES = 120
-LAST_RUN = 0.4e-6
+REF_EDGE = 0.625e-9
 SETTLE = 0.15e-6
 
+# reference schedule of clocks.spice: 150 cycles, a gap low, 120 cycles, a gap high, the last run
+GAP = 1.5e-6
+RUN_CYCLES = 150
+SECOND_RUN_CYCLES = 120
+LAST_RUN = 0.4e-6
 
-def reference_schedule():
-    """Edge list (time, level) of the reference and the times that the bench measures from."""
-    edges = []
-    time = 0.0
-    for _ in range(RUN_CYCLES):
-        edges += [(time, 1), (time + PERIOD / 2, 0)]
-        time += PERIOD
-    stop_low = edges[-1][0]
-    steady_first = (SETTLE, stop_low)
 
-    time = stop_low + GAP
-    return_low = time
-    for _ in range(SECOND_RUN_CYCLES):
-        edges += [(time, 1), (time + PERIOD / 2, 0)]
-        time += PERIOD
-    edges.append((time, 1))
-    stop_high = time
-    steady_second = (return_low + SETTLE, stop_high)
-
-    time = stop_high + GAP + PERIOD / 2
-    return_high = time
-    edges.append((time, 0))
-    stop = time + LAST_RUN
-    time += PERIOD / 2
-    while time < stop:
-        edges += [(time, 1), (time + PERIOD / 2, 0)]
-        time += PERIOD
-    marks = {
+def schedule():
+    """Times at which the reference stops and returns, and the windows where it runs steadily."""
+    stop_low = (RUN_CYCLES - 0.5) * PERIOD
+    return_low = stop_low + GAP
+    stop_high = return_low + SECOND_RUN_CYCLES * PERIOD
+    return_high = stop_high + GAP + PERIOD / 2
+    return {
         "stop_low": stop_low, "return_low": return_low,
         "stop_high": stop_high, "return_high": return_high,
-        "steady": [steady_first, steady_second], "end": stop,
+        "steady": [(SETTLE, stop_low), (return_low + SETTLE, stop_high)],
+        "end": return_high + LAST_RUN,
     }
-    return edges, marks
-
-
-def pwl(edges, edge_time, vdd):
-    points = [(0.0, 0.0)]
-    for time, level in edges:
-        start = max(time - edge_time / 2, points[-1][0] + 1e-13)
-        points.append((start, points[-1][1]))
-        points.append((start + edge_time, level * vdd))
-    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-
-
-def deck(header, netlist, vdd, edges, stop):
-    fb_edges = []
-    time = PERIOD / 4
-    while time < stop:
-        fb_edges += [(time, 1), (time + PERIOD / 2, 0)]
-        time += PERIOD
-    step = PERIOD / STEPS_PER_CYCLE
-    return f"""* clocks bench
-.include {header}
-.include {netlist}
-
-* supplies, one for each block
-vbuf vdd_buf 0 {{vdd}}
-vrd vdd_rd 0 {{vdd}}
-vfd vdd_fd 0 {{vdd}}
-
-* reference pin behind 50 ohm
-vref ref_src 0 pwl({pwl(edges, REF_EDGE, vdd)})
-rref ref_src ref_in 50
-
-xbuf ref_in ref ref_ok vdd_buf 0 refbuf
-* detector ref input, a flip-flop clock and its late-sample delay line
-cpfd ref 0 12f
-* pump switch-off and lock clear inputs
-cok ref_ok 0 10f
-
-xrd ref rq vdd_rd 0 refdiv2
-* logic clock tree
-ctree rq 0 50f
-
-* last divider stage behind 50 ohm
-vfb fb_src 0 pwl({pwl(fb_edges, FB_EDGE, vdd)})
-rfb fb_src fb 50
-xfd fb fq vdd_fd 0 fbdiv4
-* band counter clock input
-ccount fq 0 30f
-
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-wrdata clocks.txt v(ref_in) v(ref) v(ref_ok) v(rq) v(fb) v(fq) i(vbuf) i(vrd) i(vfd)
-.endc
-.end
-"""
 
 
 def first_after(times, start, what):
@@ -186,14 +106,14 @@ def measure(wave, vdd, marks):
 
 
 def main():
-    header, netlist = ngspice.signoff_files()
-    folder = ngspice.work_dir("build/dev/clk/run")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    edges, marks = reference_schedule()
-    ngspice.run(deck(header, netlist, vdd, edges, marks["end"]), folder, "clocks", expect=["clocks.txt"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
     wave = ngspice.read_wrdata(folder / "clocks.txt",
                                ["v(ref_in)", "v(ref)", "v(ref_ok)", "v(rq)", "v(fb)", "v(fq)",
                                 "i(vbuf)", "i(vrd)", "i(vfd)"])
+    marks = schedule()
+    if wave["time"][-1] < marks["end"] - PERIOD:
+        raise ngspice.SimulationError(f"the run stops at {wave['time'][-1] * 1e6:.3f} us, in the last reference run")
     figures = measure(wave, vdd, marks)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
