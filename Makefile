@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/komtra.toml
 TYPICAL := tt_027C_1v80
 
-.PHONY: check test gds signoff lock tuning sweep-corners clean
+.PHONY: check test gds flow signoff lock tuning sweep-corners clean
 
 check: test gds signoff
 
@@ -16,6 +16,10 @@ test:
 gds:
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/vco_core.py build/gds/vco_core.gds
+
+# the logic through the stock OpenROAD flow, results in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -63,9 +63,11 @@ module komtra_ctrl (
     .write, .address, .write_data, .read_data
   );
 
+  // The status bit reads lock from synchronized flags only, since the lock pin
+  // follows ref_ok without the clock.
   komtra_registers registers (
     .clk, .rst_n(logic_rst_n), .write, .address, .write_data, .read_data,
-    .lock, .cal_fail, .ref_lost(ref_lost_sync), .amp_lost, .state(state_code),
+    .lock(lock_held && !ref_lost_sync), .cal_fail, .ref_lost(ref_lost_sync), .amp_lost, .state(state_code),
     .band, .count(last_count), .active, .boost
   );
 
