@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from komtra import loop, ngspice  # noqa: E402
+from komtra.netlist import NetlistError, parse_netlist  # noqa: E402
 from komtra.presets import PRESETS  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -124,7 +125,7 @@ def cells_text(netlist, behavioural):
     coil = ROOT / "models" / "coil.spice"
     if not behavioural:
         return text, coil
-    text = loop.drop_subckts(text, behavioural)
+    text = parse_netlist(text, str(netlist)).without(behavioural)
     text += (ROOT / "models" / "behavioural" / "common.spice").read_text()
     for name in behavioural:
         if name != "coil":
@@ -134,16 +135,16 @@ def cells_text(netlist, behavioural):
     return text, coil
 
 
-def check_probes(text):
+def check_probes(circuit):
     """Fail when a saved inner node is missing from the cell that should hold it."""
     for column, (cell, node) in PROBE_OWNERS.items():
-        if node not in loop.subckt_nodes(text, cell):
+        if node not in circuit.subcircuit(cell).inner_nodes():
             raise SystemExit(f"loop bench: {cell} has no node {node} to save as {column}")
 
 
-def check_detector(text):
+def check_detector(circuit):
     """Fail when the detector's flip-flop outputs, which the deck starts idle, are not there."""
-    nodes = loop.subckt_nodes(text, "pfd")
+    nodes = circuit.subcircuit("pfd").inner_nodes()
     for node in DETECTOR_STATES:
         if node not in nodes:
             raise SystemExit(f"loop bench: pfd has no node {node} to start idle")
@@ -296,15 +297,16 @@ def main():
     text, coil = cells_text(netlist, behavioural)
     cells = (folder / "loop_cells.spice").resolve()
     cells.write_text(text)
-    lpf_nodes = loop.subckt_nodes(text, "lpf")
+    circuit = parse_netlist(text, str(cells))
+    lpf_nodes = circuit.subcircuit("lpf").inner_nodes()
     entry = loop.preset(PRESETS, corner, lpf_nodes)
     kick = "vco_core" not in behavioural
     probes = PROBES if not behavioural else []
     if probes:
-        check_probes(text)
+        check_probes(circuit)
     detector = "pfd" not in behavioural
     if detector:
-        check_detector(text)
+        check_detector(circuit)
 
     settle = entry.get("classc_settle_ns")
     if settle is None:
@@ -391,6 +393,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, loop.LoopError) as failure:
+    except (ngspice.SimulationError, loop.LoopError, NetlistError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from komtra import loop  # noqa: E402
+from komtra.netlist import NetlistError, parse_netlist  # noqa: E402
 
 NEEDED = ("locked_band", "vctrl_lock_v")
 OPTIONAL = ("classc_settle_ns", "amplitude_run_v", "kvco_mhz_per_v")
@@ -55,7 +56,7 @@ def presets(run, lpf_text):
     # signoff calls a run "schematic" while any of its cells is one, so the core's own view is
     # read from whether the run extracted its layout
     core = "extracted layout" if (run / "cells" / "vco_core" / "flat.spice").is_file() else "schematic"
-    nodes = loop.subckt_nodes(lpf_text, "lpf")
+    nodes = parse_netlist(lpf_text, "lpf netlist").subcircuit("lpf").inner_nodes()
     table = {}
     for corner, kind in corners.items():
         figures = read_figures(spec / "vco" / corner / "command.log")
@@ -101,7 +102,7 @@ def main():
     args = parser.parse_args()
     try:
         table = presets(args.run, (ROOT / "analog" / "lpf.spice").read_text())
-    except (PresetError, loop.LoopError) as error:
+    except (PresetError, loop.LoopError, NetlistError) as error:
         raise SystemExit(f"make_presets: {error}")
     try:
         source = args.run.resolve().relative_to(ROOT)

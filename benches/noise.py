@@ -21,7 +21,9 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from komtra import loop, model, ngspice, noise, openloop, vco  # noqa: E402
+from komtra import loop, model, ngspice, noise  # noqa: E402
+from komtra.netlist import NetlistError, read_netlist  # noqa: E402
+from komtra.waveform import cycle_frequencies, zero_crossings  # noqa: E402
 from komtra.presets import PRESETS  # noqa: E402
 
 REFERENCE_HZ = model.REFERENCE_HZ
@@ -177,9 +179,9 @@ def read_isf_run(folder, vectors, kicks, charges, vdd, vtank_at, vb_at):
     wave = ngspice.read_wrdata(folder / "isf.txt", vectors)
     time = wave["time"]
     differential = wave["v(tank_p)"] - wave["v(tank_n)"]
-    times, falling = noise.zero_crossings(time, differential)
+    times, falling = zero_crossings(time, differential)
     rises = times[~falling]
-    centres, cycle_frequency = vco.cycle_frequencies(time, differential, 1)
+    centres, cycle_frequency = cycle_frequencies(time, differential, 1)
     vtank_fit = noise.step_sensitivity(centres, cycle_frequency, vtank_at, SENSE_STEP, dwell=VTANK_DWELL)
     vb_fit = noise.step_sensitivity(centres, cycle_frequency, vb_at, SENSE_STEP, dwell=VB_DWELL)
 
@@ -548,11 +550,10 @@ def logic_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def edge_budget(folder, header, netlist, vdd, lo_slope):
+def edge_budget(folder, header, netlist, cells, vdd, lo_slope):
     """Time noise of each compared edge from its driver's noise and its slope."""
-    text = Path(netlist).read_text()
     for cell, nodes in INNER_NODES.items():
-        missing = [node for node in nodes if node not in loop.subckt_nodes(text, cell)]
+        missing = [node for node in nodes if node not in cells.subcircuit(cell).inner_nodes()]
         if missing:
             raise noise.NoiseError(f"{cell} has no node {', '.join(missing)} to hold its driver on")
 
@@ -622,9 +623,9 @@ def main():
     folder = ngspice.work_dir("build/dev/noise/bench").resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "tt_027C_1v80")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    text = netlist.read_text()
+    cells = read_netlist(netlist)
 
-    _, devices = noise.core_devices(text)
+    _, devices = noise.core_devices(cells)
     pair = noise.pair_devices(devices)
     groups = noise.core_groups(devices, pair)
     gates = sorted({device["gate"] for device in pair})
@@ -655,7 +656,7 @@ def main():
         frequency, columns = noise.read_noise(folder / "noise_pump.txt")
         pump_flicker = sum(part["flicker"] for part in noise.device_noise(columns).values())
         pump_white = columns["onoise_spectrum"] ** 2 - pump_flicker
-        variances = edge_budget(folder, header, netlist, vdd, run["lo_slope"])
+        variances = edge_budget(folder, header, netlist, cells, vdd, run["lo_slope"])
 
         params = fitting.result()
     finally:
@@ -846,7 +847,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, noise.NoiseError, model.ModelError, vco.MeasurementError,
-            openloop.OpenLoopError, loop.LoopError) as failure:
+    except (ngspice.SimulationError, noise.NoiseError, model.ModelError, loop.LoopError,
+            NetlistError) as failure:
         print(f"noise bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

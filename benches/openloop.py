@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from komtra import ngspice, openloop  # noqa: E402
+from komtra.netlist import NetlistError, read_netlist  # noqa: E402
 from komtra.openloop import OpenLoopError, Port  # noqa: E402
 from komtra.presets import PRESETS  # noqa: E402
 
@@ -141,10 +142,10 @@ def lock_band():
 def main():
     header, netlist_path = ngspice.signoff_files()
     folder = ngspice.work_dir()
-    netlist = openloop.read_netlist(netlist_path)
-    openloop.subcircuit(netlist, "bias")
-    openloop.read_netlist(COIL)
-    opened = openloop.broken_loop(netlist)
+    cells = read_netlist(netlist_path)
+    cells.subcircuit("bias")
+    read_netlist(COIL)
+    opened = openloop.broken_loop(cells)
     includes = [header, netlist_path, COIL]
     band = lock_band()
 
@@ -207,6 +208,6 @@ def cpu_seconds():
 if __name__ == "__main__":
     try:
         main()
-    except (OpenLoopError, ngspice.SimulationError) as error:
+    except (OpenLoopError, NetlistError, ngspice.SimulationError) as error:
         print(f"openloop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,6 +13,8 @@ import numpy as np
 
 from komtra import ngspice
 from komtra import pump
+from komtra.netlist import read_netlist
+from komtra.waveform import fundamental
 
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
@@ -248,9 +250,9 @@ class Bench:
         self.coil = ROOT / "models" / "coil.spice"
         if not self.coil.is_file():
             raise BenchError("models/coil.spice is missing")
-        text = Path(netlist).read_text().lower()
+        cells = read_netlist(netlist)
         for cell in ("pfd", "cp", "lpf", "vco_core", "bias", "vmon"):
-            if f".subckt {cell} " not in text:
+            if not cells.has(cell):
                 raise BenchError(f"{cell} is not among the bench's cells")
 
     def run(self, name, stop, step, vctrl, vectors, **options):
@@ -352,7 +354,7 @@ class Bench:
             start = EDGE + k * PERIOD - WINDOW_LEAD
             # current into vctrl from the pump leaves through the holding source
             charges.append(pump.net_charge(wave["time"], wave["i(vhold)"], start, start + PERIOD))
-            phasors.append(pump.phasor(wave["time"], wave["i(vhold)"], REFERENCE_HZ, start))
+            phasors.append(fundamental(wave["time"], wave["i(vhold)"], REFERENCE_HZ, start, start + PERIOD))
         return charges, phasors
 
     def balance(self, label, vctrl, centre):

@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from komtra import ngspice, vco  # noqa: E402
+from komtra.netlist import NetlistError, parse_netlist, read_netlist  # noqa: E402
+from komtra.waveform import cycle_frequencies  # noqa: E402
 
 TARGET_GHZ = 4.8
 CODES = list(range(16))
@@ -239,7 +241,10 @@ def run_bands(folder, header, netlist, vdd, low, high, pairs, tstep, plan_codes=
 
 def replica_margin(folder, header, netlist, vdd):
     """Replica's own threshold, vb_run and vtank at the operating point in run mode."""
-    model = vco.device_model(netlist.read_text(), "bias", REPLICA)
+    replica = read_netlist(netlist).subcircuit("bias").instance(REPLICA)
+    model = replica.model.lower()
+    if not model.startswith("sky130_fd_pr__"):
+        raise vco.MeasurementError(f"{REPLICA} in bias is not a kit device ({replica.model})")
     vth = f"@m.xbias.{REPLICA}.m{model}[vth]"
     plan = dict(codes=[(0.0, 8)], select=[(0.0, 0.0)], vctrl=[(0.0, vdd / 2)], kicks=[])
     deck = f"""* vco bench replica
@@ -274,11 +279,12 @@ def bench_netlist(folder, netlist, blocks):
     if not blocks:
         return netlist
     text = netlist.read_text()
-    if not re.search(r"^\.subckt\s+vco_core\s", text, re.MULTILINE | re.IGNORECASE):
+    cells = parse_netlist(text, str(netlist))
+    if not cells.has("vco_core"):
         raise ngspice.SimulationError(f"{netlist} holds no vco_core")
     parts = [text]
     for block in blocks:
-        if re.search(rf"^\.subckt\s+{block}\s", text, re.MULTILINE | re.IGNORECASE):
+        if cells.has(block):
             raise ngspice.SimulationError(f"{block} is in {netlist} and is asked for from its schematic too")
         path = ROOT / "analog" / f"{block}.spice"
         if not path.is_file():
@@ -322,7 +328,7 @@ def main():
     grid = [vmid + spacing * j for j in range(-4, 5)]
     tstep = 1 / (50 * 5.45e9)
 
-    devices = vco.thin_oxide_devices(signoff_netlist.read_text(), "vco_core")
+    devices = vco.thin_oxide_devices(read_netlist(signoff_netlist), "vco_core")
     pairs = pair_names(devices)
     stress = {"run": [], "boost": []}
     (folder / "stress.txt").unlink(missing_ok=True)
@@ -378,7 +384,7 @@ def main():
     # Settling is taken to the frequency at the end of the record, and the drift over its last
     # 20 ns is printed beside it, so that a record too short for the bias is seen as such.
     part = window(wave, step_at, settled)
-    times, freqs = vco.cycle_frequencies(part["time"], part["v(tank_p)"] - part["v(tank_n)"], SETTLE_CYCLES)
+    times, freqs = cycle_frequencies(part["time"], part["v(tank_p)"] - part["v(tank_n)"], SETTLE_CYCLES)
     settle = ngspice.settle_time(times, freqs, times[0], SETTLE_TOLERANCE, hold=0.0) + times[0] - step_at * 1e-9
     tail = freqs[times >= times[-1] - 20e-9]
     drift = 100 * abs(tail[-1] - tail[0]) / tail[-1]
@@ -435,6 +441,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, vco.MeasurementError, KeyError) as error:
+    except (ngspice.SimulationError, vco.MeasurementError, NetlistError, KeyError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

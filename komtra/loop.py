@@ -136,62 +136,6 @@ def lock_figures(ref_edges, fb_edges, time, vctrl, cycles=LOCK_CYCLES):
     return figures
 
 
-def subckt_nodes(netlist_text, name):
-    """Internal node names of subcircuit NAME (ports excluded)."""
-    lines = join_continuations(netlist_text)
-    inside = False
-    ports = []
-    nodes = set()
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = True
-            ports = [word.lower() for word in words[2:] if "=" not in word]
-            continue
-        if inside and head.startswith(".ends"):
-            return sorted(nodes - set(ports) - {"0"})
-        if inside and head[0] in "rcl":
-            nodes.update(word.lower() for word in words[1:3])
-        elif inside and head[0] == "x":
-            terminals = [word for word in words[1:] if "=" not in word][:-1]
-            nodes.update(word.lower() for word in terminals)
-    raise LoopError(f"no complete subcircuit {name} in the netlist")
-
-
-def join_continuations(text):
-    out = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip() if " $" in raw else raw.rstrip()
-        if line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        else:
-            out.append(line)
-    return out
-
-
-def drop_subckts(netlist_text, names):
-    """NETLIST_TEXT without the subcircuits NAMES (to put behavioural ones in)."""
-    names = {name.lower() for name in names}
-    out = []
-    skipping = False
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
-            skipping = True
-            continue
-        if skipping:
-            if words and words[0].lower().startswith(".ends"):
-                skipping = False
-            continue
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 def code_bits(code):
     if not 0 <= code <= 15:
         raise LoopError(f"band code {code} is outside 0 to 15")

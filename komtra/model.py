@@ -10,6 +10,7 @@ import numpy as np
 
 from komtra import loop, ngspice
 from komtra.spread import CORNER_SPREAD
+from komtra.waveform import cycle_frequencies
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -480,14 +481,6 @@ def oscillator_deck(header, netlist, vdd, codes, select, vctrl, stop, wave):
     return "\n".join(lines) + "\n"
 
 
-def cycle_frequency(time, differential):
-    """Times and frequencies of each oscillator cycle, from rising zero crossings."""
-    edges = ngspice.crossings(time, differential, 0.0, "rise")
-    if len(edges) < 3:
-        raise ModelError(f"only {len(edges)} oscillator edges in the record")
-    return 0.5 * (edges[1:] + edges[:-1]), 1 / np.diff(edges)
-
-
 def window_frequency(centres, frequencies, start, stop):
     """Mean oscillator frequency of the cycles between START and STOP."""
     inside = (centres >= start) & (centres <= stop)
@@ -504,7 +497,7 @@ def measure_bands(header, netlist, folder, vdd):
     deck = oscillator_deck(header, netlist, vdd, codes, [(0.0, 1)], [(0.0, vmid)], stop, "bands.txt")
     ngspice.run(deck, folder, "fit_bands", expect=["bands.txt"])
     wave = ngspice.read_wrdata(Path(folder) / "bands.txt", ["v(tank_p)", "v(tank_n)", "v(amp_ok)"])
-    centres, frequencies = cycle_frequency(wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"])
+    centres, frequencies = cycle_frequencies(wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"])
 
     bands, amp_ok = [], []
     for code in range(16):
@@ -556,7 +549,7 @@ def measure_tuning(header, netlist, folder, vdd, band):
     deck = oscillator_deck(header, netlist, vdd, [(0.0, band)], select, levels, stop, "tuning.txt")
     ngspice.run(deck, folder, "fit_tuning", expect=["tuning.txt"])
     wave = ngspice.read_wrdata(Path(folder) / "tuning.txt", ["v(tank_p)", "v(tank_n)", "v(amp_ok)"])
-    centres, frequencies = cycle_frequency(wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"])
+    centres, frequencies = cycle_frequencies(wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"])
     bins = np.arange(8e-9, stop, 1e-9)
     times, values = [], []
     for start in bins:

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from komtra import ngspice, openloop
+from komtra import ngspice
 
 SUPPLIES = {"vss", "vdd", "0", "gnd"}
 GROUNDS = {"vss", "0", "gnd"}
@@ -24,16 +24,6 @@ class NoiseError(RuntimeError):
 
 
 # Impulse sensitivity from kicks
-
-def zero_crossings(time, value):
-    """Zero crossings of VALUE in time order, and whether each one falls."""
-    rises = ngspice.crossings(time, value, 0.0, "rise")
-    falls = ngspice.crossings(time, value, 0.0, "fall")
-    times = np.concatenate([rises, falls])
-    falling = np.concatenate([np.zeros(len(rises), bool), np.ones(len(falls), bool)])
-    order = np.argsort(times)
-    return times[order], falling[order]
-
 
 def kick_shifts(times, falling, kicks, settle, guard=0.0, tail=None, order=4, least=4):
     """Delay of the crossings across each kick (s), the slow part after it, and the fit's rms residual.
@@ -414,22 +404,19 @@ def instance_path(device):
 
 # Devices of the oscillator core
 
-def core_devices(netlist_text, cell="vco_core"):
-    """Each device instance of CELL as (name, model, nets, parameters), names and nets in lower case."""
-    lines = openloop.subcircuit(netlist_text, cell)
-    ports = [word.lower() for word in lines[0].split()[2:] if "=" not in word]
+def core_devices(cells, cell="vco_core"):
+    """Ports of CELL in the parsed netlist, and each of its device instances as (name, model, nets,
+    parameters), names and nets in lower case."""
+    block = cells.subcircuit(cell)
     devices = []
-    for line in lines[1:-1]:
-        fields = line.split()
-        if fields[0][0].lower() != "x":
+    for item in block.instances:
+        if item.kind != "x":
             continue
-        positional = [field for field in fields[1:] if "=" not in field]
-        parameters = " ".join(field for field in fields[1:] if "=" in field)
-        devices.append((fields[0].lower(), positional[-1].lower(), [net.lower() for net in positional[:-1]],
-                        parameters))
+        parameters = " ".join(f"{key}={value}" for key, value in item.parameters.items())
+        devices.append((item.name.lower(), item.model.lower(), [net.lower() for net in item.nodes], parameters))
     if not devices:
         raise NoiseError(f"{cell} holds no device")
-    return ports, devices
+    return [port.lower() for port in block.ports], devices
 
 
 def _kind(model):

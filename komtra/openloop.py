@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from komtra import ngspice
+from komtra.netlist import NetlistError, parse_netlist
+from komtra.waveform import fundamental
 
 Z0 = 50.0
 
@@ -38,151 +40,43 @@ class Port:
 
 # Netlist reading
 
-MINIMUM_FIELDS = {"r": 4, "c": 4, "l": 4, "v": 3, "i": 3, "m": 6, "x": 3, "e": 4,
-                  "g": 4, "f": 4, "h": 4, "b": 4, "d": 4, "q": 5, "k": 4}
-
-
-def logical_lines(text):
-    """Lines with '+' continuations joined, comments and blank lines dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].split("$ ")[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise OpenLoopError("netlist starts with a continuation line")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def check_netlist(text, origin="netlist"):
-    """Raise OpenLoopError on an unbalanced or cut-off netlist."""
-    if not text.strip():
-        raise OpenLoopError(f"{origin} is empty")
-    if text.rstrip().endswith("+"):
-        raise OpenLoopError(f"{origin} ends in a bare continuation, so it looks truncated")
-    open_subckt = None
-    in_control = False
-    for line in logical_lines(text):
-        word = line.split()[0].lower()
-        if word == ".control":
-            in_control = True
-        elif word == ".endc":
-            in_control = False
-        elif in_control:
-            continue
-        elif word == ".subckt":
-            if open_subckt:
-                raise OpenLoopError(f"{origin}: .subckt inside .subckt {open_subckt}")
-            fields = line.split()
-            if len(fields) < 2:
-                raise OpenLoopError(f"{origin}: .subckt without a name")
-            open_subckt = fields[1]
-        elif word == ".ends":
-            if not open_subckt:
-                raise OpenLoopError(f"{origin}: .ends without .subckt")
-            open_subckt = None
-        elif not word.startswith("."):
-            if len(line.split()) < MINIMUM_FIELDS.get(word[0], 2):
-                raise OpenLoopError(f"{origin}: element line '{line}' is incomplete, "
-                                    "so the netlist looks truncated")
-    if open_subckt:
-        raise OpenLoopError(f"{origin} ends inside .subckt {open_subckt} (no .ends), "
-                            "so it looks truncated")
-    if in_control:
-        raise OpenLoopError(f"{origin} ends inside .control, so it looks truncated")
-
-
-def read_netlist(path):
-    path = Path(path)
-    if not path.is_file():
-        raise OpenLoopError(f"netlist {path} does not exist")
-    text = path.read_text(errors="replace")
-    check_netlist(text, str(path))
-    return text
-
-
-def top_level_nodes(text):
-    """Whitespace-separated names on element lines outside every subcircuit."""
-    names = set()
-    depth = 0
-    for line in logical_lines(text):
-        word = line.split()[0].lower()
-        if word == ".subckt":
-            depth += 1
-        elif word == ".ends":
-            depth -= 1
-        elif depth == 0 and not word.startswith("."):
-            names.update(field.lower() for field in line.split()[1:] if "=" not in field)
-    return names
-
-
 def subcircuit(text, name):
     """Logical lines of .subckt NAME, from its .subckt card to its .ends."""
-    lines = logical_lines(text)
-    for start, line in enumerate(lines):
-        fields = line.split()
-        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
-            for end in range(start + 1, len(lines)):
-                word = lines[end].split()[0].lower()
-                if word == ".ends":
-                    return lines[start:end + 1]
-                if word == ".subckt":
-                    break
-            raise OpenLoopError(f".subckt {name} has no .ends, so the netlist looks truncated")
-    raise OpenLoopError(f"no .subckt {name} in the netlist")
+    try:
+        return parse_netlist(text).subcircuit(name).lines
+    except NetlistError as error:
+        raise OpenLoopError(str(error)) from error
 
 
 # Broken loop of the cross-coupled core
 
-def instance_nodes(line):
-    """Node names of an X instance line (between the name and the subcircuit name)."""
-    fields = line.split()
-    positional = [field for field in fields[1:] if "=" not in field]
-    return positional[:-1]
-
-
-def element_nodes(line):
-    """Node names of an element line: an X instance's nodes, or the two ends of a capacitor."""
-    fields = line.split()
-    kind = fields[0][0].lower()
-    if kind == "x":
-        return [node.lower() for node in instance_nodes(line)]
-    if kind == "c":
-        return [node.lower() for node in fields[1:3]]
-    return []
-
-
-def broken_loop(text, cell="vco_core", name="vco_core_open", port="loop_in"):
+def broken_loop(cells, cell="vco_core", name="vco_core_open", port="loop_in"):
     """A copy of CELL with the loop cut at tank_p's side of the DC block to gn, as .subckt NAME.
 
-    The pair and the DC blocks are found by their nets, because an extracted netlist renames
-    and splits devices. The copy gains one last port, PORT, which is the loop's input.
+    CELLS is the parsed netlist. The pair and the DC blocks are found by their nets, because
+    an extracted netlist renames and splits devices. The copy gains one last port, PORT,
+    which is the loop's input.
     """
-    lines = subcircuit(text, cell)
-    header = lines[0].split()
-    ports = [field for field in header[2:] if "=" not in field]
+    block = cells.subcircuit(cell)
+    ports = [item.lower() for item in block.ports]
     for node in ("tank_p", "tank_n"):
-        if node not in [item.lower() for item in ports]:
+        if node not in ports:
             raise OpenLoopError(f".subckt {cell} has no port {node}")
 
-    body = list(enumerate(lines[1:-1], start=1))
+    def nodes(item):
+        return [node.lower() for node in item.nodes] if item.kind in "xc" else []
+
     blocks = {}
     for tank, gate in (("tank_n", "gp"), ("tank_p", "gn")):
-        joined = [index for index, line in body
-                  if len(element_nodes(line)) == 2 and sorted(element_nodes(line)) == sorted([tank, gate])]
-        if not any(lines[index].split()[0][0].lower() == "x" for index in joined):
+        joined = [item for item in block.instances
+                  if len(nodes(item)) == 2 and sorted(nodes(item)) == sorted([tank, gate])]
+        if not any(item.kind == "x" for item in joined):
             raise OpenLoopError(f"{cell}: no DC block joins {tank} and {gate}")
         blocks[tank] = joined
 
     for drain, gate in (("tank_p", "gp"), ("tank_n", "gn")):
-        pair = [line for _, line in body if line.split()[0][0].lower() == "x"
-                and len(element_nodes(line)) == 4 and element_nodes(line)[1] == gate
-                and drain in (element_nodes(line)[0], element_nodes(line)[2])]
+        pair = [item for item in block.instances if item.kind == "x" and len(nodes(item)) == 4
+                and nodes(item)[1] == gate and drain in (nodes(item)[0], nodes(item)[2])]
         if not pair:
             raise OpenLoopError(f"{cell}: no pair device with gate {gate} on {drain}")
 
@@ -193,35 +87,22 @@ def broken_loop(text, cell="vco_core", name="vco_core_open", port="loop_in"):
     # XCBN -> XMN -> sources -> XMP -> tank_p, and we cut it where it closes, between
     # XMP's drain and XCBN, so the whole tank stays on port 2. Wiring capacitance
     # between tank_p and gn is part of the same path and is cut with it.
-    lines = list(lines)
-    for index in blocks["tank_p"]:
-        fields = lines[index].split()
+    lines = list(block.lines)
+    for item in blocks["tank_p"]:
+        fields = item.line.split()
         for position in (1, 2):
             if fields[position].lower() == "tank_p":
                 fields[position] = port
                 break
-        lines[index] = " ".join(fields)
-    lines[0] = " ".join([".subckt", name] + header[2:2 + len(ports)] + [port] + header[2 + len(ports):])
+        lines[item.position] = " ".join(fields)
+    header = lines[0].split()
+    count = len(block.ports)
+    lines[0] = " ".join([".subckt", name] + header[2:2 + count] + [port] + header[2 + count:])
     lines[-1] = f".ends {name}"
     return "\n".join(lines) + "\n"
 
 
-# Fundamental and gain
-
-def fundamental(time, values, frequency, periods):
-    """Phasor of the fundamental over the last PERIODS whole periods of uniform samples."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    step = np.median(np.diff(time))
-    count = int(round(periods / (frequency * step)))
-    if count < 8 or count > len(time):
-        raise OpenLoopError(f"{len(time)} samples do not hold {periods} periods at {frequency:g} Hz")
-    if abs(count * step * frequency - periods) > 1e-6 * periods:
-        raise OpenLoopError("sample step is not a whole fraction of the period")
-    window = slice(len(time) - count, len(time))
-    phase = np.exp(-2j * np.pi * frequency * time[window])
-    return 2.0 / count * np.sum(values[..., window] * phase, axis=-1)
-
+# Corrected gain
 
 def corrected_gain(s11, s12, s21, s22):
     """Randall-Hock corrected open-loop gain, equation (5) of Szczepkowski and Farrell."""
@@ -285,6 +166,12 @@ def build_deck(netlist, port1, port2, runs, includes=(), options="", points=100,
     return "\n".join(deck)
 
 
+def phasors(columns, names, frequency, stop, cycles):
+    """Fundamental of each column NAMES over the CYCLES whole periods that end at STOP."""
+    start = stop - cycles / frequency
+    return np.array([fundamental(columns["time"], columns[name], frequency, start, stop) for name in names])
+
+
 def measure(netlist, port1, port2, frequencies, incident, folder, name="openloop",
             includes=(), options="", points=100, settle_periods=30, measure_periods=10,
             settle_tolerance=0.02):
@@ -300,12 +187,15 @@ def measure(netlist, port1, port2, frequencies, incident, folder, name="openloop
         raise OpenLoopError("incident amplitude must be positive")
     if measure_periods < 2 or measure_periods % 2:
         raise OpenLoopError("measure_periods must be even")
-    check_netlist(netlist)
-    for line in logical_lines(netlist):
-        word = line.split()[0].lower()
+    try:
+        circuit = parse_netlist(netlist)
+    except NetlistError as error:
+        raise OpenLoopError(str(error)) from error
+    for card in circuit.cards + [card for block in circuit.blocks for card in block.cards]:
+        word = card.split()[0].lower()
         if word in (".end", ".control", ".tran", ".ac", ".dc", ".op", ".noise"):
             raise OpenLoopError(f"the netlist must hold the circuit alone, not '{word}'")
-    nodes = top_level_nodes(netlist)
+    nodes = circuit.nodes()
     for port in (port1, port2):
         for node in (port.node, port.reference):
             if node.lower() not in ("0", "gnd") and node.lower() not in nodes:
@@ -328,12 +218,12 @@ def measure(netlist, port1, port2, frequencies, incident, folder, name="openloop
     names = ["port1", "port2", "source1", "source2"]
     for number, (frequency, driven, _) in enumerate(runs):
         columns = ngspice.read_wrdata(Path(folder) / files[number], names)
-        data = np.array([columns[key] for key in names])
-        whole = fundamental(columns["time"], data, frequency, measure_periods)
+        time = columns["time"]
         half = measure_periods // 2
         cut = int(round(half * points))
-        early = fundamental(columns["time"][:-cut], data[:, :-cut], frequency, half)
-        late = fundamental(columns["time"], data, frequency, half)
+        whole = phasors(columns, names, frequency, time[-1], measure_periods)
+        early = phasors(columns, names, frequency, time[-cut - 1], half)
+        late = phasors(columns, names, frequency, time[-1], half)
         scale = np.abs(late[:2]).max()
         settling = max(settling, float(np.abs(late[:2] - early[:2]).max() / scale))
 
@@ -543,16 +433,6 @@ def compression(netlist, port1, port2, centre, folder, levels, bisections=4, ste
 
 # Closed-loop reference
 
-def window_fundamental(time, value, start, stop, cycles):
-    """Fundamental amplitude over [START, STOP], which spans exactly CYCLES periods."""
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, value)
-    integrand = samples * np.exp(-2j * np.pi * cycles * (grid - start) / (stop - start))
-    area = np.sum((integrand[1:] + integrand[:-1]) * np.diff(grid)) / 2
-    return 2 * abs(area) / (stop - start)
-
-
 def cycle_edges(time, value, least):
     """Rising crossings of VALUE through its mean over the record's last quarter, at least LEAST."""
     time = np.asarray(time, dtype=float)
@@ -568,6 +448,12 @@ def cycle_edges(time, value, least):
     return time, value, edges
 
 
+def edge_amplitude(time, value, edges, first, last):
+    """Fundamental amplitude between EDGES[FIRST] and EDGES[LAST], a whole number of cycles apart."""
+    start, stop = edges[first], edges[last]
+    return abs(fundamental(time, value, (last - first) / (stop - start), start, stop))
+
+
 def steady_amplitude(time, value, periods=10, tolerance=0.01):
     """Fundamental amplitude and frequency over the last PERIODS cycles of an oscillation.
 
@@ -575,8 +461,8 @@ def steady_amplitude(time, value, periods=10, tolerance=0.01):
     TOLERANCE away, since the oscillation has then not settled.
     """
     time, value, edges = cycle_edges(time, value, 2 * periods + 1)
-    late = window_fundamental(time, value, edges[-periods - 1], edges[-1], periods)
-    early = window_fundamental(time, value, edges[-2 * periods - 1], edges[-periods - 1], periods)
+    late = edge_amplitude(time, value, edges, -periods - 1, -1)
+    early = edge_amplitude(time, value, edges, -2 * periods - 1, -periods - 1)
     if abs(late - early) > tolerance * late:
         raise OpenLoopError(f"amplitude still moving: {early:.4g} V then {late:.4g} V over "
                             f"{periods} periods each")
@@ -597,6 +483,6 @@ def amplitude_drift(time, value, span, periods=10):
         raise OpenLoopError(f"the record does not hold {periods} periods ending {span:.3g} s "
                             "before its last period")
     end = earlier[-1]
-    late = window_fundamental(time, value, edges[-periods - 1], edges[-1], periods)
-    early = window_fundamental(time, value, edges[end - periods], edges[end], periods)
+    late = edge_amplitude(time, value, edges, -periods - 1, -1)
+    early = edge_amplitude(time, value, edges, end - periods, end)
     return float((late - early) / late)

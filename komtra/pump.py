@@ -132,27 +132,6 @@ def balance_guess(early, early_charge, late, late_charge, current_up, current_dn
     return float(np.clip(guess, -limit, late_limit))
 
 
-def phasor(time, value, frequency, start):
-    """Complex amplitude (peak) of VALUE at FREQUENCY over the one period from START."""
-    time = _clean("time", time)
-    value = _clean("value", value)
-    if time.size != value.size:
-        raise MeasurementError("time and value differ in length")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time is not monotonic")
-    if not math.isfinite(frequency) or frequency <= 0:
-        raise MeasurementError(f"frequency must be positive, got {frequency}")
-    stop = start + 1 / frequency
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasurementError(f"period {start:g}..{stop:g} s is outside the record")
-
-    # the solver's own points, so a pulse of a few steps keeps its area
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, value) * np.exp(-2j * np.pi * frequency * (grid - start))
-    return complex(2 * frequency * np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
-
-
 def spur_dbc(kvco_hz_per_v, amplitude_v, reference_hz):
     """Sideband of narrow-band FM: (Kvco * Vm / fref) / 2 relative to the carrier."""
     for name, number in (("Kvco", kvco_hz_per_v), ("ripple", amplitude_v), ("reference", reference_hz)):

@@ -105,35 +105,18 @@ THIN_OXIDE = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
               "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
 
 
-def thin_oxide_devices(netlist, cell):
-    """Instance name and (drain, gate, source, body) nets of every 1.8 V device in CELL."""
-    lines = []
-    for raw in netlist.splitlines():
-        line = raw.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    inside = False
-    found = False
+def thin_oxide_devices(cells, cell):
+    """Instance name and (drain, gate, source, body) nets of every 1.8 V device in CELL of the parsed netlist."""
     devices = []
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = found = True
+    for item in cells.subcircuit(cell).instances:
+        if item.kind != "x":
             continue
-        if inside and keyword == ".ends":
-            inside = False
+        named = [word.lower() for word in item.nodes + [item.model]]
+        if not any(word in THIN_OXIDE for word in named):
             continue
-        if inside and keyword.startswith("x"):
-            models = [word for word in words[1:] if "=" not in word]
-            if any(model in THIN_OXIDE for model in models):
-                if len(models) != 5 or models[4] not in THIN_OXIDE:
-                    raise MeasurementError(f"cannot read the terminals of {words[0]}")
-                devices.append((words[0], tuple(models[:4])))
-    if not found or inside:
-        raise MeasurementError(f"no complete subcircuit {cell} in the netlist")
+        if len(item.nodes) != 4 or named[-1] not in THIN_OXIDE:
+            raise MeasurementError(f"cannot read the terminals of {item.name}")
+        devices.append((item.name, tuple(item.nodes)))
     if not devices:
         raise MeasurementError(f"{cell} holds no 1.8 V device")
     return devices
@@ -165,49 +148,3 @@ def keeps_running(early, late, least, drop):
     if not all(np.isfinite(values)) or min(values) < 0 or not 0 < drop < 1:
         raise MeasurementError("keeps_running needs finite swings, a positive level and a drop below 1")
     return bool(late >= least and late >= (1 - drop) * early)
-
-
-def cycle_frequencies(time, value, cycles):
-    """Frequency over each run of CYCLES periods between rising zero crossings of VALUE.
-
-    Returns the middle time and the mean frequency of every run, stepping one period at a time.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise MeasurementError("cycle frequencies need matching time and value records")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
-        raise MeasurementError("cycle frequencies need finite samples in time order")
-    if int(cycles) != cycles or cycles < 1:
-        raise MeasurementError("cycle frequencies need a whole number of cycles")
-    cycles = int(cycles)
-    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
-    fraction = value[index] / (value[index] - value[index + 1])
-    edges = time[index] + fraction * (time[index + 1] - time[index])
-    if len(edges) < cycles + 2:
-        raise MeasurementError(f"only {len(edges)} rising crossings for runs of {cycles} cycles")
-    spans = edges[cycles:] - edges[:-cycles]
-    return 0.5 * (edges[cycles:] + edges[:-cycles]), cycles / spans
-
-
-def device_model(netlist, cell, instance):
-    """Kit model of INSTANCE in subcircuit CELL, in lower case."""
-    inside = False
-    found = []
-    for raw in netlist.splitlines():
-        words = raw.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword == instance.lower():
-            found.append([word for word in words[1:] if "=" not in word])
-    if len(found) != 1:
-        raise MeasurementError(f"{len(found)} instances named {instance} in {cell}")
-    models = [word for word in found[0] if word.startswith("sky130_fd_pr__")]
-    if len(models) != 1:
-        raise MeasurementError(f"cannot read the model of {instance} in {cell}")
-    return models[0].lower()

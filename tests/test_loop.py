@@ -170,16 +170,6 @@ def test_presets_checked_against_the_filter():
                     "tt_027C_1v80", ["mid"])
 
 
-def test_lpf_nodes_and_missing_subckt():
-    text = ".subckt lpf vctrl vss\nxr vctrl c1top vss sky130_fd_pr__res_high_po w=1 l=10\n" \
-           "xc1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends lpf\n"
-    assert loop.subckt_nodes(text, "lpf") == ["c1top"]
-    with pytest.raises(loop.LoopError):
-        loop.subckt_nodes(text.replace(".ends lpf\n", ""), "lpf")
-    with pytest.raises(loop.LoopError):
-        loop.subckt_nodes(text, "cp")
-
-
 def test_band_code_bits():
     assert loop.code_bits(8) == [0, 0, 0, 1]
     assert loop.code_bits(5) == [1, 0, 1, 0]

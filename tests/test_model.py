@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from komtra import model
+from komtra.waveform import cycle_frequencies
 
 
 # second-order loop with a known answer
@@ -189,11 +190,9 @@ def test_sweep_file_without_its_column_fails(tmp_path):
         model.read_sweep(path, ["i(vvctrl)"])
 
 
-def test_dead_oscillator_record_fails():
+def test_window_frequency_needs_eight_cycles():
     time = np.linspace(0, 10e-9, 2001)
-    with pytest.raises(model.ModelError):
-        model.cycle_frequency(time, np.zeros_like(time))
-    centres, frequencies = model.cycle_frequency(time, np.sin(2 * np.pi * 4.8e9 * time + 0.1))
+    centres, frequencies = cycle_frequencies(time, np.sin(2 * np.pi * 4.8e9 * time + 0.1))
     assert np.mean(frequencies) == pytest.approx(4.8e9, rel=1e-4)
     with pytest.raises(model.ModelError):
         model.window_frequency(centres, frequencies, 9.5e-9, 10e-9)

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from komtra import noise
+from komtra.netlist import parse_netlist, read_netlist
 from komtra.noise import NoiseError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -240,7 +241,7 @@ GROUPS = {"xmp": "pair", "xmn": "pair", "xrbp": "bias", "xrbn": "bias", "xtg": "
 
 
 def test_core_groups_by_connection():
-    _, devices = noise.core_devices((CASES / "core.spice").read_text())
+    _, devices = noise.core_devices(read_netlist(CASES / "core.spice"))
     pair = noise.pair_devices(devices)
     assert sorted(device["name"] for device in pair) == ["xmn", "xmp"]
     assert {device["tank"]: device["gate"] for device in pair} == {"tank_p": "gp", "tank_n": "gn"}
@@ -255,7 +256,7 @@ def test_core_groups_do_not_need_the_inner_names():
         text = text.replace(old, new)
     for index, name in enumerate(GROUPS):
         text = text.replace(f"\n{name.upper()} ", f"\nX{index} ")
-    _, devices = noise.core_devices(text)
+    _, devices = noise.core_devices(parse_netlist(text))
     pair = noise.pair_devices(devices)
     groups = noise.core_groups(devices, pair)
     assert groups == {f"x{index}": group for index, group in enumerate(GROUPS.values())}
@@ -263,6 +264,6 @@ def test_core_groups_do_not_need_the_inner_names():
 
 def test_core_without_a_pair_is_refused():
     text = (CASES / "core.spice").read_text().replace("XMN tank_n gn vss", "XMN tank_n gn vdd")
-    _, devices = noise.core_devices(text)
+    _, devices = noise.core_devices(parse_netlist(text))
     with pytest.raises(NoiseError, match="pair"):
         noise.pair_devices(devices)

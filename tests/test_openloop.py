@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from komtra import openloop
+from komtra.netlist import NetlistError, parse_netlist, read_netlist
 from komtra.openloop import OpenLoopError, Port
 
 CASES = Path(__file__).parent / "cases" / "openloop"
@@ -31,10 +32,10 @@ def tank_s(frequency):
 
 @pytest.fixture(scope="module")
 def tank():
-    return openloop.read_netlist(CASES / "tank_twoport.spice")
+    return read_netlist(CASES / "tank_twoport.spice").text
 
 
-# formula and DFT
+# formula
 
 def test_corrected_gain_matches_loop_admittance():
     rng = np.random.default_rng(7)
@@ -44,16 +45,6 @@ def test_corrected_gain_matches_loop_admittance():
         s = (np.eye(2) - z0 * y) @ np.linalg.inv(np.eye(2) + z0 * y)
         gain = openloop.corrected_gain(s[0, 0], s[0, 1], s[1, 0], s[1, 1])
         assert gain == pytest.approx(expected, rel=1e-9)
-
-
-def test_fundamental_of_known_sine():
-    time = np.arange(1000) * 1e-11
-    values = 0.3 * np.cos(2 * np.pi * 1e9 * time - 0.4) + 0.1 * np.cos(2 * np.pi * 3e9 * time) + 1.0
-    phasor = openloop.fundamental(time, values, 1e9, 10)
-    assert abs(phasor) == pytest.approx(0.3, rel=1e-9)
-    assert np.angle(phasor) == pytest.approx(-0.4, abs=1e-9)
-    with pytest.raises(OpenLoopError):
-        openloop.fundamental(time, values, 1.07e9, 3)
 
 
 # tank two-port with a known answer
@@ -96,7 +87,7 @@ def test_reversed_ports_are_refused(tank, tmp_path):
 
 
 def test_tanh_compression_amplitude(tmp_path):
-    netlist = openloop.read_netlist(CASES / "tanh_twoport.spice")
+    netlist = read_netlist(CASES / "tanh_twoport.spice").text
     result = openloop.compression(netlist, INPUT, OUTPUT, F0, tmp_path, [0.01, 0.03, 0.1, 0.3])
 
     # describing function of 2 mA tanh(v / 0.1 V) falls to 1 / Rp
@@ -116,16 +107,11 @@ def test_tanh_compression_amplitude(tmp_path):
 # bad input
 
 def test_truncated_netlist_fails(tmp_path):
-    with pytest.raises(OpenLoopError, match="truncated"):
-        openloop.read_netlist(CASES / "tank_twoport_truncated.spice")
+    with pytest.raises(NetlistError, match="truncated"):
+        read_netlist(CASES / "tank_twoport_truncated.spice")
     text = (CASES / "tank_twoport_truncated.spice").read_text()
     with pytest.raises(OpenLoopError, match="truncated"):
         openloop.measure(text, INPUT, OUTPUT, [1e9], 2e-3, tmp_path)
-
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(OpenLoopError, match="does not exist"):
-        openloop.read_netlist(tmp_path / "absent.spice")
 
 
 def test_unknown_port_node_fails(tank, tmp_path):
@@ -136,8 +122,8 @@ def test_unknown_port_node_fails(tank, tmp_path):
 # broken loop of the cross-coupled core
 
 def test_broken_loop_rewires_only_xcbn():
-    text = openloop.read_netlist(CASES / "cross_coupled.spice")
-    opened = openloop.broken_loop(text).splitlines()
+    text = (CASES / "cross_coupled.spice").read_text()
+    opened = openloop.broken_loop(parse_netlist(text)).splitlines()
     original = openloop.subcircuit(text, "vco_core")
     assert opened[0].split()[1] == "vco_core_open"
     assert opened[0].split()[2:] == original[0].split()[2:] + ["loop_in"]
@@ -152,7 +138,7 @@ def test_broken_loop_finds_an_extracted_core_by_nets():
     text = text.replace("XMP tank_p gp vss vss toy_fet", "X7 vss gp tank_p vss toy_fet\nX8 tank_p gp vss vss toy_fet")
     text = text.replace("XCBN tank_p gn toy_block", "X3 gn tank_p toy_block\nX4 tank_p gn toy_block\nC9 tank_p gn 0.2f")
     text = text.replace("CTP tank_p vss 1.85p", "CTP tank_p vss 1.85p\nC10 gn vss 0.3f")
-    opened = openloop.broken_loop(text).splitlines()
+    opened = openloop.broken_loop(parse_netlist(text)).splitlines()
     original = openloop.subcircuit(text, "vco_core")
     changed = [(old, new) for old, new in zip(original[1:-1], opened[1:-1]) if old != new]
     assert changed == [("X3 gn tank_p toy_block", "X3 gn loop_in toy_block"),
@@ -160,22 +146,31 @@ def test_broken_loop_finds_an_extracted_core_by_nets():
                        ("C9 tank_p gn 0.2f", "C9 loop_in gn 0.2f")]
 
 
-@pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("XCBP tank_n gp toy_block\n", ""), "no DC block joins tank_n and gp"),
-    (lambda text: text.replace("XMN tank_n gn", "XMN tank_p gn"), "no pair device with gate gn on tank_n"),
-    (lambda text: text.replace(".subckt vco_core ", ".subckt vco_other "), "no .subckt vco_core"),
-    (lambda text: text[:text.index("RBN gn")], "truncated"),
+@pytest.mark.parametrize("edit, error, message", [
+    (lambda text: text.replace("XCBP tank_n gp toy_block\n", ""), OpenLoopError, "no DC block joins tank_n and gp"),
+    (lambda text: text.replace("XMN tank_n gn", "XMN tank_p gn"), OpenLoopError,
+     "no pair device with gate gn on tank_n"),
+    (lambda text: text.replace(".subckt vco_core ", ".subckt vco_other "), NetlistError, "no .subckt vco_core"),
+    (lambda text: text[:text.index("RBN gn")], NetlistError, "truncated"),
 ])
-def test_broken_loop_refuses_a_bad_core(edit, message):
+def test_broken_loop_refuses_a_bad_core(edit, error, message):
     text = edit((CASES / "cross_coupled.spice").read_text())
-    with pytest.raises(OpenLoopError, match=message):
-        openloop.check_netlist(text)
-        openloop.broken_loop(text)
+    with pytest.raises(error, match=message):
+        openloop.broken_loop(parse_netlist(text))
+
+
+def test_subcircuit_lines_for_the_regulator_bench():
+    text = (CASES / "cross_coupled.spice").read_text()
+    lines = openloop.subcircuit(text, "vco_core")
+    assert lines[0] == ".subckt vco_core tank_p tank_n vctrl vb_start vb_run vvar sel_start en b0 b1 b2 b3 vdd vss"
+    assert lines[1] == "XMP tank_p gp vss vss toy_fet" and lines[-1] == ".ends"
+    with pytest.raises(OpenLoopError, match="no .subckt bias"):
+        openloop.subcircuit(text, "bias")
 
 
 def test_cross_coupled_core_opens_and_runs(tmp_path):
-    text = openloop.read_netlist(CASES / "cross_coupled.spice")
-    bench = text + openloop.broken_loop(text) + """
+    text = (CASES / "cross_coupled.spice").read_text()
+    bench = text + openloop.broken_loop(parse_netlist(text)) + """
 Vdd vdd 0 1.8
 Vbias vbias 0 1.3
 Rbias vbias vb_start 1k

@@ -126,49 +126,6 @@ def test_balance_guess_rejects_bad_input():
         pump.balance_guess(-1e-9, float("nan"), 1e-9, 420e-15, 0.4e-3, 0.4e-3, 0.0, 1.8e-9)
 
 
-# pump current at the reference frequency
-
-def test_phasor_of_a_known_sine_and_its_phase():
-    start = 1 / FREF
-    time = uneven_grid(3 / FREF, 30000)
-    value = 1e-4 + 2e-6 * np.cos(2 * np.pi * FREF * (time - start) - 0.7)
-    value += 1e-6 * np.cos(2 * np.pi * 2 * FREF * time)
-    found = pump.phasor(time, value, FREF, start)
-    assert abs(found) == pytest.approx(2e-6, rel=0.002)
-    assert np.angle(found) == pytest.approx(-0.7, abs=0.002)
-    assert abs(pump.phasor(time, 2 * value, FREF, start)) == pytest.approx(4e-6, rel=0.002)
-
-
-def test_phasor_of_a_pulse_train():
-    # 0.4 mA for 1 ns each period: the fundamental is 2 * Q * f * sinc(f * width)
-    time = uneven_grid(4 / FREF, 40000)
-    phase = np.mod(time * FREF, 1.0) / FREF
-    current = np.where((phase > 1e-9) & (phase < 2e-9), 0.4e-3, 0.0)
-    expected = 2 * 0.4e-3 * 1e-9 * FREF * np.sinc(FREF * 1e-9)
-    found = pump.phasor(time, current, FREF, 1 / FREF)
-    assert abs(found) == pytest.approx(expected, rel=0.01)
-    # the pulse centre lies 1.5 ns into the period, so the phase lags by that much
-    assert np.angle(found) == pytest.approx(-2 * np.pi * FREF * 1.5e-9, abs=0.02)
-    assert pump.phasor(time, -current, FREF, 1 / FREF) == pytest.approx(-found, rel=1e-9)
-
-
-def test_phasor_rejects_short_or_garbled_records():
-    time = np.linspace(0, 1.5 / FREF, 3000)
-    value = np.sin(2 * np.pi * FREF * time)
-    with pytest.raises(pump.MeasurementError):
-        pump.phasor(time, value, FREF, 1 / FREF)
-    with pytest.raises(pump.MeasurementError):
-        pump.phasor(time, value[:-1], FREF, 0.0)
-    garbled = value.copy()
-    garbled[100] = np.nan
-    with pytest.raises(pump.MeasurementError):
-        pump.phasor(time, garbled, FREF, 0.0)
-    with pytest.raises(pump.MeasurementError):
-        pump.phasor(time[::-1], value, FREF, 0.0)
-    with pytest.raises(pump.MeasurementError):
-        pump.phasor(time, value, 0.0, 0.0)
-
-
 # spur and oscillator gain
 
 def test_spur_from_gain_and_ripple():

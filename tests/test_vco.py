@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from komtra import vco
+from komtra.netlist import NetlistError, parse_netlist
 
 
 def test_overlap_of_known_bands():
@@ -85,18 +86,19 @@ XC p x_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 
 def test_thin_oxide_devices_of_one_cell():
-    devices = vco.thin_oxide_devices(NETLIST, "core")
+    devices = vco.thin_oxide_devices(parse_netlist(NETLIST), "core")
     assert devices == [("XS", ("x_p", "g", "x_n", "vss")), ("XI", ("y", "g", "vdd", "vdd"))]
 
 
-def test_thin_oxide_devices_missing_or_truncated():
-    with pytest.raises(vco.MeasurementError):
-        vco.thin_oxide_devices(NETLIST, "nothere")
-    truncated = NETLIST[: NETLIST.index(".ends core")]
-    with pytest.raises(vco.MeasurementError):
-        vco.thin_oxide_devices(truncated, "core")
-    with pytest.raises(vco.MeasurementError):
-        vco.thin_oxide_devices(NETLIST.replace("x_n vss sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8"), "core")
+def test_thin_oxide_devices_missing_or_unreadable():
+    with pytest.raises(NetlistError):
+        vco.thin_oxide_devices(parse_netlist(NETLIST), "nothere")
+    without = NETLIST.replace("XQ a b b b sky130_fd_pr__nfet_01v8", "XQ a b b b toy_fet")
+    with pytest.raises(vco.MeasurementError, match="no 1.8 V device"):
+        vco.thin_oxide_devices(parse_netlist(without), "other")
+    cut = NETLIST.replace("x_n vss sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8")
+    with pytest.raises(vco.MeasurementError, match="terminals of XS"):
+        vco.thin_oxide_devices(parse_netlist(cut), "core")
 
 
 def test_supply_power_of_known_current():
@@ -125,48 +127,3 @@ def test_keeps_running_by_level_and_trend():
         vco.keeps_running(0.6, np.nan, 0.2, 0.02)
     with pytest.raises(vco.MeasurementError):
         vco.keeps_running(0.6, 0.6, 0.2, 1.5)
-
-
-def test_cycle_frequencies_follow_a_step():
-    # 4.8 GHz for 20 ns, then 4.9 GHz, sampled at 50 points a cycle
-    time = np.arange(0, 40e-9, 1 / (50 * 4.9e9))
-    phase = 2 * np.pi * np.where(time < 20e-9, 4.8e9 * time, 4.8e9 * 20e-9 + 4.9e9 * (time - 20e-9))
-    middle, freq = vco.cycle_frequencies(time, np.sin(phase), 16)
-    assert np.all(np.diff(middle) > 0)
-    assert freq[middle < 15e-9] == pytest.approx(4.8e9, rel=1e-4)
-    assert freq[middle > 25e-9] == pytest.approx(4.9e9, rel=1e-4)
-
-
-def test_cycle_frequencies_reject_short_or_garbled_records():
-    time = np.linspace(0, 1e-9, 200)
-    with pytest.raises(vco.MeasurementError):
-        vco.cycle_frequencies(time, np.sin(2 * np.pi * 4.8e9 * time), 16)
-    with pytest.raises(vco.MeasurementError):
-        vco.cycle_frequencies(time[::-1], np.sin(2 * np.pi * 4.8e9 * time), 1)
-    with pytest.raises(vco.MeasurementError):
-        vco.cycle_frequencies(time, np.sin(2 * np.pi * 4.8e9 * time), 0)
-
-
-BIAS = """* bias cell
-.subckt bias en vb_run vdd vss
-XMrr vb_run pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 $ one unit
-XMrep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 $ sky130_fd_pr__nfet_g5v0d10v5 once
-.ends bias
-.subckt other a vss
-XMrep a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
-.ends other
-"""
-
-
-def test_device_model_reads_one_instance():
-    assert vco.device_model(BIAS, "bias", "xmrep") == "sky130_fd_pr__nfet_01v8"
-    assert vco.device_model(BIAS, "other", "XMrep") == "sky130_fd_pr__nfet_g5v0d10v5"
-
-
-def test_device_model_missing_or_repeated():
-    with pytest.raises(vco.MeasurementError):
-        vco.device_model(BIAS, "bias", "xmnone")
-    with pytest.raises(vco.MeasurementError):
-        vco.device_model(BIAS.replace("XMrr", "XMrep"), "bias", "xmrep")
-    with pytest.raises(vco.MeasurementError):
-        vco.device_model(BIAS, "nokit", "xmrep")
