@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/komtra.toml
 TYPICAL := tt_027C_1v80
 
-.PHONY: check test gds flow signoff lock tuning sweep-corners clean
+.PHONY: check test gds flow signoff lock tuning sweep-corners em clean
 
-check: test gds signoff
+check: test gds em signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +40,10 @@ tuning: gds
 sweep-corners: gds
 	for corner in ss_125C_1v71 ff_n40C_1v89; do \
 	    $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --out build/sweep/$$corner; done
+
+# the pair's wiring against the kit's current limits, with the currents held in the script
+em: gds
+	$(PYTHON_EXE) layout/em_check.py build/gds/vco_core.gds
 
 clean:
 	rm -rf build

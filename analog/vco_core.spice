@@ -61,11 +61,11 @@ XM_OFF vbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 
 * varactors, two slices a side, gates AC-coupled through MIM
 * tap ladder, var_high = vvar + k_high (vdd - vvar) and var_low = k_low vvar
-* res_high_po w=1: 325 ohm/um of body plus 380 ohm of heads
-XRL1 vdd var_high vss sky130_fd_pr__res_high_po w=1 l={((1-k_high)*0.45/i_ladder-380)/325}
-XRL2 var_high vvar vss sky130_fd_pr__res_high_po w=1 l={(k_high*0.45/i_ladder-380)/325}
-XRL3 vvar var_low vss sky130_fd_pr__res_high_po w=1 l={((1-k_low)*1.35/i_ladder-380)/325}
-XRL4 var_low vss vss sky130_fd_pr__res_high_po w=1 l={(k_low*1.35/i_ladder-380)/325}
+* res_high_po w=1.41: 230.3 ohm/um of body plus 278 ohm of heads
+XRL1 vdd var_high vss sky130_fd_pr__res_high_po w=1.41 l={((1-k_high)*0.45/i_ladder-278)/230.3}
+XRL2 var_high vvar vss sky130_fd_pr__res_high_po w=1.41 l={(k_high*0.45/i_ladder-278)/230.3}
+XRL3 vvar var_low vss sky130_fd_pr__res_high_po w=1.41 l={((1-k_low)*1.35/i_ladder-278)/230.3}
+XRL4 var_low vss vss sky130_fd_pr__res_high_po w=1.41 l={(k_low*1.35/i_ladder-278)/230.3}
 
 * tap decoupling, 7.5 pF a tap in 30 um MIMs, the largest that the kit's generator draws
 XCDH1 var_high vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -601,9 +601,12 @@ runs show for each row. Figures come from ``signoff run signoff/vco_core.toml``
      - On the drawn core
    * - 37
      - Followed in part. The pair's gate poly is contacted at both ends and the tank
-       buses are 10 um of metal 5, about 0.35 Ohm from the pin to the far end by the
-       drawing's dimensions, over the 0.2 Ohm a side asked. The ``vco`` run with the
-       hand-computed resistances added has not been made.
+       buses are 10 um of metal 5, about 0.36 Ohm from the pin to the far end (120.6 um
+       of metal 5 and 30 via 4 cuts), over the 0.2 Ohm a side asked. A ``vco`` bands
+       deck at tt with 0.363 Ohm at each pin keeps all 16 bands running at about 2%
+       less run amplitude (run ``layout-tankbus``,
+       ``doc/failures/layout-tank-bus-resistance.md``). The slow-corner run has not
+       been made.
    * - 38
      - Missed. Each tank node carries 196.7 fF of extracted wiring against the 60 fF
        asked, mostly the fringe of the MIMs' top plates and the metal 4 over them.
@@ -617,8 +620,12 @@ runs show for each row. Figures come from ``signoff run signoff/vco_core.toml``
      - Followed. ``XMP`` and ``XMN`` are mirror images on the axis, and the tank nodes
        carry 196.71 and 196.75 fF.
    * - 41
-     - Not checked. Sign-off has no electromigration check, and the cut counts of the
-       drawing have not been counted against these figures.
+     - Followed. Sign-off has no electromigration check, so ``make em``
+       (``layout/em_check.py``, run by ``make check``) counts the cuts and the
+       narrowest metal on the pair's paths in the GDS and compares them with the kit's
+       LEF limits, halved for 125 °C, at the currents of run ``layout-em-sshot``
+       (ss_125C_1v71, run and boost). Every item passes. The tightest is the single
+       via 2 and via 3 of each source strip at 88% of its limit.
    * - 42
      - Followed. The pair's sources go up a metal 4 strap to the ``vss`` pin at the top
        of the cell, and one ground is kept.
@@ -627,9 +634,10 @@ runs show for each row. Figures come from ``signoff run signoff/vco_core.toml``
    * - 44
      - Followed. ``XCDH`` and ``XCDL`` are four 30 um MIMs each, and lvs passes.
    * - 45
-     - Followed in part. The ladder stays at w = 1 um, drawn as straight pieces in two
-       rows, and lvs passes (resistor bodies are not compared). Moving it to a width of
-       the kit's generator is open.
+     - Followed. The ladder is res_high_po 1.41 um wide with the lengths recomputed
+       for the same resistance (7.585, 38.85, 31.035 and 113.1 um). ``XRL1`` to
+       ``XRL3`` run in one row and ``XRL4`` folds back along the next. drc and lvs pass
+       (``doc/blocks/vco_core_floorplan.md``).
    * - 46
      - Followed. drc passes in both decks.
    * - 47

@@ -854,14 +854,15 @@ def decode(d, y_top, extend):
 
 OUTER_X = 62.0        # inner edge of the outer MIM columns
 XCD_SIDE = 30.0       # XCDH and XCDL as four 30 um MIMs each, the kit generator's largest
-LADDER_W = 1.0            # XRL1 to XRL4 at w = 1, as in the netlist
+LADDER_W = 1.41           # XRL1 to XRL4 at a width of the kit's resistor generator
 K_HIGH, K_LOW, I_LADDER = 0.82, 0.78, 40e-6
-LADDER = {  # res_high_po w=1: 325 ohm/um of body and 380 ohm of heads, as in the netlist
-    "XRL1": ((1 - K_HIGH) * 0.45 / I_LADDER - 380) / 325,
-    "XRL2": (K_HIGH * 0.45 / I_LADDER - 380) / 325,
-    "XRL3": ((1 - K_LOW) * 1.35 / I_LADDER - 380) / 325,
-    "XRL4": (K_LOW * 1.35 / I_LADDER - 380) / 325,
+LADDER = {  # res_high_po w=1.41: 230.3 ohm/um of body and 278 ohm of heads, as in the netlist
+    "XRL1": ((1 - K_HIGH) * 0.45 / I_LADDER - 278) / 230.3,
+    "XRL2": (K_HIGH * 0.45 / I_LADDER - 278) / 230.3,
+    "XRL3": ((1 - K_LOW) * 1.35 / I_LADDER - 278) / 230.3,
+    "XRL4": (K_LOW * 1.35 / I_LADDER - 278) / 230.3,
 }
+LADDER_X = -88.0          # left end of both ladder rows
 BOTTOM_LINES = {"var_high": 0.0, "var_low": -1.0, "vg_comp": -2.0}   # met1, from the first
 
 
@@ -998,27 +999,30 @@ def bias_network(d, u):
     left.via(trunk_x("vg_comp") - 0.2, gy - 0.2, trunk_x("vg_comp") + 0.2, gy + 0.2, "met2", "met3")
     rg1_low, rg2_low = rg1[0], rg2[0]
 
-    # ladder: XRL1, XRL2 and XRL3 along one row, XRL4 along the next, joined end to end
+    # ladder: XRL1, XRL2 and XRL3 along one row, XRL4 back along the next, joined end to end
+    # XRL4 alone spans most of the cell at this width, so the upper row ends over its right end.
     y_lines = min(y_low, cap_g[1], rg2_low[1]) - 2.0
-    row1 = y_lines - 5.0
-    row2 = row1 - 2.4
-    x = -88.0
-    heads = {}
-    for name in ("XRL1", "XRL2", "XRL3"):
+    row2 = y_lines - 7.4
+    row1 = row2 + LADDER_W + 1.4
+    heads = {"XRL4": res_along_x(d, LADDER_X, row2, LADDER_W, snap(LADDER["XRL4"]))}
+    upper_row = ("XRL1", "XRL2", "XRL3")
+    x = LADDER_X + res_length(LADDER["XRL4"]) + 2.0
+    x -= sum(res_length(LADDER[name]) + 2.0 for name in upper_row)
+    for name in upper_row:
         heads[name] = res_along_x(d, x, row1, LADDER_W, snap(LADDER[name]))
         x += res_length(LADDER[name]) + 2.0
-    heads["XRL4"] = res_along_x(d, heads["XRL3"][1][0], row2, LADDER_W, snap(LADDER["XRL4"]))
     links = {}
     for a, b, net in (("XRL1", "XRL2", "var_high"), ("XRL2", "XRL3", "vvar")):
         pa, pb = heads[a][1], heads[b][0]
         d.box("met1", pa[0], pa[1], pb[2], pa[1] + 0.4)
         links[net] = ((pa[2] + pb[0]) / 2, pa[1] + 0.2)
-    pa, pb = heads["XRL3"][1], heads["XRL4"][0]
+    pa, pb = heads["XRL3"][1], heads["XRL4"][1]
     d.box("met1", max(pa[0], pb[0]), pb[1], min(pa[2], pb[2]), pa[3])
     links["var_low"] = ((max(pa[0], pb[0]) + min(pa[2], pb[2])) / 2, (pa[1] + pa[3]) / 2)
 
     # met1 lines along the foot join each pair of trunks, and the ladder's taps reach them on met2
-    line_span = {"var_high": (links["var_high"][0], -trunk_x("var_high")),
+    high_left = min(links["var_high"][0], trunk_x("var_high"))
+    line_span = {"var_high": (high_left, -trunk_x("var_high")),
                  "var_low": (trunk_x("var_low"), -trunk_x("var_low")),
                  "vg_comp": (trunk_x("vg_comp"), -trunk_x("vg_comp"))}
     for name, offset in BOTTOM_LINES.items():
@@ -1115,7 +1119,7 @@ def edge(d, u, b):
         d.via(x_vdd - 0.3, cy - 0.15, x_vdd + 0.3, cy + 0.15, "met1", "met2")
     cx, cy = (rg2_low[0] + rg2_low[2]) / 2, rg2_low[1] + 0.3
     d.box("met1", -x_in - 1.0, cy - 0.2, cx, cy + 0.2)
-    pad = b["ladder"]["XRL4"][1]
+    pad = b["ladder"]["XRL4"][0]
     d.box("met1", pad[0] + 0.3, y_vss - 1.0, pad[0] + 0.7, pad[3])
 
     # dividers' lower heads: T to the inverted bit, B to the ring

@@ -11,8 +11,7 @@ import em_check  # noqa: E402
 
 SD, GATE = 0.29, 0.15
 NETS = ["vss", "tank_p", "vss", "tank_n", "vss"]
-SMALL = {"run": {"drain_avg": 0.1, "drain_rms": 0.2, "drain_peak": 0.5, "pin_avg": 0.1, "pin_rms": 1.0,
-                 "pin_peak": 1.5}}
+SMALL = {"run": {"drain_avg": 0.1, "drain_rms": 0.2, "drain_peak": 0.5, "pin_rms": 1.0, "pin_peak": 1.5}}
 
 
 def box(cell, layout, name, x1, y1, x2, y2):
@@ -75,7 +74,7 @@ def test_counts_and_widths():
     assert rows[("tank_p drain strips", "met1 strip, um", "avg")][0] == pytest.approx(0.23, abs=0.002)
     assert rows[("tank_p pin to drains", "met4, um", "avg")][0] == pytest.approx(0.4, abs=0.002)
     assert rows[("tank_p pin to drains", "met5, um", "rms")][0] == pytest.approx(2.0, abs=0.002)
-    # two fingers a side: a drain strip carries the whole device, a source strip one finger
+    # two fingers a side: a drain strip carries its whole device, the axis strip a finger of each
     assert rows[("tank_p drain strips", "via3, fewest a strip", "avg")][2] == pytest.approx(0.1)
     assert rows[("source strips", "via3, fewest a strip", "avg")][2] == pytest.approx(0.1)
     assert rows[("tank_p drain strips", "licon, fewest a strip", "avg")][1] is None
