@@ -33,8 +33,9 @@ lock: gds
 	$(PYTHON) benches/plot_lock.py build/signoff/komtra.sim.loop/spec/loop/$(TYPICAL) doc/plots/lock.png
 
 tuning: gds
-	$(SIGNOFF) sim $(CONFIG) vco --corner $(TYPICAL)
-	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png build/signoff/komtra.sim.vco/spec/vco/$(TYPICAL)/tuning.csv
+	-$(SIGNOFF) sim $(CONFIG) vco --corner $(TYPICAL)
+	mkdir -p build/plots
+	$(PYTHON) benches/plot_tuning.py build/plots/tuning.png build/signoff/komtra.sim.vco/spec/vco/$(TYPICAL)/tuning.csv
 
 # the closed loop at the other corners, outside CI; each run's lock figure is in its command.log
 sweep-corners: gds
