@@ -30,9 +30,13 @@ The tails are arrays of one unit each, an nfet of 4/2 um and a pfet of 8/1 um, a
 
 Both bias lines stay biased while the pump is disabled. Each carries about 3 pF of tail gate, and the 20 uA reference would need some 100 ns to slew it. The first pump cut its bias lines to switch off, and its up current was still zero 30 ns after `en` rose (scratch run `en_old`, `../failures/pump-bias-lines-collapse.md`). Now two switches send both tail currents to the dump node while the pump is off, which keeps the tails in saturation, and a series switch between each tail and its steering pair opens the pair. A 0.45 pF MIM on each bias line takes the kicks of the switching.
 
-The series enable switches (pfet 16 um, nfet 8 um) drop about 0.15 V and 90 mV at 0.4 mA. With them in the path, the up current falls by about 5% at the top of the full window and the dn current by about 2.5% at its bottom. We tried them at 48 um and 16 um, which halved that loss (scratch run `wide/cur`) but moved the balance points at the ends of the inner window past the 100 ps design target at ss_125C_1v71 (scratch runs `s10` against `s8`), because their larger junctions trade charge with `vctrl` (`../failures/pump-wide-enable-switches.md`). They must not be widened.
+The series enable switches (pfet 16 um, nfet 8 um) drop about 0.15 V and 90 mV at 0.4 mA. With them in the path, the up current falls by about 2% at the top of the full window and the dn current by about 2.5% at its bottom (tt_027C_1v80). We tried them at 48 um and 16 um, which halved that loss (scratch run `wide/cur`) but moved the balance points at the ends of the inner window past the 100 ps design target at ss_125C_1v71 (scratch runs `s10` against `s8`), because their larger junctions trade charge with `vctrl` (`../failures/pump-wide-enable-switches.md`). They must not be widened.
 
-The steering pairs (pfet 12 um, nfet 6 um) are the load that the detector's output stage is sized for, and their dummies match them. At 0.4 mA the up switch drops about 0.39 V and the dn switch about 0.23 V at mid-rail. The dump node goes to `vmid` through 2.3 kohm of res_high_po, with 1 pF on it. The two steered currents cancel while both go to the dump, so only their mismatch reaches `vmid`, and the resistor keeps the switching off `vmid`. The hold gate (nfet 4 um, pfet 8 um) is about 2 kohm at mid-rail, and its pfet carries the top of the window.
+The dn steering pair (nfet 6 um) is the load that the detector's output stage is sized for. The up pair (pfet 36 um in 12 fingers) is three times wider. At 12 um the up switch dropped about 0.4 V, and at the top of the window at the slow corner and -40 °C the pfet tail kept only 0.12 V and the up current fell 13% short of the dn current. At 36 um the tail keeps 0.20 V there, and the two currents stay within 5% of each other over the full window at every corner and at -40 °C (scratch sweeps in `../failures/pump-full-window-match.md`). Each dummy matches its pair. At 0.4 mA the up switch now drops about 0.23 V and the dn switch about 0.24 V at mid-rail.
+
+The wide up pair triples the load on the detector's up outputs. Their edges are slower than the dn outputs', and `upb` falls about 23 ps after `dn` rises at tt_027C_1v80. The net charge still balances, but the two pulses no longer cancel at 150 MHz, which costs 8 to 10 dB of reference spur at the three corners. At -40 °C, where the currents now match better, the spur improved by 10 dB. We left the detector's output stage as it is, because widening it for the new load pushed the balance at the low end of the inner window past 100 ps at ss_125C_1v71 (same note).
+
+The dump node goes to `vmid` through 2.3 kohm of res_high_po, with 1 pF on it. The two steered currents cancel while both go to the dump, so only their mismatch reaches `vmid`, and the resistor keeps the switching off `vmid`. The hold gate (nfet 4 um, pfet 8 um) is about 2 kohm at mid-rail, and its pfet carries the top of the window.
 
 The wire loads are estimates at 0.1 fF a micron: 30 um from each tail to its switches, 10 um from each enable switch to its pair, 30 um on the dump node and 100 um from `vctrl` to the filter.
 

@@ -34,7 +34,7 @@ The flip-flop is a transmission-gate master-slave with an asynchronous reset. It
 
 The reset path is one delay stage (two inverters at l = 0.3 um, about 75 ps each at tt) and two inverters that drive the reset lines of both flip-flops. The reset pulse must outlast the pump switches' turn-on. At ss_125C_1v71 both switch currents reach 0.4 mA about 75 ps after their gates cross mid-rail (scratch run `sw_ss`). The first detector put two stages at l = 0.5 um in this path and gave 860 ps pulses with aligned inputs (scratch run `pfd1`), more than a tenth of the reference period (`../failures/pump-reset-pulse-long.md`).
 
-In each output stage the negative output goes through three inverters and the positive output through two inverters and a pass gate, so both polarities see two stages from `n1` and switch together. The last inverters (1.5 and 3 um) each drive one pump switch gate and its wire, about 25 fF. The pass gate is 0.5/1 um on purpose. At 0.84/1.68 um, `dn` rose 17 ps before `upb` fell (scratch run `edges`), and the pump then took 10.5 fC more up than dn charge each cycle with aligned inputs (`../failures/pump-output-skew.md`).
+In each output stage the negative output goes through three inverters and the positive output through two inverters and a pass gate, so both polarities see two stages from `n1` and switch together. The last inverters (1.5 and 3 um) each drive one pump switch gate and its wire, about 25 fF in the dn channel. The pump's up pair is three times as wide, so the up outputs switch more slowly and `upb` falls about 23 ps after `dn` rises at tt_027C_1v80 (`../failures/pump-full-window-match.md`). The pass gate is 0.5/1 um on purpose. At 0.84/1.68 um, `dn` rose 17 ps before `upb` fell (scratch run `edges`), and the pump then took 10.5 fC more up than dn charge each cycle with aligned inputs (`../failures/pump-output-skew.md`).
 
 Each sampler is clocked by its own input delayed by seven delay stages, about the reset pulse plus 0.5 ns, so only a pulse that outlasts the reset pulse by that margin is still high when it is sampled. The `ref` sampler takes `up` and the `fb` sampler takes `dn`, and `late` is the OR of the two. We need the `fb` sampler because a leading `fb` is reset by the next `ref` edge before a sample at the delayed `ref` edge could see it. With five stages the flag was set by pulses only 0.2 ns past the reset pulse (scratch runs `dchain` and `late_sweep`, `../failures/pump-late-threshold.md`). The samplers are the same flip-flop with the reset held off.
 
