@@ -36,7 +36,7 @@ The IP is delivered as follows.
 |---|---|---|
 | Analog blocks | `analog/*.spice`, `analog/komtra_pll.spice` | Schematics with junction areas and estimated wire loads |
 | Oscillator core layout | `layout/vco_core.py` (klayout.db), `make gds` | Drawn, DRC and LVS clean, extracted into every bench that holds the core |
-| Coil | `models/coil.spice` | Pi model only (1.96 nH differential, Q of 10 at 4.8 GHz), never drawn |
+| Coil | `models/coil.spice`, instance `xcoil` of `komtra_pll` | Pi model only (1.96 nH differential, Q near 10 at 4.8 GHz). The physical coil is not drawn and is the chip team's |
 | Control logic | `rtl/*.sv`, top `komtra_ctrl`, constraints `flow/constraint.sdc` | RTL, with a script (`flow/flow.py`) that takes it through the kit's stock OpenROAD flow |
 | Real-number model | `model/*.sv`, top `komtra_analog` | Fitted per corner by `komtra/model.py` from the block benches |
 
@@ -46,9 +46,9 @@ The IP is delivered as follows.
 |---|---|---|---|
 | `vdd` | supply | 1.8 V ±5% | Supply of every analog block and of the logic |
 | `vss` | supply | 0 V | Ground, also the substrate tie of the drawn core |
-| `ref_in` | in | CMOS, 0 to `vdd`, 150 MHz | Reference. It drives one inverter (nfet 1 µm, pfet 2 µm), about 10 fF |
+| `ref_in` | in | CMOS, 0 to `vdd`, 150 MHz | Reference. It drives one inverter (nfet 1 µm, pfet 2 µm, l = 0.15 µm), about 5 fF of gate by hand from the kit's model, not simulated |
 | `lo` | out | CMOS, 0 to `vdd`, 4.8 GHz | LO and sampling clock. Its duty cycle is below 50% on purpose, to give the first divider stage a longer low phase |
-| `rst_n` | in | CMOS, asynchronous | Reset, active low. It asserts at once and is released on the second rise of `clk_logic` and of `clk_count` inside the IP |
+| `rst_n` | in | CMOS, asynchronous | Reset, active low. It asserts at once without a clock. Release needs the reference running, see [Logic, clocks and reset](#logic-clocks-and-reset) |
 | `sclk` | in | CMOS, up to 10 MHz | Serial clock, sampled by the 75 MHz logic clock |
 | `csn` | in | CMOS, sampled | Serial frame select, active low |
 | `sdi` | in | CMOS, sampled | Serial data, taken at each rise of `sclk` |
@@ -77,12 +77,16 @@ A write that leaves the mode unchanged does nothing. The other writes act as fol
 
 ## Registers
 
-A frame is 16 bits with `csn` low, most significant bit first. Bit 15 is 1 for a read, bits 14 to 8 are the address and bits 7 to 0 the data. `sdi` is taken at each rise of `sclk`. A write takes effect at the 16th rise, so run is frame 0x0001, boost 0x0002 and off 0x0000. For a read, `sdo` moves two to three logic cycles after each rise from the 9th on, and the host samples it at the following rise. The logic bench drives the port at 10 MHz with `sclk` high and low for 50 ns each, `sdi` set half a period before each rise, and `csn` low half a period before the first bit and high half a period after the last.
+A frame is 16 bits with `csn` low, most significant bit first. Bit 15 is 1 for a read, bits 14 to 8 are the address and bits 7 to 0 the data. `sdi` is taken at each rise of `sclk`. A write takes effect at the 16th rise, so run is frame 0x0001, boost 0x0002 and off 0x0000.
+
+A read loads its register at the 8th rise. `sdo` carries `d7` four to five logic cycles (53 to 67 ns) after that rise, and the host samples it at the 9th rise. After each rise from the 9th on, `sdo` moves to the next bit three to four logic cycles (40 to 53 ns) later, and the host samples that bit at the following rise, so `d0` is taken at the 16th. These delays come from the RTL, where `sclk` passes a two-flop synchronizer and an edge detector and `sdo` is registered. At 10 MHz that leaves at least 33 ns between `d7` settling and the 9th rise, and 47 ns for each later bit.
+
+The logic bench drives the port at 10 MHz with `sclk` high and low for 50 ns each, `sdi` set half a period before each rise, and `csn` low half a period before the first bit and high half a period after the last.
 
 | Address | Name | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
 | 0x00 | MODE | 1:0 | 0 | read-write | 0 off, 1 run, 2 boost, 3 treated as off |
-| 0x01 | STATUS | 0 | 0 | read | Lock, from the sequencer's lock and the synchronized lost-reference flag. The pin falls with `ref_ok` at once, so the bit can trail it by a few logic cycles |
+| 0x01 | STATUS | 0 | 0 | read | Lock, from the sequencer's lock and the synchronized lost-reference flag. Unlike the pin, it does not follow `ref_ok` without the clock, so after a loss of the reference it can read 1 for up to two logic cycles once the clock runs again, while the pin is already low |
 | 0x01 | STATUS | 1 | 0 | read | `cal_fail`, as on the pin |
 | 0x01 | STATUS | 2 | 1 | read | Lost-reference flag. Set by reset or by `ref_ok` low, cleared only in SEARCH |
 | 0x01 | STATUS | 3 | 0 | read | `amp_ok` was lost once in STEP or LOCKED since the last start |
@@ -101,13 +105,15 @@ A write of run or boost from off runs the sequence below on the 75 MHz logic clo
 |---|---|---|---|---|
 | BIAS_UP | Bias and `vtank` enabled, start bias on the pair, vctrl held at vmid, pump off | After 64 cycles | 64 | 0.85 µs |
 | AMP_CHECK | As BIAS_UP, waiting for `amp_ok` | `amp_ok` high, or FAILED after 128 cycles | up to 128 | up to 1.71 µs |
-| SEARCH | Successive approximation of the four bank bits from code 8, at the start bias. Each trial settles for 8 cycles and runs one count window | After the fourth trial. FAILED if the end code misses the target by more than one band | 4 × about 147 | about 7.8 µs |
+| SEARCH | Successive approximation of the four bank bits from code 8, at the start bias. Each trial settles for 8 cycles and runs one count window | After the fourth trial. FAILED if the end code is 15 with a count under 125, or 0 with a count over 134 or a miss | 4 × about 147 | about 7.8 µs |
 | CLOSE | Hold released, pump on, start bias, inner vctrl window | A passing window, to STEP. A window with `vc_lo` or `vc_hi` set moves the band one code toward the centre and settles again. FAILED after eight failed windows | 96, then about 140 a window | about 3.1 µs a window |
-| STEP | Bias of the mode (class-C in run), inner vctrl window | A passing window, to LOCKED. A vctrl flag restores the start bias, moves the band one code and returns to the mode's bias. FAILED after eight failed windows | 48, then about 140 a window | about 2.5 µs, 3.4 µs with a correction |
-| LOCKED | `lock` high, full vctrl window, count windows 8 cycles apart | A failed window drops `lock` and restarts at SEARCH. `amp_ok` low for 8 cycles restarts at BIAS_UP, and raises FAILED the second time. A lost reference restarts at SEARCH | | |
+| STEP | Bias of the mode (class-C in run), inner vctrl window | A passing window, to LOCKED. A vctrl flag restores the start bias, moves the band one code and returns to the mode's bias. FAILED after eight failed windows. `amp_ok` low for 8 cycles goes back to BIAS_UP, as in LOCKED | 48, then about 140 a window | about 2.5 µs, 3.4 µs with a correction |
+| LOCKED | `lock` high, full vctrl window, count windows 8 cycles apart | A failed window drops `lock` and restarts at SEARCH. `amp_ok` low for 8 cycles goes back to BIAS_UP with `en` held high (see below), and to FAILED the second time. A lost reference restarts at SEARCH | | |
 | FAILED | `cal_fail` high, start bias, vctrl held, pump off | A write of off | | |
 
 A window passes when its count is within 127 to 129, no `late` sample is seen while it is open, and neither `vc_lo` nor `vc_hi` is set. The detector sets `late` when an up or dn pulse is still high seven delay stages after the edge that started it. The `late_on_lead` and `late_on_lag` rows check that a 1 ns phase error sets it, and `late_clear_aligned` that aligned edges leave it clear. In LOCKED the window monitor moves to the full vctrl window, so a class-C shift or a drift with temperature from the inner window's edge does not drop a healthy lock.
+
+A loss of `amp_ok` in STEP or LOCKED is not a clean restart. The sequencer sets STATUS bit 3 and goes straight back to BIAS_UP with `en` held high, so the bias network and `vtank` stay up and the core starts again from an idle pair at the start bias. That pair draws more current than the running core, and when it starts to oscillate the regulator, which can only source, lets `vtank` rise for a few ns. The tank devices then see more than the 1.95 V target (figures under [Not met](#not-met), open item `amp-restart`). A cold start from OFF does not do this, because the core and the bias share `en` and the swing builds while `vtank` ramps. A restart through OFF in the logic and a regulator that can sink are not built.
 
 In the logic bench of the sign-off run of commit e1a8d75 (case `cold_run`, RTL around the model with its design parameters), a write of run reached SEARCH 0.93 µs after the write, CLOSE at 8.75 µs, STEP at 11.87 µs and LOCKED at 14.35 µs. The `cold_start` row below is the model's time from the mode write until the reference-to-feedback offset stays within ±25 ps, which comes about one count window before the `lock` flag.
 
@@ -218,17 +224,28 @@ Generated by `benches/make_tables.py` from the bench logs (`spec/BENCH/CORNER/co
 
 ## Not met
 
-Every item below stands open in `signoff/pending`, with its reason and its attempts. The figures are from the sign-off run of commit e1a8d75 unless another run is named.
+Unless it says otherwise, each item below stands open in `signoff/pending`, with its reason and its attempts. The figures are from the sign-off run of commit e1a8d75 unless another run is named.
 
 The binding rows that the run did not meet are these:
 
 - `model_agreement` is not met. The model's response to a phase step misses the transistor loop by 23.3%, 31.4% and 35.6% of the step at tt, ss and ff, against 20%. The fit still misses the oscillator's amplitude settling after the class-C step. The loop bandwidth, phase margin and cold start come from this model, so they carry that uncertainty.
-- `bands_running_fast_hot` is not met. At the fast corner with 125 °C and 1.71 V, codes 12 to 15 stop in run mode after the class-C step and 12 of 16 bands keep running. The bench cannot measure the tuning with bands stopped, so the lock band at that crossing is not known. If it is one of those codes, the core stops at STEP, `amp_ok` falls and the second loss raises `cal_fail`. Boost mode keeps the start bias, at which the bands were started.
-- The five rows of the logic's OpenROAD flow (`flow_routing` and the setup and hold slack at the slow and fast corners) were not measured, because the run predates the flow script.
+- `bands_running_fast_hot` is not met. At the fast corner with 125 °C and 1.71 V, codes 12 to 15 stop in run mode after the class-C step and 12 of 16 bands keep running. The bench cannot measure the tuning with bands stopped, so the lock band at that crossing is not known. If it is one of those codes, the core stops at STEP, `amp_ok` falls, the first loss goes through the restart described in [Start-up](#start-up) and the second raises `cal_fail`. Boost mode keeps the start bias, at which the bands were started.
+- The five rows of the logic's OpenROAD flow (`flow_routing` and the setup and hold slack at the slow and fast corners) were not measured, because the run predates the flow script. They have no pending row, since the `flow` bench now exists and the next sign-off run will judge them. A later run of that bench and the constraints are in [doc/blocks/flow.md](blocks/flow.md).
 
-Two stretch rows are not met. `amplitude_prediction`, the open-loop prediction of the run amplitude against the transient, misses by 19.9%, 22.7% and 11.7% against 10%. `thin_oxide_stress` reaches 2.07 V at tt and 2.30 V at ff against 1.95 V. In boost mode that is the gate of the run-mode compensation capacitor during the restart transient, when `vtank` rises as the idle pair starts. In run mode the largest figure is 1.985 V at ff, on an edge of the bias select's inverter. The chip team should weigh these before using boost mode for long periods.
+Two stretch rows are not met. `amplitude_prediction`, the open-loop prediction of the run amplitude against the transient, misses by 19.9%, 22.7% and 11.7% against 10% (open item `amplitude-stretch`).
 
-Design targets that the run misses, which gate no row:
+The other is `thin_oxide_stress`. It is the specification's stretch row on the largest voltage across any two terminals of a 1.8 V device in the oscillator, at most 1.95 V in run and boost mode, and the project uses the same 1.95 V as its design target for every 1.8 V device on the tank. These cases miss it (open items `boost-stress` and `amp-restart`):
+
+| Case | Largest voltage | Device | Source |
+|---|---|---|---|
+| Run mode, settled | 1.985 V at ff (1.905 V at tt, 1.824 V at ss) | An edge of the bias select's inverter | `vco` bench |
+| Restart of an idle pair at the start bias with `vtank` up | 2.07 V at tt, 2.30 V at ff | Gate of the run-mode compensation capacitor | `vco` bench's boost deck, which starts the core this way |
+| The same restart at the slow corner and -40 °C | 2.08 V | Not named in the run | `vco` run `vco-ext6-sscold`, extracted core |
+| Restart after a loss of `amp_ok` at ff | 2.46 V, with `vtank` lifted from 0.61 to 0.81 V in 4 ns | Gate of the run-mode compensation capacitor | Pending row `amp-restart` |
+
+The boost figure of the row is this restart and not boost mode itself. In scratch runs of the boost deck of the CI run of commit 10cb018 (extracted core), `vtank` rose from 0.571 to 0.776 V at ff and from 0.608 to 0.704 V at tt as the idle pair's current fell from 15.0 to 6.2 mA and from 8.9 to 6.4 mA. Once the core had settled, the gate peaked at 1.78 V at ff and 1.74 V at tt, inside 1.95 V ([failures/vco-compensation-gate-stress.md](failures/vco-compensation-gate-stress.md)). So boost mode can be used for long periods as far as this stress goes, and the hazard is each restart after a loss of `amp_ok`, which the logic makes with `vtank` already up. A restart through OFF and a regulator that can sink are not built.
+
+Design targets that the run misses or does not measure, which gate no row:
 
 | Item | Figure | Target |
 |---|---|---|
@@ -238,9 +255,13 @@ Design targets that the run misses, which gate no row:
 | Loop bandwidth and phase margin | 4.21 MHz at ff, 58.4° at ff and 59.7° at tt | 4.3 to 5.7 MHz, 60° |
 | Integrated jitter (estimate) | 1.085 ps at tt | 0.8 ps |
 | Noise on `vb_run` and `vtank` at 1 MHz | 9.1 to 9.9 and 35.6 to 50.7 nV/√Hz (`bias` crossing runs `x-bias-sscold` and `x-bias-ffhot`, schematic) | 3 and 10 nV/√Hz |
-| Pump up against dn at ss with -40 °C | 5.2%, with 106.2 ps of static phase error (run `x-pump-sscold`) | 5%, 100 ps |
+| Pump up against dn over the full vctrl window, and static phase error | No bench prints the full-window match. A DC sweep outside the benches gives at worst +4.9% at ss and -4.4% at ss with -40 °C, and the `pump` bench 62.5 to 84.5 ps (runs `pump-after-*`, extracted core, with the up steering pair at 36 µm) | 5%, 100 ps |
 
-The layout of the core also leaves three checks undone. The extraction is of capacitance only, and the tank buses are about 0.35 Ω from the pin to the far end by the drawing's dimensions against 0.2 Ω a side, with no `vco` run made with that resistance. The via and contact counts of the tank and pair wiring have not been checked against current density. The varactor bias ladder is drawn 1 µm wide rather than at a width of the kit's resistor generator.
+The layout of the core leaves these checks open or partial:
+
+- The extraction is of capacitance only. The tank buses are about 0.36 Ω a side from the pin to the far end by the drawing's dimensions, against the 0.2 Ω that the layout review asked. A bands deck at tt with 0.363 Ω in series with each tank pin kept all 16 bands running with about 2% less run amplitude (run `layout-tankbus`, extracted core). The slow corner, where the review expects the risk, has not been run (open item `tank-bus-resistance`).
+- Current density has no pending row, but sign-off has no electromigration check either. `make em` (`layout/em_check.py`) checks the pair's wiring in the GDS against the kit's LEF current limits, halved for 125 °C, at the currents of run `layout-em-sshot` (ss_125C_1v71, run and boost, extracted core). Every item passes, the tightest at 88% of its limit. The fast process at 125 °C has not been run for currents.
+- Metal density of the drawn core is not checked and has no pending row, because `signoff/vco_core.toml` does not turn the density check on. The layout review left density to the level above (row 46 of `doc/design_review.rst`).
 
 ## Noise budget
 
@@ -294,7 +315,7 @@ The drawn oscillator core, written by `layout/vco_core.py` and drawn by `layout/
 
 ### Supply and ground
 
-The IP runs from one `vdd` at 1.8 V ±5%, shared by the analog blocks and the logic, and one ground `vss`, which is also the substrate tie of the drawn core. The tank supply `vtank` is made inside the bias block by a pfet regulator with 40 pF of MIM decoupling and is not a pin. The power row and the characteristics table give the supply power of `komtra_pll` in lock. The logic is not in that figure, since the transistor decks drive the logic's outputs from sources.
+The IP runs from one `vdd` at 1.8 V ±5%, shared by the analog blocks and the logic, and one ground `vss`, which is also the substrate tie of the drawn core. The tank supply `vtank` is made inside the bias block by a pfet regulator with 40 pF of MIM decoupling. It is a net inside `komtra_pll`, not a pin, and its only load outside the bias block is the coil's centre tap. The power row and the characteristics table give the supply power of `komtra_pll` in lock. The logic is not in that figure, since the transistor decks drive the logic's outputs from sources. No power figure is given for the logic either, because none has been estimated from its real switching activity. The flow reports power only at a default activity, which is not the logic's own, so no figure is quoted from it.
 
 Every bench fed `vdd` from an ideal source, so the IP's sensitivity to supply ripple and the decoupling that it needs have not been simulated, and `vdd` is not a source in the noise budget. Decoupling should be placed at the IP's supply pins, and the chip's supply noise at the IP should be checked against the budget before tape-out.
 
@@ -306,23 +327,33 @@ The logic clock is the reference divided by 2. While the reference is absent, th
 
 ### LO port
 
-`lo` is the CMOS output of the CML-to-CMOS buffer, which also drives the first TSPC divider stage inside the IP. The closed loop was simulated with 20 fF on `lo`, and the divider bench loads it with an inverter (nfet 2 µm, pfet 4 µm) driving 20 fF, about 9 fF on `lo`, which is the load behind the `divider_top` row. A larger load has not been simulated. It slows the edge that the first divider stage sees, so the chip's next stage should sit close to the pin, and a long route needs a buffer of the chip's own.
+`lo` is the CMOS output of the CML-to-CMOS buffer, which also drives the first TSPC divider stage inside the IP. The benches stand in for the chip's next stage in two ways. The `divider` bench, whose figures are behind the `divider_top` row, puts an inverter (nfet 2 µm, pfet 4 µm) driving 20 fF on `lo`, about 9 fF of gate (`PORT_LOAD` in `benches/divider.py`). The closed-loop deck of the `loop` bench puts a plain 20 fF on `lo`. A load above 20 fF has not been simulated, and `divider_top` holds for the 9 fF one only. It slows the edge that the first divider stage sees, so the chip's next stage should sit close to the pin, and a long route needs a buffer of the chip's own.
 
 ### Coil
 
-The coil is not part of the drawn IP. `komtra_pll` instantiates `models/coil.spice`, a centre-tapped pi model of 1.96 nH differential (0.98 nH and 2.73 Ω a half, 20 fF with 498 Ω to `vss` at each end), with a Q near 10 at 4.8 GHz and its centre tap on `vtank`. The chip team provides the inductor between the core's `tank_p` and `tank_n` ports on metal 5, with its centre tap on `vtank`. Its inductance and capacitance set where the bands lie, so the extracted model of the real coil must replace the pi model and the sign-off must be run again with it.
+The delivered `komtra_pll` contains the coil as a model only. It instantiates `xcoil`, the centre-tapped pi model of `models/coil.spice`, between `tank_p` and `tank_n` with its centre tap on `vtank`, so every bench runs with a coil and nothing needs to be added to the netlist.
+
+| Coil model | Value |
+|---|---|
+| Inductance | 1.96 nH differential, 0.98 nH a half |
+| Series resistance | 2.73 Ω a half |
+| Each end | 20 fF to `vss` through 498 Ω |
+| Quality factor | Near 10 at 4.8 GHz |
+| Centre tap | `vtank` |
+
+The physical coil is not drawn. The chip team must draw or provide a coil that matches this model, between the drawn core's `tank_p` and `tank_n` ports on metal 5, with its centre tap on the tank supply `vtank` from the bias block inside the IP. Only the core is drawn so far, so that route belongs to the layout of the level above. The schematic takes it as 250 µm of wide metal, estimated at 50 fF. The coil's inductance and capacitance set where the bands lie, so the extracted model of the real coil must replace `xcoil` and the sign-off must be run again with it.
 
 ### Logic, clocks and reset
 
 `komtra_ctrl` is delivered as RTL for synthesis to sky130_fd_sc_hd at the IP's `vdd`. It runs on `clk_logic` (75 MHz) from `komtra_pll`, and only its period gate runs on `clk_count` (37.5 MHz at lock). The two clocks have no fixed phase, and during the search not even a fixed ratio. The only signals that cross between them are the period gate's `run` and `gate`, each into a two-flop synchronizer. `sclk` is sampled as data, and `sclk`, `csn` and `sdi` pass through synchronizers of equal depth into the logic clock.
 
-`flow/constraint.sdc` holds what the logic needs, and the chip's own constraints must carry it. Each clock crossing is bounded to one logic period with no hold check. Every input but the clocks is asynchronous and bounded to 2 ns from the pin to its first synchronizer stage, which keeps `sclk`, `csn` and `sdi` within 2 ns of each other against the 50 ns for which `sdi` is stable at 10 MHz. The path from `ref_ok` to `lock` is combinational, because it must work with the logic clock stopped. Each band bit is constrained for 0.25 pF, the bank switches and a MIM inside the core. The flow script came after the sign-off run of commit e1a8d75, so its rows are not measured in the tables above.
+`flow/constraint.sdc` holds what the logic needs, and the chip's own constraints must carry it. The clocks, the bounds on the asynchronous inputs and the combinational path from `ref_ok` to `lock` are explained in [doc/blocks/flow.md](blocks/flow.md), with the figures of a run of the `flow` bench. The flow script came after the sign-off run of commit e1a8d75, so its rows are not measured in the tables above.
 
-`rst_n` should be held low from power-up until `vdd` is settled. Reset asserts without a clock, so every output takes its reset value at once, which the logic bench's reset test checks for unknown outputs (`logic_reset` row). Its release is synchronized to each clock, so it needs the reference running. After reset the IP is off and waits for a write of MODE.
+`rst_n` should be held low from power-up until `vdd` is settled. Reset asserts without a clock, so every output takes its reset value at once, which the logic bench's reset test checks for unknown outputs (`logic_reset` row). It also sets the lost-reference flag, so STATUS bit 2 reads 1 until the first search. The logic leaves reset on the second rise of `clk_logic` after `rst_n` rises, so the release needs the reference running. The period gate has its own release on the second rise of `clk_count`. That clock stands still while the oscillator is off, so the period gate stays in reset until the core runs after a write of run or boost, which is long before the first count window. After reset the IP is off and waits for a write of MODE.
 
 ### Interface between komtra_pll and komtra_ctrl
 
-Every signal is a full-swing CMOS level between `vss` and `vdd`. The outputs of `komtra_ctrl` are registered on the rise of `clk_logic`, and the analog side treats them as static levels. The ports of `komtra_pll` that are not in this table (`ref`, `fb`, `vctrl`, `tank_p`, `tank_n`) are internal nodes brought out for the benches and are left unconnected.
+Every signal is a full-swing CMOS level between `vss` and `vdd`. The controls that `komtra_ctrl` drives into `komtra_pll` are registered on the rise of `clk_logic`, and the analog side treats them as static levels. The ports of `komtra_pll` that are not in this table (`ref`, `fb`, `vctrl`, `tank_p`, `tank_n`) are brought out for the benches to observe and are left unconnected in the netlist. `tank_p` and `tank_n` already carry the coil model inside `komtra_pll`, and in the layout they are the core's ports where the chip team's coil lands (see [Coil](#coil)).
 
 | `komtra_pll` port | `komtra_ctrl` port | Direction | Clock domain or timing | Function |
 |---|---|---|---|---|

@@ -95,6 +95,6 @@ The `bias` and `regulator` benches at the crossings, outside CI (`bias` runs `x-
 
 The `regulator` bench read an enable overshoot of `vtank` of 0.07 mV at tt_027C_1v80 and 5.13 mV at ff_n40C_1v89 (runs `reg-r3-tt_027C_1v80` and `reg-r3-ff_n40C_1v89`, extracted core).
 
-The `noise` bench of the CI run of commit 10cb018 puts an estimated 730 fs of jitter on `vtank` and 279 fs on the bias lines (`vb_run` and the gate resistors), the largest sources after the pump. The noise on `vb_run` and `vtank` is still over its targets of 3 and 10 nV/√Hz at 1 MHz (open item `bias-line-noise`). Almost all of what is left on `vtank` is the regulator amplifier's own noise.
+The `noise` bench of the CI run of commit 10cb018 puts an estimated 730 fs of jitter on `vtank`, level with the pump's 737 fs, and the two together are most of the 1085 fs total. The bias lines (`vb_run` and the gate resistors) come third with 279 fs. The noise on `vb_run` and `vtank` is still over its targets of 3 and 10 nV/√Hz at 1 MHz (open item `bias-line-noise`). Almost all of what is left on `vtank` is the regulator amplifier's own noise.
 
-A restart of a stopped core with `vtank` already up is not met. The idle pair at the start bias draws more current than the running core, and when it starts the regulator's slow answer lets `vtank` rise by 0.1 to 0.2 V for a few ns (`../failures/bias-tank-load-step.md`, `../failures/vco-compensation-gate-stress.md`). In the normal sequence the core and the bias share `en`, so the swing builds while `vtank` is still ramping.
+A restart of a stopped core with `vtank` already up is not met. The idle pair at the start bias draws more current than the running core, and when it starts the regulator's slow answer lets `vtank` rise by 0.1 to 0.2 V for a few ns (`../failures/bias-tank-load-step.md`, `../failures/vco-compensation-gate-stress.md`). In the normal sequence the core and the bias share `en`, so the swing builds while `vtank` is still ramping. The logic makes this restart after a loss of `amp_ok` in STEP or LOCKED, since it goes back to BIAS_UP with `en` held high. Neither a restart through OFF nor a regulator that can sink is built (open item `amp-restart`).

@@ -45,7 +45,7 @@ The reference pin goes through `refbuf` to the detector and to `refdiv2`, which 
 | `tank_p`, `tank_n` | out | `vtank` ± the amplitude | Tank nodes, for observation |
 | `vdd`, `vss` | supply | 1.8 V ±5% | |
 
-The pins marked for observation are brought out for the benches, and the logic uses none of them. The closed-loop deck puts 20 fF on `lo`, 50 fF on `clk_logic` and 30 fF on `clk_count` for the next stages outside, and drives `ref_in` through 50 ohm.
+The pins marked for observation are brought out for the benches, and the logic uses none of them. `tank_p` and `tank_n` already carry `xcoil` inside, so nothing else is connected to them in a netlist. In the layout they are the drawn core's metal 5 ports, where the physical coil lands with its centre tap on `vtank`. The closed-loop deck puts 20 fF on `lo`, 50 fF on `clk_logic` and 30 fF on `clk_count` for the next stages outside, and drives `ref_in` through 50 ohm.
 
 ## Wiring
 

@@ -20,7 +20,7 @@ The control logic starts the oscillator, finds its band, closes the loop, steps 
 |---|---|---|
 | `clk` | in | Logic clock, 75 MHz, from `refdiv2` |
 | `clk_count` | in | Counter clock, 37.5 MHz at lock, from `fbdiv4` |
-| `rst_n` | in | Asynchronous reset, released on the second edge of each clock |
+| `rst_n` | in | Reset, asserted at once and released on the second rise of each clock |
 | `sclk`, `csn`, `sdi` | in | Serial port, `sclk` up to 10 MHz |
 | `sdo` | out | Serial read data |
 | `ref_ok` | in | Reference present, from `refbuf` |
@@ -42,8 +42,8 @@ Reset leaves the logic in OFF with the mode register at off. A write of run (mod
 | BIAS_UP | 1 | 64 cycles have passed | AMP_CHECK |
 | AMP_CHECK | 2 | `amp_ok` is high, or 128 cycles have passed | SEARCH, or FAILED |
 | SEARCH | 3 | The fourth trial ends | CLOSE, or FAILED if the end code misses |
-| CLOSE | 4 | A window passes, or the eighth fails | STEP, or FAILED |
-| STEP | 5 | A window passes, or the eighth fails | LOCKED, or FAILED |
+| CLOSE | 4 | A window passes, the eighth fails, or the reference is lost | STEP, FAILED, or SEARCH |
+| STEP | 5 | A window passes, the eighth fails, the reference is lost, or `amp_ok` is lost | LOCKED, FAILED, SEARCH, or BIAS_UP (FAILED the second time) |
 | LOCKED | 6 | A window fails or the reference is lost, the mode changes between run and boost, or `amp_ok` is lost | SEARCH, STEP, or BIAS_UP (FAILED the second time) |
 | FAILED | 7 | Mode is off | OFF |
 
@@ -59,6 +59,8 @@ The outputs are registered from the state, so they follow it by one cycle.
 | FAILED | 1 | 1 | 1 | 0 | 0 | 0 |
 
 The start bias is applied in every state before STEP, so a change between run and boost during calibration takes effect at STEP. `hold` ties `vctrl` to `vmid` until CLOSE, so the search runs and CLOSE starts with `vctrl` at the middle of the window. `cal_fail` is high in FAILED.
+
+`rst_n` asserts at once in both clock domains and sets the lost-reference flag. The logic leaves reset on the second rise of `clk` after `rst_n` rises, so the release needs the reference running. The period gate is released on the second rise of `clk_count`, and that clock stands still while the oscillator is off, so the period gate stays in reset until the core runs after a write of run or boost. That is long before SEARCH asks for its first window.
 
 ## Count window
 
@@ -103,7 +105,7 @@ STEP applies the mode's bias (class C in run) and judges its windows the same wa
 
 In LOCKED, `wide` moves the window monitor to the full vctrl window, so a class-C shift or a drift from the inner window's edge does not drop a healthy lock. LOCKED goes on counting windows 8 cycles apart, and a failed window drops `lock` and restarts SEARCH. A change between run and boost while locked enters STEP with `lock` held and `wide` kept. A band correction there would drop the lock anyway, so it runs only if `vctrl` leaves the full window.
 
-Eight cycles of `amp_ok` low in STEP or LOCKED count as a lost oscillation. The first one sets the STATUS flag and restarts from BIAS_UP, and the second ends in FAILED.
+Eight cycles of `amp_ok` low in STEP or LOCKED count as a lost oscillation. The first one sets the STATUS flag and restarts from BIAS_UP, and the second ends in FAILED. Note that this restart keeps `en` high, so the core starts again from an idle pair at the start bias with `vtank` already up. The regulator cannot take the load step, and the tank devices pass 1.95 V for a few ns (open item `amp-restart`, `../failures/bias-tank-load-step.md`). A restart through OFF would avoid it and is not built.
 
 ## Lost reference
 
@@ -114,17 +116,17 @@ The logic clock stops with the reference, so `ref_ok` acts without it. `lock` is
 A frame is 16 bits with `csn` low, most significant bit first. Bit 15 is 1 for a read, bits 14 to 8 are the address and bits 7 to 0 the data. `sdi` is taken at each rise of `sclk`.
 
 ```
-sclk rise   1   2   3   4   5   6   7   8   9  10  11  12  13  14  15  16
-sdi         R  A6  A5  A4  A3  A2  A1  A0  D7  D6  D5  D4  D3  D2  D1  D0
-sdo, read   0   0   0   0   0   0   0   0  d7  d6  d5  d4  d3  d2  d1  d0
+sclk rise      1   2   3   4   5   6   7   8   9  10  11  12  13  14  15  16
+sdi            R  A6  A5  A4  A3  A2  A1  A0  D7  D6  D5  D4  D3  D2  D1  D0
+sdo, sampled   0   0   0   0   0   0   0   0  d7  d6  d5  d4  d3  d2  d1  d0
 ```
 
-A write takes effect at the 16th rise (run is frame 0x0001, boost 0x0002, off 0x0000). A read loads its register at the 8th rise, so `d7` is on `sdo` before the 9th rise, and the host samples each later bit at the next rise. `sclk`, `csn` and `sdi` reach the logic through synchronizers of equal depth, so the `sdi` sample keeps its place against the `sclk` rise. `sdo` moves on two to three logic cycles after each rise, once the host has taken the bit. The first port moved `sdo` at the fall of `sclk`, which left some bits late at 10 MHz (`../failures/logic-serial-read-late.md`).
+A write takes effect at the 16th rise (run is frame 0x0001, boost 0x0002, off 0x0000). `sclk`, `csn` and `sdi` reach the logic through synchronizers of equal depth, so the `sdi` sample keeps its place against the `sclk` rise. A rise takes effect two to three logic cycles after the pin, through the synchronizer and the edge detector, and `sdo` is registered once more. A read loads its register at the 8th rise, and `d7` reaches `sdo` four to five logic cycles (53 to 67 ns) after that rise, in time for the host to sample it at the 9th. After each rise from the 9th on, `sdo` moves to the next bit three to four logic cycles (40 to 53 ns) later, once the host has taken the bit, and the host samples that bit at the following rise. The first port moved `sdo` at the fall of `sclk`, which left some bits late at 10 MHz (`../failures/logic-serial-read-late.md`).
 
 | Address | Name | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
 | 0x00 | MODE | 1:0 | 0 | read-write | 0 off, 1 run, 2 boost, 3 reserved and treated as off |
-| 0x01 | STATUS | 0 | 0 | read | `lock`, as on the pin |
+| 0x01 | STATUS | 0 | 0 | read | Lock, the sequencer's lock gated with the synchronized lost-reference flag. It does not follow `ref_ok` without the clock, so after a loss of the reference it can still read 1 for up to two logic cycles once the clock runs again, while the pin is already low |
 | 0x01 | STATUS | 1 | 0 | read | `cal_fail` |
 | 0x01 | STATUS | 2 | 1 | read | Lost-reference flag |
 | 0x01 | STATUS | 3 | 0 | read | `amp_ok` lost once in STEP or LOCKED since the last start |
@@ -161,4 +163,4 @@ The `logic` bench runs `komtra_ctrl` in Icarus against the real-number model, at
 | logic_bench | 0 failures | 0 |
 | logic_reset | 0 unknowns | 0 |
 
-All 33 cases pass on the spread fitted to the extracted core (run `logic-r3`, and the same CI run). The fault `logic_late_window` made logic_bench read 1 failure in that CI run. The logic has not been through the OpenROAD flow yet.
+All 33 cases pass on the spread fitted to the extracted core (run `logic-r3`, and the same CI run). The fault `logic_late_window` made logic_bench read 1 failure in that CI run. The logic's run through the OpenROAD flow, its constraints and its slack are in `flow.md`. Its power is not estimated, because the flow reports power only at a default activity.

@@ -43,6 +43,6 @@ The wire loads are estimates at 0.1 fF a micron: 20 um from each tank node, 10 u
 
 ## Results
 
-The `monitors` bench ramps the amplitude through both thresholds and checks `amp_ok` in run and start mode. In the CI run of commit 10cb018 (schematic) its row "amp_ok held in run and start, clear when stopped and quiet" read 1 at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The crossing runs outside CI (schematic) found `amp_ok` tripping at 0.222 V at the slow corner and -40 °C and at 0.259 V at the fast corner, 125 °C and 1.71 V.
+The `monitors` bench ramps the amplitude through both thresholds and checks `amp_ok` in run and start mode. Its four rows are amp_ok_held_run and amp_ok_held_start (`amp_ok` stays high at the smallest run amplitude and at the start amplitude), amp_ok_clear_stopped (it clears once the tank has stopped) and amp_ok_clear_quiet (it stays low while the bias, `vtank` and the detector come up with no swing). In the CI run of commit 10cb018 (schematic) all four read 1 at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The crossing runs outside CI (schematic) found `amp_ok` tripping at 0.222 V at the slow corner and -40 °C and at 0.259 V at the fast corner, 125 °C and 1.71 V.
 
 The static thresholds at tt_027C_1v80 are 0.237 V rising and 0.167 V falling (scratch run `stat`). The bench reads them on a ramp, so its figures include the comparator's lag.

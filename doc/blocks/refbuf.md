@@ -28,7 +28,7 @@ ref_ok   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾�
 
 ## Sizing
 
-The input inverter (1/2 um) puts about 5 fF on the pin. The second inverter (3/6 um) gives edges of about 100 ps into the 60 fF on `ref`, which includes 150 um of wire to the detector and the divider.
+The input inverter (nfet 1 um, pfet 2 um, l = 0.15 um) puts about 5 fF on the pin, worked by hand from the gate area and overlap in the kit's model and not simulated. The second inverter (3/6 um) gives edges of about 100 ps into the 60 fF on `ref`, which includes 150 um of wire to the detector and the divider.
 
 The timer current comes from 150 kohm of res_high_po into a pfet diode (about 7 uA) and two 1:4 copies, all at l = 2 um for a steady ratio. The capacitors set the timeout. The first cut used 0.8 pF and timed out past the 1 us limit at ss_125C_1v71, because the resistor, the diode and the MIM all move the same way at that corner (`../failures/clk-refok-timer-slow.md`). 0.48 pF (15.5 by 15.5 um) centres the spread inside 0.3 to 0.7 us. The reset nfets (1 um) empty a ramp from vdd within half a period.
 

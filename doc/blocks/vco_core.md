@@ -62,7 +62,7 @@ Each bit is a MIM on each tank node, a differential nfet_01v8 switch between the
 
 Below threshold the pair's gate capacitance falls, and on its own the class-C step would raise the frequency by about 5.5% at every corner. An lvt MOS capacitor on each tank node (67 um, 8 fingers, l = 0.5 um), behind a MIM of about twice its capacitance, puts the difference back. Its channel sits on `s_runb`, low in run mode, where its gate at 0.56 vdd keeps it inverted over the whole swing, and at vdd in start mode, where it never inverts. Its oxide follows the pair's over the corners, where a switched MIM moves by 11% (`../failures/vco-classc-compensation-mim.md`). The lvt device stays inverted at -40 °C, and the 10 kohm gate resistors settle within the step.
 
-The gate level comes from 11 and 14 kohm (72 uA) with 1.8 pF, so it recovers within the step. At 0.58 vdd the gate reached 1.954 V above `vss` in run mode at ff_n40C_1v89, so the level is 0.56 vdd. In start mode the gate still passes 1.95 V (open item `boost-stress`).
+The gate level comes from 11 and 14 kohm (72 uA) with 1.8 pF, so it recovers within the step. At 0.58 vdd the gate reached 1.954 V above `vss` in run mode at ff_n40C_1v89, so the level is 0.56 vdd. In start mode the gate passes 1.95 V only while a restart lifts `vtank`, and stays inside it once settled (see Results, open item `boost-stress`).
 
 The width of 67 um was chosen on the extracted core. No width tried holds all three corners and the slow-cold crossing under the 0.5% budget (`../failures/vco-classc-shift-extracted.md`):
 

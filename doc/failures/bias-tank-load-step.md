@@ -6,4 +6,4 @@ The 40 pF of decoupling alone rises by 150 mV for that charge, and the regulator
 
 One attempt is recorded. A 30 um nfet shunt from vtank to vss, its gate idling at vb_run (just under the threshold of the same device) and coupled to vtank through 0.5 pF for about 10 ns, was meant to sink the excess while vtank rose. The same step test gave 105 mV. Idling at 40 to 160 uA, the shunt gains only about twelve times its current for a 90 mV kick on its gate, far short of 3 mA. A shunt wide enough would idle at close to a milliampere, so it was taken out.
 
-In the normal sequence the case does not arise, because the core and the bias share en and the swing builds while vtank is still ramping up with the reference. The `regulator` bench shows that sequence, and the class-C step, which moves the load by about 1.5 mA over tens of ns. A restart of a stopped core with the tank supply already up, as after a loss of amp_ok, is not met. The step test's 111 mV stands for it, and it has not been rerun with the core.
+In the normal sequence the case does not arise, because the core and the bias share en and the swing builds while vtank is still ramping up with the reference. The `regulator` bench shows that sequence, and the class-C step, which moves the load by about 1.5 mA over tens of ns. A restart of a stopped core with the tank supply already up is not met. The logic makes it after a loss of amp_ok in STEP or LOCKED, because it goes back to BIAS_UP with en held high. The `vco` bench's boost deck starts the core the same way, and scratch reruns of that deck from the CI run of commit 10cb018 on the extracted core (`vco-compensation-gate-stress.md`) lifted vtank from 0.571 to 0.776 V at ff and from 0.608 to 0.704 V at tt, with the compensation gate at 2.30 and 1.99 V. The open item is `amp-restart` in `signoff/pending`. Neither a restart through OFF in the logic nor a regulator that can sink is built.
