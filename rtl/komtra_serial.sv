@@ -3,7 +3,7 @@
 // A frame is 16 bits with csn low, a command byte (bit 7 high for a read, bits
 // 6:0 the address) and a data byte, and sdi is taken at each sclk rise. A write
 // is issued at the sixteenth rise. A read loads its data at the eighth rise and
-// moves sdo on two to three logic cycles after each later rise.
+// moves sdo on three to four logic cycles after each later rise.
 
 module komtra_serial (
   input  logic       clk,

@@ -34,7 +34,7 @@ and fix.
 | `vdd`, `vss` | supply | 1.8 V ±5% |
 | `ref_in` | in | 150 MHz CMOS reference |
 | `lo` | out | 4.8 GHz CMOS LO and sampling clock |
-| `rst_n` | in | Reset, active low. Asserted asynchronously and released through a two-stage synchronizer in each clock domain of the logic |
+| `rst_n` | in | Reset, active low, asserted at once without a clock. The logic leaves reset on the second rise of the 75 MHz logic clock, so the reference must be running |
 | `sclk`, `csn`, `sdi` | in | Serial register port, `sclk` up to 10 MHz |
 | `sdo` | out | Serial read data |
 | `lock`, `cal_fail` | out | Status. `lock` is also cleared by `ref_ok` without the logic clock |
@@ -366,8 +366,9 @@ where it never inverts. On the extracted core the shift that remains is 0.15%,
 (open item `classc-shift`, with three widths tried in
 `doc/failures/vco-classc-shift-extracted.md`). The logic copes with the shift that
 the model fits: the `logic` bench passes all its cases on the spread fitted to the
-extracted core. In start mode the compensation's gate swings over the 1.95 V rule
-(open item `boost-stress`).
+extracted core. In boost mode the compensation's gate passes the 1.95 V design target
+(stretch row `thin_oxide_stress`) only in the restart transient, and stays inside it
+once settled (open items `boost-stress` and `amp-restart`).
 
 The run bias is a replica of the pair in weak inversion plus a fixed lift, so it
 tracks the pair's threshold over process and temperature. It sits 44 to 73 mV

@@ -47,7 +47,7 @@ Every input except the clocks is asynchronous to both clocks. The serial clock `
 | `late`, `amp_ok`, `vc_lo`, `vc_hi` | asynchronous, no hold | 2 ns to the first stage | Two-flop synchronizers on `clk` |
 | `rst_n` | asynchronous, no hold | 2 ns to the reset synchronizers and the lost-reference flag (recovery) | Asserted asynchronously, released by a synchronizer in each domain |
 | `ref_ok` | asynchronous, no hold | one logic period to the lost-reference flag, 2 ns plus the output budget to `lock` | Sets the lost-reference flag at its asynchronous set, whose release is synchronized, and clears `lock` through gates with the clock stopped |
-| `sdo` | `clk` | 4.0 ns outside, 0.02 pF | The host samples it at the next `sclk` rise, two to three logic cycles after it moves |
+| `sdo` | `clk` | 4.0 ns outside, 0.02 pF | It moves three to four logic cycles (40 to 53 ns) after an `sclk` rise, and the host samples it at the next rise |
 | `band[3:0]` | `clk` | 4.0 ns outside, 0.25 pF | Each bit drives its bank switches and a 0.1 pF MIM in `vco_core` |
 | `en` | `clk` | 4.0 ns outside, 0.05 pF | Fans out to several analog blocks |
 | `sel_start`, `wide`, `hold`, `cp_en`, `cal_fail` | `clk` | 4.0 ns outside, 0.02 pF | Registered levels |

@@ -8,7 +8,7 @@ and `sdo` was registered once more, so a bit changed 40 to 67 ns after the fall.
 At 10 MHz the host samples 50 ns after the fall, so some bits were taken before
 they had moved, depending on the phase of `sclk` against the logic clock.
 
-The port now moves `sdo` two to three logic cycles after each rise of `sclk`,
+The port now moves `sdo` three to four logic cycles (40 to 53 ns) after each rise of `sclk`,
 once the host has taken the bit. A bit is then stable from about 53 ns after one
-rise until at least 13 ns after the next, and every register reads back in every
+rise until at least 40 ns after the next, and every register reads back in every
 case of the bench.

@@ -12,7 +12,7 @@ vss: 2.01 V at tt_027C_1v80 and 2.36 V at ff_n40C_1v89 with the core settled at 
 bias (its locked-band run), and 2.10 V and 2.46 V during the start-up overshoot. At
 ss_125C_1v71 the worst is elsewhere, 1.80 V. Before this change the boost figure was 2.05 V at
 tt and 2.31 V at ff (CI run of commit 7feb859), so the change raised it by 0.15 V at ff. The stretch row thin_oxide_stress reports it, and the open item
-`boost-stress` in `signoff/pending` holds it against the 1.95 V rule in both modes.
+`boost-stress` in `signoff/pending` holds it against the 1.95 V design target (stretch row thin_oxide_stress) in both modes.
 
 Not fixed yet. A gate level switched with the mode (lower in start mode, where the capacitor
 only has to stay out of inversion) is the first thing to try, with the gate-to-channel
@@ -29,7 +29,7 @@ point, bias and `vtank` already up, as a restart does. The idle pair at the star
 15.0 mA from `vtank`; once it oscillates it draws 6.2 mA, and the regulator, with a loop about
 18 MHz wide, keeps sourcing the difference into its 40 pF for a few ns. `vtank` rises from
 0.571 V to 0.776 V at 2 to 3 ns, the tank peaks at 2.01 V and `gc_n` at 2.30 V, and they come
-back as `vtank` recovers: after 20 ns `gc_n` peaks at 1.78 V, inside the rule. At tt the idle
+back as `vtank` recovers: after 20 ns `gc_n` peaks at 1.78 V, inside the target. At tt the idle
 pair draws 8.9 mA against 6.4 mA running, `vtank` rises from 0.608 V to 0.704 V and `gc_n`
 peaks at 1.99 V at 3.5 ns and at 1.74 V after 20 ns. So the settled boost mode is inside
 1.95 V and the figure is the restart transient.
