@@ -4,9 +4,9 @@
 
 | Part | Device | Value | What it sets |
 |---|---|---|---|
-| R | res_high_po, w = 1 um, l = 15.1 um | 5.3 kohm | The crossover, with Icp and Kvco |
-| C1 | cap_mim_m3_1, 150 by 150 um | 45 pF | The zero, at 0.67 MHz |
-| C2 | cap_mim_m3_1, 25.2 by 25.2 um | 1.28 pF placed, 2.4 pF in all | The pole, near 13 MHz |
+| R | res_high_po, w = 1 um, l = 16.4 um | 5.71 kohm | The crossover, with Icp and Kvco |
+| C1 | cap_mim_m3_1, 150 by 150 um | 45 pF | The zero, at 0.62 MHz |
+| C2 | cap_mim_m3_1, 18 by 18 um | 0.66 pF placed, 1.85 pF in all | The pole, near 16 MHz |
 
 ## Ports
 
@@ -17,7 +17,9 @@
 
 ## Sizing
 
-The loop is designed for 2.4 pF of shunt capacitance on `vctrl`, and most of the rest of the chip already puts some there. The running oscillator's `vctrl` pin, with the pump and the wiring, adds about 1.1 pF on the extracted core, against 0.57 pF on the schematic (the model's filter fit at typical), so only 1.28 pF is placed as C2. The fit reads 2.48 pF in all at typical (model bench, CI run of commit 10cb018, extracted core). The window monitor takes `vctrl` through 100 kohm and 1 pF, which adds up to 1 pF more below about 2 MHz and 0.3 pF at 3 MHz. When the core or the pump changes, C2 should be checked against the model's fit again.
+The loop is designed for 1.85 pF of shunt capacitance on `vctrl`, and most of the rest of the chip already puts some there. The running oscillator's `vctrl` pin, with the pump and the wiring, adds about 1.2 pF on the extracted core, against 0.57 pF on the schematic (the model's filter fit at typical), so only 0.66 pF is placed as C2. R and C2 took these values for the 5 MHz bandwidth target (`../failures/loop-targets.md`). Before, with 5.3 kohm and 1.28 pF placed, the fit read 2.48 pF in all at typical (model bench, CI run of commit 10cb018, extracted core). The window monitor takes `vctrl` through 100 kohm and 1 pF, which adds up to 1 pF more below about 2 MHz and 0.3 pF at 3 MHz. When the core or the pump changes, C2 should be checked against the model's fit again.
+
+C2 also shunts the core's second harmonic on `vctrl`, about 10 mV at 9.6 GHz in lock at typical (`loop` run `loop-loop-tt-0`, extracted core). With 0.66 pF placed instead of 1.28 pF the ripple grew to 16 mV, and the varactors' rectification moved the lock point 12 mV further under the loop's preset (run `loop-loop-tt-2`, `../failures/loop-targets.md`).
 
 R is a w = 1 um res_high_po like the bias cell's reference resistor, so the pump current times R holds over the resistor's corners (`../failures/bias-icp-tracking.md`). The 5 fF wire load stands for 50 um between R and C1.
 
