@@ -28,11 +28,14 @@ SPAN = 0.15
 # conduct so hard that a run can stall.
 RUN_LEVELS = [0.1, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0]
 
-# Small-signal runs settle within a few periods (loaded Q of 2 to 4). Under large drive
-# vtank sags and recovers over about 400 periods, so |G| is still moving after 30. The run
-# levels keep the 30 periods that amplitude_error_pct has been read at, with 50 steps a period.
+# Small-signal runs settle within a few periods (loaded Q of 2 to 4). The run levels are
+# injection runs, whose gain must move by less than 1% over the last 50 of 210 periods.
 SMALL_SETTINGS = dict(points=100, settle_periods=6, measure_periods=6)
-RUN_SETTINGS = dict(points=50, settle_periods=30, measure_periods=10)
+RUN_SETTINGS = dict(points=50, settle_periods=200, measure_periods=10, check_periods=50)
+
+# The regulator answers a step of the core's load on vtank over some hundred periods, so
+# every run level starts with the load that the level before drew from the coil's centre tap.
+TANK_LOAD = openloop.Load("vtank", ("l.x_coil.l_p#branch", "l.x_coil.l_n#branch"))
 
 # closed-loop transient in run mode, ns
 STEP_AT = 20
@@ -183,13 +186,16 @@ def main():
     print(f"transient_frequency_run_ghz = {frequency / 1e9:.4f}", flush=True)
     run_bench = opened + testbench("vco_core_open", band, "0")
     try:
-        run = openloop.compression(run_bench, PORT1, PORT2, frequency, folder / "run",
-                                   RUN_LEVELS, bisections=3, includes=includes, **RUN_SETTINGS)
+        run = openloop.injected_compression(run_bench, PORT1, PORT2, frequency, folder / "run",
+                                            RUN_LEVELS, refinements=2, load=TANK_LOAD,
+                                            includes=includes, **RUN_SETTINGS)
     except openloop.NoCompression as error:
+        write_levels(folder / "run" / "levels.txt", error.levels)
         peak = max(error.levels, key=lambda row: row[2])
         print(f"run_peak_gain_db = {20 * np.log10(peak[2]):.3f}")
         print(f"note: no compression point at the run bias, so amplitude_error_pct has no figure: {error}")
         return
+    write_levels(folder / "run" / "levels.txt", run.levels)
     predicted = run.port_voltage / 2
     peak = max(run.levels, key=lambda row: row[2])
     print(f"compression_amplitude_run_v = {predicted:.4f}")
@@ -198,6 +204,11 @@ def main():
     print(f"run_peak_gain_amplitude_v = {peak[1] / 2:.4f}")
     print(f"amplitude_error_pct = {abs(predicted - amplitude) / amplitude * 100:.2f}")
     print(f"amplitude_cpu_s = {cpu_seconds() - clock:.1f}")
+
+
+def write_levels(path, levels):
+    columns = "incident_v port_v gain zero_phase_hz load_a settling offset_steps"
+    np.savetxt(path, np.array(levels, dtype=float), fmt="%.6g", header=columns)
 
 
 def cpu_seconds():

@@ -130,6 +130,25 @@ def port_expression(port):
     return f"v({port.node})-v({port.reference})"
 
 
+def check_circuit(netlist, port1, port2):
+    """Refuse a netlist that holds an analysis, or ports that are not its top-level nodes."""
+    try:
+        circuit = parse_netlist(netlist)
+    except NetlistError as error:
+        raise OpenLoopError(str(error)) from error
+    for card in circuit.cards + [card for block in circuit.blocks for card in block.cards]:
+        word = card.split()[0].lower()
+        if word in (".end", ".control", ".tran", ".ac", ".dc", ".op", ".noise"):
+            raise OpenLoopError(f"the netlist must hold the circuit alone, not '{word}'")
+    nodes = circuit.nodes()
+    for port in (port1, port2):
+        for node in (port.node, port.reference):
+            if node.lower() not in ("0", "gnd") and node.lower() not in nodes:
+                raise OpenLoopError(f"port node {node} is not a top-level node of the netlist")
+    if port1.node.lower() == port2.node.lower():
+        raise OpenLoopError("both ports name the same node")
+
+
 def build_deck(netlist, port1, port2, runs, includes=(), options="", points=100,
                settle_periods=30, measure_periods=10):
     """ngspice deck that runs one transient per (frequency, drive port, amplitude) in RUNS."""
@@ -187,21 +206,7 @@ def measure(netlist, port1, port2, frequencies, incident, folder, name="openloop
         raise OpenLoopError("incident amplitude must be positive")
     if measure_periods < 2 or measure_periods % 2:
         raise OpenLoopError("measure_periods must be even")
-    try:
-        circuit = parse_netlist(netlist)
-    except NetlistError as error:
-        raise OpenLoopError(str(error)) from error
-    for card in circuit.cards + [card for block in circuit.blocks for card in block.cards]:
-        word = card.split()[0].lower()
-        if word in (".end", ".control", ".tran", ".ac", ".dc", ".op", ".noise"):
-            raise OpenLoopError(f"the netlist must hold the circuit alone, not '{word}'")
-    nodes = circuit.nodes()
-    for port in (port1, port2):
-        for node in (port.node, port.reference):
-            if node.lower() not in ("0", "gnd") and node.lower() not in nodes:
-                raise OpenLoopError(f"port node {node} is not a top-level node of the netlist")
-    if port1.node.lower() == port2.node.lower():
-        raise OpenLoopError("both ports name the same node")
+    check_circuit(netlist, port1, port2)
 
     runs = [(frequency, driven, incident) for frequency in frequencies for driven in (1, 2)]
     deck = build_deck(netlist, port1, port2, runs, includes, options, points,
@@ -367,7 +372,7 @@ class Compression:
     port_voltage: float   # |V1| where |G| = 1 at its zero-phase frequency, V
     incident: float       # incident amplitude there, V
     frequency: float      # zero-phase frequency there, Hz
-    levels: list          # (incident, |V1|, |G|, f0) of every level measured
+    levels: list          # (incident, |V1|, |G|, f0) of every level measured; injected rows add load, settling, offset
 
 
 def gain_at_level(netlist, port1, port2, centre, incident, folder, name, step, **settings):
@@ -421,14 +426,247 @@ def compression(netlist, port1, port2, centre, folder, levels, bisections=4, ste
     if forward <= 1:
         raise OpenLoopError("|S12| exceeds |S21| at the compression point: "
                             "port 1 must be the loop's input and port 2 its output")
+    return unity_crossing(*bracket, table)
 
-    # log-linear between the bracketing levels
-    low, high = bracket
-    fraction = np.log(low[2]) / (np.log(low[2]) - np.log(high[2]))
+
+def unity_fraction(low, high):
+    """Where |G| reaches 1 between rows LOW and HIGH, log-linear in |G|, from 0 at LOW to 1 at HIGH."""
+    return np.log(low[2]) / (np.log(low[2]) - np.log(high[2]))
+
+
+def unity_crossing(low, high, table):
+    """Compression point interpolated between the bracketing rows, log-linear in amplitude."""
+    fraction = unity_fraction(low, high)
     voltage = float(np.exp(np.log(low[1]) + fraction * (np.log(high[1]) - np.log(low[1]))))
     incident = float(np.exp(np.log(low[0]) + fraction * (np.log(high[0]) - np.log(low[0]))))
     frequency = float(low[3] + fraction * (high[3] - low[3]))
     return Compression(voltage, incident, frequency, table)
+
+
+# Injection at the closed loop's own operating point
+#
+# The S-parameter runs drive one port at a time with the other held in 50 ohm, so a
+# cross-coupled pair never sees its own drain swing while its gate is driven, and its
+# large-signal gain is not the one of the closed loop. Here port 1 alone is driven and
+# Fcopy draws from port 2 exactly the current that port 1 takes, as the joined ports would.
+# Where V2 = V1 the deck is the closed oscillator. For a linear two-port V2 / V1 = 1 is the
+# same condition as a corrected gain of 1.
+
+@dataclass(frozen=True)
+class Load:
+    """A supply node whose DC load is minus the sum of BRANCHES (branch currents taken
+    positive towards NODE). CURRENT is held on NODE at the operating point."""
+    node: str
+    branches: tuple
+    current: float = 0.0
+
+
+@dataclass
+class Injection:
+    frequency: np.ndarray       # Hz, (n,)
+    gain: np.ndarray            # V2 / V1, (n,)
+    drive_voltage: np.ndarray   # |V1|, (n,)
+    load: np.ndarray            # DC load of Load.node over the measured periods, A, (n,)
+    settling: float             # largest relative change of the gain over check_periods
+
+
+def injection_deck(netlist, port1, port2, runs, load=None, includes=(), options="", points=50,
+                   settle_periods=200, measure_periods=10, check_periods=50):
+    """ngspice deck that runs one transient per (frequency, incident) in RUNS.
+
+    LOAD's current is released over the first two periods of each run, as the drive
+    takes over from it.
+    """
+    reference = port1.reference
+    deck = ["* open-loop injection runs"]
+    deck += [f".include {Path(item).resolve()}" for item in includes]
+    deck += [netlist.rstrip(), ""]
+    deck.append(f"Vport1 oport_e1 {reference} SIN(0 0 1e9 0 0 0)")
+    deck.append(f"Rport1 oport_e1 {port1.node} {Z0:g}")
+    deck.append(f"Fcopy {port2.node} {reference} Vport1 -1")
+    if load is not None:
+        deck.append(f"Ipreload {load.node} 0 PWL(0 0 1 0)")
+    deck.append(f".options method=trap {options}".rstrip())
+
+    saves = {port1.node, port2.node, reference}
+    saves = [f"v({node})" for node in sorted(saves) if node.lower() not in ("0", "gnd")]
+    branches = list(load.branches) if load is not None else []
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves + branches)]
+    for number, (frequency, incident) in enumerate(runs):
+        period = 1.0 / frequency
+        step = period / points
+        deck.append(f"alter @vport1[sin] = [ 0 {2 * incident:.9g} {frequency:.12g} 0 0 0 ]")
+        if load is not None:
+            deck.append(f"alter @ipreload[pwl] = [ 0 {load.current:.9g} {2 * period:.9g} 0 ]")
+        stop = (settle_periods + measure_periods) * period
+        start = stop - (measure_periods + check_periods) * period
+        deck.append(f"tran {step:.9g} {stop:.12g} {start - 2 * step:.12g} {step:.9g}")
+        deck.append("linearize " + " ".join(saves + branches))
+        deck.append(f"let port1 = {port_expression(port1)}")
+        deck.append(f"let port2 = {port_expression(port2)}")
+        deck.append(f"wrdata run{number:03d}.txt " + " ".join(["port1", "port2"] + branches))
+        deck.append("destroy all")
+    deck += ["quit", ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def inject(netlist, port1, port2, frequencies, incident, folder, name="inject", load=None,
+           includes=(), options="", points=50, settle_periods=200, measure_periods=10,
+           check_periods=50):
+    """V2 / V1 with port 1 driven behind Z0 and port 2 loaded by port 1's own current; returns an Injection.
+
+    INCIDENT is half the source's open-circuit amplitude, as in measure(). The gain over
+    the last MEASURE_PERIODS is compared with the same window CHECK_PERIODS earlier.
+    """
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if frequencies.size == 0 or np.any(frequencies <= 0):
+        raise OpenLoopError("frequencies must be positive")
+    if incident <= 0:
+        raise OpenLoopError("incident amplitude must be positive")
+    if measure_periods < 1 or check_periods < 1 or settle_periods < check_periods:
+        raise OpenLoopError("need measure_periods and check_periods of at least one, "
+                            "and settle_periods of at least check_periods")
+    if port1.reference.lower() != port2.reference.lower():
+        raise OpenLoopError("the injection joins the ports, so both need the same reference")
+    check_circuit(netlist, port1, port2)
+
+    runs = [(frequency, incident) for frequency in frequencies]
+    deck = injection_deck(netlist, port1, port2, runs, load, includes, options, points,
+                          settle_periods, measure_periods, check_periods)
+    files = [f"run{number:03d}.txt" for number in range(len(runs))]
+    try:
+        ngspice.run(deck, folder, name, expect=files)
+    except ngspice.SimulationError as error:
+        raise OpenLoopError(str(error)) from error
+
+    branches = list(load.branches) if load is not None else []
+    gain = np.zeros(len(frequencies), dtype=complex)
+    drive = np.zeros(len(frequencies))
+    current = np.zeros(len(frequencies))
+    settling = 0.0
+    for number, frequency in enumerate(frequencies):
+        columns = ngspice.read_wrdata(Path(folder) / files[number], ["port1", "port2"] + branches)
+        time = columns["time"]
+        stop = time[-1]
+        late = phasors(columns, ["port1", "port2"], frequency, stop, measure_periods)
+        early = phasors(columns, ["port1", "port2"], frequency, stop - check_periods / frequency,
+                        measure_periods)
+        gain[number] = late[1] / late[0]
+        drive[number] = abs(late[0])
+        settling = max(settling, float(abs(late[1] / late[0] - early[1] / early[0]) / abs(gain[number])))
+        window = time >= stop - measure_periods / frequency
+        current[number] = -sum(float(np.mean(columns[branch][window])) for branch in branches)
+    return Injection(frequencies, gain, drive, current, settling)
+
+
+@dataclass
+class InjectedLevel:
+    incident: float
+    voltage: float        # |V1| at the zero-phase frequency, V
+    gain: float           # |V2 / V1| there
+    frequency: float      # Hz
+    load: float           # DC load of Load.node, A
+    settling: float
+    offset: float         # zero phase from the pair's centre, in steps
+
+    def row(self):
+        return (self.incident, self.voltage, self.gain, self.frequency, self.load, self.settling,
+                self.offset)
+
+
+def injected_level(netlist, port1, port2, centre, incident, folder, name, step, load=None,
+                   reach=3, tries=3, **settings):
+    """Gain, f0 and |V1| at one drive level, from two frequencies STEP either side of CENTRE.
+
+    1 / G, which goes as the tank's admittance, is taken as linear in frequency, so the
+    zero-phase point may lie up to REACH steps outside the pair. Beyond that the pair is
+    centred on it, by five steps at most, and measured again, at most TRIES times in all.
+    """
+    for attempt in range(tries):
+        run = inject(netlist, port1, port2, centre * (1 + step * np.array([-1.0, 1.0])), incident,
+                     folder, f"{name}_{attempt}" if attempt else name, load, **settings)
+        x = run.frequency / centre - 1
+        inverse = 1 / run.gain
+        slope = (inverse[1] - inverse[0]) / (x[1] - x[0])
+        root = x[0] - inverse[0].imag / slope.imag if slope.imag else 0.0
+        if abs(root) <= reach * step:
+            break
+        centre *= 1 + float(np.clip(root, -5 * step, 5 * step))
+    else:
+        raise OpenLoopError(f"the zero phase at {incident:.4g} V stayed more than {reach} steps "
+                            f"of {step:.1%} from the measured pair after {tries} tries")
+
+    def line(values):
+        return float(values[0] + (values[1] - values[0]) * (root - x[0]) / (x[1] - x[0]))
+
+    gain = 1 / abs((inverse[0] + slope * (root - x[0])).real)
+    return InjectedLevel(incident, line(run.drive_voltage), gain, centre * (1 + root),
+                         line(run.load), run.settling, root / step)
+
+
+def injected_compression(netlist, port1, port2, centre, folder, levels, refinements=2, step=0.01,
+                         load=None, settle_tolerance=0.01, **settings):
+    """Drive level where the injected gain at its zero-phase frequency falls through 1.
+
+    LEVELS rise as in compression(). The bracket is narrowed by REFINEMENTS false-position
+    steps in log amplitude, and the two rows that end up around the crossing must have
+    settled within SETTLE_TOLERANCE. Each level holds on LOAD's node the current that the
+    level before drew, so a slow supply starts near where it will settle.
+
+    The zero phase moves by several percent between the coarse levels, where it is read
+    up to three steps outside the measured pair. Probes in the bracket start from the
+    frequency interpolated between its ends. A row around the crossing is measured again,
+    with the load it drew held, when its zero phase lies outside the pair or its gain has
+    not settled, since the straight line through 1 / G is good to only about 2% of |G| at
+    two steps out.
+    """
+    levels = sorted(float(level) for level in levels)
+    current = load.current if load is not None else 0.0
+
+    def at(level, name, centre, current, reach=3):
+        held = Load(load.node, load.branches, current) if load is not None else None
+        return injected_level(netlist, port1, port2, centre, level, folder, name, step, held,
+                              reach, **settings)
+
+    measured = []
+    bracket = None
+    for number, level in enumerate(levels):
+        result = at(level, f"level{number}", centre, current)
+        measured.append(result)
+        centre, current = result.frequency, result.load
+        if result.gain < 1 and len(measured) > 1 and measured[-2].gain >= 1:
+            bracket = [measured[-2], measured[-1]]
+            break
+    table = [result.row() for result in measured]
+    if bracket is None:
+        raise NoCompression("the injected gain does not fall through 1 over incident amplitudes "
+                            f"{levels[0]:.3g} to {levels[-1]:.3g} V: "
+                            + ", ".join(f"{row[0]:.3g} V -> {row[2]:.3f}" for row in table), table)
+
+    for number in range(refinements):
+        low, high = bracket
+        # Probes stay in the middle half of the bracket, since plain false position creeps in
+        # from one side where |G| is far from log-linear in amplitude.
+        fraction = float(np.clip(unity_fraction(low.row(), high.row()), 0.25, 0.75))
+        level = float(np.exp(np.log(low.incident) + fraction * np.log(high.incident / low.incident)))
+        result = at(level, f"refine{number}", low.frequency + fraction * (high.frequency - low.frequency),
+                    low.load + fraction * (high.load - low.load), reach=1)
+        table.append(result.row())
+        bracket[0 if result.gain >= 1 else 1] = result
+    for side, result in enumerate(bracket):
+        if abs(result.offset) > 1 or result.settling > settle_tolerance:
+            result = at(result.incident, f"again{side}", result.frequency, result.load, reach=1)
+            table.append(result.row())
+            bracket[side] = result
+    if bracket[0].gain < 1 or bracket[1].gain >= 1:
+        raise OpenLoopError("the injected gain no longer brackets 1 once read within the measured pair: "
+                            + ", ".join(f"{row.incident:.4g} V -> {row.gain:.3f}" for row in bracket))
+    for result in bracket:
+        if result.settling > settle_tolerance:
+            raise OpenLoopError(f"the injected gain at {result.incident:.4g} V still moved by "
+                                f"{result.settling:.2%} over the check window, more than "
+                                f"{settle_tolerance:.1%}; settle for more periods")
+    return unity_crossing(bracket[0].row(), bracket[1].row(), table)
 
 
 # Closed-loop reference

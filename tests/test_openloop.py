@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from komtra import openloop
+from komtra import ngspice, openloop
 from komtra.netlist import NetlistError, parse_netlist, read_netlist
 from komtra.openloop import OpenLoopError, Port
 
@@ -102,6 +102,115 @@ def test_tanh_compression_amplitude(tmp_path):
             high = middle
     assert result.port_voltage == pytest.approx(low, rel=0.01)
     assert result.frequency == pytest.approx(F0, rel=2e-3)
+
+
+# injection at the closed loop's operating point
+
+def test_injected_gain_of_the_tank_matches_its_admittance(tank, tmp_path):
+    # port 2 carries port 1's current, so V2 / V1 = -(Y11 + Y21) / (Y12 + Y22)
+    frequencies = np.array([0.9e9, 1.0e9, 1.1e9])
+    run = openloop.inject(tank, INPUT, OUTPUT, frequencies, 2e-3, tmp_path, points=200,
+                          settle_periods=40, check_periods=10)
+    omega = 2 * np.pi * frequencies
+    y11, y12 = 1 / RIN + 1j * omega * CF, -1j * omega * CF
+    y21, y22 = -GM - 1j * omega * CF, 1 / RT + 1j * omega * CT + 1 / (1j * omega * LT) + 1j * omega * CF
+    expected = -(y11 + y21) / (y12 + y22)
+    assert np.abs(run.gain / expected - 1).max() < 2e-3
+    assert run.gain[1] == pytest.approx((GM - 1 / RIN) * RT, rel=2e-3)
+    assert run.settling < 1e-3
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.025, -0.05])
+def test_injected_level_finds_the_tank_resonance_off_centre(tank, tmp_path, offset):
+    # 1 / G is linear in frequency for this tank, so the pair may sit beside f0
+    level = openloop.injected_level(tank, INPUT, OUTPUT, F0 * (1 + offset), 2e-3, tmp_path, "level",
+                                    0.01, points=200, settle_periods=40, check_periods=10)
+    assert level.frequency == pytest.approx(F0, rel=1e-3)
+    assert level.gain == pytest.approx((GM - 1 / RIN) * RT, rel=2e-3)
+
+
+def test_injected_compression_of_tanh(tmp_path):
+    # with port 1's 200 ohm carried to port 2, V2 / V1 reaches 1 where the describing
+    # function of 2 mA tanh(v / 0.1 V) falls to 1 / Rp, as the corrected gain does
+    netlist = read_netlist(CASES / "tanh_twoport.spice").text
+    result = openloop.injected_compression(netlist, INPUT, OUTPUT, F0, tmp_path, [0.01, 0.03, 0.1, 0.3],
+                                           refinements=3, points=100, settle_periods=40, check_periods=10)
+    theta = (np.arange(4096) + 0.5) / 4096 * 2 * np.pi
+    low, high = 0.01, 1.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        current = 2e-3 * np.tanh(middle * np.sin(theta) / 0.1)
+        if 2 * np.mean(current * np.sin(theta)) / middle * RP > 1:
+            low = middle
+        else:
+            high = middle
+    assert result.port_voltage == pytest.approx(low, rel=0.01)
+    assert result.frequency == pytest.approx(F0, rel=2e-3)
+
+
+def test_injected_amplitude_of_the_toy_core_matches_its_transient(tmp_path):
+    # The S-parameter compression puts this core at 2.46 V against 1.68 V in its own
+    # transient, since the driven device never sees its drain swing.
+    text = (CASES / "cross_coupled.spice").read_text()
+    supply = """
+Vdd vdd 0 1.8
+Vbias vbias 0 1.3
+Rbias vbias vb_start 1k
+X2 tank_p tank_n vdd 0 toy_coil
+"""
+    closed = text + supply + """X1 tank_p tank_n 0 vb_start 0 0 vdd vdd 0 0 0 0 vdd 0 vco_core
+Ikick 0 tank_p PWL(0 0 20p 1m 40p 0)
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tank_p) v(tank_n)
+tran 2p 60n 0 2p
+let half = (v(tank_p) - v(tank_n)) / 2
+wrdata closed.txt half
+quit
+.endc
+.end
+"""
+    ngspice.run(closed, tmp_path, "closed", expect=["closed.txt"])
+    columns = ngspice.read_wrdata(tmp_path / "closed.txt", ["half"])
+    amplitude, frequency = openloop.steady_amplitude(columns["time"], columns["half"])
+
+    opened = text + openloop.broken_loop(parse_netlist(text)) + supply
+    opened += "X1 tank_p tank_n 0 vb_start 0 0 vdd vdd 0 0 0 0 vdd 0 loop_in vco_core_open\n"
+    result = openloop.injected_compression(opened, Port("loop_in", "tank_n"), Port("tank_p", "tank_n"),
+                                           frequency, tmp_path / "open", [0.1, 0.3, 1.0, 3.0],
+                                           points=100, settle_periods=40, check_periods=10)
+    assert result.port_voltage / 2 == pytest.approx(amplitude, rel=0.02)
+    assert result.frequency == pytest.approx(frequency, rel=5e-3)
+
+
+def test_injection_reads_and_holds_a_supply_load(tmp_path):
+    netlist = read_netlist(CASES / "tanh_twoport_supply.spice").text
+    settings = dict(points=100, settle_periods=40, measure_periods=10, check_periods=10)
+    bare = openloop.inject(netlist, INPUT, OUTPUT, [F0], 0.05, tmp_path / "bare",
+                           load=openloop.Load("sup", ("vsense#branch",)), **settings)
+    assert bare.load[0] == pytest.approx(0.25 * bare.drive_voltage[0] ** 2, rel=0.01)
+    assert bare.settling > 0.01
+
+    # held at the load it draws, the supply starts where it settles
+    held = openloop.inject(netlist, INPUT, OUTPUT, [F0], 0.05, tmp_path / "held",
+                           load=openloop.Load("sup", ("vsense#branch",), float(bare.load[0])), **settings)
+    assert held.settling < 2e-3
+    assert held.load[0] == pytest.approx(bare.load[0], rel=0.01)
+
+
+def test_injected_compression_refuses_a_drifting_gain(tmp_path):
+    netlist = read_netlist(CASES / "tanh_twoport.spice").text
+    netlist = netlist.replace("2m * tanh(v(in, ref) / 0.1)", "2m * tanh(v(in, ref) / 0.1) * (1 + time / 1e-8)")
+    with pytest.raises(OpenLoopError, match="still moved"):
+        openloop.injected_compression(netlist, INPUT, OUTPUT, F0, tmp_path, [0.01, 0.03, 0.1, 0.3, 1.0],
+                                      points=50, settle_periods=20, check_periods=10)
+
+
+def test_injection_refuses_ports_on_two_references(tank, tmp_path):
+    with pytest.raises(OpenLoopError, match="same reference"):
+        openloop.inject(tank, Port("p1", "0"), OUTPUT, [1e9], 2e-3, tmp_path)
 
 
 # bad input
