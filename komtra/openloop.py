@@ -375,60 +375,6 @@ class Compression:
     levels: list          # (incident, |V1|, |G|, f0) of every level measured; injected rows add load, settling, offset
 
 
-def gain_at_level(netlist, port1, port2, centre, incident, folder, name, step, **settings):
-    """|G|, f0 and |V1| at one drive level, from three frequencies around CENTRE."""
-    sweep = measure(netlist, port1, port2, centre * (1 + step * np.arange(-1, 2)),
-                    incident, folder, name, **settings)
-    gain = sweep.gain
-    x = sweep.frequency / centre - 1
-    phase = np.unwrap(np.angle(gain))
-    phase -= 2 * np.pi * np.round(phase[1] / (2 * np.pi))
-    quadratic = np.polyfit(x, phase, 2)
-    roots = np.roots(quadratic)
-    roots = roots[np.abs(roots.imag) < 1e-12].real
-    root = roots[np.argmin(np.abs(roots))] if roots.size else 0.0
-    root = float(np.clip(root, x[0], x[-1]))
-    magnitude = float(np.polyval(np.polyfit(x, np.abs(gain), 2), root))
-    voltage = float(np.interp(root, x, sweep.drive_voltage[:, 0]))
-    forward = float(np.interp(root, x, forward_ratio(sweep.s)))
-    return magnitude, centre * (1 + root), voltage, forward
-
-
-def compression(netlist, port1, port2, centre, folder, levels, bisections=4, step=0.01,
-                **settings):
-    """Drive level where |G| at the zero-phase frequency falls through 1.
-
-    LEVELS are rising incident amplitudes. The first level where |G| drops below 1 after
-    one at or above 1 brackets the crossing, which is then bisected in log amplitude.
-    """
-    levels = sorted(float(level) for level in levels)
-    table = []
-    bracket = None
-    for number, level in enumerate(levels):
-        magnitude, frequency, voltage, forward = gain_at_level(
-            netlist, port1, port2, centre, level, folder, f"level{number}", step, **settings)
-        table.append((level, voltage, magnitude, frequency))
-        centre = frequency
-        if magnitude < 1 and len(table) > 1 and table[-2][2] >= 1:
-            bracket = [table[-2], table[-1]]
-            break
-    if bracket is None:
-        raise NoCompression("|G| does not fall through 1 over incident amplitudes "
-                            f"{levels[0]:.3g} to {levels[-1]:.3g} V: "
-                            + ", ".join(f"{row[0]:.3g} V -> {row[2]:.3f}" for row in table), table)
-    for number in range(bisections):
-        level = float(np.sqrt(bracket[0][0] * bracket[1][0]))
-        magnitude, frequency, voltage, forward = gain_at_level(
-            netlist, port1, port2, centre, level, folder, f"bisect{number}", step, **settings)
-        row = (level, voltage, magnitude, frequency)
-        table.append(row)
-        bracket[0 if magnitude >= 1 else 1] = row
-    if forward <= 1:
-        raise OpenLoopError("|S12| exceeds |S21| at the compression point: "
-                            "port 1 must be the loop's input and port 2 its output")
-    return unity_crossing(*bracket, table)
-
-
 def unity_fraction(low, high):
     """Where |G| reaches 1 between rows LOW and HIGH, log-linear in |G|, from 0 at LOW to 1 at HIGH."""
     return np.log(low[2]) / (np.log(low[2]) - np.log(high[2]))
@@ -608,7 +554,7 @@ def injected_compression(netlist, port1, port2, centre, folder, levels, refineme
                          load=None, settle_tolerance=0.01, **settings):
     """Drive level where the injected gain at its zero-phase frequency falls through 1.
 
-    LEVELS rise as in compression(). The bracket is narrowed by REFINEMENTS false-position
+    LEVELS are rising incident amplitudes. The bracket is narrowed by REFINEMENTS false-position
     steps in log amplitude, and the two rows that end up around the crossing must have
     settled within SETTLE_TOLERANCE. Each level holds on LOAD's node the current that the
     level before drew, so a slow supply starts near where it will settle.

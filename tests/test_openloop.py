@@ -86,11 +86,8 @@ def test_reversed_ports_are_refused(tank, tmp_path):
         openloop.small_signal(tank, OUTPUT, INPUT, np.arange(0.7e9, 1.31e9, 0.05e9), tmp_path)
 
 
-def test_tanh_compression_amplitude(tmp_path):
-    netlist = read_netlist(CASES / "tanh_twoport.spice").text
-    result = openloop.compression(netlist, INPUT, OUTPUT, F0, tmp_path, [0.01, 0.03, 0.1, 0.3])
-
-    # describing function of 2 mA tanh(v / 0.1 V) falls to 1 / Rp
+def tanh_limit_amplitude():
+    """Amplitude where the describing function of 2 mA tanh(v / 0.1 V) falls to 1 / Rp."""
     theta = (np.arange(4096) + 0.5) / 4096 * 2 * np.pi
     low, high = 0.01, 1.0
     for _ in range(60):
@@ -100,8 +97,7 @@ def test_tanh_compression_amplitude(tmp_path):
             low = middle
         else:
             high = middle
-    assert result.port_voltage == pytest.approx(low, rel=0.01)
-    assert result.frequency == pytest.approx(F0, rel=2e-3)
+    return low
 
 
 # injection at the closed loop's operating point
@@ -135,16 +131,7 @@ def test_injected_compression_of_tanh(tmp_path):
     netlist = read_netlist(CASES / "tanh_twoport.spice").text
     result = openloop.injected_compression(netlist, INPUT, OUTPUT, F0, tmp_path, [0.01, 0.03, 0.1, 0.3],
                                            refinements=3, points=100, settle_periods=40, check_periods=10)
-    theta = (np.arange(4096) + 0.5) / 4096 * 2 * np.pi
-    low, high = 0.01, 1.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        current = 2e-3 * np.tanh(middle * np.sin(theta) / 0.1)
-        if 2 * np.mean(current * np.sin(theta)) / middle * RP > 1:
-            low = middle
-        else:
-            high = middle
-    assert result.port_voltage == pytest.approx(low, rel=0.01)
+    assert result.port_voltage == pytest.approx(tanh_limit_amplitude(), rel=0.01)
     assert result.frequency == pytest.approx(F0, rel=2e-3)
 
 

@@ -155,8 +155,9 @@ reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed
 listed in `signoff/pending`, and it exits 0, so CI stays green while rows are open.
 SIGNOFF FAIL (exit 1) means an item failed that is not listed there.
 
-The typical closed loop on transistors and its lock plot (about 27 core-minutes and
-25 minutes of wall time on the extracted core) come from
+The typical closed loop on transistors and its lock plot (about 33 core-minutes for the
+deck, its probe run and the model's fits at typical in the CI run of commit 35b6603,
+extracted core) come from
 
 ```
 make lock
