@@ -332,9 +332,12 @@ phase margin from the fitted blocks with the detector's sampling delay.
 
 The open-loop extractor in `komtra/openloop.py` breaks the oscillator's loop with
 the virtual-ground transformation and applies the Randall-Hock corrected gain to
-the large-signal S-parameters, as described in "Using large signal S-parameters
-to design low power class-B and class-C CMOS cross-coupled voltage controlled
-oscillators" (Szczepkowski and Farrell, section 2).
+the small-signal S-parameters for the start gain margin, as described in "Using large
+signal S-parameters to design low power class-B and class-C CMOS cross-coupled voltage
+controlled oscillators" (Szczepkowski and Farrell, section 2). The run amplitude is
+predicted by injection instead: port 1 is driven and port 2 carries the same current,
+as the joined loop would, with the tank supply settled, and the amplitude is read where
+V2 equals V1 (`doc/failures/openloop-amplitude-prediction.md`).
 
 ## The oscillator in run mode
 
