@@ -328,7 +328,9 @@ changes at detector edges. `komtra/model.py` fits every parameter at a corner fr
 short ngspice runs of the blocks (the bands at the start bias, a tuning run at the
 lock band with the class-C step and a vctrl staircase, the detector, the pump's
 charge per cycle and the filter's admittance) and takes the loop's bandwidth and
-phase margin from the fitted blocks with the detector's sampling delay.
+phase margin from the fitted blocks with the detector's half-period sampling delay.
+The bandwidth (the `loop_bandwidth` row) is the -3 dB frequency of the closed-loop
+phase transfer, and the open loop's unity-gain crossover lies lower.
 
 The open-loop extractor in `komtra/openloop.py` breaks the oscillator's loop with
 the virtual-ground transformation and applies the Randall-Hock corrected gain to
