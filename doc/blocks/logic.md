@@ -103,7 +103,7 @@ CLOSE releases `hold` and turns the pump on at the start bias, and its windows a
 
 STEP applies the mode's bias (class C in run) and judges its windows the same way, after 48 cycles. A band correction in STEP first restores the start bias for 32 cycles, then moves the band, waits 32 more cycles and returns to the mode's bias for 48 cycles before the next window, because a band step in run mode can stop the core (`../failures/vco-band-step-stops-core.md`). Eight failed windows in CLOSE or in STEP end in FAILED.
 
-In LOCKED, `wide` moves the window monitor to the full vctrl window, so the class-C shift and a limited drift with temperature do not drop a healthy lock. LOCKED goes on counting windows 8 cycles apart, and a failed window drops `lock` and restarts SEARCH. The band is not moved in lock, so over a large part of the temperature range `vctrl` can leave the full window, and the failed window then drops `lock` and searches again in the same way. A change between run and boost while locked enters STEP with `lock` held and `wide` kept. A band correction there would drop the lock anyway, so it runs only if `vctrl` leaves the full window.
+In LOCKED, `wide` moves the window monitor to the full vctrl window, so the class-C shift and a limited drift with temperature do not drop a healthy lock. LOCKED goes on counting windows 8 cycles apart, and a failed window drops `lock` and restarts SEARCH. The band is not moved in lock, so over a large part of the temperature range `vctrl` can leave the full window, and the failed window then drops `lock` and restarts SEARCH in the same way. A change between run and boost while locked enters STEP with `lock` held and `wide` kept. A band correction there would drop the lock anyway, so it runs only if `vctrl` leaves the full window.
 
 Eight cycles of `amp_ok` low in STEP or LOCKED count as a lost oscillation. The first one sets the STATUS flag and restarts from BIAS_UP, and the second ends in FAILED. Note that this restart keeps `en` high, so the core starts again from an idle pair at the start bias with `vtank` already up. The regulator cannot take the load step, and the tank devices pass 1.95 V for a few ns (open item `amp-restart`, `../failures/bias-tank-load-step.md`). A restart through OFF would avoid it and is not built.
 
