@@ -30,8 +30,8 @@ RUN_LEVELS = [0.1, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0]
 
 # Small-signal runs settle within a few periods (loaded Q of 2 to 4). The run levels are
 # injection runs, whose gain must move by less than 1% over the last 50 of 210 periods.
-SMALL_SETTINGS = dict(points=100, settle_periods=6, measure_periods=6)
-RUN_SETTINGS = dict(points=50, settle_periods=200, measure_periods=10, check_periods=50)
+SMALL_SETTINGS = dict(points=100, settle_periods=6, measure_periods=6, options="klu")
+RUN_SETTINGS = dict(points=50, settle_periods=200, measure_periods=10, check_periods=50, options="klu")
 
 # The regulator answers a step of the core's load on vtank over some hundred periods, so
 # every run level starts with the load that the level before drew from the coil's centre tap.
@@ -97,7 +97,7 @@ def closed_loop(folder, includes, code):
     deck += [
         "* kick to start the oscillation",
         "Ikick 0 tank_p PWL(0 0 20p 1m 40p 0)",
-        ".options method=trap",
+        ".options klu method=trap",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -152,7 +152,7 @@ def run_transient(folder, name, header, netlist, vdd, plan, pairs, tstep):
 .include {netlist}
 .include {ROOT / 'models' / 'coil.spice'}
 {bench_circuit(vdd, plan['codes'], plan['select'], plan['vctrl'], plan['kicks'])}
-.options method=trap
+.options klu method=trap
 .control
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from komtra import loop, ngspice
+from komtra import loop, ngspice, runcache
 from komtra.spread import CORNER_SPREAD
 from komtra.waveform import cycle_frequencies
 
@@ -495,7 +495,7 @@ def measure_bands(header, netlist, folder, vdd):
     codes = [(0.0, 0)] + [(BAND_START + (code - 1) * BAND_DWELL, code) for code in range(1, 16)]
     stop = BAND_START + 15 * BAND_DWELL
     deck = oscillator_deck(header, netlist, vdd, codes, [(0.0, 1)], [(0.0, vmid)], stop, "bands.txt")
-    ngspice.run(deck, folder, "fit_bands", expect=["bands.txt"])
+    runcache.run(deck, folder, "fit_bands", expect=["bands.txt"])
     wave = ngspice.read_wrdata(Path(folder) / "bands.txt", ["v(tank_p)", "v(tank_n)", "v(amp_ok)"])
     centres, frequencies = cycle_frequencies(wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"])
 
@@ -547,7 +547,7 @@ def measure_tuning(header, netlist, folder, vdd, band):
     """Per-nanosecond frequency of BAND through the tuning run, and amp_ok in run mode."""
     levels, select, stop = tuning_plan(vdd)
     deck = oscillator_deck(header, netlist, vdd, [(0.0, band)], select, levels, stop, "tuning.txt")
-    ngspice.run(deck, folder, "fit_tuning", expect=["tuning.txt"])
+    runcache.run(deck, folder, "fit_tuning", expect=["tuning.txt"])
     wave = ngspice.read_wrdata(Path(folder) / "tuning.txt", ["v(tank_p)", "v(tank_n)", "v(amp_ok)"])
     centres, frequencies = cycle_frequencies(wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"])
     bins = np.arange(8e-9, stop, 1e-9)
@@ -773,7 +773,7 @@ def detector_deck(header, netlist, vdd, vctrl, wave):
 def measure_detector(header, netlist, folder, vdd):
     """Reset pulse, late sampling delay and the charge a cycle against the offset, at vmid."""
     deck, ref_edges, stop = detector_deck(header, netlist, vdd, vdd / 2, "detector.txt")
-    ngspice.run(deck, folder, "fit_detector", expect=["detector.txt"])
+    runcache.run(deck, folder, "fit_detector", expect=["detector.txt"])
     wave = ngspice.read_wrdata(Path(folder) / "detector.txt",
                                ["v(ref)", "v(up)", "v(xpfd.lr7)", "i(vvctrl)"])
     time = wave["time"]
@@ -863,8 +863,8 @@ def pump_deck(header, netlist, vdd):
 
 def measure_pump(header, netlist, folder, vdd):
     """Up and dn currents over vctrl, their slopes over the inner window, the compliance and the hold path."""
-    ngspice.run(pump_deck(header, netlist, vdd), folder, "fit_pump",
-                expect=["pump_up.txt", "pump_dn.txt", "pump_hold.txt"])
+    runcache.run(pump_deck(header, netlist, vdd), folder, "fit_pump",
+                 expect=["pump_up.txt", "pump_dn.txt", "pump_hold.txt"])
     curves = {}
     for name in ("up", "dn", "hold"):
         scale, columns = read_sweep(Path(folder) / f"pump_{name}.txt", ["i(vvctrl)"])
@@ -936,7 +936,7 @@ def filter_deck(header, netlist, vdd):
 
 def measure_filter(header, netlist, folder, vdd):
     """R, C1 and C2 of the filter, and the capacitance the other blocks hang on vctrl."""
-    ngspice.run(filter_deck(header, netlist, vdd), folder, "fit_filter", expect=["filter.txt"])
+    runcache.run(filter_deck(header, netlist, vdd), folder, "fit_filter", expect=["filter.txt"])
     frequency, data = read_sweep(Path(folder) / "filter.txt", ["yf_re", "yf_im", "yl_im"])
     omega = 2 * np.pi * frequency
     total = float(np.interp(1e3, frequency, data["yf_im"] / omega))
@@ -973,6 +973,9 @@ def read_sweep(path, names):
 # Cold start and the model's figures
 
 COLD_START_STOP = 30e-6
+# The cold start ran at 10, 20 and 40 ps with the design values and printed the same lock
+# time, band, vctrl and loop figures, so it takes the coarse step and runs five times faster
+COLD_START_STEP = 40e-12
 SETTLED_HOLD = 2e-6
 
 
@@ -1003,7 +1006,7 @@ def cold_start(params, folder, stop=COLD_START_STOP):
     if not rtl:
         raise ModelError(f"no logic sources in {RTL}")
     binary = compile_bench(folder, BENCHES / "model_tb.sv", extra=rtl)
-    run_binary(binary, folder, params, {}, {"stop": stop}, "cold_start")
+    run_binary(binary, folder, dict(params, model_step=COLD_START_STEP), {}, {"stop": stop}, "cold_start")
     events = read_events(folder / "events.txt")
     for kind in ("write", "ref", "fb", "end"):
         if kind not in events:

@@ -218,3 +218,67 @@ def read_netlist(path):
     if not path.is_file():
         raise NetlistError(f"netlist {path} does not exist")
     return parse_netlist(path.read_text(errors="replace"), str(path))
+
+
+# junction areas and perimeters, which follow the drain and source when they swap
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
+
+
+def _finger(item):
+    """Key of a kit MOSFET that may merge with its parallel fingers, or None.
+
+    The key holds the nets with drain and source in name order and every parameter, the
+    drain and source figures following that order.
+    """
+    model = (item.model or "").lower()
+    if item.kind != "x" or len(item.nodes) != 4 or not model.startswith("sky130_fd_pr__") or "fet" not in model:
+        return None
+    parameters = {name.lower(): value for name, value in item.parameters.items()}
+    if parameters.keys() & {"m", "mult"}:
+        return None
+    drain, gate, source, bulk = (node.lower() for node in item.nodes)
+    if drain > source:
+        drain, source = source, drain
+        parameters = {SWAPPED.get(name, name): value for name, value in parameters.items()}
+    return drain, gate, source, bulk, model, tuple(sorted(parameters.items()))
+
+
+def _merged_line(name, key, count):
+    drain, gate, source, bulk, model, parameters = key
+    line = [name, drain, gate, source, bulk, model] + [f"{parameter}={value}" for parameter, value in parameters]
+    # The kit's mult scales only the threshold mismatch, by 1/sqrt(mult), as for the mean of
+    # that many fingers drawn apart, so a merged device keeps the fingers' mismatch too
+    return " ".join(line + ([f"m={count}", f"mult={count}"] if count > 1 else []))
+
+
+def merge_parallel(text, origin="netlist"):
+    """TEXT with the parallel fingers of every kit MOSFET merged into one instance with m and mult, and the count merged.
+
+    Fingers merge when drain and source meet the same nets either way round and gate, bulk,
+    model and every parameter agree, junction figures included, so the merged device is the
+    same circuit. Comments and continuation lines are not kept.
+    """
+    parse_netlist(text, origin)
+    output, merged, groups = [], 0, None
+    for _, line, _ in logical_lines(text, origin):
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            groups = {}
+        elif word == ".ends":
+            for key, (index, name, count) in groups.items():
+                output[index] = _merged_line(name, key, count)
+            groups = None
+        key = None
+        if groups is not None and not word.startswith("."):
+            item = instance(line, 0)
+            key = _finger(item)
+        if key is None:
+            output.append(line)
+        elif key in groups:
+            index, name, count = groups[key]
+            groups[key] = (index, name, count + 1)
+            merged += 1
+        else:
+            groups[key] = (len(output), item.name, 1)
+            output.append(line)
+    return "\n".join(output) + "\n", merged

@@ -8,20 +8,33 @@ from pathlib import Path
 
 import numpy as np
 
+from komtra.netlist import merge_parallel
+
 
 class SimulationError(RuntimeError):
     pass
 
 
-def signoff_files():
-    """Header and netlist that signoff hands a command bench."""
+def signoff_files(merge=True):
+    """Header and netlist that signoff hands a command bench.
+
+    The extracted core draws every finger as a device of its own, and a transient spends most
+    of its time evaluating them, so with MERGE the parallel fingers are merged into devices
+    with m (cells_merged.spice beside signoff's netlist).
+    """
     paths = []
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         value = os.environ.get(key)
         if not value or not Path(value).is_file():
             raise SimulationError(f"{key} is not set or names no file")
         paths.append(Path(value))
-    return paths[0], paths[1]
+    header, netlist = paths
+    if not merge:
+        return header, netlist
+    text, _ = merge_parallel(netlist.read_text(errors="replace"), str(netlist))
+    merged = netlist.with_name("cells_merged.spice")
+    merged.write_text(text)
+    return header, merged
 
 
 def work_dir(default="build/dev/scratch"):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from komtra.netlist import NetlistError, parse_netlist, read_netlist
+from komtra.netlist import NetlistError, merge_parallel, parse_netlist, read_netlist
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 
@@ -145,3 +145,40 @@ def test_control_block_is_skipped():
 def test_missing_file_is_an_error(tmp_path):
     with pytest.raises(NetlistError, match="does not exist"):
         read_netlist(tmp_path / "absent.spice")
+
+
+# parallel fingers
+
+FINGERS = """\
+.subckt pair a b g vss
+X1 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15
+X2 vss g a vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15
+X3 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5
+X4 b g vss vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15 m=2
+X5 a
++ g vss vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15
+X6 a g vss vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=0 ps=0 w=5 l=0.15
+C1 a vss 1f
+C2 a vss 1f
+.ends pair
+"""
+
+
+def test_parallel_fingers_merge_either_way_round():
+    text, merged = merge_parallel(FINGERS)
+    assert merged == 2
+    pair = parse_netlist(text).subcircuit("pair")
+    first = pair.instance("X1")
+    assert first.parameters["m"] == "3" and first.parameters["mult"] == "3"
+    assert [node.lower() for node in first.nodes] == ["a", "g", "vss", "vss"]
+    assert first.parameters["ad"] == "0.725" and first.parameters["ps"] == "5.29"
+
+
+def test_fingers_that_differ_stay_apart():
+    text, _ = merge_parallel(FINGERS)
+    pair = parse_netlist(text).subcircuit("pair")
+    assert [item.name for item in pair.instances] == ["X1", "X3", "X4", "X6", "C1", "C2"]
+    assert "m" not in pair.instance("X3").parameters
+    assert pair.instance("X4").parameters["m"] == "2"
+    # the drain figures of X6 sit on the other side, so its junction is not the same
+    assert "m" not in pair.instance("X6").parameters

@@ -1,7 +1,13 @@
+import os
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from komtra import ngspice
+from komtra.netlist import merge_parallel
+from komtra.ngspice import run
 
 
 def test_crossings_of_known_sine():
@@ -193,3 +199,48 @@ def test_flag_edges_rejects_garbled_input():
         ngspice.flag_edges([0.0, 1.0, 2.0], [0.0, 1.8], 1.8, 0, 2)
     with pytest.raises(ngspice.SimulationError):
         ngspice.flag_edges([0.0], [0.0], 1.8, 0, 1)
+
+
+# merged fingers on the kit's own devices
+
+FINGER_CELL = """\
+.subckt fingers d g s
+X1 d g s s sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15
+X2 s g d s sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15
+X3 d g s s sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15
+X4 d g s s sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=1.45 ps=10.58 w=5 l=0.15
+.ends fingers
+"""
+
+
+def kit_deck(cells):
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return f"""* fingers
+.lib {library} tt
+{cells}
+vd d 0 dc 1.0 ac 1
+vg g 0 0.8
+x1 d g 0 fingers
+.control
+op
+print i(vd)
+ac lin 1 1e9 1e9
+print imag(i(vd))
+.endc
+.end
+"""
+
+
+def test_merged_fingers_draw_the_same_current_and_charge(tmp_path):
+    merged, count = merge_parallel(FINGER_CELL)
+    assert count == 2
+    values = []
+    for name, cells in (("apart", FINGER_CELL), ("merged", merged)):
+        log = run(kit_deck(cells), tmp_path, name)
+        current = re.search(r"^i\(vd\)\s*=\s*(\S+)", log, re.MULTILINE)
+        charge = re.search(r"^imag\(i\(vd\)\)\s*=\s*(\S+)", log, re.MULTILINE)
+        assert current and charge, log[-2000:]
+        values.append((float(current.group(1)), float(charge.group(1))))
+    (current, charge), (merged_current, merged_charge) = values
+    assert merged_current == pytest.approx(current, rel=1e-6)
+    assert merged_charge == pytest.approx(charge, rel=1e-6)

@@ -231,6 +231,20 @@ re-centred on it: `komtra/presets.py` is generated from the `vco` run `vco-ext6`
 the extracted core and `komtra/spread.py` from the `model` run `model-ext6`
 (`benches/make_presets.py`, `benches/make_spread.py`).
 
+The extraction lists every finger as a device of its own (the pair alone is 30 fingers
+a side), and a transient spends most of its time evaluating devices. So the command
+benches merge the fingers that share all four nets and every parameter, junction
+areas included, into one device with `m` (`merge_parallel` in `komtra/netlist.py`),
+which takes the core from 194 MOSFETs to 65 and leaves the circuit as it was. The
+merged device also carries the kit's `mult`, which divides its threshold mismatch
+(the only mismatch term of the kit's MOSFETs) by the square root of the finger
+count, as for the mean of that many fingers drawn apart. The mismatch samples are
+therefore drawn from the same spread, though not with the same numbers. In a 20 ns start-up of the `vco` bench's band deck at typical
+(scratch run merge-check, extracted core, default solver) the merged netlist kept the
+frequency within 3 ppm and the amplitude within 0.03%, and with KLU it ran in 21 s
+against 37 s. A unit test holds the kit's devices to the same current and charge
+either way.
+
 ## Noise budget
 
 The `noise` bench estimates the phase noise and jitter at typical from simulated
@@ -331,6 +345,16 @@ charge per cycle and the filter's admittance) and takes the loop's bandwidth and
 phase margin from the fitted blocks with the detector's half-period sampling delay.
 The bandwidth (the `loop_bandwidth` row) is the -3 dB frequency of the closed-loop
 phase transfer, and the open loop's unity-gain crossover lies lower.
+
+The `model`, `loop` and `noise` benches and the filter fault all fit the model at
+their corners, so the fitting runs go through `komtra/runcache.py`. It keeps each
+run's log and output files in `build/cache/ngspice` under a digest of the deck, the
+header and the subcircuits the deck reaches, and a bench that asks for the same run
+reads it back (its folder gets `NAME.reused` naming the first run). A change to any
+cell a fitting run uses changes its digest, so the filter fault refits the filter
+and reads back the oscillator's runs, which do not hold it. The cold start runs on
+a 40 ps step (10 ps for the phase step), which gave the same lock time, band, vctrl
+and loop figures as 10 and 20 ps with the design values.
 
 The open-loop extractor in `komtra/openloop.py` breaks the oscillator's loop with
 the virtual-ground transformation and applies the Randall-Hock corrected gain to
