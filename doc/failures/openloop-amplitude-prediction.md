@@ -128,3 +128,7 @@ The run levels cost about 160 to 260 CPU-seconds more a corner (about 10 core-mi
 the three corners of a CI run), mostly because each run now settles for 200 periods where
 the S-parameter runs settled for 30. The slow corner is the dearest, since its regulator
 answers slowest and one bracket row was measured again there.
+
+The CI run of commit 27827f0 carried the method and read 1.18, 1.15 and 1.02% at tt, ss and
+ff, so the stretch row is met there. Its open-loop amplitude runs took 833, 1144 and 789
+CPU-seconds (`amplitude_cpu_s`) on a loaded machine that ran slower than the one above.
