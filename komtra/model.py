@@ -973,8 +973,9 @@ def read_sweep(path, names):
 # Cold start and the model's figures
 
 COLD_START_STOP = 30e-6
-# The cold start ran at 10, 20 and 40 ps with the design values and printed the same lock
-# time, band, vctrl and loop figures, so it takes the coarse step and runs five times faster
+# The cold start ran at 10, 20 and 40 ps with the design values (runs cold-step) and printed
+# the same lock time, band, vctrl and loop figures, so it takes the coarse step and runs five
+# times faster
 COLD_START_STEP = 40e-12
 SETTLED_HOLD = 2e-6
 

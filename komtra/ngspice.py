@@ -20,7 +20,7 @@ def signoff_files(merge=True):
 
     The extracted core draws every finger as a device of its own, and a transient spends most
     of its time evaluating them, so with MERGE the parallel fingers are merged into devices
-    with m (cells_merged.spice beside signoff's netlist).
+    with m and mult (cells_merged.spice beside signoff's netlist).
     """
     paths = []
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):

@@ -354,7 +354,8 @@ reads it back (its folder gets `NAME.reused` naming the first run). A change to 
 cell a fitting run uses changes its digest, so the filter fault refits the filter
 and reads back the oscillator's runs, which do not hold it. The cold start runs on
 a 40 ps step (10 ps for the phase step), which gave the same lock time, band, vctrl
-and loop figures as 10 and 20 ps with the design values.
+and loop figures as 10 and 20 ps with the design values (scratch runs cold-step, model
+only).
 
 The open-loop extractor in `komtra/openloop.py` breaks the oscillator's loop with
 the virtual-ground transformation and applies the Randall-Hock corrected gain to
@@ -474,8 +475,10 @@ comparable. The run of 3fa103d is the tree whose CI did not finish in 120 minute
 (`doc/failures/ci-time.md`). Commit 27827f0 merges the extracted core's parallel
 fingers, reads the model's fitting runs back instead of repeating them, runs the cold
 start on a coarser step and puts the `vco` and open-loop transients on KLU; side by
-side on the same day, the merged netlist ran a 20 ns band deck in 21 s against 37 s and
-the loop's probe in 359 s against 416 s, and the cold start took 30 s against 167 s.
+side on the same day, the merged netlist ran a 20 ns band deck in 21 s against 37 s
+(scratch run merge-check) and the loop's probe in 359 s against 416 s (scratch run
+probe-merge, both extracted core), and the cold start took 30 s against 167 s (scratch
+runs cold-step).
 The 101 minutes of that run are still close to the 120 that CI may take, and at these
 CPU times a 2-core machine would need well over 120 minutes. The loop, which starts only after the
 `vco`, `openloop` and `model` runs because signoff takes the runs in the order of the

@@ -9,9 +9,9 @@ Nothing in the benches had grown by more than the open-loop amplitude runs (abou
 We took out work that was either repeated or not needed for the same answer.
 
 - The extracted core lists each finger as a device of its own (194 MOSFETs), and a transient spends about three quarters of its time evaluating devices. The command benches now merge fingers that share their four nets and every parameter into one device with `m` and the kit's `mult` (65 MOSFETs in the core). The circuit is the same. In the `vco` bench's band deck at typical (20 ns, scratch run merge-check) the merged netlist kept the frequency within 3 ppm and the amplitude within 0.03%, and a run took 21 s against 37 s.
-- The `vco` bench and the open-loop transients use KLU, as the loop and the model's fits already did (about 20% on the merged core).
+- The `vco` bench and the open-loop transients use KLU, as the loop and the model's fits already did (about 20% on the merged core: 21.3 s against 27.6 s for the 20 ns band deck in scratch run merge-check).
 - The model is fitted once per corner. The `loop` and `noise` benches and the filter fault used to repeat the `model` bench's ngspice runs. The fitting runs now go through a cache keyed by the deck, the header and the subcircuits each deck reaches (`komtra/runcache.py`), so a bench that needs the same run reads it back, and the filter fault reruns only the filter's run.
-- The model's cold start runs on a 40 ps step instead of 10 ps. With the design values, 10, 20 and 40 ps gave the same lock time (12.2468 us), band, vctrl, bandwidth and phase margin, and the offsets after lock agree within 0.1 ps. It takes 30 s instead of 167 s.
+- The model's cold start runs on a 40 ps step instead of 10 ps. With the design values (scratch runs cold-step, model only), 10, 20 and 40 ps gave the same lock time (12.2468 us), band, vctrl, bandwidth and phase margin, and the offsets after lock agree within 0.1 ps. It takes 30 s instead of 167 s.
 
 The bench time-outs were raised (loop 90, vco and noise 60, openloop 45 and model 40 minutes), since a time-out throws away the whole run and the figures of the faults that compare with it.
 
