@@ -101,7 +101,8 @@ def run(deck, folder, name, expect=(), cache=CACHE):
         manifest = entry / "manifest.json"
         if manifest.is_file():
             kept = json.loads(manifest.read_text())
-            if kept.get("expect") == list(expect) and all((entry / item).is_file() for item in expect):
+            kept_files = [*expect, "log.txt"]
+            if kept.get("expect") == list(expect) and all((entry / item).is_file() for item in kept_files):
                 folder.mkdir(parents=True, exist_ok=True)
                 (folder / f"{name}.spice").write_text(deck)
                 for item in expect:

@@ -70,3 +70,14 @@ def test_key_does_not_follow_where_the_cells_lie(tmp_path):
         (tmp_path / folder).mkdir()
         (tmp_path / folder / "cells.spice").write_text(CELLS)
     assert runcache.key(deck(tmp_path / "one" / "cells.spice")) == runcache.key(deck(tmp_path / "two" / "cells.spice"))
+
+
+def test_an_entry_without_its_log_runs_again(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    cache = tmp_path / "cache"
+    runcache.run(deck(cells), tmp_path / "one", "divider", ["out.txt"], cache=cache)
+    (cache / runcache.key(deck(cells)) / "log.txt").unlink()
+    log = runcache.run(deck(cells), tmp_path / "two", "divider", ["out.txt"], cache=cache)
+    assert "v(out) = 5" in log
+    assert not (tmp_path / "two" / "divider.reused").exists()
